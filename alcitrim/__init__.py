@@ -1,0 +1,1 @@
+"""alcitrim: readout, trim procedure and bench scripts of the alcitrim channel."""

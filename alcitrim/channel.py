@@ -1,0 +1,167 @@
+"""The transistor channel in ngspice, one run a frame sequence, for the command benches.
+
+A command bench of signoff includes $SIGNOFF_HEADER (the corner's models, temperature and
+supplies) and $SIGNOFF_NETLIST (the leaf cells) in its own decks and works in $SIGNOFF_DIR
+(the configuration's "command" benches). Each run here writes a deck there with the top cell,
+the sensor model and the common frame harness, runs ngspice in batch mode on one thread, and
+fails loudly: a non-zero exit, an ngspice error line or a missing value raises ChannelError.
+"""
+
+from __future__ import annotations
+
+import glob
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from typing import Dict, List
+
+from . import readout
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TIMEOUT_S = 1800
+
+
+class ChannelError(RuntimeError):
+    """A simulation that failed or printed nothing usable."""
+
+
+def write_spiceinit(folder: str) -> None:
+    """ngspice reads .spiceinit from its working folder: load the kit's compiled models."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise ChannelError("PDK_ROOT is not set")
+    osdi = sorted(glob.glob(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi",
+                                         "*.osdi")))
+    if not osdi:
+        raise ChannelError(f"no compiled models under {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi")
+    with open(os.path.join(folder, ".spiceinit"), "w", encoding="ascii") as handle:
+        handle.write("* written by alcitrim/channel.py: the kit's compiled device models\n")
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+        for path in osdi:
+            handle.write(f"osdi {path}\n")
+
+
+@dataclass
+class Channel:
+    """The channel at one corner: header and netlist from signoff, supplies set per run."""
+
+    header: str
+    netlist: str
+    workdir: str
+    runs: int = 0
+
+    @classmethod
+    def from_environment(cls) -> "Channel":
+        try:
+            header = os.environ["SIGNOFF_HEADER"]
+            netlist = os.environ["SIGNOFF_NETLIST"]
+            workdir = os.environ["SIGNOFF_DIR"]
+        except KeyError as missing:
+            raise ChannelError(f"{missing} is not set: run this as a signoff command bench")
+        for path in (header, netlist):
+            if not os.path.isfile(path):
+                raise ChannelError(f"{path} does not exist")
+        write_spiceinit(workdir)
+        return cls(header, netlist, workdir)
+
+    def _deck(self, name: str, params: Dict[str, float], isen_na: str, control: str,
+              extra: str = "") -> str:
+        lines = [
+            f"alcitrim {name}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT}/cells/alcitrim.spice",
+            f".include {ROOT}/benches/sensor.spice",
+            f".include {ROOT}/benches/frame.spice",
+            ".param " + " ".join(f"{k}={v!r}" for k, v in params.items()),
+            f"viset iset 0 {isen_na}",
+            extra,
+            ".control",
+            "set num_threads=1",
+            control,
+            ".endc",
+            ".end",
+            "",
+        ]
+        return "\n".join(lines)
+
+    def run(self, name: str, params: Dict[str, float], isen_na: str, control: str,
+            extra: str = "") -> str:
+        """Run one deck; return its log text."""
+        self.runs += 1
+        stem = f"{self.runs:03d}_{name}"
+        deck = os.path.join(self.workdir, stem + ".sp")
+        log = os.path.join(self.workdir, stem + ".log")
+        with open(deck, "w", encoding="ascii") as handle:
+            handle.write(self._deck(name, params, isen_na, control, extra))
+        try:
+            proc = subprocess.run(["ngspice", "-b", deck], cwd=self.workdir,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                  timeout=TIMEOUT_S, check=False)
+        except subprocess.TimeoutExpired:
+            raise ChannelError(f"{deck}: ngspice ran past {TIMEOUT_S} s") from None
+        text = proc.stdout.decode("ascii", errors="replace")
+        with open(log, "w", encoding="ascii", errors="replace") as handle:
+            handle.write(text)
+        if proc.returncode != 0:
+            raise ChannelError(f"{deck}: ngspice exited {proc.returncode}; see {log}")
+        for line in text.splitlines():
+            low = line.lower()
+            if low.startswith("error") or "timestep too small" in low or \
+                    "simulation(s) aborted" in low:
+                raise ChannelError(f"{deck}: {line.strip()}; see {log}")
+        return text
+
+    def decide(self, name: str, vdd: float, vddl: float, code: int, srch: int, vrefc: float,
+               isen_na: float) -> int:
+        """COMP after the STROBE of the first integrate phase (88 us), read at 89.5 us.
+        The frame starts from the reset phase's operating point."""
+        params = dict(vdd=vdd, vddl=vddl, code=code, srch=srch, vrefc=vrefc, strobe=1, rstdc=1, ramp=0)
+        control = "\n".join([
+            "tran 0.2u 90u",
+            "meas tran compv find v(comp) at=89.5u",
+            'echo "decision_comp $&compv"',
+        ])
+        text = self.run(name, params, f"{isen_na!r}", control)
+        value = _tagged(text, "decision_comp", name)
+        if value > 0.9 * vddl:
+            return 1
+        if value < 0.1 * vddl:
+            return 0
+        raise ChannelError(f"{name}: COMP at {value:.3f} V is no logic level "
+                           f"(VDDL {vddl} V): undecided")
+
+    def readings(self, name: str, vdd: float, vddl: float, code: int, srch: int,
+                 steps_na: List[float], frames_each: int = 2) -> List[readout.Frame]:
+        """Normal mode (STROBE low): each current of steps_na for frames_each frames,
+        changing at a frame's start. Returns every whole frame, read by alcitrim.readout."""
+        period = 100e-6
+        points = []
+        for k, value in enumerate(steps_na):
+            t0 = k * frames_each * period
+            points += [(t0, value), (t0 + frames_each * period - 10e-9, value)]
+        pwl = "PWL(" + " ".join(f"{t!r} {v!r}" for t, v in points) + ")"
+        tstop = len(steps_na) * frames_each * period
+        params = dict(vdd=vdd, vddl=vddl, code=code, srch=srch, vrefc=1.65, strobe=0, rstdc=1, ramp=0)
+        data = os.path.join(self.workdir, f"{self.runs + 1:03d}_{name}.dat")
+        control = "\n".join([
+            "save v(out) v(rst)",
+            f"tran 0.2u {tstop!r}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            f"wrdata {data} v(out) v(rst)",
+        ])
+        self.run(name, params, pwl, control)
+        return readout.frames(readout.read_wrdata(data))
+
+
+def _tagged(text: str, tag: str, name: str) -> float:
+    match = re.search(rf"^{tag}\s+(\S+)\s*$", text, re.M)
+    if not match:
+        raise ChannelError(f"{name}: ngspice printed no {tag}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise ChannelError(f"{name}: {tag} is {match.group(1)!r}, not a number") from None

@@ -1,0 +1,67 @@
+"""signoff command bench "trim": the production trim procedure on the transistor channel.
+
+Runs alcitrim.trim's procedure at 3.3 V (VDDL 1.2 V), each comparator decision one frame of
+the channel in ngspice, then reads the trimmed channel at 100 nA at the corner's supply
+(SIGNOFF_VDD, SIGNOFF_VDDL) and prints, as figures:
+  gain_mohm     reading at 100 nA over 100 nA (the locked row gain_trimmed)
+  code          the searched code
+  trip_mv       the comparator's trip at zero input, less VCM
+  decisions     frames that the search took
+  reading_<I>_uv, gain_<I>_mohm, err_<I>_pct   the trimmed channel at 10 pA .. 200 nA
+                (each current for two frames, the second read; err against 2.4 MOhm x I)
+Exits non-zero when a simulation fails or the search cannot finish.
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+
+from . import trim
+from .channel import Channel, ChannelError
+
+TRIM_VDD, TRIM_VDDL = 3.3, 1.2
+TARGET = 2.4e6
+READ_NA = [0.01, 0.1, 1.0, 10.0, 100.0, 200.0]
+
+
+def main() -> int:
+    channel = Channel.from_environment()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    log = trim.TrimLog()
+
+    def decide_trip(vrefc: float) -> int:
+        return channel.decide("trip", TRIM_VDD, TRIM_VDDL, code=31, srch=1, vrefc=vrefc,
+                              isen_na=0.0)
+
+    def decide_code(code: int, vrefc: float) -> int:
+        return channel.decide(f"sar{code}", TRIM_VDD, TRIM_VDDL, code=code, srch=1,
+                              vrefc=vrefc, isen_na=200.0)
+
+    try:
+        trim.trim(decide_trip, decide_code, log)
+        frames = channel.readings("read", vdd, vddl, log.code, 0, READ_NA)
+    except (ChannelError, trim.TrimError) as err:
+        print(f"trim failed: {err}", file=sys.stderr)
+        return 1
+    if len(frames) != 2 * len(READ_NA):
+        print(f"trim failed: {len(frames)} frames read, expected {2 * len(READ_NA)}",
+              file=sys.stderr)
+        return 1
+    readings = {current: frames[2 * k + 1].reading for k, current in enumerate(READ_NA)}
+    print(f"gain_mohm = {readings[100.0] / 100e-9 / 1e6:.5f}")
+    print(f"code = {log.code}")
+    print(f"trip_mv = {(log.trip - trim.VCM) * 1e3:.3f}")
+    print(f"decisions = {len(log.trip_steps) + len(log.sar_steps)}")
+    for current, reading in readings.items():
+        label = f"{current * 1e3:g}p"
+        gain = reading / (current * 1e-9)
+        print(f"reading_{label}_uv = {reading * 1e6:.3f}")
+        print(f"gain_{label}_mohm = {gain / 1e6:.5f}")
+        print(f"err_{label}_pct = {(gain / TARGET - 1) * 100:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
