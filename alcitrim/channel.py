@@ -117,13 +117,18 @@ class Channel:
                isen_na: float) -> int:
         """COMP after the STROBE of the first integrate phase (88 us), read at 89.5 us.
         The frame starts from the reset phase's operating point."""
-        params = dict(vdd=vdd, vddl=vddl, code=code, srch=srch, vrefc=vrefc, strobe=1, rstdc=1, ramp=0)
+        params = dict(vdd=vdd, vddl=vddl, code=code, srch=srch, vrefc=vrefc, strobe=1,
+                      rstdc=1, ramp=0)
         control = "\n".join([
             "tran 0.2u 90u",
             "meas tran compv find v(comp) at=89.5u",
             'echo "decision_comp $&compv"',
         ])
-        text = self.run(name, params, f"{isen_na!r}", control)
+        # second-order gear and a tight truncation-error bound: with the default settings a
+        # decision close to the trip stopped the transient at STROBE's edge ('timestep too
+        # small'); purely numerical, no element is added
+        text = self.run(name, params, f"{isen_na!r}", control,
+                        extra=".option maxord=2 trtol=1")
         value = _tagged(text, "decision_comp", name)
         if value > 0.9 * vddl:
             return 1
@@ -143,7 +148,8 @@ class Channel:
             points += [(t0, value), (t0 + frames_each * period - 10e-9, value)]
         pwl = "PWL(" + " ".join(f"{t!r} {v!r}" for t, v in points) + ")"
         tstop = len(steps_na) * frames_each * period
-        params = dict(vdd=vdd, vddl=vddl, code=code, srch=srch, vrefc=1.65, strobe=0, rstdc=1, ramp=0)
+        params = dict(vdd=vdd, vddl=vddl, code=code, srch=srch, vrefc=1.65, strobe=0,
+                      rstdc=1, ramp=0)
         data = os.path.join(self.workdir, f"{self.runs + 1:03d}_{name}.dat")
         control = "\n".join([
             "save v(out) v(rst)",

@@ -152,7 +152,7 @@ def main() -> int:
             trace = readout.read_wrdata(path)
             gains = [complex(a, b) for a, b in zip(trace["real(tl)"], trace["imag(tl)"])]
             results[name] = phase_margin(trace.scale, gains)
-    except ChannelError as err:
+    except (ChannelError, readout.ReadoutError) as err:
         print(f"loop failed: {err}", file=sys.stderr)
         return 1
     for name, (pm, fc) in results.items():

@@ -19,6 +19,7 @@ import sys
 
 from . import trim
 from .channel import Channel, ChannelError
+from .readout import ReadoutError
 
 TRIM_VDD, TRIM_VDDL = 3.3, 1.2
 TARGET = 2.4e6
@@ -42,7 +43,7 @@ def main() -> int:
     try:
         trim.trim(decide_trip, decide_code, log)
         frames = channel.readings("read", vdd, vddl, log.code, 0, READ_NA)
-    except (ChannelError, trim.TrimError) as err:
+    except (ChannelError, ReadoutError, trim.TrimError) as err:
         print(f"trim failed: {err}", file=sys.stderr)
         return 1
     if len(frames) != 2 * len(READ_NA):

@@ -1,6 +1,6 @@
 alcitrim linearity bench: readings from 100 pA to 200 nA, code 31, normal mode
 * 0.1, 1, 10, 50, 100, 150 and 200 nA, two frames each, changing at a frame's start; the post
-* script (alcitrim.linearity_post) reads the second frame of each current out of lin.dat,
+* script (alcitrim.frame_post) reads the second frame of each current out of lin.dat,
 * fits the least-squares line and prints the worst residual over the 200 nA reading.
 .include cells/alcitrim.spice
 .include benches/sensor.spice

@@ -1,5 +1,5 @@
 alcitrim offset bench: zero-input offset of the reading, untrimmed, code 31, normal mode
-* Zero input for three frames, then 100 nA for two. The post script (alcitrim.offset_post)
+* Zero input for three frames, then 100 nA for two. The post script (alcitrim.frame_post)
 * reads off.dat: the offset is the third frame's reading over the gain at 100 nA, the fifth
 * frame's reading over 100 nA, of the same run (architecture, section 7). STROBE is held low
 * (design review DR1).

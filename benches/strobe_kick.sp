@@ -1,27 +1,28 @@
 alcitrim strobe_kick bench: the comparator's clock against the integrate sample (DR1)
 * 100 nA, code 31, two frames in normal mode (STROBE low), then the same two frames with
 * STROBE running as in trim (88..89 us) with VREFC 30 mV under OUT's level, so the comparator
-* decides, and its latch regenerates, in every frame. The second frames' readings are compared:
-*   strobe_kick_uv  |reading with STROBE - reading without|; design review DR1 asks <= 5 uV
+* decides, and its latch regenerates, in every frame. The post script (alcitrim.frame_post
+* strobe_kick) compares the second frames' readings: strobe_kick_uv.
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice
 .param code=31 srch=0 vrefc=1.86 strobe=0 rstdc=1 ramp=0
+* node tolerance well below the 5 uV of the row; the trim decks' integration settings, which
+* carry the solver through STROBE's edges
+.option vntol=1e-9 maxord=2 trtol=1
 viset iset 0 100
 .control
 set num_threads=1
-save v(out)
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+save v(out) v(rst)
 tran 0.2u 200u
-meas tran q_a find v(out) at=149.5u
-meas tran q_b find v(out) at=199.5u
-let quiet = q_b - q_a
+wrdata quiet.dat v(out) v(rst)
 alterparam strobe=1
 reset
-save v(out)
+save v(out) v(rst)
 tran 0.2u 200u
-meas tran s_a find v(out) at=149.5u
-meas tran s_b find v(out) at=199.5u
-let kick = abs((s_b - s_a) - tran1.quiet) * 1e6
-echo "strobe_kick_uv = $&kick"
+wrdata strobed.dat v(out) v(rst)
 .endc
 .end

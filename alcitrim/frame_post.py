@@ -1,0 +1,115 @@
+"""Post scripts of the transient benches that read the channel frame by frame.
+
+`python3 -m alcitrim.frame_post BENCH` reads the trace that the deck BENCH wrote with wrdata
+in the run's folder ($SIGNOFF_DIR) and prints its figures. Samples come from the trace at full
+precision through alcitrim.readout (ngspice's .meas keeps about seven digits: a microvolt at
+VCM, 0.4 pA of input).
+
+offset      off.dat: 3 frames at zero input, 2 at 100 nA
+            offset_pa = 3rd frame's reading over the gain; gain_100n_mohm = 5th frame's over 100 nA
+linearity   lin.dat: 0.1, 1, 10, 50, 100, 150, 200 nA, two frames each, the second read
+            inl_pct_fs = worst residual from the least-squares line over the 200 nA reading;
+            gain_<I>n_mohm = each reading over its current
+overrange   over.dat: two frames each of 100 nA, 250 nA, 300 nA, 1 uA, 100 nA
+            recovery_uv = |OUT 35 us after the reset edge that ends the first 250 nA frame
+                          - the next reset sample| (design review DR10: at most 0.1 mV)
+            t_recover_us = from that edge to the last time OUT is more than 0.1 mV from the
+                          reset sample
+            reading_300n_mv, reading_1u_mv = second frames' readings (over range, DR7)
+            in_exc_300n_mv, in_exc_1u_mv = worst |IN - VCM| over those two frames each
+            next_err_pct = first 100 nA frame after 1 uA against the second 100 nA frame
+strobe_kick quiet.dat and strobed.dat: 100 nA, two frames, STROBE held low / running
+            strobe_kick_uv = |difference of the second frames' readings| (DR1: at most 5 uV)
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+from typing import List
+
+from . import readout
+
+VCM = 1.65
+LINEARITY_NA = [0.1, 1, 10, 50, 100, 150, 200]
+
+
+class PostError(RuntimeError):
+    pass
+
+
+def load(name: str, count: int, **columns) -> tuple:
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+    trace = readout.read_wrdata(path)
+    frames = readout.frames(trace, **columns)
+    if len(frames) != count:
+        raise PostError(f"{len(frames)} frames in {path}, expected {count}")
+    return trace, frames
+
+
+def offset() -> List[str]:
+    _, frames = load("off.dat", 5)
+    gain = frames[4].reading / 100e-9
+    return [f"offset_pa = {frames[2].reading / gain * 1e12:.5f}",
+            f"gain_100n_mohm = {gain / 1e6:.5f}"]
+
+
+def linearity() -> List[str]:
+    _, frames = load("lin.dat", 2 * len(LINEARITY_NA))
+    readings = [frames[2 * k + 1].reading for k in range(len(LINEARITY_NA))]
+    lines = [f"inl_pct_fs = {readout.inl_pct_fs(LINEARITY_NA, readings):.5f}"]
+    for current, reading in zip(LINEARITY_NA, readings):
+        label = f"{current:g}".replace(".", "p")
+        lines.append(f"gain_{label}n_mohm = {reading / (current * 1e-9) / 1e6:.5f}")
+    return lines
+
+
+def overrange() -> List[str]:
+    trace, frames = load("over.dat", 10)
+    time, out, vin = trace.time, trace["out"], trace["in"]
+    edge = frames[2].t_integrate_end           # RST rises after the first 250 nA frame
+    level = frames[3].reset_sample
+    recovery = abs(readout.value_at(time, out, edge + 35e-6) - level)
+    late = [t for t, v in zip(time, out) if edge < t <= frames[3].t_reset_end - readout.LEAD
+            and abs(v - level) > 1e-4]
+    t_recover = (max(late) - edge) if late else 0.0
+
+    def excursion(first: int) -> float:
+        start = frames[first - 1].t_integrate_end
+        stop = frames[first + 1].t_integrate_end
+        return max(abs(v - VCM) for t, v in zip(time, vin) if start <= t <= stop)
+
+    return [f"recovery_uv = {recovery * 1e6:.6g}",
+            f"t_recover_us = {t_recover * 1e6:.2f}",
+            f"reading_300n_mv = {frames[5].reading * 1e3:.4f}",
+            f"reading_1u_mv = {frames[7].reading * 1e3:.4f}",
+            f"in_exc_300n_mv = {excursion(4) * 1e3:.3f}",
+            f"in_exc_1u_mv = {excursion(6) * 1e3:.3f}",
+            f"next_err_pct = {(frames[8].reading / frames[1].reading - 1) * 100:.6g}"]
+
+
+def strobe_kick() -> List[str]:
+    _, quiet = load("quiet.dat", 2)
+    _, strobed = load("strobed.dat", 2)
+    return [f"strobe_kick_uv = {abs(strobed[1].reading - quiet[1].reading) * 1e6:.6g}"]
+
+
+BENCHES = {"offset": offset, "linearity": linearity, "overrange": overrange,
+           "strobe_kick": strobe_kick}
+
+
+def main(argv: List[str]) -> int:
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m alcitrim.frame_post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        lines = BENCHES[argv[0]]()
+    except (readout.ReadoutError, PostError) as err:
+        print(f"frame_post {argv[0]}: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,54 @@
+# alcitrim design failures
+
+Each failure met while building the channel: what failed, its cause, its fix. Figures name the
+run that made them; "unit test" means a block deck run in ngspice-45 on the block alone at the
+corner named, "bench" a deck or command of signoff/alcitrim.toml run with
+`signoff sim signoff/alcitrim.toml BENCH --corner C` (2026-12-19 unless stated).
+
+## Integrator (unit tests)
+
+| what failed | cause | fix |
+|---|---|---|
+| open-loop gain read 86 dB instead of 96 dB | the gain deck's DC-feedback inductor (1 GH, 63 MOhm at 0.01 Hz) loaded V1 (Rout ~150 MOhm) | 1e15 H; gain read at 0.01 Hz |
+| gain under 80 dB already at V1 = 0.55 V | folding nodes at 0.42 V: the cascode-bias diode (0.5u/4u) too weak | 1.2u/4u diode: folding nodes at 0.27..0.30 V; NMOS cascodes L = 2u |
+| en at 1 kHz 50 nV/rtHz at fast (target 33) | flicker of the NMOS folding sinks (~50 %) and of 400 um^2 input devices (~40 %) | sink units 8u/10u, input devices 800 um^2 (Cgg 1.5 pF): 30.9 nV/rtHz at fast |
+| IN leakage 2.4 pA at fast (budget 2 pA) | GIDL of a 10u reset PMOS, gate at 3.6 V, diffusion at VCM | PMOS 1u (0.25 pA); the NMOS (24u) carries the reset |
+| Ron's pole only about 1x the reset crossover at slow with a 3u NMOS switch | Ron 2.4 kOhm with ~115 pF | NMOS 24u/0.5u: 423 Ohm at slow, pole 5.7x the crossover; charge injection then +2.5..+6 mV on V1, which the two-sample reading cancels |
+| zero-input V1 drift 0.5 V/s (5 pA) in a transient, not in the .op leakage | ngspice's default gmin (1e-12 S) across the compiled devices' junctions: 1.65 pA each on IN | gmin = 1e-15 in the configuration's spice options, for every bench |
+
+## Differentiator core (unit tests and the ladder bench)
+
+| what failed | cause | fix |
+|---|---|---|
+| R(code 31) read 1.4 kOhm, 349 uA from VDD | ladder switches written d s g b; the kit's order is d g s b | pins reordered: 1.2010 MOhm at tt |
+| ladder deck lost its results and took 50 s | every `op` makes a new current plot | results in a plot of their own, each op plot read by name and destroyed: 7 s a corner |
+| code steps spread 0.888..0.918 units at fast | gate-induced drain leakage of the off PMOS switches, gates at VDD: a voltage-dependent shunt along the ladder | PMOS gates swing only to VPG (VDD less an NMOS threshold): 0.902..0.905 units |
+| largest step 1.101 units at slow | with PMOS 2x NMOS the TG's conductance changed 30 % between 1.65 and 1.9 V, so binary-weighted Ron stopped being binary | PMOS 4x NMOS (6.4u/1.6u fingers): steps 1.090..1.092 at slow |
+| R 0.6 % low for tens of us after a code change | the first VPG rail (three long PMOS diodes, 0.06 uA at slow) sagged to 0.8 V | NMOS follower from VDD with a small bleeder: R within 0.01 % 10 us after a change |
+| reset-phase phase margin 54 deg at code 0 (tt) with GBW near 4..7 MHz | the crossover sat only about 2x above beta's zero (175..215 kHz at code 0) | tail 20 uA, wider pair, Cc 1.7 pF: GBW about 14 MHz, worst 65 deg in the unit test; the plan's 6 MHz target is not kept |
+| A0 77.5 dB at OUT = 0.3 V, fast | output stage L = 1u, mirror L = 2u | M5 40u/1.5u, mirror 16u/8u: >= 90.7 dB over 0.3..VDD-0.3 V |
+| amplifier flicker 11.1 uV rms (about 4.6 pA at the input, over its 4.4 pA share) | pair 80u/2u, mirror 8u/4u | pair 160u/2u, mirror 16u/8u: 5.9 uV rms at tt |
+| a netlist edit left a second, stale trim_ladder in the file | a scripted search for `.ends trim_ladder` matched `.ends trim_ladder_u1` | one definition; later edits check for duplicate names |
+| a 0 V loop probe inside diff_core (an ideal element in a leaf cell) | the loop closes inside diff_core and the probe was the unit test's break point | removed; the loop bench breaks the loop in its own copy of the cell |
+
+## Comparator, bias and level shifters (unit tests and the comparator bench)
+
+| what failed | cause | fix |
+|---|---|---|
+| preamp pole near 50 kHz expected at fast with 300 kOhm and 6.9 pF | the pole tracks R x C, both 10 % low at fast | 400 kOhm loads, 6.1 pF across the outputs: 34.7 kHz tt, 42.1 kHz fast |
+| bisection transients stopped ('timestep too small') at STROBE's fall under mismatch draws | many edges at once as the latch precharges; numerical | COMP read at 1.45 us, before STROBE's fall; a 122 us transient checks that COMP holds through the falls |
+| a decision-time measure caught the first strobe's edge | the measure searched from time 0 | a delay on the target |
+| bias start-up passed from a 10 us ramp even with the kick device removed | the ramp itself couples the core on: the test did not show a dead state | a test that holds NB at VSS for 20 us at full supply and releases it: without the kick the core stays dead (2 pA), with it the core restarts in 0.2 us |
+| bias outputs -19 % slow, +28 % fast (R1 178 squares) | a PTAT-over-R reference: heat and R at bcs both raise the current | R1 185 squares: 1.87 uA tt, -24 % slow, +20 % fast |
+
+## Benches and scripts (whole channel)
+
+| what failed | cause | fix |
+|---|---|---|
+| a 200 us channel transient took 81 s (idd bench, tt) | `tran 20n`: ngspice takes the print step as the largest time step, so 10,000 points | `tran 0.2u`; edges still get their breakpoints: 18 s, the same idd to 0.01 uA |
+| the noise bench's VCM figure and the loop bench's Tian algebra found no vectors | the first AC plot after .noise is not named ac1 | the plot's name is kept from `$curplot` and used as `{$plot}.vector` |
+| the loop bench gave the same margin at codes 0, 32 and 63 | ngspice's `alterparam a=1 b=2` changes only the first parameter | one parameter a command |
+| the loop bench's probe sources kept AC 0 | an `alterparam` of a parameter used inside a subcircuit's source did not reach it after `reset` | the probes are given their AC value by `alter` after `reset` |
+| the offset read exactly 0 pA in all 30 mismatch samples | `.meas` results keep about seven digits: 1 uV at VCM, 0.4 pA of input | samples taken from the trace at full precision by alcitrim.readout (offset, linearity, over-range and strobe-kick benches) |
+| a trim decision stopped with 'timestep too small' at STROBE's rise (trip search at VREFC = 1.625 V, tt) | a decision near the trip: stiff latch regeneration, numerical | second-order gear and trtol = 1 in the trim decks: the same decision completes in 18 s |
+| the noise post script first grouped all ladder noise under diff_amp and missed the MOS channel noise | the ladder's instance is XR, not a name with 'lad'; the compiled MOS models name their noise parts _idid, _igig, ... without spaces | blocks by instance name; every part line of a device summed; the parts must add up to ngspice's total within 5 % or the script fails |
