@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/alcitrim.toml
 
-.PHONY: test pytest signoff demo cases clean
+.PHONY: test pytest signoff demo cases results clean
 
 test: pytest signoff
 
@@ -24,3 +24,6 @@ cases:
 
 clean:
 	rm -rf build
+
+results:
+	$(PYTHON) -m alcitrim.results_doc

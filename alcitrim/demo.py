@@ -9,7 +9,7 @@ import sys
 
 def main() -> int:
     text = sys.stdin.read()
-    match = re.search(r"^trim (\S+): (.*)$", text, re.M)
+    match = re.search(r"^trim (.+?): (.*)$", text, re.M)
     if not match:
         sys.stdout.write(text)
         print("demo: no line from the trim bench", file=sys.stderr)

@@ -11,7 +11,7 @@
 *     SB = !STROBE and CK = !SB), precharged while STROBE is low, no static current;
 *     (3) inverters and a NOR SR latch holding COMP.
 * First-cut figures (ngspice-45, 2026-12-19):
-*   benches/comparator.sp run from /work/scratch/cmpbias with each corner header
+*   benches/comparator.sp run in plain ngspice with each corner's model lines
 *   (`ngspice -b bench_<corner>.sp`; ideal 2 uA sink on IB, 20 fF on COMP):
 *     trip at INN 1.65 V and 2.15 V, nominal devices: within +-0.006 mV (bisection step
 *     0.0024 mV) at tt, slow and fast; shift <= 0.012 mV; resolution 0.02 mV (smallest tested)

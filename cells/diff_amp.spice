@@ -11,8 +11,9 @@
 * Stage 2: NMOS common source. Miller Cc with an rppd nulling resistor Rz.
 * Currents: 2 uA (IB) + 20 uA (tail) + 30 uA (stage 2) = 52 uA.
 *
-* First-cut figures: run_all.sh in the diff_core scratch folder (ngspice-45, corner headers
-* tt / slow / fast of the scratch folder, ideal 2 uA from IB), 2026-12-19:
+* First-cut figures: block unit tests of the first cut, decks not kept in the project
+* (ngspice-45, corner model lines,
+* tt / slow / fast, ideal 2 uA from IB), 2026-12-19:
 *   ol.sp, open loop, load 6 pF + 1.2 MOhm to VCM:          tt      slow    fast
 *     A0 [dB], OUT at VCM                                    100.8   101.5   99.3
 *     A0 [dB], worst over OUT = 0.3 .. VDD-0.3 V             92.7    93.7    90.7

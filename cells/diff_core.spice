@@ -13,8 +13,9 @@
 * X is the virtual ground (diff_amp INN). trim_ladder's A end (its switches) sits on X, its B
 * end on OUT. The loop bench breaks the loop at XA's output in its own copy of this cell.
 *
-* First-cut figures: run_all.sh in the diff_core scratch folder (ngspice-45, corner headers
-* of the scratch folder, ideal V1, ideal 2 uA from IB, 5 pF on OUT, code 31, SRCH = 0),
+* First-cut figures: block unit tests of the first cut, decks not kept in the project
+* (ngspice-45, corner model lines,
+* ideal V1, ideal 2 uA from IB, 5 pF on OUT, code 31, SRCH = 0),
 * 2026-12-19:
 *   tran.sp, 100 us frames, V1 ramps -1 V in 50 us (200 nA into 10 pF), back in 10 ns:
 *                                                  tt        slow      fast

@@ -3,7 +3,8 @@
 * Two HV inverters on VDDL. The first takes the VDD-level gate: the HV oxide stands 3.6 V, and
 * with A at VDD its PMOS sees a gate above its VDDL source, so it is off and no current flows.
 * Ports: VDDL VSS A Y.
-* First-cut figures (ngspice-45, /work/scratch/cmpbias/ls_<corner>.sp, 2026-12-19;
+* First-cut figures (ngspice-45, level-shifter unit tests (decks not kept in the project),
+* 2026-12-19;
 * 10 ns input edges, 20 fF on Y; delay input at VDD/2 to output at VDDL/2):
 *   tt: rise -1.4 ns (the first inverter trips at about 0.5 V, before A reaches VDD/2),
 *       fall 5.1 ns; slow (ss, 3.0 V, 1.08 V, 0 C): -0.2 / 5.9 ns; fast: -1.9 / 4.5 ns.

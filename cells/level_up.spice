@@ -4,7 +4,8 @@
 * cross-coupled HV PMOS pair at VDD; an inverter at VDD buffers each side.
 * Ports: VDDL VDD VSS A Y YB.
 * No static current path: in either state each branch has one device off.
-* First-cut figures (ngspice-45, /work/scratch/cmpbias/ls_<corner>.sp, 2026-12-19;
+* First-cut figures (ngspice-45, level-shifter unit tests (decks not kept in the project),
+* 2026-12-19;
 * 10 ns input edges, 50 fF on Y and YB; delay input at VDDL/2 to output at VDD/2):
 *   tt   (3.3 V, 1.2 V, 27 C):  Y rise 2.6 ns, Y fall 4.2 ns, YB 3.3 / 3.6 ns
 *   slow (ss, 3.0 V, 1.08 V, 0 C): Y rise 3.9 ns, Y fall 6.1 ns, YB 4.7 / 5.3 ns
