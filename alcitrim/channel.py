@@ -137,6 +137,25 @@ class Channel:
         raise ChannelError(f"{name}: COMP at {value:.3f} V is no logic level "
                            f"(VDDL {vddl} V): undecided")
 
+    def decision_noise(self, vdd: float, vddl: float) -> float:
+        """Input-referred noise of a comparator decision, in V rms: .noise in the integrate
+        phase at zero input (the noise bench's noiseless DC path across C1), output at the
+        comparator preamplifier's differential output, input VREFC, 1 Hz..10 MHz. It holds
+        OUT's noise and the preamplifier's own, band-limited by the preamplifier; the latch's
+        own noise, divided by the preamplifier's gain, is left out."""
+        params = dict(vdd=vdd, vddl=vddl, code=31, srch=1, vrefc=1.65, strobe=0, rstdc=0,
+                      ramp=0)
+        control = "\n".join([
+            "alter vvrefc ac 1",
+            "op",
+            "noise v(xdut.xcmp.op,xdut.xcmp.om) vvrefc dec 20 1 10meg",
+            "setplot noise2",
+            'echo "decision_noise_v $&inoise_total"',
+        ])
+        text = self.run("decision_noise", params, "dc 0", control,
+                        extra="rdcpath in xdut.v1 20g noisy=0")
+        return _tagged(text, "decision_noise_v", "decision_noise")
+
     def readings(self, name: str, vdd: float, vddl: float, code: int, srch: int,
                  steps_na: List[float], frames_each: int = 2) -> List[readout.Frame]:
         """Normal mode (STROBE low): each current of steps_na for frames_each frames,

@@ -10,11 +10,17 @@ the channel in ngspice, then reads the trimmed channel at 100 nA at the corner's
   reading_<I>_uv, gain_<I>_mohm, err_<I>_pct   the trimmed channel at 10 pA .. 200 nA
                 (each current for two frames, the second read; err against 2.4 MOhm x I)
 Exits non-zero when a simulation fails or the search cannot finish.
+
+With --decision-noise (bench trim_noise, design review DR3) every comparator decision of the
+search sees its own noise: a Gaussian draw, seeded (SIGNOFF_SEED, else 1), with the rms that
+the channel's .noise gives at the comparator (Channel.decision_noise), added to VREFC for that
+decision. It prints decision_noise_uv beside the figures above.
 """
 
 from __future__ import annotations
 
 import os
+import random
 import sys
 
 from . import trim
@@ -26,21 +32,32 @@ TARGET = 2.4e6
 READ_NA = [0.01, 0.1, 1.0, 10.0, 100.0, 200.0]
 
 
-def main() -> int:
+def main(argv: list) -> int:
+    if argv not in ([], ["--decision-noise"]):
+        print("usage: python3 -m alcitrim.trim_bench [--decision-noise]", file=sys.stderr)
+        return 2
     channel = Channel.from_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddl = float(os.environ["SIGNOFF_VDDL"])
     log = trim.TrimLog()
+    sigma = 0.0
+    draws = random.Random(int(os.environ.get("SIGNOFF_SEED") or 1))
+
+    def noisy(vrefc: float) -> float:
+        return vrefc + draws.gauss(0.0, sigma) if sigma else vrefc
 
     def decide_trip(vrefc: float) -> int:
-        return channel.decide("trip", TRIM_VDD, TRIM_VDDL, code=31, srch=1, vrefc=vrefc,
-                              isen_na=0.0)
+        return channel.decide("trip", TRIM_VDD, TRIM_VDDL, code=31, srch=1,
+                              vrefc=noisy(vrefc), isen_na=0.0)
 
     def decide_code(code: int, vrefc: float) -> int:
         return channel.decide(f"sar{code}", TRIM_VDD, TRIM_VDDL, code=code, srch=1,
-                              vrefc=vrefc, isen_na=200.0)
+                              vrefc=noisy(vrefc), isen_na=200.0)
 
     try:
+        if argv:
+            sigma = channel.decision_noise(TRIM_VDD, TRIM_VDDL)
+            print(f"decision_noise_uv = {sigma * 1e6:.3f}")
         trim.trim(decide_trip, decide_code, log)
         frames = channel.readings("read", vdd, vddl, log.code, 0, READ_NA)
     except (ChannelError, ReadoutError, trim.TrimError) as err:
@@ -65,4 +82,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -14,7 +14,9 @@ VST ST 0 PULSE(0 {vdd} 0.5u 10n 10n 1u 60u)
 IB IBN 0 2u
 X1 VDD 0 INP INN ST COMP IBN comparator
 CL COMP 0 20f
-.option method=gear reltol=1e-4 noinit
+* second-order gear and trtol = 1 carry the solver through STROBE's edges, where two of 30
+* mismatch samples stopped with "timestep too small" under the default settings (numerical)
+.option method=gear reltol=1e-4 noinit maxord=2 trtol=1
 .control
 set num_threads=1
 * ---- bisection of INP - INN for COMP's trip at INN = 1.65 V and 2.15 V ----

@@ -54,8 +54,8 @@ docs/results.md holds the table of that run.
 | trimmed on-chip, model agreement, mismatch gain, drift | | | | not built yet (signoff/pending) |
 
 Own rows (not locked): ladder steps 0.902..1.092 units (0.9..1.1), half unit 0.451..0.542
-units; comparator trip shift from VCM to VCM + 0.5 V under 0.013 mV (0.3 mV; nominal devices
-only, mismatch pending); OUT 35 us after the reset edge at 250 nA within 0.03 uV of its level
+units; comparator trip shift from VCM to VCM + 0.5 V within -0.020..0.012 mV and offset within
+-2.6..3.5 mV over 30 mismatch samples at tt (0.3 mV, 15 mV); OUT 35 us after the reset edge at 250 nA within 0.03 uV of its level
 (0.1 mV); the first 100 nA frame after 1 uA of over-range within 4e-6 % (0.1 %); STROBE's kick
 on the reading under 0.004 uV (5 uV); every bias output 1.51..2.40 uA at 100 us (2 uA +- 30 %)
 and back within 0.23 us of a release from its zero-current state (20 us). Input-referred noise
@@ -66,10 +66,19 @@ to 327 mV; the range is 200 nA.
 What is not met or not built yet is listed, with its reason, in signoff/pending, which CI
 prints.
 
+![OUT and RST over six frames at tt](docs/frames_tt.png)
+
+![trimmed gain error from 10 pA to 200 nA at the three corners](docs/gain_error.png)
+
+The plots are drawn by `python3 -m alcitrim.plots` from the same run (linearity bench at tt;
+trim bench at tt, slow and fast).
+
 ## Commands
 
     make test     # python tests (pytest), then signoff run signoff/alcitrim.toml
     make demo     # the production trim at typical, then the channel read at 10 pA .. 200 nA
+    make results  # docs/results.md from the last sign-off run (python3 -m alcitrim.plots
+                  # redraws the PNG plots; it needs matplotlib)
 
 `make demo` runs `signoff sim signoff/alcitrim.toml trim --corner tt` and prints, for each
 current, the reading, the gain and its error against 2.4 MOhm x I.

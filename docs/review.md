@@ -14,7 +14,7 @@ named), schematic netlists.
 |---|---|---|
 | DR1 strobe kick in the integrate sample | STROBE only in trim, 88..89 us (benches/frame.spice, the trim bench); offset, linearity, idd, noise and over-range benches run in normal mode (STROBE held low); own bench strobe_kick, row strobe_kick (<= 5 uV, reading with STROBE running against without) | covered: 0.0037 uV at worst (fast) |
 | DR2 the search truncates | trim_ladder's half-unit segment under SEARCH; own bench ladder (span, every one of the 63 code steps, the half unit), rows ladder_step_min, ladder_step_max, ladder_half_unit; trim bench's gain_mohm at every corner (locked row gain_trimmed) | covered: steps 0.902..1.092 units, half unit 0.451..0.542; trimmed gain 2.397..2.408 MOhm |
-| DR3 comparator decision noise and level dependence | comparator preamp band-limited, cascoded tail; own bench comparator, rows comparator_trip_shift (<= 0.3 mV from VCM to VCM+0.5 V), comparator_resolution; trip bisected over VCM +- 0.1 V to 0.5 mV in alcitrim.trim. Not yet: the shift under mismatch (samples) and the trim run with trrandom decision noise for the datasheet | open: mismatch and noise runs listed in signoff/pending |
+| DR3 comparator decision noise and level dependence | comparator preamp band-limited (34.7 kHz at tt, 42.1 kHz at fast in its unit test), cascoded tail; own bench comparator: rows comparator_trip_shift (nominal, every corner), comparator_trip_shift_mismatch and comparator_offset_mismatch (30 mismatch samples at tt, every sample <= 0.3 mV and <= 15 mV), comparator_resolution; trip bisected over VCM +- 0.1 V to 0.5 mV in alcitrim.trim; own bench trim_noise, row gain_trimmed_decision_noise: the whole trim at tt with every decision drawing its own noise (seeded Gaussian on VREFC, rms from .noise of the channel at the comparator's preamplifier output, referred to VREFC) | covered: see the results table of README; the model's decision-noise draws wait for the model |
 | DR4 the differentiator's feedback factor | loop bench (alcitrim.loop_bench): each loop broken at its amplifier's output by a Tian probe, every other block in place, both phases, codes 0, 32 and 63, the integrate case with the noiseless DC path; locked rows phase_margin_integrator and phase_margin_differentiator | covered: 91.7 deg (integrator), 72.6 deg (differentiator, code 0, reset, fast) |
 | DR5 noise budget at mixed conditions | noise bench at every corner (fast = 70 C) prints each contributor (noise_<block>_pa) and R's share against 4kTR (r_4ktr_pa); locked rows noise, noise_stretch | covered: 9.30 pA at fast (stretch 15 pA met); ladder 6.60 pA against 4kTR's 6.59 pA |
 | DR6 VCM noise enters as electrode current | noise bench prints in_vcm10_pa, the input-referred figure for 10 nV/rtHz on VCM; the datasheet (not built yet) states the VCM pin limit | covered: 3.6 pA at every corner; the datasheet waits |
