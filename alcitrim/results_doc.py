@@ -1,6 +1,7 @@
 """Writes docs/results.md from a finished sign-off run (`make test`, or
 `signoff run signoff/alcitrim.toml`): signoff's own table of the rows, then every figure that
-each bench printed, by corner (mismatch samples as their least and greatest).
+each bench printed, by corner (the nominal run, then mismatch samples as their least and
+greatest).
 
     python3 -m alcitrim.results_doc [RUN_FOLDER] [OUTPUT]
 
@@ -23,13 +24,14 @@ CORNERS = ("tt", "slow", "fast")
 
 
 def bench_figures(folder: str) -> Dict[str, Dict[str, List[float]]]:
-    """figure -> corner -> values (one a run; several for mismatch samples)."""
+    """figure -> corner -> values: 'tt' for the nominal run, 'tt samples' for mismatch
+    samples."""
     table: Dict[str, Dict[str, List[float]]] = defaultdict(lambda: defaultdict(list))
     for run in sorted(os.listdir(folder)):
         path = os.path.join(folder, run)
         if not os.path.isdir(path):
             continue
-        corner = run.split("_")[0]
+        corner = run.split("_")[0] + (" samples" if "_sample_" in run else "")
         for log in LOGS:
             name = os.path.join(path, log)
             if not os.path.isfile(name):
@@ -45,12 +47,12 @@ def bench_figures(folder: str) -> Dict[str, Dict[str, List[float]]]:
     return table
 
 
-def cell(values: List[float]) -> str:
-    if not values:
-        return ""
-    if len(values) == 1:
-        return f"{values[0]:.6g}"
-    return f"{min(values):.6g} .. {max(values):.6g} ({len(values)} samples)"
+def cell(values: List[float], samples: List[float]) -> str:
+    text = "; ".join(f"{v:.6g}" for v in values)
+    if samples:
+        spread = f"{min(samples):.6g} .. {max(samples):.6g} over {len(samples)} samples"
+        text = f"{text}; {spread}" if text else spread
+    return text
 
 
 def main(argv: List[str]) -> int:
@@ -88,8 +90,9 @@ def main(argv: List[str]) -> int:
             return 1
         lines += ["", f"### {bench}", "", "| figure | tt | slow | fast |", "|---|---|---|---|"]
         for name in figures:
-            lines.append(f"| {name} | " + " | ".join(cell(figures[name].get(c, []))
-                                                      for c in CORNERS) + " |")
+            lines.append(f"| {name} | " + " | ".join(
+                cell(figures[name].get(c, []), figures[name].get(c + " samples", []))
+                for c in CORNERS) + " |")
     with open(output, "w", encoding="utf-8") as handle:
         handle.write("\n".join(lines) + "\n")
     return 0

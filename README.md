@@ -35,7 +35,8 @@ trim procedure, the loop-gain bench, and the scripts that read samples out of ng
 ## Results
 
 First cut, schematic netlists (no layout yet), from `signoff run signoff/alcitrim.toml` (the
-sign-off step of `make test`; 8 min 46 s on 8 cores) on 2026-12-19 at the three corners of
+sign-off step of `make test`, run by `.ci/run` on a clean clone with an empty HOME; 12 min
+34 s on 8 cores) on 2026-12-19 at the three corners of
 the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, R and C wcs), fast (ff, 3.6 V,
 70 C, R and C bcs). The trim row runs at 27 C at every corner. The
 whole table, with every figure the benches print, is in build/signoff/alcitrim/ after a run;
@@ -45,13 +46,14 @@ docs/results.md holds the table of that run.
 |---|---|---|---|---|
 | gain after the trim search, 27 C (2.4 MOhm +- 2 %) | 2.4073 (code 31) | 2.3972 (code 19) | 2.4076 (code 45) | met |
 | input-referred noise, 1 Hz..10 kHz (<= 25 pA; stretch 15) | 8.59 pA | 8.20 pA | 9.30 pA | met, stretch met |
-| zero-input offset, untrimmed, 3 sigma of 30 mismatch samples (+-20 pA) | -0.026 pA (3 sigma) | | | met (samples at tt) |
+| zero-input offset, untrimmed, 3 sigma of 30 mismatch samples at tt (+-20 pA); nominal at each corner (own row) | -0.026 pA (3 sigma); -0.008 pA | -0.002 pA | +0.223 pA | met |
 | nonlinearity, 100 pA..200 nA (<= 0.3 % FS) | 0.0042 % | 0.0025 % | 0.0117 % | met |
 | phase margin, integrator (>= 50 deg) | 92.3 | 92.6 | 91.7 | met |
 | phase margin, differentiator, codes 0/32/63, both phases (>= 50 deg) | 74.2 | 75.6 | 72.6 | met |
 | bias start-up after a 10 us ramp (<= 20 us) | 7.3 us | 7.9 us | 7.1 us | met |
 | supply current, VDD + VDDL over a frame (<= 300 uA, tt) | 121 uA | | | met |
 | trimmed on-chip, model agreement, mismatch gain, drift | | | | not built yet (signoff/pending) |
+| own: gain after the trim with decision noise (1.24 mV rms per decision, from .noise) | 2.3883 (code 30) | | | met |
 
 Own rows (not locked): ladder steps 0.902..1.092 units (0.9..1.1), half unit 0.451..0.542
 units; comparator trip shift from VCM to VCM + 0.5 V within -0.020..0.012 mV and offset within

@@ -20,7 +20,6 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | mean current of VDD and VDDL together over a whole reset and integrate frame, from a transient | at most 300 | 121.14 | uA | tt | 121.14 | 121.14 | met on the schematic |
 | gain change over 0 to 70 C after a single trim at 27 C, from the real-number model | at most 1.5 |  | % |  |  |  | not measured (stretch) |
 | input-referred noise, 1 Hz to 10 kHz, 100 pF electrode, from .noise | at most 15 | 9.2951 | pA rms | fast | 8.1991 | 9.2951 | met on the schematic (stretch) |
-| gain after the production trim search at typical, 27 C | at least 2.352, at most 2.448 | 2.4073 | MOhm | tt temp=27 | 2.4073 | 2.4073 | met on the schematic |
 | every bias output at 100 us after the supply ramp is at least 2 uA - 30 % (issue 4, case 1: no dead bias) | at least 1.4 | 1.5058 | uA | slow | 1.5058 | 2.3831 | met on the schematic |
 | every bias output at 100 us after the supply ramp is at most 2 uA + 30 % | at most 2.6 | 2.3996 | uA | fast | 1.5164 | 2.3996 | met on the schematic |
 | smallest of the 63 code steps of the trim ladder, in units of 9.524 kOhm (design review DR2) | at least 0.9 | 0.90229 | units | fast | 0.90229 | 1.0899 | met |
@@ -28,11 +27,15 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | the half-unit segment that SEARCH shorts, at code 31 (design review DR2) | at least 0.45, at most 0.55 | 0.45073 | units | fast | 0.45073 | 0.54181 | met |
 | comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V (design review DR3) | at least -0.3, at most 0.3 | -0.012207 | mV | tt | -0.012207 | 0 | met on the schematic |
 | smallest overdrive decided correctly, against the trip search's 0.5 mV (design review DR3) | at most 0.5 | 0.02 | mV | tt | 0.02 | 0.02 | met on the schematic |
-| STROBE's rise to COMP settled at 10 mV overdrive (architecture, section 4: within 0.5 us) | at most 500 | 1.1065 | ns | slow | 0.8641 | 1.1065 | met on the schematic |
+| STROBE's rise to COMP settled at 10 mV overdrive (architecture, section 4: within 0.5 us) | at most 500 | 1.1066 | ns | slow | 0.86396 | 1.1066 | met on the schematic |
 | OUT within 0.1 mV of its level 35 us after the reset edge at 250 nA (design review DR10) | at most 100 | 0.025992 | uV | slow | 0.002216 | 0.025992 | met on the schematic |
 | the first 100 nA frame after 1 uA of over-range reads within 0.1 % of 100 nA before it (design review DR7) | at least -0.1, at most 0.1 | 3.2367e-06 | % | slow | -5.3064e-07 | 3.2367e-06 | met on the schematic |
 | the reading with STROBE running as in trim against the reading without it (design review DR1) | at most 5 | 0.003679 | uV | fast | 2.1423e-05 | 0.003679 | met on the schematic |
 | the bias leaves its zero-current state: every output back within 5 % of its running value 20 us after a clamp of the core's gate line to VSS is released (architecture, section 4: no zero-current state) | at most 20 | 0.232 | us | slow | 0.199 | 0.232 | met on the schematic |
+| zero-input offset of the reading, untrimmed, nominal devices, at every corner (the locked row offset draws its mismatch samples at typical) | at least -20, at most 20 | 0.22261 | pA | fast | -0.00839 | 0.22261 | met on the schematic |
+| comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V in every one of 30 mismatch samples (design review DR3) | at least -0.3, at most 0.3 | -0.01954 | mV | tt sample 6 | -0.01954 | 0.012207 | met on the schematic |
+| comparator offset at VCM at most 15 mV in every one of 30 mismatch samples (architecture, section 4) | at least -15, at most 15 | 3.5046 | mV | tt sample 28 | -2.5842 | 3.5046 | met on the schematic |
+| gain after the trim search when every comparator decision sees its own noise (a seeded Gaussian on VREFC, rms from .noise at the comparator) | at least 2.352, at most 2.448 | 2.3883 | MOhm | tt temp=27 | 2.3883 | 2.3883 | met on the schematic |
 
 ## Every figure the benches printed
 
@@ -40,12 +43,12 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| trip_vcm_mv | 0.00610353 | 0.00610353 | 0.00610353 |
-| trip_vcm05_mv | -0.00610353 | 0.00610353 | 0.00610353 |
-| trip_shift_mv | -0.0122071 | 0 | 0 |
-| resolution_mv | 0.02 | 0.02 | 0.02 |
-| t_decide_ns | 0.912601 | 1.10651 | 0.864098 |
-| i_cmp_ua | 9.97835 | 9.95537 | 10.008 |
+| trip_vcm_mv | 0.00610353; -2.58423 .. 3.50464 over 30 samples | 0.00610353 | 0.00610353 |
+| trip_vcm05_mv | -0.00610353; -2.58423 .. 3.51441 over 30 samples | 0.00610353 | 0.00610353 |
+| trip_shift_mv | -0.0122071; -0.01954 .. 0.012207 over 30 samples | 0 | 0 |
+| resolution_mv | 0.02; 0.02 .. 0.02 over 30 samples | 0.02 | 0.02 |
+| t_decide_ns | 0.912812; 0.877101 .. 0.947481 over 30 samples | 1.10661 | 0.86396 |
+| i_cmp_ua | 9.97826; 9.7536 .. 10.1793 over 30 samples | 9.95531 | 10.0078 |
 
 ### idd
 
@@ -122,8 +125,8 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| offset_pa | -0.01558 .. 0.01017 (30 samples) |  |  |
-| gain_100n_mohm | 2.408 .. 2.41176 (30 samples) |  |  |
+| offset_pa | -0.00839; -0.01558 .. 0.01017 over 30 samples | -0.00237 | 0.22261 |
+| gain_100n_mohm | 2.40728; 2.408 .. 2.41176 over 30 samples | 2.63624 | 2.18477 |
 
 ### overrange
 
@@ -178,3 +181,31 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | reading_200000p_uv | 481395 | 479396 | 481390 |
 | gain_200000p_mohm | 2.40698 | 2.39698 | 2.40695 |
 | err_200000p_pct | 0.291 | -0.126 | 0.29 |
+
+### trim_noise
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| decision_noise_uv | 1235.34 |  |  |
+| gain_mohm | 2.38828 |  |  |
+| code | 30 |  |  |
+| trip_mv | -0.586 |  |  |
+| decisions | 15 |  |  |
+| reading_10p_uv | 23.867 |  |  |
+| gain_10p_mohm | 2.38674 |  |  |
+| err_10p_pct | -0.552 |  |  |
+| reading_100p_uv | 238.818 |  |  |
+| gain_100p_mohm | 2.38818 |  |  |
+| err_100p_pct | -0.493 |  |  |
+| reading_1000p_uv | 2388.36 |  |  |
+| gain_1000p_mohm | 2.38836 |  |  |
+| err_1000p_pct | -0.485 |  |  |
+| reading_10000p_uv | 23883.7 |  |  |
+| gain_10000p_mohm | 2.38837 |  |  |
+| err_10000p_pct | -0.484 |  |  |
+| reading_100000p_uv | 238828 |  |  |
+| gain_100000p_mohm | 2.38828 |  |  |
+| err_100000p_pct | -0.488 |  |  |
+| reading_200000p_uv | 477596 |  |  |
+| gain_200000p_mohm | 2.38798 |  |  |
+| err_200000p_pct | -0.501 |  |  |
