@@ -5,7 +5,8 @@ comment line first saying that it was generated here. The answers are known by c
 - steps.dat: OUT sits at VCM + 1 mV in reset and settles, with a 1.2 us time constant, to
   VCM + 1 mV + 2.4 MOhm x I in integrate; I is 0, 10, 100, 200 nA for two frames each.
 - ramp.dat: V1 of the integrator, held at VCM in reset and ramping down by I/C1 (C1 = 10 pF,
-  I = 150 nA) in integrate: reading -150 nA x 49.5 us / 10 pF = -0.7425 V.
+  I = 150 nA) from 50 us: sampled 0.5 us before each RST edge's midpoint (49.505 and
+  99.495 us), the reading is -150 nA x 49.495 us / 10 pF = -0.742425 V.
 - garbled copies of steps.dat: cut.dat (last row cut short), text.dat (a field that is not a
   number), nan.dat (a NaN), noedge.dat (RST stuck low through a frame: a missing edge).
 """
