@@ -50,6 +50,7 @@ class Channel:
     netlist: str
     workdir: str
     runs: int = 0
+    vcm: float = 1.65
 
     @classmethod
     def from_environment(cls) -> "Channel":
@@ -63,10 +64,13 @@ class Channel:
             if not os.path.isfile(path):
                 raise ChannelError(f"{path} does not exist")
         write_spiceinit(workdir)
-        return cls(header, netlist, workdir)
+        # an own row's `at = {vcm = ...}` reaches a command bench as SIGNOFF_VCM
+        vcm = float(os.environ.get("SIGNOFF_VCM", "1.65"))
+        return cls(header, netlist, workdir, vcm=vcm)
 
     def _deck(self, name: str, params: Dict[str, float], isen_na: str, control: str,
               extra: str = "") -> str:
+        params = {"vcm": self.vcm, **params}
         lines = [
             f"alcitrim {name}",
             f".include {self.header}",

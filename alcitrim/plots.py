@@ -1,10 +1,10 @@
-"""Draws the PNG plots in docs/ from a finished sign-off run (needs matplotlib):
+"""Draws the PNG plots in doc/ from a finished sign-off run (needs matplotlib):
 
     python3 -m alcitrim.plots [RUN_FOLDER]
 
-- docs/frames_tt.png: OUT and RST over the linearity bench's 50, 100 and 150 nA frames at tt
+- doc/frames_tt.png: OUT and RST over the linearity bench's 50, 100 and 150 nA frames at tt
   (six frames, 600..1200 us of that bench).
-- docs/gain_error.png: the trimmed gain's error against 2.4 MOhm x I from 10 pA to 200 nA,
+- doc/gain_error.png: the trimmed gain's error against 2.4 MOhm x I from 10 pA to 200 nA,
   from the trim bench at tt, slow and fast.
 Each PNG carries, in its Description field, the run and the script that made it.
 """

@@ -1,11 +1,11 @@
-"""Writes docs/results.md from a finished sign-off run (`make test`, or
+"""Writes doc/results.md from a finished sign-off run (`make test`, or
 `signoff run signoff/alcitrim.toml`): signoff's own table of the rows, then every figure that
 each bench printed, by corner (the nominal run, then mismatch samples as their least and
 greatest).
 
     python3 -m alcitrim.results_doc [RUN_FOLDER] [OUTPUT]
 
-RUN_FOLDER defaults to build/signoff/alcitrim, OUTPUT to docs/results.md. A bench folder whose
+RUN_FOLDER defaults to build/signoff/alcitrim, OUTPUT to doc/results.md. A bench folder whose
 logs hold no figure, or a run with no table, is an error: nothing is written then.
 """
 

@@ -9,7 +9,7 @@
 * it is held low (design review DR1). Logic pins swing 0..VDDL (design review DR8).
 vvdd  vdd  0 dc {vdd} PWL(0 {vdd*(1-ramp)} 10u {vdd})
 vvddl vddl 0 dc {vddl} PWL(0 {vddl*(1-ramp)} 10u {vddl})
-vvcm  vcm  0 1.65
+vvcm  vcm  0 {vcm}
 vrst  rst  0 dc {vddl*rstdc} PULSE({vddl} 0 50u 10n 10n 49.98u 100u)
 vstb  stb  0 dc 0 PULSE(0 {vddl*strobe} 88u 10n 10n 0.98u 100u)
 vt0   t0   0 {vddl*(code-2*floor(code/2))}

@@ -5,7 +5,7 @@ alcitrim idd bench: supply current over a whole frame, from a transient
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice
-.param code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
+.param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
 viset iset 0 200
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ alcitrim linearity bench: readings from 100 pA to 200 nA, code 31, normal mode
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice
-.param code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
+.param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
 viset iset 0 PWL(0 0.1 199.99u 0.1 200u 1 399.99u 1 400u 10 599.99u 10 600u 50 799.99u 50
 + 800u 100 999.99u 100 1000u 150 1199.99u 150 1200u 200 1400u 200)
 .control

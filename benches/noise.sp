@@ -7,7 +7,7 @@ alcitrim noise bench: input-referred noise, 1 Hz..10 kHz, 100 pF electrode, from
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice
-.param code=31 srch=0 vrefc=1.65 strobe=0 rstdc=0 ramp=0
+.param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=0 ramp=0
 viset iset 0 dc 0 ac 1
 rdcpath in xdut.v1 20g noisy=0
 .control

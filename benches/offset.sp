@@ -6,7 +6,7 @@ alcitrim offset bench: zero-input offset of the reading, untrimmed, code 31, nor
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice
-.param code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
+.param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
 * node tolerance well below the microvolts of the reading (20 pA is 48 uV)
 .option vntol=1e-9
 viset iset 0 PWL(0 0 299.99u 0 300u 100 500u 100)

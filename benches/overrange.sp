@@ -6,7 +6,7 @@ alcitrim overrange bench: recovery at 250 nA and over-range at 300 nA and 1 uA
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice
-.param code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
+.param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
 * node tolerance well below the 0.1 mV of the recovery row
 .option vntol=1e-9
 viset iset 0 PWL(0 100 199.99u 100 200u 250 399.99u 250 400u 300 599.99u 300 600u 1000

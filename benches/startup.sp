@@ -9,7 +9,7 @@ alcitrim startup bench: the bias after a 10 us supply ramp, and out of its zero-
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice
-.param code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=1
+.param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=1
 viset iset 0 0
 * the clamp: closed (1 Ohm) from 100 to 120 us, open (1e15 Ohm, 2 fA) otherwise
 vclamp clamp 0 PWL(0 0 100u 0 100.01u 1 120u 1 120.01u 0)

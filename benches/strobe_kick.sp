@@ -6,7 +6,7 @@ alcitrim strobe_kick bench: the comparator's clock against the integrate sample 
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice
-.param code=31 srch=0 vrefc=1.86 strobe=0 rstdc=1 ramp=0
+.param vcm=1.65 code=31 srch=0 vrefc=1.86 strobe=0 rstdc=1 ramp=0
 * node tolerance well below the 5 uV of the row; the trim decks' integration settings, which
 * carry the solver through STROBE's edges
 .option vntol=1e-9 maxord=2 trtol=1

@@ -20,7 +20,7 @@
 * Inverters at VDD make the complements; the PMOS gates swing only up to VPG (see below).
 *
 * First-cut figures: benches/ladder.sp behind each corner's model lines
-* (ngspice-45), 2026-12-19; code steps also in docs/results.md:
+* (ngspice-45), 2026-12-19; code steps also in doc/results.md:
 *                                      tt           slow         fast
 *   r_min_mohm (code 0)                0.9088       0.9957       0.8248
 *   r_max_mohm (code 63)               1.5069       1.6497       1.3677

@@ -40,7 +40,7 @@ sign-off step of `make test`, run by `.ci/run` on a clean clone with an empty HO
 the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, R and C wcs), fast (ff, 3.6 V,
 70 C, R and C bcs). The trim row runs at 27 C at every corner. The
 whole table, with every figure the benches print, is in build/signoff/alcitrim/ after a run;
-docs/results.md holds the table of that run.
+doc/results.md holds the table of that run.
 
 | row (limit) | tt | slow | fast | status |
 |---|---|---|---|---|
@@ -68,9 +68,9 @@ to 327 mV; the range is 200 nA.
 What is not met or not built yet is listed, with its reason, in signoff/pending, which CI
 prints.
 
-![OUT and RST over six frames at tt](docs/frames_tt.png)
+![OUT and RST over six frames at tt](doc/frames_tt.png)
 
-![trimmed gain error from 10 pA to 200 nA at the three corners](docs/gain_error.png)
+![trimmed gain error from 10 pA to 200 nA at the three corners](doc/gain_error.png)
 
 The plots are drawn by `python3 -m alcitrim.plots` from the same run (linearity bench at tt;
 trim bench at tt, slow and fast).
@@ -79,7 +79,7 @@ trim bench at tt, slow and fast).
 
     make test     # python tests (pytest), then signoff run signoff/alcitrim.toml
     make demo     # the production trim at typical, then the channel read at 10 pA .. 200 nA
-    make results  # docs/results.md from the last sign-off run (python3 -m alcitrim.plots
+    make results  # doc/results.md from the last sign-off run (python3 -m alcitrim.plots
                   # redraws the PNG plots; it needs matplotlib)
 
 `make demo` runs `signoff sim signoff/alcitrim.toml trim --corner tt` and prints, for each
@@ -98,4 +98,4 @@ current, the reading, the gain and its error against 2.4 MOhm x I.
 cells/ (one block a file), benches/ (decks, the sensor model and the frame harness),
 alcitrim/ (python: readout, trim procedure, command benches and post scripts), signoff/
 (alcitrim.toml, the locked alcitrim.limits.toml, pending), tests/ (pytest, cases/, faults/),
-docs/ (review.md, design-failures.md, results.md), Makefile, .ci/run.
+doc/ (review.md, design-failures.md, results.md), Makefile, .ci/run.

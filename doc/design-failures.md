@@ -54,4 +54,4 @@ corner named, "bench" a deck or command of signoff/alcitrim.toml run with
 | the noise post script first grouped all ladder noise under diff_amp and missed the MOS channel noise | the ladder's instance is XR, not a name with 'lad'; the compiled MOS models name their noise parts _idid, _igig, ... without spaces | blocks by instance name; every part line of a device summed; the parts must add up to ngspice's total within 5 % or the script fails |
 | 2 of 30 mismatch samples of the comparator bench stopped with 'timestep too small' at a STROBE edge (the bench's hold transient, tt) | stiff latch regeneration, numerical, as in the trim decks | the same second-order gear and trtol = 1 in the comparator bench: all 30 samples complete (`signoff sim signoff/alcitrim.toml comparator --corner tt --samples 30`) |
 | the decision-noise run of the trim_noise bench stopped: "noise input source vvrefc has no AC value" | .noise needs an AC value on its input source | `alter vvrefc ac 1` before the analysis: 1.24 mV rms per decision at tt |
-| docs/results.md counted the nominal offset run among the 30 mismatch samples ("31 samples") | the generator took every run folder whose name starts with the corner's | runs named `<corner>_sample_<n>` are shown apart from the nominal run |
+| doc/results.md counted the nominal offset run among the 30 mismatch samples ("31 samples") | the generator took every run folder whose name starts with the corner's | runs named `<corner>_sample_<n>` are shown apart from the nominal run |
