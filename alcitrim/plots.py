@@ -82,8 +82,8 @@ def gain_plot(run: str, out: str) -> None:
 
 def main(argv) -> int:
     run = argv[0] if argv else os.path.join("build", "signoff", "alcitrim")
-    frames_plot(run, os.path.join("docs", "frames_tt.png"))
-    gain_plot(run, os.path.join("docs", "gain_error.png"))
+    frames_plot(run, os.path.join("doc", "frames_tt.png"))
+    gain_plot(run, os.path.join("doc", "gain_error.png"))
     return 0
 
 

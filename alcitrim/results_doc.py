@@ -57,7 +57,7 @@ def cell(values: List[float], samples: List[float]) -> str:
 
 def main(argv: List[str]) -> int:
     run = argv[0] if argv else os.path.join("build", "signoff", "alcitrim")
-    output = argv[1] if len(argv) > 1 else os.path.join("docs", "results.md")
+    output = argv[1] if len(argv) > 1 else os.path.join("doc", "results.md")
     spec = os.path.join(run, "spec")
     table_md = os.path.join(spec, "table.md")
     if not os.path.isfile(table_md):
