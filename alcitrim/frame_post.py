@@ -5,8 +5,8 @@ in the run's folder ($SIGNOFF_DIR) and prints its figures. Samples come from the
 precision through alcitrim.readout (ngspice's .meas keeps about seven digits: a microvolt at
 VCM, 0.4 pA of input).
 
-offset      off.dat: 3 frames at zero input, 2 at 100 nA
-            offset_pa = 3rd frame's reading over the gain; gain_100n_mohm = 5th frame's over 100 nA
+offset      off.dat: 2 frames at zero input, 2 at 100 nA
+            offset_pa = 2nd frame's reading over the gain; gain_100n_mohm = 4th frame's over 100 nA
 linearity   lin.dat: 0.1, 1, 10, 50, 100, 150, 200 nA, two frames each, the second read
             inl_pct_fs = worst residual from the least-squares line over the 200 nA reading;
             gain_<I>n_mohm = each reading over its current
@@ -48,9 +48,9 @@ def load(name: str, count: int, **columns) -> tuple:
 
 
 def offset() -> List[str]:
-    _, frames = load("off.dat", 5)
-    gain = frames[4].reading / 100e-9
-    return [f"offset_pa = {frames[2].reading / gain * 1e12:.5f}",
+    _, frames = load("off.dat", 4)
+    gain = frames[3].reading / 100e-9
+    return [f"offset_pa = {frames[1].reading / gain * 1e12:.5f}",
             f"gain_100n_mohm = {gain / 1e6:.5f}"]
 
 
