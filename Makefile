@@ -1,23 +1,43 @@
 SHELL := /bin/bash
-# alcitrim: make test (python tests, then the sign-off run), make demo (the channel at typical)
+# alcitrim: make test (python tests, the layout, then signoff on every configuration)
 PYTHON ?= python3
-CONFIG := signoff/alcitrim.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+# diff_core first: only its configuration (kind analog) runs DRC and LVS on the drawn core
+CONFIGS := signoff/diff_core.toml $(filter-out signoff/diff_core.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff demo cases results clean
+.PHONY: test pytest layout signoff demo crossed trim-mc cases results clean
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# only a last line of SIGNOFF PASS is signed off; OPEN means every failure is on the pending list
-signoff:
-	mkdir -p build; signoff run $(CONFIG) | tee build/signoff.log; \
-	status=$${PIPESTATUS[0]}; tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' && exit $$status; exit 1
+layout: build/diff_core.gds
+
+build/diff_core.gds: layout/diff_core.py
+	mkdir -p build; $(KLAYOUT_PYTHON) layout/diff_core.py $@
+
+# Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is on the pending
+# list. Every configuration runs even after one fails, and any FAIL or ERROR fails the target.
+signoff: layout
+	mkdir -p build; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config | tee build/signoff-$$name.log; \
+	  tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
 
 # the production trim at typical, then readings from 10 pA to 200 nA at the trimmed code
 demo:
-	signoff sim $(CONFIG) trim --corner tt | $(PYTHON) -m alcitrim.demo
+	signoff sim signoff/alcitrim.toml trim --corner tt | $(PYTHON) -m alcitrim.demo
+
+# outside CI: each block's short bench at the crossed corners (doc/crossed-corners.md)
+crossed:
+	$(PYTHON) -m alcitrim.crossed 4
+
+# outside CI: five mismatch samples of the trim at typical (doc/trim-mc.md)
+trim-mc:
+	$(PYTHON) -m alcitrim.trim_mc 5
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

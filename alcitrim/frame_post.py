@@ -7,6 +7,9 @@ VCM, 0.4 pA of input).
 
 offset      off.dat: 2 frames at zero input, 2 at 100 nA
             offset_pa = 2nd frame's reading over the gain; gain_100n_mohm = 4th frame's over 100 nA
+            vin_os_uv = V(IN) - V(VCM) at the 2nd frame's integrate sample: the integrator's
+                        input offset, which a resistive path across the electrode turns into
+                        offset current (design review DR23)
 linearity   lin.dat: 0.1, 1, 10, 50, 100, 150, 200 nA, two frames each, the second read
             inl_pct_fs = worst residual from the least-squares line over the 200 nA reading;
             gain_<I>n_mohm = each reading over its current
@@ -18,6 +21,9 @@ overrange   over.dat: two frames each of 100 nA, 250 nA, 300 nA, 1 uA, 100 nA
             reading_300n_mv, reading_1u_mv = second frames' readings (over range, DR7)
             in_exc_300n_mv, in_exc_1u_mv = worst |IN - VCM| over those two frames each
             next_err_pct = first 100 nA frame after 1 uA against the second 100 nA frame
+floor       floor.dat: 100 nA and 220 nA, two frames each, the second read
+            floor_dev_pct = the gain at 220 nA against the gain at 100 nA, in % (design
+                          review DR15: the integrator's floor stays 10 % above the range)
 strobe_kick quiet.dat and strobed.dat: 100 nA, two frames, STROBE held low / running
             strobe_kick_uv = |difference of the second frames' readings| (DR1: at most 5 uV)
 """
@@ -48,9 +54,13 @@ def load(name: str, count: int, **columns) -> tuple:
 
 
 def offset() -> List[str]:
-    _, frames = load("off.dat", 4)
+    trace, frames = load("off.dat", 4)
     gain = frames[3].reading / 100e-9
+    at = frames[1].t_integrate_end - readout.AHEAD
+    vin_os = (readout.value_at(trace.time, trace["in"], at)
+              - readout.value_at(trace.time, trace["vcm"], at))
     return [f"offset_pa = {frames[1].reading / gain * 1e12:.5f}",
+            f"vin_os_uv = {vin_os * 1e6:.3f}",
             f"gain_100n_mohm = {gain / 1e6:.5f}"]
 
 
@@ -70,7 +80,7 @@ def overrange() -> List[str]:
     edge = frames[2].t_integrate_end           # RST rises after the first 250 nA frame
     level = frames[3].reset_sample
     recovery = abs(readout.value_at(time, out, edge + 35e-6) - level)
-    late = [t for t, v in zip(time, out) if edge < t <= frames[3].t_reset_end - readout.LEAD
+    late = [t for t, v in zip(time, out) if edge < t <= frames[3].t_reset_end - readout.AHEAD
             and abs(v - level) > 1e-4]
     t_recover = (max(late) - edge) if late else 0.0
 
@@ -88,6 +98,13 @@ def overrange() -> List[str]:
             f"next_err_pct = {(frames[8].reading / frames[1].reading - 1) * 100:.6g}"]
 
 
+def floor() -> List[str]:
+    _, frames = load("floor.dat", 4)
+    gain_100 = frames[1].reading / 100e-9
+    gain_220 = frames[3].reading / 220e-9
+    return [f"floor_dev_pct = {(gain_220 / gain_100 - 1) * 100:.5f}"]
+
+
 def strobe_kick() -> List[str]:
     _, quiet = load("quiet.dat", 2)
     _, strobed = load("strobed.dat", 2)
@@ -95,7 +112,7 @@ def strobe_kick() -> List[str]:
 
 
 BENCHES = {"offset": offset, "linearity": linearity, "overrange": overrange,
-           "strobe_kick": strobe_kick}
+           "floor": floor, "strobe_kick": strobe_kick}
 
 
 def main(argv: List[str]) -> int:

@@ -3,7 +3,7 @@
 The converter samples OUT at the end of each phase; the reading of a frame is the integrate
 sample minus the reset sample (specification, "two phases"). Here the phase ends are found
 from the RST trace itself: a reset phase ends where RST falls, an integrate phase where RST
-rises again, and each sample is taken `lead` seconds before its edge (0.5 us in the frame of
+rises again, and each sample is taken `ahead` seconds before its edge (0.5 us in the frame of
 architecture section 2).
 
 Input is the text that ngspice's `wrdata` writes with `set wr_singlescale` and
@@ -20,7 +20,7 @@ from dataclasses import dataclass
 from typing import Dict, Iterable, List, Sequence, Tuple
 
 FRAME = 100e-6
-LEAD = 0.5e-6
+AHEAD = 0.5e-6
 
 
 class ReadoutError(ValueError):
@@ -155,7 +155,7 @@ class Frame:
 
 
 def frames(trace: Trace, out: str = "out", rst: str = "rst", level: float | None = None,
-           lead: float = LEAD, period: float = FRAME, tolerance: float = 0.02) -> List[Frame]:
+           ahead: float = AHEAD, period: float = FRAME, tolerance: float = 0.02) -> List[Frame]:
     """Every whole frame of the trace: a reset phase ended by RST's fall and an integrate
     phase ended by its next rise, each 50 us within `tolerance` of the period."""
     time, logic, signal = trace.time, trace[rst], trace[out]
@@ -183,11 +183,11 @@ def frames(trace: Trace, out: str = "out", rst: str = "rst", level: float | None
         if abs((t_rise - t_fall) - half) > tolerance * half:
             raise ReadoutError(f"{trace.source}: integrate phase {t_fall:.4e}..{t_rise:.4e} s "
                                f"is not {half:.4e} s long (missing phase edge)")
-        if t_fall - lead < time[0]:
+        if t_fall - ahead < time[0]:
             continue  # the first reset phase began before the trace: not a whole frame
         result.append(Frame(len(result), t_fall, t_rise,
-                            value_at(time, signal, t_fall - lead),
-                            value_at(time, signal, t_rise - lead)))
+                            value_at(time, signal, t_fall - ahead),
+                            value_at(time, signal, t_rise - ahead)))
     if not result:
         raise ReadoutError(f"{trace.source}: no whole frame in the trace")
     return result

@@ -3,7 +3,7 @@ currents) in the run's folder and prints
   t_start_us    from the ramp's start until every output has entered, for the last time, its
                 5 % band about its own value at 100 us; 100 (the whole window) when any output
                 at 100 us lies outside 2 uA +- 30 %: a bias that never started has not started
-                (issue 4, case 1)
+                (a dead bias must fail)
   ib_min_ua, ib_max_ua   the least and largest output at 100 us
   t_restart_us  from the clamp's release at 120 us until every output is back in that band
                 for good; 80 (the whole window) when any output ends outside it

@@ -87,13 +87,13 @@ def search_code(decide: Callable[[int], int], bits: int = BITS,
 
 
 def trim(decide_trip: Callable[[float], int], decide_code: Callable[[int, float], int],
-         log: TrimLog | None = None) -> TrimLog:
+         log: TrimLog | None = None, centre: float = VCM) -> TrimLog:
     """Steps 1 to 3: returns the log with trip, VREFC and the searched code.
 
     decide_trip(vrefc): COMP at zero input. decide_code(code, vrefc): COMP at 200 nA with
-    SEARCH = 1."""
+    SEARCH = 1. centre is the VCM that the bisection window is set around."""
     log = log or TrimLog()
-    log.trip = find_trip(decide_trip, log=log)
+    log.trip = find_trip(decide_trip, centre=centre, log=log)
     log.vrefc = log.trip + STEP_200NA
     log.code = search_code(lambda c: decide_code(c, log.vrefc), log=log)
     return log

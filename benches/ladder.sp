@@ -1,27 +1,44 @@
-ladder bench: trim_ladder R(A,B) over all 64 codes, SRCH = 0 and 1
-.include cells/trim_ladder.spice
-
-* A at 1.65 V (the differentiator's virtual ground), B at 1.9 V (OUT 250 mV above VCM), then
-* B at 1.65 V: R = 0.25 V / (I(A) at 1.9 V - I(A) at 1.65 V), so that the switches' leakage
-* (47 pA into A at code 31, 70 C, ff, from .op) drops out. Logic pins at 0 or {vdd}.
-VDD vdd 0 {vdd}
-VA a 0 1.65
-VB b 0 1.9
-VT0 t0 0 0
-VT1 t1 0 0
-VT2 t2 0 0
-VT3 t3 0 0
-VT4 t4 0 0
-VT5 t5 0 0
-VS srch 0 0
-XL vdd 0 a b t0 t1 t2 t3 t4 t5 srch trim_ladder
-
+ladder bench: R of the trim ladder inside diff_core over all 64 codes, SEARCH low and high
+* diff_core alone, in its own loop: V1 carries a 1 kHz test signal, and R is read from the
+* feedback admittance, R = 1 / Re(I(Cs) / (V(x) - V(out))). Cf, the ladder's switch and wire
+* capacitance and diff_amp's finite gain only add to the imaginary part or cancel in the
+* ratio, so the same deck reads the schematic and the extracted core (X is probed by its net
+* name). Steps are given in units of 9.524 kOhm (the architecture's unit) and, for the
+* evenness rows, in units of this corner's own mean step (r63 - r0) / 63.
+.param vcm=1.65
+vvdd vdd 0 {vdd}
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 100
+cvcm vcm 0 100n
+* the integrator's output: a low-impedance source, as int_amp drives V1 in reset
+vv1 v1_src 0 dc {vcm} ac 1
+rv1 v1_src v1 200
+* logic pins at VDD level (after the level shifters), through a gate driver's resistance
+vt0 t0_src 0 0
+vt1 t1_src 0 0
+vt2 t2_src 0 0
+vt3 t3_src 0 0
+vt4 t4_src 0 0
+vt5 t5_src 0 0
+vs srch_src 0 0
+rt0 t0_src t0 1k
+rt1 t1_src t1 1k
+rt2 t2_src t2 1k
+rt3 t3_src t3 1k
+rt4 t4_src t4 1k
+rt5 t5_src t5 1k
+rs srch_src srch 1k
+* the bias block's 2 uA sink, with the output resistance of its NMOS mirror
+ib ib 0 2u
+rib ib 0 50meg
+xdut vdd 0 vcm v1 out t0 t1 t2 t3 t4 t5 srch ib diff_core
+* the converter's input
+cout out 0 5p
 .control
 set num_threads=1
 op
 let vtmp = v(vdd)
 set vsup = "$&vtmp"
-* results live in their own plot: each op makes a new current plot
 setplot new
 set store = $curplot
 let unit = 9524
@@ -42,36 +59,33 @@ while s < 2
       alter vt$&k dc = $&lv
       let k = k + 1
     end
-    op
-    let itmp = i(va)
-    set opplot = $curplot
+    ac lin 1 1k 1k
+    let yf = -i(vv1) / (v(xdut.x) - v(out))
+    let rtmp = 1 / real(yf)
+    set acplot = $curplot
     setplot $store
-    let ihi = {$opplot}.itmp
-    destroy $opplot
-    alter vb dc = 1.65
-    op
-    let itmp = i(va)
-    set opplot = $curplot
-    setplot $store
-    let ilo = {$opplot}.itmp
-    destroy $opplot
-    alter vb dc = 1.9
-    let rv = 0.25 / (ihi - ilo)
     if s = 0
-      let r0[code] = rv
+      let r0[code] = {$acplot}.rtmp
     else
-      let r1[code] = rv
+      let r1[code] = {$acplot}.rtmp
     end
+    destroy $acplot
     let code = code + 1
   end
   let s = s + 1
 end
 let steps = (r0[1,63] - r0[0,62]) / unit
+let mean_step = (r0[63] - r0[0]) / 63
+let rel = (r0[1,63] - r0[0,62]) / mean_step
 let r_min_mohm = vecmin(r0) * 1e-6
 let r_max_mohm = vecmax(r0) * 1e-6
 let step_min_units = vecmin(steps)
 let step_max_units = vecmax(steps)
 let half_unit_units = (r0[31] - r1[31]) / unit
+let step_min_rel = vecmin(rel)
+let step_max_rel = vecmax(rel)
+let half_unit_rel = (r0[31] - r1[31]) / mean_step
+let mean_step_ohm = mean_step
 let r31_mohm = r0[31] * 1e-6
 let r31_srch_mohm = r1[31] * 1e-6
 echo "r_min_mohm = $&r_min_mohm"
@@ -79,6 +93,10 @@ echo "r_max_mohm = $&r_max_mohm"
 echo "step_min_units = $&step_min_units"
 echo "step_max_units = $&step_max_units"
 echo "half_unit_units = $&half_unit_units"
+echo "mean_step_ohm = $&mean_step_ohm"
+echo "step_min_rel = $&step_min_rel"
+echo "step_max_rel = $&step_max_rel"
+echo "half_unit_rel = $&half_unit_rel"
 echo "r31_mohm = $&r31_mohm"
 echo "r31_srch_mohm = $&r31_srch_mohm"
 .endc

@@ -12,11 +12,11 @@ alcitrim offset bench: zero-input offset of the reading, untrimmed, code 31, nor
 viset iset 0 PWL(0 0 199.99u 0 200u 100 400u 100)
 .control
 set num_threads=1
-save v(out) v(rst)
+save v(out) v(rst) v(in) v(vcm)
 tran 0.2u 400u
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-wrdata off.dat v(out) v(rst)
+wrdata off.dat v(out) v(rst) v(in) v(vcm)
 .endc
 .end
