@@ -12,10 +12,12 @@ test: pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-layout: build/diff_core.gds
+# drawn anew each time: a planted layout fault changes the script in a copy of the project
+layout:
+	mkdir -p build; $(KLAYOUT_PYTHON) layout/diff_core.py build/diff_core.gds
 
-build/diff_core.gds: layout/diff_core.py
-	mkdir -p build; $(KLAYOUT_PYTHON) layout/diff_core.py $@
+doc/diff_core_layout.png: layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py build/diff_core.gds $@
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is on the pending
 # list. Every configuration runs even after one fails, and any FAIL or ERROR fails the target.

@@ -10,11 +10,12 @@ fails loudly: a non-zero exit, an ngspice error line or a missing value raises C
 from __future__ import annotations
 
 import glob
+import math
 import os
 import re
 import subprocess
 from dataclasses import dataclass
-from typing import Dict, List
+from typing import Dict, List, Tuple
 
 from . import readout
 
@@ -141,24 +142,33 @@ class Channel:
         raise ChannelError(f"{name}: COMP at {value:.3f} V is no logic level "
                            f"(VDDL {vddl} V): undecided")
 
-    def decision_noise(self, vdd: float, vddl: float) -> float:
-        """Input-referred noise of a comparator decision, in V rms: .noise in the integrate
-        phase at zero input (the noise bench's noiseless DC path across C1), output at the
-        comparator preamplifier's differential output, input VREFC, 1 Hz..10 MHz. It holds
-        OUT's noise and the preamplifier's own, band-limited by the preamplifier; the latch's
-        own noise, divided by the preamplifier's gain, is left out."""
+    def decision_noise(self, vdd: float, vddl: float) -> Tuple[float, float, float]:
+        """Noise of one comparator decision, referred to its input, in V rms (design review
+        DR11): the preamplifier's differential output noise over 1 Hz..10 MHz (OUT's noise and
+        the preamplifier's own, band-limited by the preamplifier) divided by the
+        preamplifier's DC gain from VREFC, both at the same operating point: the integrate
+        phase at zero input, with the noise bench's noiseless DC path across C1. The latch's
+        own noise, divided by the preamplifier's gain, is left out.
+        Returns (sigma, output noise in V rms, gain)."""
         params = dict(vdd=vdd, vddl=vddl, code=31, srch=1, vrefc=1.65, strobe=0, rstdc=0,
                       ramp=0)
+        # the comparator's inner nodes op and om (cells/comparator.spice keeps the names)
+        output = "v(xdut.xcmp.op,xdut.xcmp.om)"
         control = "\n".join([
             "alter vvrefc ac 1",
             "op",
-            "noise v(xdut.xcmp.op,xdut.xcmp.om) vvrefc dec 20 1 10meg",
+            f"tf {output} vvrefc",
+            "let preamp_gain = abs(transfer_function)",
+            'echo "preamp_gain $&preamp_gain"',
+            f"noise {output} vvrefc dec 20 1 10meg",
             "setplot noise2",
-            'echo "decision_noise_v $&inoise_total"',
+            'echo "preamp_noise_v $&onoise_total"',
         ])
         text = self.run("decision_noise", params, "dc 0", control,
                         extra="rdcpath in xdut.v1 20g noisy=0")
-        return _tagged(text, "decision_noise_v", "decision_noise")
+        noise = _tagged(text, "preamp_noise_v", "decision_noise")
+        gain = _tagged(text, "preamp_gain", "decision_noise")
+        return decision_sigma(noise, gain), noise, gain
 
     def readings(self, name: str, vdd: float, vddl: float, code: int, srch: int,
                  steps_na: List[float], frames_each: int = 2) -> List[readout.Frame]:
@@ -184,6 +194,18 @@ class Channel:
         ])
         self.run(name, params, pwl, control)
         return readout.frames(readout.read_wrdata(data))
+
+
+def decision_sigma(output_noise: float, gain: float) -> float:
+    """Input-referred rms of a decision: the preamplifier's output noise over its DC gain.
+    A gain under 1 is no preamplifier at all (a wrong node or a dead bias): that fails."""
+    if not (math.isfinite(output_noise) and math.isfinite(gain)):
+        raise ChannelError(f"decision noise: output noise {output_noise!r}, gain {gain!r}")
+    if output_noise <= 0:
+        raise ChannelError(f"decision noise: output noise {output_noise!r} V is not positive")
+    if gain < 1:
+        raise ChannelError(f"decision noise: preamplifier gain {gain!r} is under 1")
+    return output_noise / gain
 
 
 def _tagged(text: str, tag: str, name: str) -> float:

@@ -37,6 +37,7 @@ from typing import List
 from . import readout
 
 VCM = 1.65
+TRACK = 10e-6   # the converter's tracking window before each sample
 LINEARITY_NA = [0.1, 1, 10, 50, 100, 150, 200]
 
 
@@ -80,8 +81,9 @@ def overrange() -> List[str]:
     edge = frames[2].t_integrate_end           # RST rises after the first 250 nA frame
     level = frames[3].reset_sample
     recovery = abs(readout.value_at(time, out, edge + 35e-6) - level)
-    late = [t for t, v in zip(time, out) if edge < t <= frames[3].t_reset_end - readout.AHEAD
-            and abs(v - level) > 1e-4]
+    # the scan stops where the converter's sampling capacitor starts to track (benches/frame.spice)
+    quiet_until = frames[3].t_reset_end - readout.AHEAD - TRACK
+    late = [t for t, v in zip(time, out) if edge < t <= quiet_until and abs(v - level) > 1e-4]
     t_recover = (max(late) - edge) if late else 0.0
 
     def excursion(first: int) -> float:
@@ -121,7 +123,7 @@ def main(argv: List[str]) -> int:
         return 2
     try:
         lines = BENCHES[argv[0]]()
-    except (readout.ReadoutError, PostError) as err:
+    except (OSError, readout.ReadoutError, PostError) as err:
         print(f"frame_post {argv[0]}: {err}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -46,7 +46,7 @@ def main(path: str) -> int:
         if time[-1] < END * 0.9999:
             raise readout.ReadoutError(f"{path}: the run ends at {time[-1]:.3e} s")
         finals = {n: readout.value_at(time, v, SETTLED) for n, v in columns.items()}
-    except readout.ReadoutError as err:
+    except (OSError, readout.ReadoutError) as err:
         print(f"startup_post: {err}", file=sys.stderr)
         return 1
     alive = all(abs(f / NOMINAL - 1) <= SPREAD for f in finals.values())

@@ -11,10 +11,11 @@ the channel in ngspice, then reads the trimmed channel at 100 nA at the corner's
                 (each current for two frames, the second read; err against 2.4 MOhm x I)
 Exits non-zero when a simulation fails or the search cannot finish.
 
-With --decision-noise (bench trim_noise, design review DR3) every comparator decision of the
-search sees its own noise: a Gaussian draw, seeded (SIGNOFF_SEED, else 1), with the rms that
-the channel's .noise gives at the comparator (Channel.decision_noise), added to VREFC for that
-decision. It prints decision_noise_uv beside the figures above.
+With --decision-noise (bench trim_noise, design review DR3 and DR11) every comparator
+decision of the search sees its own noise: a Gaussian draw, seeded (SIGNOFF_SEED, else 1),
+added to VREFC for that decision, with the rms of the preamplifier's band-limited output noise
+over its DC gain (Channel.decision_noise). It prints decision_noise_uv, preamp_noise_uv and
+preamp_gain beside the figures above.
 """
 
 from __future__ import annotations
@@ -56,9 +57,11 @@ def main(argv: list) -> int:
 
     try:
         if argv:
-            sigma = channel.decision_noise(TRIM_VDD, TRIM_VDDL)
+            sigma, noise, gain = channel.decision_noise(TRIM_VDD, TRIM_VDDL)
             print(f"decision_noise_uv = {sigma * 1e6:.3f}")
-        trim.trim(decide_trip, decide_code, log)
+            print(f"preamp_noise_uv = {noise * 1e6:.3f}")
+            print(f"preamp_gain = {gain:.3f}")
+        trim.trim(decide_trip, decide_code, log, centre=channel.vcm)
         frames = channel.readings("read", vdd, vddl, log.code, 0, READ_NA)
     except (ChannelError, ReadoutError, trim.TrimError) as err:
         print(f"trim failed: {err}", file=sys.stderr)
@@ -70,7 +73,7 @@ def main(argv: list) -> int:
     readings = {current: frames[2 * k + 1].reading for k, current in enumerate(READ_NA)}
     print(f"gain_mohm = {readings[100.0] / 100e-9 / 1e6:.5f}")
     print(f"code = {log.code}")
-    print(f"trip_mv = {(log.trip - trim.VCM) * 1e3:.3f}")
+    print(f"trip_mv = {(log.trip - channel.vcm) * 1e3:.3f}")
     print(f"decisions = {len(log.trip_steps) + len(log.sar_steps)}")
     for current, reading in readings.items():
         label = f"{current * 1e3:g}p"

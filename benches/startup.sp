@@ -1,11 +1,14 @@
-alcitrim startup bench: the bias after a 10 us supply ramp, and out of its zero-current state
+alcitrim startup bench: the bias and COMP after a 10 us supply ramp, and the bias restart
 * VDD and VDDL rise from 0 to the corner's supplies in 10 us; every node starts at zero (uic),
-* so no operating point can put the bias in its running state (issue 4, case 1). At 100 us a
-* bench switch clamps the bias core's NMOS gate line (xdut.xbias.nb) to VSS for 20 us, the
-* zero-current state, and lets go at 120 us: the start-up circuit must kick it back (the
-* plan's "no zero-current state"). The three bias outputs' currents go to startup.dat; the
-* post script (alcitrim.startup_post) prints t_start_us, ib_min_ua, ib_max_ua and
-* t_restart_us.
+* so no operating point can put the bias in its running state. At 100 us a bench switch
+* clamps the bias core's NMOS gate line (xdut.xbias.nb) to VSS for 20 us, the zero-current
+* state, and lets go at 120 us: the start-up circuit must kick it back (architecture,
+* section 4: no zero-current state). STROBE stays low, as in normal mode. The three bias
+* outputs' currents go to startup.dat; the post script (alcitrim.startup_post) prints
+* t_start_us, ib_min_ua, ib_max_ua and t_restart_us. The deck prints
+*   comp_powerup_v  COMP at 100 us
+*   comp_defined    1 when COMP at 100 us and at 200 us lies within 10 % of VDDL of 0,
+*                   the level the SR latch comes up at (design review DR20); else 0
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice
@@ -15,10 +18,13 @@ viset iset 0 0
 vclamp clamp 0 PWL(0 0 100u 0 100.01u 1 120u 1 120.01u 0)
 sclamp xdut.xbias.nb 0 clamp 0 clampsw
 .model clampsw sw vt=0.5 vh=0 ron=1 roff=1e15
+* second-order gear and trtol = 1, as the other latch benches: the first cut stopped with
+* 'timestep too small' at fs, 3.0 V, 0 C (numerical)
+.option maxord=2 trtol=1
 .control
 set num_threads=1
 save @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]
-+ @n.xdut.xbias.xmo3.nsg13_hv_nmos[ids]
++ @n.xdut.xbias.xmo3.nsg13_hv_nmos[ids] v(comp) v(vddl)
 tran 0.2u 200u uic
 let ib_int = @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids]
 let ib_diff = @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]
@@ -27,5 +33,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata startup.dat ib_int ib_diff ib_cmp
+meas tran comp_powerup_v find v(comp) at=100u
+meas tran comp_end find v(comp) at=200u
+let comp_defined = 0
+if abs(comp_powerup_v) < 0.1 * v(vddl)[length(time) - 1] and abs(comp_end) < 0.1 * v(vddl)[length(time) - 1]
+  let comp_defined = 1
+end
+echo "comp_powerup_v = $&comp_powerup_v"
+echo "comp_defined = $&comp_defined"
 .endc
 .end

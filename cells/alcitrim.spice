@@ -1,26 +1,10 @@
-* alcitrim: one low-current input channel (integrator cascaded with a differentiator).
-* Top cell of the hard macro: wires the leaf cells and holds no devices of its own
-* (architecture, sections 1, 3 and 4).
-*
-* Ports (architecture, section 3):
-*   VDD VDDL VSS      analog supply 3.0..3.6 V; logic-pin supply 1.08..1.32 V; ground
-*   IN                working electrode, the integrator's summing node (held at VCM)
-*   VCM               electrode potential and both amplifiers' reference, 1.65 V
-*   RST STROBE        VDDL logic: 1 = reset phase; comparator clock (trim only)
-*   TRIM0..TRIM5      VDDL logic: trim code, TRIM0 the LSB
-*   SEARCH            VDDL logic: 1 during a trim search, shorts the half-unit segment
-*   VREFC             tester reference for the comparator
-*   OUT               channel output, VCM + 2.4 MOhm x I during integrate
-*   COMP              VDDL logic: 1 when OUT > VREFC at the last STROBE
-*
-* Leaf cells (each its own file): integrator, diff_core (diff_amp, trim_ladder), comparator,
-* bias, level_up, level_down. They are supplied by the project's configuration alongside this
-* file, so it includes none of them.
+* alcitrim: the top cell, one low-current channel; wires the leaf cells and adds route loads
+* Ports (architecture, section 3); the leaf cells come from the configuration, not included.
 .subckt alcitrim VDD VDDL VSS IN VCM RST STROBE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH
 + VREFC OUT COMP
-* bias: three 2 uA sinks, one per analog block
+* three 2 uA sinks, one a block
 xbias VDD VSS ib_int ib_diff ib_cmp bias
-* logic pins from VDDL up to VDD (design review DR8)
+* logic pins from VDDL up to VDD (DR8)
 xl_rst    VDDL VDD VSS RST    rst_h  rst_hb  level_up
 xl_strobe VDDL VDD VSS STROBE stb_h  stb_hb  level_up
 xl_t0     VDDL VDD VSS TRIM0  t0_h   t0_hb   level_up
@@ -36,4 +20,39 @@ xdiff VDD VSS VCM v1 OUT t0_h t1_h t2_h t3_h t4_h t5_h srch_h ib_diff diff_core
 xcmp  VDD VSS OUT VREFC stb_h comp_h ib_cmp comparator
 * COMP back down to VDDL
 xl_comp VDDL VSS comp_h COMP level_down
+
+* ---- estimated wire loads of the routes between blocks: parasitics, not devices.
+* Metal3 at 0.183 fF/um (the kit's libs.tech/librelane/config.tcl, LAYERS_RC). Floorplan
+* assumed, about 700 x 450 um: integrator (200 x 250 um) at the left edge with IN and VCM,
+* diff_core (250 x 250 um) beside it, comparator (120 x 100 um) at the right edge with OUT
+* and COMP; bias (80 x 80 um) under the integrator; the ten shifters in a row under
+* diff_core, the logic pins on the bottom edge.
+* 50 um, pin to the pair and C1
+cwin   IN      VSS 9f
+* 150 um, integrator to Cs
+cwv1   v1      VSS 27f
+* 250 um, diff_core to the comparator and the pin
+cwout  OUT     VSS 46f
+* 350 um, pin to both amplifiers
+cwvcm  VCM     VSS 64f
+* bias lines: 150, 300 and 550 um
+cwibi  ib_int  VSS 27f
+cwibd  ib_diff VSS 55f
+cwibc  ib_cmp  VSS 100f
+* 300 um each, shifters to the reset switch
+cwrst  rst_h   VSS 55f
+cwrstb rst_hb  VSS 55f
+* 300 um, shifter to the comparator
+cwstb  stb_h   VSS 55f
+* 150 um each, shifters up into the ladder switches
+cwt0   t0_h    VSS 27f
+cwt1   t1_h    VSS 27f
+cwt2   t2_h    VSS 27f
+cwt3   t3_h    VSS 27f
+cwt4   t4_h    VSS 27f
+cwt5   t5_h    VSS 27f
+cwsrch srch_h  VSS 27f
+* 300 um, comparator to level_down; 30 um on to the pin
+cwcmph comp_h  VSS 55f
+cwcomp COMP    VSS 5.5f
 .ends alcitrim

@@ -1,95 +1,106 @@
-* comparator -- preamplified latched comparator of alcitrim (architecture, sections 2 and 4;
-* design review DR1, DR3, DR9). COMP (VDD level) = 1 when INP > INN at the last STROBE rising
-* edge; held by an SR latch until the next STROBE. INP = channel OUT (VCM..VCM+0.6 V),
-* INN = VREFC (VCM-0.1..VCM+0.7 V), STROBE at VDD level (rises at 88 us in trim, held low in
-* normal mode). IB: diode-connected PMOS from VDD; the bias block sinks 2 uA from it.
-* Ports: VDD VSS INP INN STROBE COMP IB.
-* Structure: (1) preamplifier: NMOS pair, 4 uA cascoded tail, 400 kOhm rppd loads and a
-*     6.1 pF cap_cmim across the outputs: DC gain 14.4, one pole at 35 kHz (tt), so OUT's
-*     wideband noise is filtered (DR3) and the latch's kick is absorbed by the big capacitor;
-*     (2) StrongARM latch on the preamp outputs, clocked by CK = buffered STROBE (the cell makes
-*     SB = !STROBE and CK = !SB), precharged while STROBE is low, no static current;
-*     (3) inverters and a NOR SR latch holding COMP.
-* First-cut figures (ngspice-45, 2026-12-19):
-*   benches/comparator.sp run in plain ngspice with each corner's model lines
-*   (`ngspice -b bench_<corner>.sp`; ideal 2 uA sink on IB, 20 fF on COMP):
-*     trip at INN 1.65 V and 2.15 V, nominal devices: within +-0.006 mV (bisection step
-*     0.0024 mV) at tt, slow and fast; shift <= 0.012 mV; resolution 0.02 mV (smallest tested)
-*     decision at 10 mV overdrive (STROBE 50 % to COMP 90 %/10 %): tt 0.91 ns, slow 1.11 ns,
-*     fast 0.86 ns; I(VDD) incl. the IB diode: tt 9.98 uA, slow 9.96 uA, fast 10.01 uA
-*   mismatch (mc_<seed>.sp: the bench's bisection with mos_tt_mismatch and res_typ_mismatch,
-*     seeds 1..16): offset (trip at 1.65 V) sigma 1.95 mV, largest 3.76 mV; shift of the trip
-*     from INN 1.65 V to 2.15 V at most 0.020 mV (DR3 target 0.3 mV). The kit's mismatch
-*     model shifts threshold, mobility, w and l; it has no body-effect mismatch.
-*   preamp .noise (noise_<corner>.sp, 0.1 Hz..10 MHz, output total over DC gain): input noise
-*     17 uV rms at tt, 18 uV rms at fast; f(-3 dB) 34.7 kHz tt, 42.1 kHz fast. The latch's
-*     own noise was not simulated; it is divided by the preamp gain (12..16 over corners).
-*   kick-back (kick_tt.sp, DR1 frame: STROBE 88..89 us, OUT 0.48 V above VCM from a one-pole
-*     6 MHz stand-in for diff_amp's loop with Cs, R, Cf and 5 pF): OUT moves +617/-511 uV
-*     at STROBE's edges and is back within 0.01 uV by 95 us; at 99.5 us below 0.01 uV.
-*   common mode 1.55..2.35 V (cm_<corner>.sp, op): gain 16.0..16.2 at slow, 12.3..12.4 at
-*     fast; tail current changes by 0.04 % over that range.
+* comparator: band-limited preamp, StrongARM latch, SR latch; COMP = 1 when INP > INN at STROBE
 .subckt comparator VDD VSS INP INN STROBE COMP IB
-* ---- bias: 2 uA PMOS diode on IB, mirrored 1:1 into the tail's NMOS diode and the cascode
-* bias diode (4 um long for matching and output resistance)
+* ---- bias
+* 2 uA diode on IB
 XMPB IB IB VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+* 1:1 into the tail diode
 XMPM1 NBIAS IB VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+* 1:1 into the cascode diode
 XMPM2 NCAS IB VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+* tail diode, long for matching
 XMNB NBIAS NBIAS VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-* w/l 1/8 diode: NCAS = 1.2 V puts TC at 0.4 V, MT1/MT2 in saturation with room for the
-* tail node down to 0.69 V (INN = 1.55 V at slow)
+* w/l 1/8: NCAS 1.2 V, TC at 0.4 V
 XMNC NCAS NCAS VSS VSS sg13_hv_nmos w=1u l=8u ng=1
-* ---- cascoded tail, 4 uA (two copies of MNB); the cascode keeps the tail current constant
-* to 0.04 % while the common mode moves 0.8 V (DR3: no common-mode-dependent offset)
+
+* ---- tail, 4 uA, cascoded
+* two copies of XMNB
 XMT1 TC NBIAS VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 XMT2 TC NBIAS VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+* holds the tail current over the common mode (DR3)
 XMTC TAIL NCAS TC VSS sg13_hv_nmos w=8u l=1u ng=2
-* ---- input pair: 20u x 2u each (40 um^2: 1.1 mV sigma each from the kit's 7 mV um Vth
-* mismatch), drawn as separate instances. OM falls when INP rises.
+
+* ---- input pair, separate instances for mismatch
+* 40 um^2 each: offset well inside 15 mV
 XMI1 OM INP TAIL VSS sg13_hv_nmos w=20u l=2u ng=2
 XMI2 OP INN TAIL VSS sg13_hv_nmos w=20u l=2u ng=2
-* ---- loads: 400 kOhm rppd (1538 squares), 0.8 V drop at 2 uA leaves the outputs at
-* VDD - 0.8 V, above the highest input (2.35 V) less the pair's Vgs
+
+* ---- loads and band limit
+* OP and OM are probed by name (trim decision noise, Channel.decision_noise): keep them
+* 400 kOhm rppd: outputs at VDD - 0.8 V
 XRL1 VDD OM VSS rppd w=0.5u l=769u b=0 m=1
 XRL2 VDD OP VSS rppd w=0.5u l=769u b=0 m=1
-* ---- band limit: 6.1 pF across the outputs (counts twice for the differential signal):
-* measured pole 34.7 kHz at tt, 42.1 kHz at fast (R and C at bcs), under the 50 kHz limit
+* 6.1 pF across the outputs: the band limit (DR3)
 XCD OP OM cap_cmim w=64u l=64u m=1
-* ---- clock: SB = !STROBE, CK = !SB (local, sharp edges; isolates the STROBE line)
+
+* ---- clock: SB = !STROBE, CK = !SB
+* local sharp edges
 XMPS1 SB STROBE VDD VDD sg13_hv_pmos w=2u l=0.5u
 XMNS1 SB STROBE VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMPS2 CK SB VDD VDD sg13_hv_pmos w=2u l=0.5u
 XMNS2 CK SB VSS VSS sg13_hv_nmos w=1u l=0.5u
-* ---- StrongARM latch: inputs 4u x 1u (small gate area: little kick into the preamp outputs),
-* cross-coupled 2u x 0.5u inverters, precharge PMOS on X, Y, P, Q while CK is low.
-* OP > OM (INP > INN) discharges P and then X first: X = 0, Y = VDD.
+
+* ---- StrongARM latch, precharged while CK is low
+* foot switch
 XML0 LT CK VSS VSS sg13_hv_nmos w=4u l=0.5u
+* small gate area: little kick into OP, OM
 XML1 P OP LT VSS sg13_hv_nmos w=4u l=1u ng=2
 XML2 Q OM LT VSS sg13_hv_nmos w=4u l=1u ng=2
+* cross-coupled pair: OP > OM gives X = 0, Y = VDD
 XML3 X Y P VSS sg13_hv_nmos w=2u l=0.5u
 XML4 Y X Q VSS sg13_hv_nmos w=2u l=0.5u
 XML5 X Y VDD VDD sg13_hv_pmos w=2u l=0.5u
 XML6 Y X VDD VDD sg13_hv_pmos w=2u l=0.5u
+* precharge
 XMR1 X CK VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMR2 Y CK VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMR3 P CK VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMR4 Q CK VDD VDD sg13_hv_pmos w=1u l=0.5u
-* ---- equal inverters on X and Y (equal load on both latch outputs): S = !X, R = !Y
+
+* ---- S = !X, R = !Y: equal loads on X and Y
 XMPX S X VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMNX S X VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XMPY R Y VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMNY R Y VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-* ---- NOR SR latch: Q1 = NOR(R, Q1B), Q1B = NOR(S, Q1). S and R are both 0 during
-* precharge, so the latch holds the last decision until the next STROBE.
+
+* ---- NOR SR latch: Q1 = NOR(R, Q1B), Q1B = NOR(S, Q1); holds while S = R = 0
+* Q1 side: half the pull-up and twice the pull-down of the Q1B side, so that the latch
+* powers up with Q1 = 0 (COMP = 0); S or R never fights these devices (DR20)
 XMA1 QA R VDD VDD sg13_hv_pmos w=2u l=0.5u
 XMA2 Q1 Q1B QA VDD sg13_hv_pmos w=2u l=0.5u
 XMA3 Q1 R VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XMA4 Q1 Q1B VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XMB1 QB S VDD VDD sg13_hv_pmos w=2u l=0.5u
-XMB2 Q1B Q1 QB VDD sg13_hv_pmos w=2u l=0.5u
+* twice XMB4: power-up skew
+XMA4 Q1 Q1B VSS VSS sg13_hv_nmos w=1u l=0.5u
+* twice XMA1, XMA2: power-up skew
+XMB1 QB S VDD VDD sg13_hv_pmos w=4u l=0.5u
+XMB2 Q1B Q1 QB VDD sg13_hv_pmos w=4u l=0.5u
 XMB3 Q1B S VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XMB4 Q1B Q1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-* ---- output inverter: COMP = !Q1B = Q1
+* power-up skew: Q1B rides up with VDD, Q1 stays at VSS
+XCU1 Q1B VDD cap_cmim w=3u l=3u m=1
+XCD1 Q1 VSS cap_cmim w=3u l=3u m=1
+
+* ---- output inverter: COMP = !Q1B
 XMPO COMP Q1B VDD VDD sg13_hv_pmos w=2u l=0.5u
 XMNO COMP Q1B VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* ---- estimated wire loads, not devices: Metal2 at 0.169 fF/um (the kit's
+* libs.tech/librelane/config.tcl, LAYERS_RC); cell about 120 x 100 um
+* 60 um each, loads to the latch
+CWOP OP VSS 10f
+CWOM OM VSS 10f
+* 30 um each, bias gates
+CWNB NBIAS VSS 5f
+CWNC NCAS VSS 5f
+* 30 um, six gates
+CWCK CK VSS 5f
+* 10 um each, latch nodes
+CWX X VSS 1.7f
+CWY Y VSS 1.7f
+CWP P VSS 1.7f
+CWQ Q VSS 1.7f
+* 20 um each
+CWS S VSS 3.4f
+CWR R VSS 3.4f
+CWQ1 Q1 VSS 3.4f
+CWQ1B Q1B VSS 3.4f
 .ends comparator

@@ -25,7 +25,7 @@ corner named, "bench" a deck or command of signoff/alcitrim.toml run with
 | code steps spread 0.888..0.918 units at fast | gate-induced drain leakage of the off PMOS switches, gates at VDD: a voltage-dependent shunt along the ladder | PMOS gates swing only to VPG (VDD less an NMOS threshold): 0.902..0.905 units |
 | largest step 1.101 units at slow | with PMOS 2x NMOS the TG's conductance changed 30 % between 1.65 and 1.9 V, so binary-weighted Ron stopped being binary | PMOS 4x NMOS (6.4u/1.6u fingers): steps 1.090..1.092 at slow |
 | R 0.6 % low for tens of us after a code change | the first VPG rail (three long PMOS diodes, 0.06 uA at slow) sagged to 0.8 V | NMOS follower from VDD with a small bleeder: R within 0.01 % 10 us after a change |
-| reset-phase phase margin 54 deg at code 0 (tt) with GBW near 4..7 MHz | the crossover sat only about 2x above beta's zero (175..215 kHz at code 0) | tail 20 uA, wider pair, Cc 1.7 pF: GBW about 14 MHz, worst 65 deg in the unit test; the plan's 6 MHz target is not kept |
+| reset-phase phase margin 54 deg at code 0 (tt) with GBW near 4..7 MHz | the crossover sat only about 2x above beta's zero (175..215 kHz at code 0) | tail 20 uA, wider pair, Cc 1.7 pF: GBW about 14 MHz, worst 65 deg in the unit test; the architecture's 6 MHz target is not kept |
 | A0 77.5 dB at OUT = 0.3 V, fast | output stage L = 1u, mirror L = 2u | M5 40u/1.5u, mirror 16u/8u: >= 90.7 dB over 0.3..VDD-0.3 V |
 | amplifier flicker 11.1 uV rms (about 4.6 pA at the input, over its 4.4 pA share) | pair 80u/2u, mirror 8u/4u | pair 160u/2u, mirror 16u/8u: 5.9 uV rms at tt |
 | a netlist edit left a second, stale trim_ladder in the file | a scripted search for `.ends trim_ladder` matched `.ends trim_ladder_u1` | one definition; later edits check for duplicate names |
