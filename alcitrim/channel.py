@@ -164,8 +164,9 @@ class Channel:
             "setplot noise2",
             'echo "preamp_noise_v $&onoise_total"',
         ])
+        # KLU, which the configuration selects for speed, breaks .noise: Sparse here
         text = self.run("decision_noise", params, "dc 0", control,
-                        extra="rdcpath in xdut.v1 20g noisy=0")
+                        extra="rdcpath in xdut.v1 20g noisy=0\n.option sparse")
         noise = _tagged(text, "preamp_noise_v", "decision_noise")
         gain = _tagged(text, "preamp_gain", "decision_noise")
         return decision_sigma(noise, gain), noise, gain

@@ -5,8 +5,10 @@ in the run's folder ($SIGNOFF_DIR) and prints its figures. Samples come from the
 precision through alcitrim.readout (ngspice's .meas keeps about seven digits: a microvolt at
 VCM, 0.4 pA of input).
 
-offset      off.dat: 2 frames at zero input, 2 at 100 nA
-            offset_pa = 2nd frame's reading over the gain; gain_100n_mohm = 4th frame's over 100 nA
+offset      off.dat: 2 frames at zero input, 1 at 100 nA
+            offset_pa = 2nd frame's reading over the gain; gain_100n_mohm = 3rd frame's over
+                        100 nA (the gain only scales the offset: the first frame after the
+                        step reads as the second to 1e-7)
             vin_os_uv = V(IN) - V(VCM) at the 2nd frame's integrate sample: the integrator's
                         input offset, which a resistive path across the electrode turns into
                         offset current (design review DR23)
@@ -55,8 +57,8 @@ def load(name: str, count: int, **columns) -> tuple:
 
 
 def offset() -> List[str]:
-    trace, frames = load("off.dat", 4)
-    gain = frames[3].reading / 100e-9
+    trace, frames = load("off.dat", 3)
+    gain = frames[2].reading / 100e-9
     at = frames[1].t_integrate_end - readout.AHEAD
     vin_os = (readout.value_at(trace.time, trace["in"], at)
               - readout.value_at(trace.time, trace["vcm"], at))

@@ -1,44 +1,61 @@
-"""signoff command bench "loop": each amplifier's loop gain in place, by Tian's method.
-
-The loop of each amplifier closes inside its leaf cell (int_amp through C1 and the reset
-switch inside integrator; diff_amp through the trim ladder and Cf inside diff_core), so the
-bench breaks it in its own copy of the cells ($SIGNOFF_NETLIST): the amplifier instance's
-output is moved to a new node, and a Tian probe (a series voltage source and a shunt current
-source, both AC-only) joins it to the original net. Every other block stays in place: the
-whole channel, the sensor's 100 pF, the 5 pF load (architecture section 7, design review DR4).
-
-Cases: int_amp in reset (RST = 1) and integrate (RST = 0, with the noise bench's noiseless
-20 GOhm DC path across C1); diff_amp in both phases at codes 0, 32 and 63. Two AC runs each
-(voltage, then current injection); T = -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2)).
-The phase margin of a case is the least 180 + phase(T) over every unity crossing of |T|.
-Prints pm_int_deg and pm_diff_deg (the locked rows' figures, worst case of each amplifier)
-and each case's margin and crossover. Exits non-zero if a run fails or |T| never crosses 1.
-"""
+"""signoff command bench "loop": each amplifier's loop gain in the channel, by Tian's method."""
 
 from __future__ import annotations
 
-import cmath
 import math
 import os
 import re
 import sys
-from typing import Dict, List, Tuple
+from dataclasses import dataclass
+from typing import Dict, List, Sequence, Tuple
 
 from . import readout
 from .channel import Channel, ChannelError
 
-# tag: (leaf cell, amplifier subcircuit, the leaf cell's instance path in the bench)
-AMPS = {"int": ("integrator", "int_amp", "xdut.xint"),
-        "dif": ("diff_core", "diff_amp", "xdut.xdiff")}
-CASES: List[Tuple[str, str, int, int]] = [  # (name, amplifier, rst, code)
-    ("int_reset", "int", 1, 31), ("int_integrate", "int", 0, 31),
-] + [(f"dif_{phase}_c{code}", "dif", rst, code)
-     for code in (0, 32, 63) for phase, rst in (("reset", 1), ("integrate", 0))]
+MOS_MODEL = re.compile(r"sg13_(?:hv|lv)_[np]mos$", re.I)
+
+# R per code with the half unit in (architecture, section 3)
+R_FIXED, R_UNIT = 0.9e6, 9.524e3
+
+# The direct Newton solve of the operating point does not converge here and ngspice falls back
+# to gmin stepping every time: starting there reaches the same point 3 to 7 times faster.
+# Sparse, not the configuration's KLU: with KLU the extracted channel's .op and .ac took 1.5 to
+# 2.3 times as long.
+OP_OPTIONS = ".option noopiter sparse"
+
+# signal cases (design review DR16): V1 through the 20 GOhm DC path, OUT through a sink on X
+V1_SWING, OUT_SWING = 1.1, 0.5
+R_DCPATH = 20e9
 
 
-def _logical_lines(text: str) -> List[str]:
+@dataclass
+class Case:
+    name: str
+    amp: str               # "int" or "dif"
+    rst: int
+    code: int
+    signal: bool = False
+
+
+CASES: List[Case] = [Case("int_reset", "int", 1, 31), Case("int_integrate", "int", 0, 31),
+                     Case("int_integrate_signal", "int", 0, 31, True)] + [
+    Case(f"dif_{phase}_c{code}", "dif", rst, code, signal)
+    for code in (0, 32, 63)
+    for phase, rst, signal in (("reset", 1, False), ("integrate", 0, False),
+                               ("integrate_signal", 0, True))]
+
+# the cell that closes each amplifier's loop, by its instance path in the bench
+PATHS = {"int": "xdut.xint", "dif": "xdut.xdiff"}
+
+
+INLINE_COMMENT = re.compile(r"\s(?:\$|;|//).*$")
+
+
+def logical_lines(text: str) -> List[str]:
+    """The netlist's lines with continuations joined and inline comments dropped."""
     lines: List[str] = []
     for raw in text.splitlines():
+        raw = INLINE_COMMENT.sub("", raw) if not raw.startswith("*") else raw
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:].strip()
         else:
@@ -46,52 +63,131 @@ def _logical_lines(text: str) -> List[str]:
     return lines
 
 
-def break_loop(netlist: str, cell: str, amp: str, tag: str) -> str:
-    """Move the output of `amp`'s instance in subcircuit `cell` to a new node and join it to
-    the old net through a Tian probe, vlp_<tag> in series and ilp_<tag> in shunt, both with no
-    AC value until the bench's `alter` gives one."""
-    lines = _logical_lines(netlist)
-    ports = None
+def subcircuit_ports(lines: Sequence[str], name: str) -> List[str] | None:
     for line in lines:
         fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == amp:
-            ports = [f.lower() for f in fields[2:] if "=" not in f]
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
+            return [f.lower() for f in fields[2:] if "=" not in f]
+    return None
+
+
+def subcircuit_span(lines: Sequence[str], name: str) -> Tuple[int, int]:
+    """Indices of the .subckt line of `name` and of its .ends line."""
+    start = None
+    for index, line in enumerate(lines):
+        low = [f.lower() for f in line.split()]
+        if start is None and len(low) > 1 and low[0] == ".subckt" and low[1] == name:
+            start = index
+        elif start is not None and low[:1] == [".ends"]:
+            return start, index
+    raise ChannelError(f"no subcircuit {name} in the netlist")
+
+
+def add_to_cell(netlist: str, cell: str, new: Sequence[str]) -> str:
+    """`new` lines added at the end of subcircuit `cell`."""
+    lines = logical_lines(netlist)
+    _, end = subcircuit_span(lines, cell)
+    lines[end:end] = list(new)
+    return "\n".join(lines) + "\n"
+
+
+def probe_lines(tag: str, node: str, net: str) -> List[str]:
+    """Tian's probe: the series source from the probe node to the loop's other side, the
+    shunt source into the probe node; both get their AC value from the bench's `alter`."""
+    return [f"vlp_{tag} {node} {net} dc 0 ac 0", f"ilp_{tag} 0 {node} dc 0 ac 0"]
+
+
+def break_at_output(netlist: str, cell: str, amp: str, tag: str) -> str:
+    """Move the output of `amp`'s instance inside `cell` onto the probe node lp_<tag>_x."""
+    lines = logical_lines(netlist)
+    ports = subcircuit_ports(lines, amp)
     if not ports or "out" not in ports:
         raise ChannelError(f"no subcircuit {amp} with a port OUT in the netlist")
-    out_index = ports.index("out")
-    inside, done, result = False, False, []
-    for line in lines:
-        fields = line.split()
-        low = [f.lower() for f in fields]
-        if low[:1] == [".subckt"] and len(low) > 1:
-            inside = low[1] == cell
-        elif low[:1] == [".ends"]:
-            inside = False
-        if inside and low and low[0].startswith("x") and amp in low and not done:
+    start, end = subcircuit_span(lines, cell)
+    node = f"lp_{tag}_x"
+    for index in range(start + 1, end):
+        fields = lines[index].split()
+        if len(fields) > len(ports) + 1 and fields[0][0] in "xX" \
+                and fields[1 + len(ports)].lower() == amp:
             nodes = fields[1:1 + len(ports)]
-            if len(nodes) != len(ports) or low[1 + len(ports)] != amp:
-                raise ChannelError(f"{cell}: cannot read the instance line {line!r}")
-            net = nodes[out_index]
-            nodes[out_index] = f"lp_{tag}_x"
-            result.append(" ".join([fields[0]] + nodes + fields[1 + len(ports):]))
-            result.append(f"vlp_{tag} lp_{tag}_x {net} dc 0 ac 0")
-            result.append(f"ilp_{tag} 0 lp_{tag}_x dc 0 ac 0")
-            done = True
+            net = nodes[ports.index("out")]
+            nodes[ports.index("out")] = node
+            lines[index] = " ".join([fields[0]] + nodes + fields[1 + len(ports):])
+            lines[end:end] = probe_lines(tag, node, net)
+            return "\n".join(lines) + "\n"
+    raise ChannelError(f"no instance of {amp} inside {cell}")
+
+
+def break_at_input(netlist: str, cell: str, amp: str, port: str, net: str,
+                   tag: str) -> Tuple[str, int]:
+    """Move the amplifier's inverting input inside `cell` off `net` onto the probe node
+    lp_<tag>_x. In the schematic that is the `port` connection of `amp`'s instance; in a flat
+    extraction, every MOS gate on `net` (or on one of its pieces, net__N). Returns the netlist
+    and the number of connections moved."""
+    lines = logical_lines(netlist)
+    start, end = subcircuit_span(lines, cell)
+    ports = subcircuit_ports(lines, amp)
+    if ports and port.lower() not in ports:
+        raise ChannelError(f"subcircuit {amp} has no port {port}")
+    net = net.lower()
+    node = f"lp_{tag}_x"
+    moved = 0
+    for index in range(start + 1, end):
+        fields = lines[index].split()
+        if not fields or fields[0][0] not in "xX":
             continue
-        result.append(line)
-    if not done:
-        raise ChannelError(f"no instance of {amp} inside {cell}")
-    return "\n".join(result) + "\n"
+        if ports and len(fields) > len(ports) + 1 and fields[1 + len(ports)].lower() == amp:
+            position = 1 + ports.index(port.lower())
+            if fields[position].lower() != net:
+                raise ChannelError(f"{cell}: {amp}'s {port} is on {fields[position]}, "
+                                   f"not on {net}")
+        elif len(fields) > 5 and MOS_MODEL.match(fields[5]):
+            position = 2   # d g s b
+            gate = fields[position].lower()
+            if gate != net and not gate.startswith(net + "__"):
+                continue
+        else:
+            continue
+        fields[position] = node
+        lines[index] = " ".join(fields)
+        moved += 1
+    if not moved:
+        raise ChannelError(f"{cell}: neither an instance of {amp} nor a MOS gate on {net}")
+    lines[end:end] = probe_lines(tag, node, net)
+    return "\n".join(lines) + "\n", moved
 
 
-def phase_margin(freq: List[float], gain: List[complex]) -> Tuple[float, float]:
+def tian_control(path: str, tag: str, data: str, setup: Sequence[str]) -> List[str]:
+    """ngspice lines for one case: an AC run with voltage injection, one with current
+    injection, T = -1 / (1 - 1 / (2 (i_v v_i - v_v i_i) + v_v + i_i)) written to `data`.
+    `setup` runs before each AC run (alterparam, reset)."""
+    control: List[str] = []
+    for inject, other in (("v", "i"), ("i", "v")):
+        control += list(setup)
+        control.append(f"alter {inject}.{path}.{inject}lp_{tag} acmag=1")
+        control.append(f"alter {other}.{path}.{other}lp_{tag} acmag=0")
+        control.append("ac dec 20 1 1g")
+        if inject == "v":
+            control.append("set vplot = $curplot")
+        control.append(f"let vx_{inject} = v({path}.lp_{tag}_x)")
+        control.append(f"let ix_{inject} = i(v.{path}.vlp_{tag})")
+    first = "{$vplot}"
+    control.append(f"let tl = -1/(1-1/(2*({first}.ix_v*vx_i-{first}.vx_v*ix_i)"
+                   f"+{first}.vx_v+ix_i))")
+    control.append(f"wrdata {data} real(tl) imag(tl)")
+    return control
+
+
+def phase_margin(freq: Sequence[float], gain: Sequence[complex]) -> Tuple[float, float]:
     """(least phase margin, its crossover frequency) over the unity crossings of |T|.
 
     T is positive at low frequency in a negative-feedback loop, so the margin is 180 degrees
     plus T's phase, unwrapped from the first point."""
+    if len(freq) != len(gain) or len(freq) < 2:
+        raise ChannelError(f"{len(freq)} frequencies against {len(gain)} loop gains")
     phase, last = [], None
     for t in gain:
-        p = math.degrees(cmath.phase(t))
+        p = math.degrees(math.atan2(t.imag, t.real))
         if last is not None:
             p += 360 * round((last - p) / 360)
         phase.append(p)
@@ -108,12 +204,62 @@ def phase_margin(freq: List[float], gain: List[complex]) -> Tuple[float, float]:
     return min(margins)
 
 
+def worst(results: Dict[str, Tuple[float, float]], prefix: str) -> float:
+    """The least margin over the cases whose names start with `prefix`."""
+    margins = [pm for name, (pm, _) in results.items() if name.startswith(prefix)]
+    if not margins:
+        raise ChannelError(f"no case {prefix}*")
+    return min(margins)
+
+
+def ladder_r(code: int) -> float:
+    return R_FIXED + (code + 0.5) * R_UNIT
+
+
+def read_margins(files: Dict[str, str]) -> Dict[str, Tuple[float, float]]:
+    results = {}
+    for name, path in files.items():
+        trace = readout.read_wrdata(path)
+        gains = [complex(a, b) for a, b in zip(trace["real(tl)"], trace["imag(tl)"])]
+        results[name] = phase_margin(trace.scale, gains)
+    return results
+
+
+def operating_points(text: str, names: Sequence[str]) -> List[str]:
+    """The echoed v1_<case>_v and out_<case>_v lines of each case, checked for a number."""
+    found = []
+    for name in names:
+        for node in ("v1", "out"):
+            match = re.search(rf"^({node}_{name}_v) = (\S+)\s*$", text, re.M)
+            try:
+                value = float(match.group(2)) if match else math.nan
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise ChannelError(f"no operating point {node}_{name}_v in the log")
+            found.append(f"{node}_{name}_v = {value:.4f}")
+    return found
+
+
+def print_results(results: Dict[str, Tuple[float, float]]) -> None:
+    for name, (pm, fc) in results.items():
+        print(f"pm_{name}_deg = {pm:.2f}")
+        print(f"fc_{name}_khz = {fc / 1e3:.2f}")
+
+
 def main() -> int:
     channel = Channel.from_environment()
     with open(channel.netlist, encoding="ascii") as handle:
         netlist = handle.read()
-    for tag, (cell, amp, _) in AMPS.items():
-        netlist = break_loop(netlist, cell, amp, tag)
+    try:
+        netlist = break_at_output(netlist, "integrator", "int_amp", "int")
+        netlist, moved = break_at_input(netlist, "diff_core", "diff_amp", "inn", "x", "dif")
+        # the at-signal cases' stand-in for Cs x dV1/dt out of X
+        netlist = add_to_cell(netlist, "diff_core", ["isig_dif x 0 dc 0"])
+    except ChannelError as err:
+        print(f"loop failed: {err}", file=sys.stderr)
+        return 1
+    print(f"diff_amp's inverting input: {moved} connection(s) moved onto the probe")
     broken = os.path.join(channel.workdir, "cells_broken.spice")
     with open(broken, "w", encoding="ascii") as handle:
         handle.write("* the leaf cells with both amplifiers' loops broken by Tian probes\n")
@@ -122,44 +268,37 @@ def main() -> int:
 
     control = []
     files: Dict[str, str] = {}
-    for name, tag, rst, code in CASES:
-        path = AMPS[tag][2]
-        for inject in ("v", "i"):
-            # one parameter a command: ngspice's alterparam takes only the first of several
-            control.append(f"alterparam rstdc={rst}")
-            control.append(f"alterparam code={code}")
-            control.append("reset")
-            control.append(f"alter {inject}.{path}.{inject}lp_{tag} acmag=1")
-            control.append("ac dec 20 1 1g")
-            if inject == "v":
-                control.append("set vplot = $curplot")
-            control.append(f"let vx_{inject} = v({path}.lp_{tag}_x)")
-            control.append(f"let ix_{inject} = i(v.{path}.vlp_{tag})")
-        first = "{$vplot}"
-        control.append(f"let tl = -1/(1-1/(2*({first}.ix_v*vx_i-{first}.vx_v*ix_i)"
-                       f"+{first}.vx_v+ix_i))")
-        data = os.path.join(channel.workdir, f"loop_{name}.dat")
-        files[name] = data
-        control.append(f"wrdata {data} real(tl) imag(tl)")
+    for case in CASES:
+        path = PATHS[case.amp]
+        iin = V1_SWING / R_DCPATH * 1e9 if case.signal else 0.0
+        xsink = OUT_SWING / ladder_r(case.code) if case.signal else 0.0
+        # one parameter a command: ngspice's alterparam takes only the first of several
+        # an alterparam does not reach a source inside a subcircuit after `reset`: alter it
+        setup = [f"alterparam rstdc={case.rst}", f"alterparam code={case.code}", "reset",
+                 f"alter viset dc={iin!r}", f"alter i.xdut.xdiff.isig_dif dc={xsink!r}"]
+        if case.signal:
+            control += setup + ["op", "let v1op = v(xdut.v1)", "let outop = v(out)",
+                                f'echo "v1_{case.name}_v = $&v1op"',
+                                f'echo "out_{case.name}_v = $&outop"']
+        data = os.path.join(channel.workdir, f"loop_{case.name}.dat")
+        files[case.name] = data
+        control += tian_control(path, case.amp, data, setup)
     head = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     params = dict(vdd=float(os.environ["SIGNOFF_VDD"]), vddl=float(os.environ["SIGNOFF_VDDL"]),
                   code=31, srch=0, vrefc=1.65, strobe=0, rstdc=1, ramp=0)
     try:
-        channel.run("loop", params, "dc 0", "\n".join(head + control),
-                    extra="rdcpath in xdut.v1 20g noisy=0")
-        results = {}
-        for name, path in files.items():
-            trace = readout.read_wrdata(path)
-            gains = [complex(a, b) for a, b in zip(trace["real(tl)"], trace["imag(tl)"])]
-            results[name] = phase_margin(trace.scale, gains)
+        text = channel.run("loop", params, "dc 0", "\n".join(head + control),
+                           extra=f"rdcpath in xdut.v1 {R_DCPATH:g} noisy=0\n{OP_OPTIONS}")
+        results = read_margins(files)
+        points = operating_points(text, [c.name for c in CASES if c.signal])
     except (ChannelError, readout.ReadoutError) as err:
         print(f"loop failed: {err}", file=sys.stderr)
         return 1
-    for name, (pm, fc) in results.items():
-        print(f"pm_{name}_deg = {pm:.2f}")
-        print(f"fc_{name}_khz = {fc / 1e3:.2f}")
-    print(f"pm_int_deg = {min(v[0] for k, v in results.items() if k.startswith('int')):.2f}")
-    print(f"pm_diff_deg = {min(v[0] for k, v in results.items() if k.startswith('dif')):.2f}")
+    print_results(results)
+    for line in points:
+        print(line)
+    print(f"pm_int_deg = {worst(results, 'int'):.2f}")
+    print(f"pm_diff_deg = {worst(results, 'dif'):.2f}")
     return 0
 
 

@@ -1,15 +1,15 @@
 alcitrim noise bench: input-referred noise, 1 Hz..10 kHz, 100 pF electrode, from .noise
-* Integrate phase (RST = 0) at zero input, code 31, normal mode (architecture, section 7).
-* C1 has no DC path in integrate: a noiseless 20 GOhm bench resistor across it gives the
-* operating point, a pole at 0.8 Hz, below the band. The input is the sensor's ISET source,
-* 1 V = 1 nA, so inoise (V) x 1000 is pA. The post script groups the contributors, compares
-* R's share with 4kTR and prints the figure for 10 nV/rtHz on VCM (design review DR5, DR6).
+* Integrate phase (RST = 0) at zero input, code 31, normal mode. C1 has no DC path in
+* integrate, so a noiseless 20 GOhm bench resistor across it sets the operating point (a pole
+* at 0.8 Hz, below the band). ISET is 1 V = 1 nA, so inoise in V times 1000 is pA.
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice
 .param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=0 ramp=0
 viset iset 0 dc 0 ac 1
 rdcpath in xdut.v1 20g noisy=0
+* KLU, which the configuration selects for speed, breaks .noise: this deck keeps Sparse
+.option sparse
 .control
 set num_threads=1
 op
@@ -31,5 +31,23 @@ let in_vcm10 = sqrt(vcm_int[length(vcm_int) - 1]) * 1e3
 echo "in_vcm10_pa = $&in_vcm10"
 let g1k = mag({$acplot}.h_i[60]) * 1e9 / 1e6
 echo "gain_1k_mohm = $&g1k"
+set gainplot = $curplot
+* One reading (design review DR17): OUT's noise over 1 Hz..100 MHz in each phase, each a
+* .noise at that phase's own operating point (RST = 0, then RST = 1). ngspice has no periodic
+* noise analysis, so both are estimates. The two samples are added in power as if
+* uncorrelated, and referred to the input by the 1 kHz gain above.
+alter vvcm ac 0
+alter viset ac 1
+noise v(out) viset dec 20 1 100meg
+set intplot = $curplot
+let out_int_uv = onoise_total * 1e6
+echo "out_int_uv = $&out_int_uv"
+alterparam rstdc=1
+reset
+noise v(out) viset dec 20 1 100meg
+let out_rst_uv = onoise_total * 1e6
+echo "out_rst_uv = $&out_rst_uv"
+let reading_pa = sqrt({$intplot}.out_int_uv^2 + out_rst_uv^2) / {$gainplot}.g1k
+echo "reading_pa = $&reading_pa"
 .endc
 .end

@@ -43,15 +43,36 @@ def test_line_fit_and_worst_residual():
     y[4] += 0.48e-3  # a bump of 0.1 % FS at 100 nA
     at, worst = readout.worst_residual(x, y)
     assert at == 100
-    # the fit takes up part of the bump: the residual is the bump less its share of the fit
-    assert 0 < worst < 0.48e-3
-    assert readout.inl_pct_fs(x, y) == pytest.approx(100 * worst / y[-1])
+    # the fit takes up the bump's leverage share h = 1/n + (x_k - mean)^2 / Sxx
+    mean = sum(x) / len(x)
+    leverage = 1 / len(x) + (100 - mean) ** 2 / sum((v - mean) ** 2 for v in x)
+    assert worst == pytest.approx(0.48e-3 * (1 - leverage), rel=1e-9)   # 0.4022 mV
+    assert readout.inl_pct_fs(x, y) == pytest.approx(100 * 0.48e-3 * (1 - leverage) / 0.4801,
+                                                     rel=1e-9)
+
+
+def test_worst_residual_keeps_its_sign_and_picks_the_larger_in_either_order():
+    # -0.3, +0.4, +0.1, -0.2 mV at 50..200 nA: the pattern sums to zero, as does its product
+    # with I, so the line does not take it up and the residuals are the pattern itself
+    x = [0.1, 1, 10, 50, 100, 150, 200]
+    pattern = [0, 0, 0, -0.3e-3, 0.4e-3, 0.1e-3, -0.2e-3]
+    for sign in (1, -1):
+        y = [2.4e-3 * v + sign * p for v, p in zip(x, pattern)]
+        for xs, ys in ((x, y), (x[::-1], y[::-1])):
+            assert readout.fit_line(xs, ys).slope == pytest.approx(2.4e-3, rel=1e-9)
+            at, worst = readout.worst_residual(xs, ys)
+            assert at == 100
+            assert worst == pytest.approx(sign * 0.4e-3, rel=1e-9)
 
 
 def test_differences_and_worst_case():
     assert readout.differences([1.0, 1.5, 1.75]) == [0.5, 0.25]
     assert readout.worst_case([0.1, -0.4, 0.3]) == -0.4
+    assert readout.worst_case([0.3, -0.4, 0.1][::-1]) == -0.4
+    assert readout.worst_case([0.45, -0.3]) == 0.45
+    assert readout.worst_case([-0.3, 0.45]) == 0.45
     assert readout.worst_case([2.3, 2.45, 2.41], target=2.4) == 2.3
+    assert readout.worst_case([2.41, 2.45, 2.3], target=2.4) == 2.3
 
 
 @pytest.mark.parametrize("name, message", [

@@ -1,4 +1,4 @@
-"""Writes the synthetic traces in tests/cases/ (run: python3 tests/cases/make_cases.py).
+"""Writes the synthetic traces and noise summaries in tests/cases/ (make cases).
 
 Each trace is in the format of ngspice's wrdata with wr_singlescale and wr_vecnames, with a
 comment line first saying that it was generated here. The answers are known by construction:
@@ -9,6 +9,18 @@ comment line first saying that it was generated here. The answers are known by c
   99.495 us), the reading is -150 nA x 49.495 us / 10 pF = -0.742425 V.
 - garbled copies of steps.dat: cut.dat (last row cut short), text.dat (a field that is not a
   number), nan.dat (a NaN), noedge.dat (RST stuck low through a frame: a missing edge).
+- frames/: the traces of the frame benches' post scripts (offset, linearity, overrange,
+  floor, strobe_kick), each OUT a step from its reset level to its integrate level at the
+  RST fall; where a script reads the second frame after a change, the first reads otherwise,
+  so that a script that reads the wrong frame fails. frames/short/off.dat has one frame too
+  few.
+- startup/ and startup_dead/: the three bias outputs, each an exponential approach to its
+  final value, clamped to zero from 100.01 to 120.01 us; startup_dead has one output at
+  0.5 uA.
+- noise_schematic/ and noise_extracted/: ngspice noise summaries over a small channel whose
+  diff_core (beside them, cells.spice, written by hand) is hierarchical or flat; the
+  generators carry the same values in both, so the block shares agree.
+The answers are in the tests that read these cases.
 """
 
 import math
@@ -77,7 +89,196 @@ def write(name, header, rows, mangle=None):
         handle.write("\n".join(lines) + "\n")
 
 
+def frame_grid(count, dense=()):
+    """1 us steps, the RST edges and the samples' neighbours, and any `dense` spans
+    (start, stop, step) of extra points."""
+    grid = set()
+    for k in range(count):
+        base = k * FRAME
+        for us in range(100):
+            grid.add(round(base + us * 1e-6, 12))
+        for extra in (49.5e-6, HALF + EDGE, 99.5e-6, FRAME - EDGE):
+            grid.add(round(base + extra, 12))
+    grid.add(round(count * FRAME, 12))
+    for start, stop, step in dense:
+        for n in range(int(round((stop - start) / step)) + 1):
+            grid.add(round(start + n * step, 12))
+    return sorted(grid)
+
+
+def split(t):
+    """(frame index, time into the frame)"""
+    k = int(math.floor(t / FRAME + 1e-9))
+    return k, t - k * FRAME
+
+
+def rst_level(t):
+    _, phase = split(t)
+    if phase < HALF:
+        return VDDL
+    if phase < HALF + EDGE:
+        return VDDL * (1 - (phase - HALF) / EDGE)
+    if phase > FRAME - EDGE:
+        return VDDL * (phase - (FRAME - EDGE)) / EDGE
+    return 0.0
+
+
+def frame_trace(name, readings, columns=None, dense=(), reset_out=None):
+    """OUT at VCM + 1 mV in reset and VCM + 1 mV + reading in integrate, frame by frame;
+    `columns` adds named functions of time, `reset_out` overrides OUT in a reset phase."""
+    columns = columns or {}
+    rows = []
+    for t in frame_grid(len(readings), dense):
+        k, phase = split(t)
+        k = min(k, len(readings) - 1)
+        out = VCM + 1e-3
+        if phase >= HALF + EDGE:
+            out += readings[k]
+        elif reset_out is not None:
+            out = reset_out(t, out)
+        rows.append([t, out, rst_level(t)] + [f(t) for f in columns.values()])
+    header = ["time", "v(out)", "v(rst)"] + [f"v({c})" for c in columns]
+    write(name, header, rows)
+
+
+def frame_cases():
+    os.makedirs(os.path.join(HERE, "frames", "short"), exist_ok=True)
+    gain = 2.4e6
+
+    # offset: two frames at zero input (12 uV in the second), then one at 100 nA; IN - VCM =
+    # 150 uV in the second frame's integrate phase, with VCM itself 0.3 mV off 1.65 V
+    def vcm(t):
+        return VCM + 0.3e-3
+
+    def vin(t):
+        k, phase = split(t)
+        return vcm(t) + (150e-6 if k == 1 and phase >= HALF + EDGE else 40e-6)
+
+    frame_trace("frames/off.dat", [40e-6, 12e-6, gain * 100e-9 + 12e-6],
+                {"in": vin, "vcm": vcm})
+    frame_trace("frames/short/off.dat", [40e-6, 12e-6], {"in": vin, "vcm": vcm})
+
+    # linearity: the second frames lie on 2.4 MOhm x I + 0.1 mV, except -0.1, +0.2, -0.1 mV
+    # at 50, 100, 150 nA (a pattern the line cannot take up: it sums to zero, as does its
+    # product with I); the first frames read 1 mV high
+    readings = []
+    for current, bump in zip([0.1, 1, 10, 50, 100, 150, 200], [0, 0, 0, -1, 2, -1, 0]):
+        second = gain * current * 1e-9 + 1e-4 + bump * 1e-4
+        readings += [second + 1e-3, second]
+    frame_trace("frames/lin.dat", readings)
+
+    # overrange: 100, 250, 300 nA, 1 uA, 100 nA, two frames each. After the reset edge that
+    # ends the first 250 nA frame (299.995 us) OUT falls back to its level with 0.6 V x
+    # exp(-t / 3 us) for 45 us; 35 us after the edge that is 0.6 exp(-35/3) V, and it last
+    # lies 0.1 mV off at 3 ln(6000) = 26.099 us
+    edge = 299.995e-6
+    over = [0.24, 0.24, 0.6, 0.61, 0.594, 0.593, 0.01, 0.0009, 0.240024, 0.24]
+
+    def recovering(t, out):
+        if edge < t < edge + 45e-6:
+            return out + 0.6 * math.exp(-(t - edge) / 3e-6)
+        return out
+
+    def vin_over(t):
+        k, phase = split(t)
+        bumps = {3: 9e-3, 4: 5e-3, 5: 7e-3, 6: 0.2, 7: 0.327, 8: 0.05}
+        return VCM + (bumps.get(k, 0.0) if abs(phase - 75e-6) < 0.6e-6 else 0.0)
+
+    frame_trace("frames/over.dat", over, {"in": vin_over},
+                dense=[(edge + 25.5e-6, edge + 26.7e-6, 0.01e-6), (edge + 35e-6, edge + 35e-6, 1)],
+                reset_out=recovering)
+
+    # floor: 100 nA, then 220 nA reading 0.5 % under 2.4 MOhm x 220 nA
+    frame_trace("frames/floor.dat", [0.2, 0.24, 0.5, 0.528 * 0.995])
+
+    # strobe_kick: 3 uV between the second frames; the first differ by 50 uV
+    frame_trace("frames/quiet.dat", [0.24, 0.24])
+    frame_trace("frames/strobed.dat", [0.24 + 50e-6, 0.24 + 3e-6])
+
+
+def startup_rows(finals, starts, taus, restarts, restart_taus):
+    grid = {round(n * 0.5e-6, 12) for n in range(401)}
+    for start, tau in list(zip(starts, taus)) + list(zip(restarts, restart_taus)):
+        entry = start + tau * math.log(20)
+        grid |= {round(entry + n * 0.01e-6, 12) for n in range(-30, 31)}
+    grid |= {100.01e-6, 100.02e-6, 120.01e-6}
+    rows = []
+    for t in sorted(grid):
+        row = [t]
+        for final, start, tau, restart, restart_tau in zip(finals, starts, taus, restarts,
+                                                           restart_taus):
+            if t <= 100.01e-6:
+                value = final * (1 - math.exp(-(t - start) / tau)) if t > start else 0.0
+            elif t < restart:
+                value = 0.0
+            else:
+                value = final * (1 - math.exp(-(t - restart) / restart_tau))
+            row.append(value)
+        rows.append(row)
+    return rows
+
+
+def startup_cases():
+    for folder in ("startup", "startup_dead"):
+        os.makedirs(os.path.join(HERE, folder), exist_ok=True)
+    header = ["time", "ib_int", "ib_diff", "ib_cmp"]
+    # ib_diff enters its 5 % band last: 4 us + 1.5 us x ln 20 = 8.4936 us; after the release
+    # ib_diff again: 120.1 us + 0.1 us x ln 20, 0.3996 us after 120 us
+    write("startup/startup.dat", header,
+          startup_rows([2.0e-6, 1.8e-6, 2.3e-6], [3e-6, 4e-6, 2e-6], [1e-6, 1.5e-6, 1e-6],
+                       [120.05e-6, 120.1e-6, 120.05e-6], [0.05e-6, 0.1e-6, 0.08e-6]))
+    write("startup_dead/startup.dat", header,
+          startup_rows([2.0e-6, 0.5e-6, 2.3e-6], [3e-6, 4e-6, 2e-6], [1e-6, 1.5e-6, 1e-6],
+                       [120.05e-6, 120.1e-6, 120.05e-6], [0.05e-6, 0.1e-6, 0.08e-6]))
+
+
+# Noise generators: (name, [part values in V rms]); each part line is ngspice's
+# onoise_total_<generator>_<part>, the generator's own line the root of their squares.
+NOISE_COMMON = [
+    ("n.xdut.xint.xa.xm1.nsg13_hv_pmos", {"flicker": 12e-6, "idid": 16e-6}),
+    ("n.xdut.xint.xf.xmsn.nsg13_hv_nmos", {"idid": 1e-6}),
+    ("n.xdut.xbias.xmo2.nsg13_hv_nmos", {"idid": 2e-6}),
+    ("n.xdut.xcmp.xmi1.nsg13_hv_nmos", {"idid": 0.0}),
+    ("n.xdut.xl_t0.xmp1.nsg13_hv_pmos", {"idid": 3e-6}),
+]
+# diff_core's generators by element: schematic path, flat name, parts
+NOISE_CORE = [
+    ("xa.xm1", "x3", "nsg13_hv_pmos", {"flicker": 6e-6, "idid": 8e-6}),
+    ("xa.xrz", "x9", "nr1", {"body thermal noise": 24e-6, "body 1/f noise": 0.0}),
+    ("xcf", "x1", "r1", {"thermal": 0.0}),
+    ("xr.xs0.xr", "x12", "nr1", {"body thermal noise": 1e-6}),
+    ("xr.xsh.xr", "x13", "nr1", {"body thermal noise": 2e-6}),
+    ("xr.xf.xr", "x14", "nr1", {"body thermal noise": 2e-6}),
+    ("xr.xn0", "x7", "nsg13_hv_nmos", {"idid": 4e-6}),
+    ("xr.xip0", "x5", "nsg13_hv_pmos", {"idid": 7.2e-6, "flicker": 9.6e-6}),
+]
+
+
+def noise_summary(name, flat):
+    generators = list(NOISE_COMMON)
+    for path, element, inner, parts in NOISE_CORE:
+        where = element if flat else path
+        kind = "r" if inner == "r1" else "n"
+        generators.append((f"{kind}.xdut.xdiff.{where}.{inner}", parts))
+    power = sum(v ** 2 for _, parts in generators for v in parts.values())
+    onoise = math.sqrt(power)
+    inoise = onoise / 2.4e-3   # 2.4 MOhm: 2.4 mV at OUT per nA (1 V) at ISET
+    lines = [f"# generated by tests/cases/make_cases.py: {name}; do not edit",
+             f"inoise_total = {inoise:.10e}", f"onoise_total = {onoise:.10e}"]
+    for generator, parts in generators:
+        total = math.sqrt(sum(v ** 2 for v in parts.values()))
+        lines.append(f"onoise_total_{generator} = {total:.10e}")
+        for part, value in parts.items():
+            lines.append(f"onoise_total_{generator}_{part} = {value:.10e}")
+    with open(os.path.join(HERE, name), "w", encoding="ascii") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def main():
+    frame_cases()
+    startup_cases()
+    noise_summary("noise_schematic/noise_totals.txt", flat=False)
+    noise_summary("noise_extracted/noise_totals.txt", flat=True)
     header = ["time", "v(out)", "v(rst)"]
     rows = steps_rows()
     write("steps.dat", header, rows)

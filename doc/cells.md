@@ -1,0 +1,168 @@
+# alcitrim cells
+
+This page explains each block of the channel to a new colleague: what it does, why it is sized
+the way it is, and what to watch when changing it. The sizes and their short reasons sit beside
+each device in cells/; the figures here come from the project's benches, with the run named.
+The channel works in 100 us frames (architecture, section 2): a 50 us reset phase that clears
+C1 and a 50 us integrate phase in which the input current ramps V1 down and the differentiator
+turns that slope into a level at OUT.
+
+## integrator (cells/integrator.spice)
+
+int_amp is a folded cascode with a PMOS pair at VCM: a 40 uA tail, 28 uA folding sinks and
+8 uA branches, NMOS cascodes in weak inversion for a low Vdsat near the V1 floor (VCM - 1.15 V),
+and a low-voltage cascode mirror on top. Each input device has 800 um^2 of gate, because the
+1 kHz noise at 70 C sets the input-referred current noise through the 100 pF electrode
+(architecture, section 5). The pair's bulk sits on its own source well, so IN carries no well
+junction and no well leakage.
+
+C1 is two 57.68 um cap_cmim squares, with the bottom plate (the one with substrate parasitics)
+on the driven node V1. The reset switch is a transmission gate with a wide NMOS, which puts
+Ron's pole far above the reset-phase crossover, and a 1 um PMOS: the PMOS's gate-induced drain
+leakage into IN grows with its width at 70 C and ff. int_amp and the switch (int_c1sw) are
+separate subcircuits so that the loop bench can break the loop at int_amp's output.
+
+IN sits at VCM plus int_amp's input offset. A resistive path across the electrode therefore
+draws Vos/R as signal, and no two-sample difference removes it. The offset bench prints
+V(IN) - VCM under mismatch (row integrator_input_offset); an auto-zeroed integrator is the way
+past it.
+
+## diff_core (cells/diff_core.spice, drawn by layout/diff_core.py)
+
+The differentiator: Cs = 20 pF from V1 into the virtual ground X, R (trim_ladder, about
+1.2 MOhm at code 31 with the half unit in) from X to OUT, and Cf = 1 pF across R, so that
+R x Cf = 1.2 us damps the loop. diff_amp holds X at VCM, so OUT = VCM + R x Cs x (-dV1/dt),
+and with C1 = 10 pF the transimpedance R x Cs / C1 is 2.4 MOhm at code 31.
+
+Cs is four 5 pF cap_cmim units (57.7 um square) with their top plates on X and their bottom
+plates on the driven node V1; Cf's top plate is on X too and its bottom plate on OUT, so the
+quiet node only ever sees top plates. The ladder's switched end (A) sits on X, which does not
+move with OUT, and its fixed end (B) on OUT.
+
+The drawn core is 244.9 x 208.5 um (51,059 um^2, `make layout`):
+
+- Cs is a 2 x 2 block under one TopMetal1 plate on X (a row of five units with Cf would not
+  fit 250 um, design review DR27). The same plate reaches Cf, the input pair's INN and the
+  ladder's A end, so X is one plate with short stubs.
+- diff_amp sits to the right of Cs, with Cf, Cc and Rz above its guard rings.
+- The ladder's 161 rppd strips and two dummies lie in one row across the top at a 1.36 um
+  pitch, joined by Metal1 straps on the strip heads; the switches and inverters lie under the
+  X end in segment order. The bit-0, bit-1 and half-unit switches are longer than their
+  segments, so their taps run along the row.
+- OUT runs from the amplifier up the right edge to the ladder's B end. OUT and the logic lines
+  keep clear of X: the extraction gives 2.8 fF from X to OUT, 0.28 % of Cf.
+
+![diff_core layout](diff_core_layout.png)
+
+The extracted netlist is flat. Device names are lost (X0, X1, ...), but nets keep the
+schematic's names in lower case: `x`, `xa_tail`, `xa_n1`, `xa_n3`, `xa_nz`, `xr_n0`..`xr_n5`,
+`xr_nh`, `xr_vpg`, `xr_t<k>b`, `xr_t<k>p`, `xr_srchp`. Benches therefore probe
+`v(xdut.xdiff.x)` and find devices by their nets, never by instance name: the loop benches
+break the differentiator's loop at every MOS gate on `x` (the schematic's diff_amp INN), and
+the noise post script groups rppd strips and switch MOS into the ladder. The extraction's
+1,500 coupling capacitors made ngspice's Sparse solver four times slower, so the
+configurations select KLU (the noise decks select Sparse again, since KLU breaks .noise).
+
+The planted layout fault tests/faults/layout_tap_off.patch moves the N4 tap two strips early
+(segment 4 then holds 14 strips and segment 3 holds 10); LVS refuses it. The trim search
+alone would have absorbed it (design review DR25).
+
+### diff_amp (cells/diff_amp.spice)
+
+A two-stage Miller amplifier with a class-A output. The first stage is a PMOS pair with its
+bulk on its own source node TAIL (no body effect), which keeps 0.5 V across the tail at
+VDD = 3.0 V with VCM + 50 mV, loaded by an NMOS mirror. The second stage is an NMOS common
+source at 30 uA. Compensation is a 1.70 pF Miller Cc with an rppd nulling resistor of about
+10.4 kOhm, larger than 1/gm2, so the zero lies in the left half plane. The amplifier draws
+2 + 20 + 30 = 52 uA.
+
+The unity-gain frequency is about 14 MHz, above the architecture's 6 MHz: near 6 MHz the
+reset-phase crossover at code 0 sat only about twice above beta's zero and the margin was
+54 to 58 deg. The pair is 160 um wide for weak inversion and 320 um^2 a device for flicker
+noise; the mirror is long (l = 8 um) for the same reason. The output device's L = 1.5 um keeps
+the gain up when OUT is low. In the layout the pair and the mirror are common-centroid (ABBA)
+with dummy fingers, the three PMOS sources are one row of 26 units with a dummy at each end,
+and ptap and ntap guard rings surround the NMOS and PMOS devices.
+
+### trim_ladder (cells/trim_ladder.spice)
+
+R(A, B) = 0.9 MOhm + (code + 0.5 x !SEARCH) x U + switch residue, with U = 9.524 kOhm. Every
+resistor is the one unit strip (rppd, w = 1 um, l = 36.85 um), so ratios track. From A:
+segments of 32, 16, 8, 4, 2 and 1 strips, then the half unit (two strips in parallel), then
+the fixed 94.5 units: 161 strips in all.
+
+Each segment has a transmission gate across it, closed when its bit is 0. Gate k has
+2^(5-k) unit fingers, so Ron_k = 2^k r and every code step is U - r; the whole residue is 63 r.
+The PMOS is four times the NMOS's width, which keeps a gate's conductance flat over the switch
+nodes' 1.65 to 1.95 V (the NMOS loses what the PMOS gains). The largest-Ron switch (bit 5) sits
+next to A, where the voltage does not move with OUT. NMOS gates swing 0..VDD; PMOS gates swing
+only 0..VPG, VDD less an NMOS threshold, because an off PMOS with its gate at VDD leaks by
+gate-induced drain leakage and made the code steps uneven at fast. An NMOS follower supplies
+VPG (it sources the gate charge when a code turns switches off), and two long PMOS diodes form
+a sub-uA bleeder that sets its level.
+
+The ladder bench (benches/ladder.sp) instantiates diff_core, so that it reads the extraction,
+and takes R from the feedback admittance at 1 kHz, R = 1 / Re(I(Cs) / (V(x) - V(OUT))). Its
+steps are judged in the architecture's units of 9.524 kOhm at the locked corners, and against
+the corner's own mean step (evenness rows), which also holds where the rppd corner moves the
+unit itself (design review DR24).
+
+## comparator (cells/comparator.spice)
+
+A preamplifier, a StrongARM latch and an SR latch. The preamp is an NMOS pair of 40 um^2 a
+device on a 4 uA cascoded tail, which holds the trip within hundredths of a millivolt from VCM
+to VCM + 0.5 V (design review DR3); 400 kOhm rppd loads and 6.1 pF across the outputs
+band-limit it to about 35 kHz, so OUT's wideband noise does not reach the decision. The
+StrongARM latch is clocked by the buffered STROBE and precharged while STROBE is low; a NOR SR
+latch holds COMP until the next STROBE. The SR latch and STROBE's level_up are skewed so that
+COMP comes up at 0 from any supply ramp and stays there in normal mode (design review DR20).
+
+The trim's decision noise is the preamp's output noise over its DC gain, read from the preamp
+outputs `op` and `om` by name: keep those names. At tt it is 3.08 mV rms at the preamp output
+over a DC gain of 13.7, 0.224 mV at the input (trim_noise bench,
+`signoff sim signoff/alcitrim.toml trim_noise --corner tt`, 2026-12-20, schematic diff_core).
+The latch's own noise is left out, divided as it is by the preamp's gain.
+
+## bias (cells/bias.spice)
+
+A beta multiplier (MN2 = 8 x MN1 over R1 = 185 rppd squares) under a 4 um long PMOS mirror,
+with three NMOS outputs that each copy MN1 and sink 2 uA from a PMOS diode in the receiving
+block. For start-up, a trickle through four long PMOS devices holds node S high while the core
+is dead, and MS6 pours current from PB into NB until MS5 pulls S down, so the zero-current state
+cannot hold. The startup bench shows it from a supply ramp and again after a clamp of NB to VSS
+is released; the planted fault tests/faults/bias_no_kick.patch removes the kick device and
+must fail the restart row.
+
+## level_up and level_down (cells/level_up.spice, cells/level_down.spice)
+
+level_up is an HV inverter on VDDL, two wide HV pull-downs (w/l = 20, for 1.08 V of drive at
+ss and 0 C) and a weak cross-coupled PMOS pair at VDD. It is skewed (one PMOS twice the other,
+small cap_cmim loads to VDD and VSS on the two sides) so that its output is 0 while VDDL is
+absent or still low; without the skew the STROBE shifter fired during the supply ramp and set
+COMP at random. level_down is two HV inverters on VDDL; the first takes COMP's VDD-level gate,
+which the HV oxide stands. Neither draws static current.
+
+## alcitrim (cells/alcitrim.spice)
+
+The top cell wires the leaf cells. Its capacitors are estimated route loads, not devices:
+route length times 0.183 fF/um on Metal3 (0.169 fF/um on Metal2 inside blocks), from the kit's
+libs.tech/librelane/config.tcl (LAYERS_RC, OpenROAD's RC fit). The floorplan assumed is about
+700 x 450 um: the integrator at the left edge with IN and VCM, diff_core beside it, the
+comparator at the right edge with OUT and COMP, the bias under the integrator and the ten
+shifters in a row under diff_core, with the logic pins on the bottom edge. Route lengths: IN
+50 um, V1 150, OUT 250, VCM 350, bias lines 150, 300 and 550, RST and RSTB 300, STROBE 300,
+TRIM and SEARCH 150, COMP 300 to level_down and 30 to the pin. The drawn diff_core carries no
+such loads: its extraction gives its own.
+
+## The bench harness (benches/frame.spice)
+
+Every transient bench and the command benches drive the macro through the same harness.
+Logic pins come from a sg13g2_buf_2 at VDDL, modelled as 2 kOhm with 10 ns edges. VCM comes
+from an on-chip buffer's 1 kOhm (an estimate, noiseless: VCM noise is booked at the pin limit of
+10 nV/rtHz, design review DR6) with 20 pF of decoupling; VREFC from the tester through 50 Ohm
+with 100 pF of probe card and pad. COMP drives a sg13g2_inv_1 at VDDL and 100 um of Metal2. OUT
+drives the converter's 5 pF and its 2 pF sampling capacitor, which is discharged to VSS between
+10 us tracking windows (39.5 to 49.5 us and 89.5 to 99.5 us). The windows start after the 35 us
+recovery point and after STROBE's fall. The converter must track for that long: with a 2 us
+window the kick left 2.78 mV in a zero-input reading, with 10 us it leaves about 3.6 uV
+(1.5 pA) at tt (sample_kick bench), which every reading carries as offset.
