@@ -12,9 +12,14 @@ test: pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# drawn anew each time: a planted layout fault changes the script in a copy of the project
+# Drawn and extracted anew each time: a planted layout fault changes the script in a copy of
+# the project. The channel's benches simulate Magic's extraction with each transistor's
+# parallel fingers merged back into one device (alcitrim/merge_fingers.py).
 layout:
 	mkdir -p build; $(KLAYOUT_PYTHON) layout/diff_core.py build/diff_core.gds
+	rm -f build/extracted/diff_core.spice build/extracted/diff_core_fingers.spice
+	signoff extract signoff/diff_core.toml diff_core
+	$(PYTHON) -m alcitrim.merge_fingers build/extracted/diff_core.spice build/extracted/diff_core_fingers.spice
 
 doc/diff_core_layout.png: layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py build/diff_core.gds $@

@@ -21,6 +21,7 @@ from . import readout
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TIMEOUT_S = 1800
+OP_FAILED = "the operating point could not be simulated"
 
 
 class ChannelError(RuntimeError):
@@ -93,7 +94,22 @@ class Channel:
 
     def run(self, name: str, params: Dict[str, float], isen_na: str, control: str,
             extra: str = "") -> str:
-        """Run one deck; return its log text."""
+        """Run one deck; return its log text.
+
+        The configuration selects KLU, which is four times faster than Sparse on the
+        extracted diff_core but now and then cannot find an operating point that Sparse finds
+        (trim decision at code 32, fast, 2026-12-20). A deck whose operating point fails is
+        run once more with Sparse; both logs are kept, and a second failure fails."""
+        try:
+            return self._run_once(name, params, isen_na, control, extra)
+        except ChannelError as err:
+            if OP_FAILED not in str(err).lower():
+                raise
+        return self._run_once(name + "_sparse", params, isen_na, control,
+                              extra + "\n.option sparse")
+
+    def _run_once(self, name: str, params: Dict[str, float], isen_na: str, control: str,
+                  extra: str) -> str:
         self.runs += 1
         stem = f"{self.runs:03d}_{name}"
         deck = os.path.join(self.workdir, stem + ".sp")
@@ -109,6 +125,8 @@ class Channel:
         text = proc.stdout.decode("ascii", errors="replace")
         with open(log, "w", encoding="ascii", errors="replace") as handle:
             handle.write(text)
+        if OP_FAILED in text.lower():
+            raise ChannelError(f"{deck}: {OP_FAILED}; see {log}")
         if proc.returncode != 0:
             raise ChannelError(f"{deck}: ngspice exited {proc.returncode}; see {log}")
         for line in text.splitlines():

@@ -166,7 +166,9 @@ def tian_control(path: str, tag: str, data: str, setup: Sequence[str]) -> List[s
         control += list(setup)
         control.append(f"alter {inject}.{path}.{inject}lp_{tag} acmag=1")
         control.append(f"alter {other}.{path}.{other}lp_{tag} acmag=0")
-        control.append("ac dec 20 1 1g")
+        # ten points a decade, half the cost of twenty: at tt every margin stayed within
+        # 0.1 deg of the twenty-point run (both on the extracted core, 2026-12-20)
+        control.append("ac dec 10 1 1g")
         if inject == "v":
             control.append("set vplot = $curplot")
         control.append(f"let vx_{inject} = v({path}.lp_{tag}_x)")

@@ -60,9 +60,11 @@ def gain_plot(run: str, out: str) -> None:
         raise SystemExit(f"plots: no err_*_pct figures under {run}/spec/trim")
     fig, axis = plt.subplots(figsize=(7, 3.6))
     for corner in CORNERS:
-        points = sorted((float(name[4:-5]) * 1e-3, values[corner][0])
-                        for name, values in errors.items() if values.get(corner))
-        code = figures.get("code", {}).get(corner, ["?"])[0]
+        # the trim row runs at 27 C at every corner: its runs are named <corner>_temp_27
+        run_name = f"{corner}_temp_27"
+        points = sorted((float(name[4:-5]) * 1e-3, values[run_name][0])
+                        for name, values in errors.items() if values.get(run_name))
+        code = figures.get("code", {}).get(run_name, ["?"])[0]
         axis.semilogx([p[0] for p in points], [p[1] for p in points], marker="o",
                       label=f"{corner} (code {code:g})" if code != "?" else corner)
     axis.axhspan(-2, 2, color="tab:green", alpha=0.08, label="+-2 %")

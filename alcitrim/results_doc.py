@@ -31,7 +31,9 @@ def bench_figures(folder: str) -> Dict[str, Dict[str, List[float]]]:
         path = os.path.join(folder, run)
         if not os.path.isdir(path):
             continue
-        corner = run.split("_")[0] + (" samples" if "_sample_" in run else "")
+        # a run is a corner, or a corner with `at` values (tt_temp_27, fast_vcm_1.6); its
+        # mismatch samples end in _sample_<n>
+        corner = re.sub(r"_sample_\d+$", "", run) + (" samples" if "_sample_" in run else "")
         for log in LOGS:
             name = os.path.join(path, log)
             if not os.path.isfile(name):
@@ -71,8 +73,8 @@ def main(argv: List[str]) -> int:
         "# alcitrim results",
         "",
         f"Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), corners "
-        f"tt, slow and fast of the locked limits, on {stamp}; schematic netlists (no layout "
-        f"yet).",
+        f"tt, slow and fast of the locked limits, on {stamp}; diff_core on its extracted "
+        f"netlist (layout/diff_core.py), the other blocks on their schematics.",
         "",
         "## The rows, as signoff judged them",
         "",
@@ -88,11 +90,14 @@ def main(argv: List[str]) -> int:
         if not figures:
             print(f"results_doc: bench {bench} printed no figure in {folder}", file=sys.stderr)
             return 1
-        lines += ["", f"### {bench}", "", "| figure | tt | slow | fast |", "|---|---|---|---|"]
+        runs = {c.replace(" samples", "") for f in figures.values() for c in f}
+        columns = [c for c in CORNERS if c in runs] + sorted(runs - set(CORNERS))
+        lines += ["", f"### {bench}", "", "| figure | " + " | ".join(columns) + " |",
+                  "|---" * (len(columns) + 1) + "|"]
         for name in figures:
             lines.append(f"| {name} | " + " | ".join(
                 cell(figures[name].get(c, []), figures[name].get(c + " samples", []))
-                for c in CORNERS) + " |")
+                for c in columns) + " |")
     with open(output, "w", encoding="utf-8") as handle:
         handle.write("\n".join(lines) + "\n")
     return 0

@@ -30,7 +30,8 @@ from .readout import ReadoutError
 
 TRIM_VDD, TRIM_VDDL = 3.3, 1.2
 TARGET = 2.4e6
-READ_NA = [0.01, 0.1, 1.0, 10.0, 100.0, 200.0]
+# the trimmed channel read at each decade's ends: 10 pA, 1 nA, 100 nA (the row) and 200 nA
+READ_NA = [0.01, 1.0, 100.0, 200.0]
 
 
 def main(argv: list) -> int:

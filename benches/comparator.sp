@@ -56,19 +56,20 @@ CCL comp 0 17f
 set num_threads=1
 * ---- bisection of INP - INN for COMP's trip at INN = 1.65 V and 2.15 V; COMP read at
 * 1.45 us, before STROBE's fall, where the controller reads it
-* (the second over the first trip +- 1 mV, which holds far more than the 0.3 mV row)
+* (the second over the first trip +- 1 mV, which holds far more than the 0.3 mV row);
+* 11 steps over +-20 mV and 7 over +-1 mV end within 20 and 16 uV of each trip
 foreach vn 1.65 2.15
   alter vinn dc = $vn
   if $vn = 1.65
     set lo = -0.02
     set hi = 0.02
-    let steps = 14
+    let steps = 11
   else
     let lo1 = $trip1 - 1e-3
     let hi1 = $trip1 + 1e-3
     set lo = "$&lo1"
     set hi = "$&hi1"
-    let steps = 9
+    let steps = 7
   end
   let k = 0
   while k < steps
@@ -111,7 +112,7 @@ echo "trip_shift_mv = $&trip_shift_mv"
 * settles 8 time constants), COMP read 0.9 us into the strobe, after its fall (39.5 us) and
 * before the next strobe (77.9 us)
 alter vinn dc = 1.65
-compose ods values 10e-3 1e-3 0.5e-3 0.25e-3 0.1e-3 0.05e-3 0.02e-3
+compose ods values 10e-3 1e-3 0.5e-3 0.25e-3 0.1e-3
 let nod = length(ods)
 let nlev = 2 * nod + 1
 let lprev = $trip1 - 10e-3

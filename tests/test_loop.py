@@ -125,7 +125,7 @@ def test_tian_probe_at_the_input_reads_the_known_loop(tmp_path):
     trace = readout.read_wrdata(data)
     simulated = [complex(a, b) for a, b in zip(trace["real(tl)"], trace["imag(tl)"])]
     expected = known_loop(trace.scale)
-    assert len(simulated) == 181   # 20 points a decade, 1 Hz..1 GHz
+    assert len(simulated) == 91    # 10 points a decade, 1 Hz..1 GHz
     assert max(abs(s / e - 1) for s, e in zip(simulated, expected)) < 1e-6
     assert abs(expected[0]) == pytest.approx(1e4, rel=1e-6)
 

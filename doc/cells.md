@@ -166,3 +166,64 @@ drives the converter's 5 pF and its 2 pF sampling capacitor, which is discharged
 recovery point and after STROBE's fall. The converter must track for that long: with a 2 us
 window the kick left 2.78 mV in a zero-input reading, with 10 us it leaves about 3.6 uV
 (1.5 pA) at tt (sample_kick bench), which every reading carries as offset.
+
+## Loop gain benches
+
+We measure each amplifier's loop gain with Tian's double injection. A 0 V source in series and
+a 0 A source in shunt sit at one point of the loop; one AC run drives the series source, a second
+the shunt source, and T = -1 / (1 - 1 / (2 (i_v v_i - v_v i_i) + v_v + i_i)), with v and i read
+at the probe node, where the shunt source injects and the series source's positive end sits.
+The phase margin is 180 degrees plus T's phase at each unity crossing of |T|, and the least over
+all crossings counts.
+
+The integrator's loop is broken at int_amp's output (the integrator stays schematic). The
+differentiator's loop is broken at diff_amp's inverting input, so that one function serves the
+schematic and the extraction: in the schematic the INN connection of diff_amp's instance moves
+to the probe node, and in the flat extraction every MOS whose gate is on `x` does (16 pair
+fingers in the drawn core). Every path from OUT back into diff_amp passes those gates, so the
+break sees the whole loop, and the bench stops if it finds no such connection. For a single
+loop Tian's T does not depend on where the loop is broken: the input break reads the same
+74.24 degrees at tt as the old break at the output.
+
+The loop bench runs the whole channel: int_amp in reset and integrate, diff_amp in reset and
+integrate at codes 0, 32 and 63, and both in integrate at signal. In integrate, C1 has no DC
+path, so the noise bench's noiseless 20 GOhm resistor across it sets the operating point. At
+signal, 55 pA through that resistor puts V1 at VCM - 1.1 V, and a DC sink of 0.5 V / R(code) on
+X stands in for the Cs x dV1/dt that holds OUT up during a frame, so OUT sits near VCM + 0.5 V.
+The bench prints the operating points it reached.
+
+core_loop runs diff_amp's loop in diff_core alone, for the drawn core's own configuration.
+V1 is driven as the integrator drives it. In reset, int_amp follows VCM through the closed
+switch, so V1 sees Ron (190 ohm) in series with 1/gm of int_amp's pair (2.4 kohm) in parallel
+with IN's 101 pF. In integrate the switch is open and V1 floats above the integrator's
+crossover, so Cs sees C1 in series with IN's 101 pF. OUT carries the converter's 5 pF and the
+comparator's pair, IB sinks 2 uA through a copy of the bias block's output mirror, VCM comes
+through 100 ohm with 10 pF, and the trim pins through 1 kohm. The reset model matters little:
+Ron from 140 to 423 ohm moves the worst margin by about 1 degree, and even an ideal V1 leaves
+70.6 degrees at tt. core_loop leaves out the damping that int_amp's gm x beta gives V1 in
+integrate, so its integrate margins are about 10 degrees under the whole channel's.
+
+Both benches start each operating point with gmin stepping and use the Sparse solver
+(`.option noopiter sparse`). On the extracted core ngspice's direct solve never converges and
+falls back to gmin stepping anyway, so starting there gives the same operating point three to
+seven times faster, and KLU, which the configurations select for the transients, is slower
+than Sparse for these .op and .ac runs.
+
+## Noise bench
+
+The noise bench runs .noise in the integrate phase at zero input with the 100 pF electrode and
+refers OUT's noise to the input over 1 Hz..10 kHz (in_rms_pa, the specification's row). The
+post script groups ngspice's noise generators by block and compares the ladder's share with
+the 4kTR of the R that the gain implies (R = gain x C1/Cs). In diff_core the groups are found by
+model and nets, so that the flat extraction, whose devices are X0, X1, ..., groups as the
+schematic does: the ladder is every rppd strip reached from X through rppd alone, then every
+non-capacitor device that touches one of their nets other than diff_core's ports and X (its
+switches, their inverters and the VPG rail). The rest of diff_core, the Miller resistor
+included, is diff_amp. A body or substrate net joins nothing.
+
+A converter that takes one sample a phase sees OUT's whole band, not 10 kHz. The bench also
+prints OUT's noise over 1 Hz..100 MHz in each phase, each from a .noise at that phase's
+operating point (about 1.1 mV in integrate and 0.41 mV in reset at tt), and the noise of one
+reading, the two added in power over the gain: about 0.5 nA rms at tt and 0.65 nA at fast,
+against 8.6 pA in 10 kHz. Averaging N readings divides it by the square root of N. ngspice has
+no periodic noise analysis, so these are estimates.

@@ -1,9 +1,10 @@
 # alcitrim design failures
 
 Each failure met while building the channel: what failed, its cause, its fix. Figures name the
-run that made them; "unit test" means a block deck run in ngspice-45 on the block alone at the
-corner named, "bench" a deck or command of signoff/alcitrim.toml run with
-`signoff sim signoff/alcitrim.toml BENCH --corner C` (2026-12-19 unless stated).
+run that made them; "unit test" means a block deck of the first cut run in ngspice-45 on the
+block alone at the corner named (those decks were not kept), "bench" a deck or command of
+signoff/alcitrim.toml run with `signoff sim signoff/alcitrim.toml BENCH --corner C`
+(2026-12-19 unless stated).
 
 ## Integrator (unit tests)
 
@@ -55,3 +56,37 @@ corner named, "bench" a deck or command of signoff/alcitrim.toml run with
 | 2 of 30 mismatch samples of the comparator bench stopped with 'timestep too small' at a STROBE edge (the bench's hold transient, tt) | stiff latch regeneration, numerical, as in the trim decks | the same second-order gear and trtol = 1 in the comparator bench: all 30 samples complete (`signoff sim signoff/alcitrim.toml comparator --corner tt --samples 30`) |
 | the decision-noise run of the trim_noise bench stopped: "noise input source vvrefc has no AC value" | .noise needs an AC value on its input source | `alter vvrefc ac 1` before the analysis: 1.24 mV rms per decision at tt |
 | doc/results.md counted the nominal offset run among the 30 mismatch samples ("31 samples") | the generator took every run folder whose name starts with the corner's | runs named `<corner>_sample_<n>` are shown apart from the nominal run |
+
+## Layout of diff_core (2026-12-20, `signoff run signoff/diff_core.toml`)
+
+| what failed | cause | fix |
+|---|---|---|
+| DRC TGO.e (ThickGateOx space 0.86 um) at 6 places along the ladder's PMOS switch row | each PCell draws its own ThickGateOx box; the rectangle over the row ended 0.1 um below the PMOS boxes' top edge and left notches | one ThickGateOx rectangle over each device row, past every PCell's box; the tap row 0.2 um higher |
+| DRC NW.e1 (NWell enclosure of an n-tap in thick oxide, 0.62 um) at the input pair's TAIL well | the well enclosed its tap row by 0.5 um, enough outside thick oxide but not inside | the well's top edge 0.2 um higher, still 2.3 um from the VDD well |
+| DRC M1.b (Metal1 space or notch 0.18 um) at the corners of both guard rings | each ring piece's Metal1 was drawn 0.05 um inside the piece, so abutting pieces left 0.1 um gaps | Metal1 over each whole piece, so the pieces merge |
+| LVS: N1 in three nets (XM5's gate, the mirror, the pair with Rz) | a later loop in the script reused the variable that held the y of XM5's gate bar, so the Metal3 vertical for N1 began 21 um too high | the gate bar's y keeps a name of its own |
+| a planted layout fault came back "not caught" in a scratch copy | its build was a bare `make layout` target; layout/ is a folder, so make called the target up to date and never redrew the GDS | `make layout` draws the GDS every time |
+
+## Comparator, COMP and the bench harness (2026-12-20)
+
+| what failed | cause | fix |
+|---|---|---|
+| a zero-input reading of 2.78 mV (1.16 nA) at tt with the converter's 2 pF sampling capacitor switched onto OUT for 2 us before each sample | OUT recovers from the 0.47 V kick on a time constant near R x Cf and settles differently in reset and integrate, so the two samples do not see it alike | a 10 us tracking window (39.5..49.5 and 89.5..99.5 us): 3.6 uV (1.5 pA) left, stated as a converter requirement |
+| COMP came up at 1.2 V with a 0.2 us step and at 0 with a 0.05 us step, in the same startup deck at tt | while VDDL was below threshold, STROBE's symmetric level_up drove its output high from 2.1 to 4.6 us and the comparator decided on an unbiased preamp; the SR latch was symmetric too | level_up skewed (one PMOS twice the other, 14 fF cap_cmim to VDD and VSS) and the same skew in the SR latch; a 2x PMOS skew alone still failed at fast (COMP 1.32 V) |
+| the comparator's trip bisection was quantised to 10 uV, not 2.4 uV | INP = 1.65 V + mid went into the PWL through `$&`, which prints six significant digits | INP's source sits on INN's, and the PWL carries only the difference |
+| the resolution figure could not fail | `vector(n)` is 0..n-1, not zeros, so the decision flags started true; found by a planted slow preamp in a scratch run | flags start at `0 * vector(n)` |
+| the overdrive run stopped with 'timestep too small' at the first strobe at fast | numerical, with a 2 us largest step | a 0.5 us largest step |
+| a decision time of 80 us in one mismatch sample | the operating point left the SR latch at COMP = 1, so the first +10 mV strobe made no rise | a clearing -10 mV strobe first, and the decision times measured with a delay |
+| the startup bench stopped with 'timestep too small' at 5.1 us on xdut.ib_cmp at fs, 3.0 V, 0 C (`make crossed`, first scan) | numerical, as in the latch benches; a rerun of the unchanged deck once passed | second-order gear and trtol = 1 as in the other latch benches: 7.72 us at fs, 3.0 V, 0 C |
+
+## Benches and scripts on the extracted core (2026-12-20)
+
+| what failed | cause | fix |
+|---|---|---|
+| the offset bench took 143 s at tt on the extracted diff_core against about 19 s on the schematic; 90 mismatch samples would have taken 3.5 CPU-hours | the extraction's 1,505 coupling capacitors made the Sparse solver's matrix far denser | KLU in both configurations' options: 36 s, the same offset to 0.003 pA; the noise decks select Sparse again, since KLU breaks .noise |
+| the loop bench took 26 min for one corner's three VCM runs on the extracted core, and longer again under KLU | ngspice's direct Newton solve never converges there and falls back to gmin stepping for each of the 28 operating points; KLU is slower than Sparse for these .op and .ac runs | `.option noopiter sparse` in both loop benches: the same operating point (7 digits), margins within 0.01 deg |
+| a missing trace file ended frame_post and startup_post in a Python traceback | only ReadoutError and PostError were caught | OSError caught too: the script's message and exit 1; tests for each |
+| the noise post script counted the cap_cmim models' series resistors as "other" (0.001 pA at tt) | only the prefix "n." was stripped from the generators' names, not "r." | any device-type prefix stripped; each generator found by its instance path |
+| the cells' inline `$` comments would have been read as nodes by the benches' netlist readers | fields split on blanks, the last one taken as the model | inline comments dropped before lines are joined and read; the test netlists carry them |
+| a test compared inl_pct_fs with worst_residual, which it calls, and bounded the residual only by 0 < r < bump | a check with no independent answer | the residual from the leverage formula to 1e-9; worst pickers tested in both orders |
+| the offset figure moved with the transient's largest step: 1.34 pA (0.1 us), 1.44 pA (0.2 us), 2.03 pA (0.4 us) at tt, nominal | the sampling kick's residue is a small difference of two settling tails, which a coarse step resolves poorly | the benches keep 0.2 us, within 0.1 pA of the finer step |
