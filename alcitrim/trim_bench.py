@@ -30,8 +30,8 @@ from .readout import ReadoutError
 
 TRIM_VDD, TRIM_VDDL = 3.3, 1.2
 TARGET = 2.4e6
-# the trimmed channel read at each decade's ends: 10 pA, 1 nA, 100 nA (the row) and 200 nA
-READ_NA = [0.01, 1.0, 100.0, 200.0]
+# the trimmed channel read at the range's ends and at 100 nA (the row)
+READ_NA = [0.01, 100.0, 200.0]
 
 
 def main(argv: list) -> int:

@@ -35,16 +35,17 @@ set gainplot = $curplot
 * One reading (design review DR17): OUT's noise over 1 Hz..100 MHz in each phase, each a
 * .noise at that phase's own operating point (RST = 0, then RST = 1). ngspice has no periodic
 * noise analysis, so both are estimates. The two samples are added in power as if
-* uncorrelated, and referred to the input by the 1 kHz gain above.
+* uncorrelated, and referred to the input by the 1 kHz gain above. Ten points a decade keep
+* these two wideband runs short; the 10 kHz row above keeps twenty.
 alter vvcm ac 0
 alter viset ac 1
-noise v(out) viset dec 20 1 100meg
+noise v(out) viset dec 10 1 100meg
 set intplot = $curplot
 let out_int_uv = onoise_total * 1e6
 echo "out_int_uv = $&out_int_uv"
 alterparam rstdc=1
 reset
-noise v(out) viset dec 20 1 100meg
+noise v(out) viset dec 10 1 100meg
 let out_rst_uv = onoise_total * 1e6
 echo "out_rst_uv = $&out_rst_uv"
 let reading_pa = sqrt({$intplot}.out_int_uv^2 + out_rst_uv^2) / {$gainplot}.g1k

@@ -108,8 +108,9 @@ them.
      - VCM +-50 mV never run
      - medium
      - the channel at VCM 1.60 and 1.70 V
-     - own rows ``nonlinearity_vcm_low``, ``nonlinearity_vcm_high``, ``floor_margin``, ``phase_margin_integrator_vcm``,
-       ``phase_margin_differentiator_vcm``, ``gain_trimmed_vcm``
+     - own rows ``nonlinearity_vcm_low``, ``nonlinearity_vcm_high``, ``floor_margin``,
+       ``phase_margin_integrator_vcm``, ``phase_margin_differentiator_vcm``,
+       ``gain_trimmed_vcm``
    * - DR16
      - loops analysed only at zero signal
      - medium
@@ -160,7 +161,9 @@ them.
      - evenness rows against the corner's own mean step; the startup deck's integration
        settings
      - own rows ``ladder_step_even_min``, ``ladder_step_even_max``, ``ladder_half_unit_even``;
-       ``make crossed`` (doc/crossed-corners.md)
+       ``make crossed`` (doc/crossed-corners.md: every bench ran at every crossing). On the
+       extracted core the rows in units of 9.524 kOhm miss at fast (signoff/pending: the bench
+       reads R about 0.5 % low there)
    * - DR25
      - CI must sign off the drawn core itself
      - high

@@ -59,9 +59,16 @@ schematic's names in lower case: `x`, `xa_tail`, `xa_n1`, `xa_n3`, `xa_nz`, `xr_
 `xr_nh`, `xr_vpg`, `xr_t<k>b`, `xr_t<k>p`, `xr_srchp`. Benches therefore probe
 `v(xdut.xdiff.x)` and find devices by their nets, never by instance name: the loop benches
 break the differentiator's loop at every MOS gate on `x` (the schematic's diff_amp INN), and
-the noise post script groups rppd strips and switch MOS into the ladder. The extraction's
-1,500 coupling capacitors made ngspice's Sparse solver four times slower, so the
-configurations select KLU (the noise decks select Sparse again, since KLU breaks .noise).
+the noise post script groups rppd strips and switch MOS into the ladder. Magic extracts each
+finger of a drawn transistor as a device of its own (295 MOS instances for 219 devices), and
+each costs a full model evaluation at every time step, so `make layout` merges the parallel
+fingers back into one multi-finger device, as the PCell drew it (alcitrim/merge_fingers.py), and
+signoff/alcitrim.toml simulates that netlist; signoff matches it against the schematic as it
+does Magic's own. That halved the channel's transients. The extraction's 1,500 coupling
+capacitors also made ngspice's Sparse solver about four times slower than KLU, so the
+configurations select KLU; the noise and loop decks select Sparse again (KLU breaks .noise
+and was slower for their .op and .ac runs), and a command bench whose operating point fails
+under KLU is run once more with Sparse.
 
 The planted layout fault tests/faults/layout_tap_off.patch moves the N4 tap two strips early
 (segment 4 then holds 14 strips and segment 3 holds 10); LVS refuses it. The trim search
