@@ -1,10 +1,10 @@
 alcitrim design review
 ======================
 
-The plan was reviewed by reading before any circuit existed (DR1 to DR10), the first cut on
+The architecture was reviewed by reading before any circuit existed (DR1 to DR10), the first cut on
 transistors was reviewed from its cells, benches and a sign-off run (DR11 to DR24), and the
-revised plan for the layout and the locks was reviewed once more (DR25 to DR29). A second
-review of the plan found three cases in the start-up bench, the on-chip code readout and the
+revised architecture for the layout and the locks was reviewed once more (DR25 to DR29). A second
+review of the architecture found three cases in the start-up bench, the on-chip code readout and the
 trimmed-gain row (S1 to S3). Each finding is listed with its failing case, its severity, the
 fix (or the reason for none) and the bench, row or planted fault that covers it.
 
@@ -124,7 +124,7 @@ them.
      - bench ``noise`` prints ``out_int_uv``, ``out_rst_uv`` and ``reading_pa``; the README
        gives both figures
    * - DR18
-     - project files speak of issues and the plan
+     - project files cited work requests and planning notes instead of the project's documents
      - low
      - the project's own labels; this table as doc/design_review.rst
      - reading the files

@@ -136,7 +136,7 @@ prints. `make crossed` records the crossed corners in doc/crossed-corners.md.
     make results   # doc/results.md from the last sign-off run; `python3 -m alcitrim.plots`
                    # redraws the PNG plots (it needs matplotlib)
 
-`make crossed` and `make trim-mc` take too long for CI (about 40 and 25 CPU-minutes); their
+`make crossed` and `make trim-mc` take too long for CI, so they stay make targets; their
 results are recorded in doc/, misses too.
 
 ## Tools the project needs
