@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # diff_core first: only its configuration (kind analog) runs DRC and LVS on the drawn core
 CONFIGS := signoff/diff_core.toml $(filter-out signoff/diff_core.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest layout signoff demo crossed trim-mc cases results clean
+.PHONY: test pytest gds layout signoff demo crossed trim-mc cases results clean
 
 test: pytest layout signoff
 
@@ -15,11 +15,14 @@ pytest:
 # Drawn and extracted anew each time: a planted layout fault changes the script in a copy of
 # the project. The channel's benches simulate Magic's extraction with each transistor's
 # parallel fingers merged back into one device (alcitrim/merge_fingers.py).
-layout:
-	mkdir -p build; $(KLAYOUT_PYTHON) layout/diff_core.py build/diff_core.gds
+layout: gds
 	rm -f build/extracted/diff_core.spice build/extracted/diff_core_fingers.spice
 	signoff extract signoff/diff_core.toml diff_core
 	$(PYTHON) -m alcitrim.merge_fingers build/extracted/diff_core.spice build/extracted/diff_core_fingers.spice
+
+# the drawing alone: a planted layout fault rebuilds only this, so that LVS judges it
+gds:
+	mkdir -p build; $(KLAYOUT_PYTHON) layout/diff_core.py build/diff_core.gds
 
 doc/diff_core_layout.png: layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py build/diff_core.gds $@
