@@ -1,18 +1,21 @@
 ladder bench: R of the trim ladder inside diff_core over all 64 codes, SEARCH low and high
-* diff_core alone, in its own loop: V1 carries a 1 kHz test signal, and R is read from the
-* feedback admittance, R = 1 / Re(I(Cs) / (V(x) - V(out))). Cf, the ladder's switch and wire
-* capacitance and diff_amp's finite gain only add to the imaginary part or cancel in the
-* ratio, so the same deck reads the schematic and the extracted core (X is probed by its net
-* name). Steps are given in units of 9.524 kOhm (the architecture's unit) and, for the
-* evenness rows, in units of this corner's own mean step (r63 - r0) / 63.
+* diff_core alone, in its own loop, at DC: a probe current into the virtual ground X can only
+* leave through the ladder (Cs and Cf are open at DC, diff_amp's input is a gate), so
+* R = d(V(x) - V(out)) / dI from two probe currents, +-50 nA around the operating point. Parasitic
+* capacitance at V1, X or OUT carries no DC current, so the same deck reads the schematic and the
+* extracted core alike (X is reached by its net name, xdut.x, which both keep). Steps are given
+* in units of 9.524 kOhm (the architecture's unit) and, for the evenness rows, in units of this
+* corner's own mean step (r63 - r0) / 63.
 .param vcm=1.65
 vvdd vdd 0 {vdd}
 vvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 100
 cvcm vcm 0 100n
 * the integrator's output: a low-impedance source, as int_amp drives V1 in reset
-vv1 v1_src 0 dc {vcm} ac 1
+vv1 v1_src 0 dc {vcm}
 rv1 v1_src v1 200
+* the probe current into X (swept by the dc analysis below)
+iprobe 0 xdut.x dc 0
 * logic pins at VDD level (after the level shifters), through a gate driver's resistance
 vt0 t0_src 0 0
 vt1 t1_src 0 0
@@ -59,17 +62,17 @@ while s < 2
       alter vt$&k dc = $&lv
       let k = k + 1
     end
-    ac lin 1 1k 1k
-    let yf = -i(vv1) / (v(xdut.x) - v(out))
-    let rtmp = 1 / real(yf)
-    set acplot = $curplot
+    dc iprobe -50n 50n 100n
+    let vf = v(xdut.x) - v(out)
+    let rtmp = (vf[1] - vf[0]) / 100n
+    set dcplot = $curplot
     setplot $store
     if s = 0
-      let r0[code] = {$acplot}.rtmp
+      let r0[code] = {$dcplot}.rtmp
     else
-      let r1[code] = {$acplot}.rtmp
+      let r1[code] = {$dcplot}.rtmp
     end
-    destroy $acplot
+    destroy $dcplot
     let code = code + 1
   end
   let s = s + 1

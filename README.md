@@ -114,10 +114,11 @@ Own rows (not locked), same run:
 - Comparator, 30 mismatch samples at every corner: offset -3.4..4.3 mV, trip shift from VCM to
   VCM + 0.5 V within 0.024 mV, resolution 0.1 mV (the smallest overdrive tried), COMP held in
   every sample; STROBE pin to COMP pin 4.9..9.3 ns. COMP is 0 after power-up at every corner.
-- Ladder: steps 0.999..1.002 of each corner's own mean step, half unit 0.497..0.498. In units
-  of 9.524 kOhm the fast corner reads 0.8987 (smallest step) and 0.4475 (half unit), under
-  their 0.9 and 0.45: listed in signoff/pending with the reason (the bench reads R about 0.5 %
-  low on the extraction).
+- Ladder, read at DC on the extracted core (`signoff sim signoff/alcitrim.toml ladder --corner
+  tt`, slow and fast, 2026-12-20): steps 0.9997..1.0002 of each corner's own mean step, half
+  unit 0.497..0.498; in units of 9.524 kOhm the steps are 0.9967 (tt), 1.0899..1.0901 (slow)
+  and 0.9046..0.9051 (fast), the half unit 0.4961, 0.5418 and 0.4505. R at code 31 is
+  1.2031 MOhm at tt on both the schematic and the extraction.
 - OUT within 0.25 uV of its level 35 us after the reset edge at 250 nA (0.1 mV); the first
   100 nA frame after 1 uA within 5e-6 % (0.1 %); STROBE's kick under 0.008 uV (5 uV); the
   converter's sampling kick 0.3..4.3 uV in a zero-input reading (10 uV); the ladder's noise

@@ -109,7 +109,10 @@ VPG (it sources the gate charge when a code turns switches off), and two long PM
 a sub-uA bleeder that sets its level.
 
 The ladder bench (benches/ladder.sp) instantiates diff_core, so that it reads the extraction,
-and takes R from the feedback admittance at 1 kHz, R = 1 / Re(I(Cs) / (V(x) - V(OUT))). Its
+and reads R at DC: a probe current of +-50 nA into X can leave only through the ladder (Cs and Cf
+are open, diff_amp's input is a gate), so R = d(V(x) - V(OUT)) / dI, with no share of any
+parasitic capacitance. An earlier form took the current from V1's source at 1 kHz and read the
+extraction 0.5 % low, because that source also charges V1's capacitance to the substrate. Its
 steps are judged in the architecture's units of 9.524 kOhm at the locked corners, and against
 the corner's own mean step (evenness rows), which also holds where the rppd corner moves the
 unit itself (design review DR24).

@@ -90,7 +90,7 @@ signoff/alcitrim.toml run with `signoff sim signoff/alcitrim.toml BENCH --corner
 | the cells' inline `$` comments would have been read as nodes by the benches' netlist readers | fields split on blanks, the last one taken as the model | inline comments dropped before lines are joined and read; the test netlists carry them |
 | a test compared inl_pct_fs with worst_residual, which it calls, and bounded the residual only by 0 < r < bump | a check with no independent answer | the residual from the leverage formula to 1e-9; worst pickers tested in both orders |
 | the offset figure moved with the transient's largest step: 1.34 pA (0.1 us), 1.44 pA (0.2 us), 2.03 pA (0.4 us) at tt, nominal | the sampling kick's residue is a small difference of two settling tails, which a coarse step resolves poorly | the benches keep 0.2 us, within 0.1 pA of the finer step |
-| the ladder rows in units of 9.524 kOhm missed at fast on the extracted core (smallest step 0.8987, half unit 0.4475; 0.902 and 0.451 on the schematic), and R at code 31 read 0.56 % under the schematic's at tt while the channel's gain rose 0.14 % | the bench takes the ladder's current from the source that drives V1; on the extraction that source also charges V1's own capacitance to the substrate, whose current never reaches X | not fixed: a test signal on VCM instead (X follows it, V1 held at AC ground) made the ladder's common mode swing and read steps of -1.2 to 4.7 units at fast; the rows stay listed in signoff/pending, the evenness rows hold |
+| the ladder rows in units of 9.524 kOhm missed at fast on the extracted core (smallest step 0.8987, half unit 0.4475; 0.902 and 0.451 on the schematic), and R at code 31 read 0.56 % under the schematic's at tt while the channel's gain rose 0.14 % | the bench takes the ladder's current from the source that drives V1; on the extraction that source also charges V1's own capacitance to the substrate, whose current never reaches X | a test signal on VCM (X follows it, V1 held at AC ground) failed: the ladder's common mode swung and the steps read -1.2 to 4.7 units at fast. Fixed by reading R at DC: a probe current of +-50 nA into X can leave only through the ladder, so R = d(V(x) - V(OUT)) / dI; extracted and schematic now agree (R at code 31, tt: 1.2031 MOhm on both), and fast reads 0.9046 and 0.4505 units (`signoff sim signoff/alcitrim.toml ladder --corner fast`, 2026-12-20) |
 | a trim decision at code 32, fast, stopped with "the operating point could not be simulated" on the extracted core, and again in one of five mismatch samples at tt | KLU does not find that operating point; Sparse does, from the same deck (tried: noopiter, gmin 1e-12 and 1e-13, srcsteps, pivtol, pivrel, itl1 under KLU all failed) | a command bench's deck whose operating point fails is run once more with Sparse, and both logs are kept |
 | the whole sign-off took 274 CPU-minutes (limit 180): offset 68, trim 62, comparator 46, loop 30 | Magic extracts each transistor finger as its own device (295 MOS for 219), and each is a model evaluation at every step | parallel fingers merged back into multi-finger devices (alcitrim/merge_fingers.py, 2x faster transients), loop AC at ten points a decade, trim read at three currents, the VCM rows at their worst corner only, fewer bisection steps and overdrives in the comparator bench: 177 CPU-minutes under a loaded machine |
 | the planted layout fault counted as no catch in the clean-clone CI run: "the fault's build failed" | its build was `make layout`, which now also runs signoff's extraction, and the extraction itself refuses a layout that does not match | the fault's build is `make gds`, the drawing alone, so that the LVS check judges it (caught, `signoff run signoff/diff_core.toml`) |
