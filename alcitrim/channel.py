@@ -112,29 +112,7 @@ class Channel:
                   extra: str) -> str:
         self.runs += 1
         stem = f"{self.runs:03d}_{name}"
-        deck = os.path.join(self.workdir, stem + ".sp")
-        log = os.path.join(self.workdir, stem + ".log")
-        with open(deck, "w", encoding="ascii") as handle:
-            handle.write(self._deck(name, params, isen_na, control, extra))
-        try:
-            proc = subprocess.run(["ngspice", "-b", deck], cwd=self.workdir,
-                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                  timeout=TIMEOUT_S, check=False)
-        except subprocess.TimeoutExpired:
-            raise ChannelError(f"{deck}: ngspice ran past {TIMEOUT_S} s") from None
-        text = proc.stdout.decode("ascii", errors="replace")
-        with open(log, "w", encoding="ascii", errors="replace") as handle:
-            handle.write(text)
-        if OP_FAILED in text.lower():
-            raise ChannelError(f"{deck}: {OP_FAILED}; see {log}")
-        if proc.returncode != 0:
-            raise ChannelError(f"{deck}: ngspice exited {proc.returncode}; see {log}")
-        for line in text.splitlines():
-            low = line.lower()
-            if low.startswith("error") or "timestep too small" in low or \
-                    "simulation(s) aborted" in low:
-                raise ChannelError(f"{deck}: {line.strip()}; see {log}")
-        return text
+        return run_deck(self.workdir, stem, self._deck(name, params, isen_na, control, extra))
 
     def decide(self, name: str, vdd: float, vddl: float, code: int, srch: int, vrefc: float,
                isen_na: float) -> int:
@@ -235,3 +213,31 @@ def _tagged(text: str, tag: str, name: str) -> float:
         return float(match.group(1))
     except ValueError:
         raise ChannelError(f"{name}: {tag} is {match.group(1)!r}, not a number") from None
+
+
+def run_deck(workdir: str, stem: str, text: str) -> str:
+    """Writes STEM.sp in WORKDIR, runs ngspice on it in batch mode and keeps its output in
+    STEM.log; a failed operating point, a non-zero exit, an error line, 'timestep too small'
+    or an aborted simulation raises ChannelError."""
+    deck = os.path.join(workdir, stem + ".sp")
+    log = os.path.join(workdir, stem + ".log")
+    with open(deck, "w", encoding="ascii") as handle:
+        handle.write(text)
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, timeout=TIMEOUT_S, check=False)
+    except subprocess.TimeoutExpired:
+        raise ChannelError(f"{deck}: ngspice ran past {TIMEOUT_S} s") from None
+    output = proc.stdout.decode("ascii", errors="replace")
+    with open(log, "w", encoding="ascii", errors="replace") as handle:
+        handle.write(output)
+    if OP_FAILED in output.lower():
+        raise ChannelError(f"{deck}: {OP_FAILED}; see {log}")
+    if proc.returncode != 0:
+        raise ChannelError(f"{deck}: ngspice exited {proc.returncode}; see {log}")
+    for line in output.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "timestep too small" in low or \
+                "simulation(s) aborted" in low:
+            raise ChannelError(f"{deck}: {line.strip()}; see {log}")
+    return output

@@ -4,17 +4,12 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
 from typing import Dict, List
 
-from . import readout
-from .channel import ChannelError, write_spiceinit
+from .channel import ChannelError, run_deck, write_spiceinit
 from .loop_bench import (OP_OPTIONS, OUT_SWING, V1_SWING, add_to_cell, break_at_input,
-                         ladder_r, operating_points, print_results, read_margins, tian_control,
-                         worst)
-
-TIMEOUT_S = 1800
+                         ladder_r, measure, tian_control, worst)
 CODES = (0, 32, 63)
 
 # V1 as the integrator drives it (architecture, section 5 "Loops"; integrator figures at tt).
@@ -81,29 +76,6 @@ def instance(netlist: str) -> str:
     return "xdiff " + " ".join(NODES[p] for p in ports) + " diff_core"
 
 
-def run_deck(workdir: str, name: str, text: str) -> str:
-    deck = os.path.join(workdir, name + ".sp")
-    log = os.path.join(workdir, name + ".log")
-    with open(deck, "w", encoding="ascii") as handle:
-        handle.write(text)
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, timeout=TIMEOUT_S, check=False)
-    except subprocess.TimeoutExpired:
-        raise ChannelError(f"{deck}: ngspice ran past {TIMEOUT_S} s") from None
-    output = proc.stdout.decode("ascii", errors="replace")
-    with open(log, "w", encoding="ascii", errors="replace") as handle:
-        handle.write(output)
-    if proc.returncode != 0:
-        raise ChannelError(f"{deck}: ngspice exited {proc.returncode}; see {log}")
-    for line in output.splitlines():
-        low = line.lower()
-        if low.startswith("error") or "timestep too small" in low or \
-                "simulation(s) aborted" in low:
-            raise ChannelError(f"{deck}: {line.strip()}; see {log}")
-    return output
-
-
 def main() -> int:
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -160,16 +132,10 @@ def main() -> int:
         ".end",
         "",
     ])
-    try:
-        text = run_deck(workdir, "core_loop", deck)
-        results = read_margins(files)
-        points = operating_points(text, [name for name, _, _, signal in cases if signal])
-    except (ChannelError, readout.ReadoutError) as err:
-        print(f"core_loop failed: {err}", file=sys.stderr)
+    results = measure("core_loop", lambda: run_deck(workdir, "core_loop", deck), files,
+                      [name for name, _, _, signal in cases if signal])
+    if results is None:
         return 1
-    print_results(results)
-    for point in points:
-        print(point)
     print(f"pm_deg = {worst(results, ''):.2f}")
     return 0
 

@@ -7,7 +7,7 @@ import os
 import re
 import sys
 from dataclasses import dataclass
-from typing import Dict, List, Sequence, Tuple
+from typing import Callable, Dict, List, Optional, Sequence, Tuple
 
 from . import readout
 from .channel import Channel, ChannelError
@@ -243,6 +243,24 @@ def operating_points(text: str, names: Sequence[str]) -> List[str]:
     return found
 
 
+def measure(label: str, run: Callable[[], str], files: Dict[str, str],
+            signal_cases: Sequence[str]) -> Optional[Dict[str, Tuple[float, float]]]:
+    """Runs the deck, reads each case's margins from its file and prints them with the
+    operating points that the cases at signal reached; None (and a line on stderr) when the
+    run or a file fails."""
+    try:
+        text = run()
+        results = read_margins(files)
+        points = operating_points(text, signal_cases)
+    except (ChannelError, readout.ReadoutError) as err:
+        print(f"{label} failed: {err}", file=sys.stderr)
+        return None
+    print_results(results)
+    for point in points:
+        print(point)
+    return results
+
+
 def print_results(results: Dict[str, Tuple[float, float]]) -> None:
     for name, (pm, fc) in results.items():
         print(f"pm_{name}_deg = {pm:.2f}")
@@ -288,17 +306,12 @@ def main() -> int:
     head = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     params = dict(vdd=float(os.environ["SIGNOFF_VDD"]), vddl=float(os.environ["SIGNOFF_VDDL"]),
                   code=31, srch=0, vrefc=1.65, strobe=0, rstdc=1, ramp=0)
-    try:
-        text = channel.run("loop", params, "dc 0", "\n".join(head + control),
-                           extra=f"rdcpath in xdut.v1 {R_DCPATH:g} noisy=0\n{OP_OPTIONS}")
-        results = read_margins(files)
-        points = operating_points(text, [c.name for c in CASES if c.signal])
-    except (ChannelError, readout.ReadoutError) as err:
-        print(f"loop failed: {err}", file=sys.stderr)
+    results = measure("loop", lambda: channel.run(
+        "loop", params, "dc 0", "\n".join(head + control),
+        extra=f"rdcpath in xdut.v1 {R_DCPATH:g} noisy=0\n{OP_OPTIONS}"),
+        files, [c.name for c in CASES if c.signal])
+    if results is None:
         return 1
-    print_results(results)
-    for line in points:
-        print(line)
     print(f"pm_int_deg = {worst(results, 'int'):.2f}")
     print(f"pm_diff_deg = {worst(results, 'dif'):.2f}")
     return 0

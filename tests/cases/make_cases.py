@@ -35,31 +35,12 @@ STEPS_NA = [0.0, 10.0, 100.0, 200.0]
 def rst_at(t, stuck_low_from=None):
     if stuck_low_from is not None and t >= stuck_low_from:
         return 0.0
-    phase = t % FRAME
-    if phase < HALF:
-        return VDDL
-    if phase < HALF + EDGE:
-        return VDDL * (1 - (phase - HALF) / EDGE)
-    if phase > FRAME - EDGE:
-        return VDDL * (phase - (FRAME - EDGE)) / EDGE
-    return 0.0
-
-
-def times(frames):
-    grid = set()
-    for k in range(frames):
-        base = k * FRAME
-        for us in range(0, 100):
-            grid.add(round(base + us * 1e-6, 12))
-        for extra in (49.5e-6, HALF + EDGE, 99.5e-6, FRAME - EDGE):
-            grid.add(round(base + extra, 12))
-    grid.add(round(frames * FRAME, 12))
-    return sorted(grid)
+    return rst_level(t)
 
 
 def steps_rows(stuck_low_from=None):
     rows = []
-    for t in times(2 * len(STEPS_NA)):
+    for t in frame_grid(2 * len(STEPS_NA)):
         k = min(int(t // FRAME), 2 * len(STEPS_NA) - 1)
         current = STEPS_NA[k // 2] * 1e-9
         phase = t - k * FRAME
@@ -72,7 +53,7 @@ def steps_rows(stuck_low_from=None):
 
 def ramp_rows():
     rows = []
-    for t in times(2):
+    for t in frame_grid(2):
         phase = t % FRAME
         v1 = VCM - 150e-9 * (phase - HALF) / 10e-12 if phase >= HALF else VCM
         rows.append([t, v1, rst_at(t)])
