@@ -39,7 +39,7 @@ plates on the driven node V1; Cf's top plate is on X too and its bottom plate on
 quiet node only ever sees top plates. The ladder's switched end (A) sits on X, which does not
 move with OUT, and its fixed end (B) on OUT.
 
-The drawn core is 244.9 x 208.5 um (51,059 um^2, `make layout`):
+The drawn core is 244.9 x 208.5 um (51,059 um^2; `make layout`, 2026-12-20):
 
 - Cs is a 2 x 2 block under one TopMetal1 plate on X (a row of five units with Cf would not
   fit 250 um, design review DR27). The same plate reaches Cf, the input pair's INN and the
@@ -50,7 +50,7 @@ The drawn core is 244.9 x 208.5 um (51,059 um^2, `make layout`):
   X end in segment order. The bit-0, bit-1 and half-unit switches are longer than their
   segments, so their taps run along the row.
 - OUT runs from the amplifier up the right edge to the ladder's B end. OUT and the logic lines
-  keep clear of X: the extraction gives 2.8 fF from X to OUT, 0.28 % of Cf.
+  keep clear of X: the extraction gives 2.8 fF from X to OUT, 0.28 % of Cf (the same run).
 
 ![diff_core layout](diff_core_layout.png)
 
@@ -65,8 +65,8 @@ each costs a full model evaluation at every time step, so `make layout` merges t
 fingers back into one multi-finger device, as the PCell drew it (alcitrim/merge_fingers.py), and
 signoff/alcitrim.toml simulates that netlist; signoff matches it against the schematic as it
 does Magic's own. That halved the channel's transients. The extraction's 1,500 coupling
-capacitors also made ngspice's Sparse solver about four times slower than KLU, so the
-configurations select KLU; the noise and loop decks select Sparse again (KLU breaks .noise
+capacitors also made ngspice's Sparse solver slower than KLU (four times, in the channel's
+transients timed while the configurations were set up), so the configurations select KLU; the noise and loop decks select Sparse again (KLU breaks .noise
 and was slower for their .op and .ac runs), and a command bench whose operating point fails
 under KLU is run once more with Sparse.
 
@@ -83,9 +83,11 @@ source at 30 uA. Compensation is a 1.70 pF Miller Cc with an rppd nulling resist
 10.4 kOhm, larger than 1/gm2, so the zero lies in the left half plane. The amplifier draws
 2 + 20 + 30 = 52 uA.
 
-The unity-gain frequency is about 14 MHz, above the architecture's 6 MHz: near 6 MHz the
-reset-phase crossover at code 0 sat only about twice above beta's zero and the margin was
-54 to 58 deg. The pair is 160 um wide for weak inversion and 320 um^2 a device for flicker
+The unity-gain frequency lies well above the architecture's 6 MHz: near 6 MHz the
+reset-phase crossover at code 0 sat only about twice above beta's zero, and the margin was too
+thin (doc/design-failures.md keeps that step). core_loop prints the loop crossovers at each
+code: 0.65 to 0.67 MHz in reset and 1.4 to 1.8 MHz in integrate at tt (`signoff sim
+signoff/diff_core.toml core_loop --corner tt`, 2026-12-20, extracted). The pair is 160 um wide for weak inversion and 320 um^2 a device for flicker
 noise; the mirror is long (l = 8 um) for the same reason. The output device's L = 1.5 um keeps
 the gain up when OUT is low. In the layout the pair and the mirror are common-centroid (ABBA)
 with dummy fingers, the three PMOS sources are one row of 26 units with a dummy at each end,
@@ -174,8 +176,9 @@ with 100 pF of probe card and pad. COMP drives a sg13g2_inv_1 at VDDL and 100 um
 drives the converter's 5 pF and its 2 pF sampling capacitor, which is discharged to VSS between
 10 us tracking windows (39.5 to 49.5 us and 89.5 to 99.5 us). The windows start after the 35 us
 recovery point and after STROBE's fall. The converter must track for that long: with a 2 us
-window the kick left 2.78 mV in a zero-input reading, with 10 us it leaves about 3.6 uV
-(1.5 pA) at tt (sample_kick bench), which every reading carries as offset.
+window the kick left 2.78 mV in a zero-input reading, with 10 us it leaves 3.3 uV
+(1.4 pA) at tt (sample_kick bench in `make test`, 2026-12-20), which every reading carries as
+offset.
 
 ## Loop gain benches
 
@@ -192,8 +195,8 @@ schematic and the extraction: in the schematic the INN connection of diff_amp's 
 to the probe node, and in the flat extraction every MOS whose gate is on `x` does (16 pair
 fingers in the drawn core). Every path from OUT back into diff_amp passes those gates, so the
 break sees the whole loop, and the bench stops if it finds no such connection. For a single
-loop Tian's T does not depend on where the loop is broken: the input break reads the same
-74.24 degrees at tt as the old break at the output.
+loop Tian's T does not depend on where the loop is broken, so the input break reads the margin
+that a break at the output would.
 
 The loop bench runs the whole channel: int_amp in reset and integrate, diff_amp in reset and
 integrate at codes 0, 32 and 63, and both in integrate at signal. In integrate, C1 has no DC
@@ -208,16 +211,16 @@ switch, so V1 sees Ron (190 ohm) in series with 1/gm of int_amp's pair (2.4 kohm
 with IN's 101 pF. In integrate the switch is open and V1 floats above the integrator's
 crossover, so Cs sees C1 in series with IN's 101 pF. OUT carries the converter's 5 pF and the
 comparator's pair, IB sinks 2 uA through a copy of the bias block's output mirror, VCM comes
-through 100 ohm with 10 pF, and the trim pins through 1 kohm. The reset model matters little:
-Ron from 140 to 423 ohm moves the worst margin by about 1 degree, and even an ideal V1 leaves
-70.6 degrees at tt. core_loop leaves out the damping that int_amp's gm x beta gives V1 in
-integrate, so its integrate margins are about 10 degrees under the whole channel's.
+through 100 ohm with 10 pF, and the trim pins through 1 kohm. core_loop leaves out the damping
+that int_amp's gm x beta gives V1 in integrate, so its integrate margins sit under the whole
+channel's: at tt its worst is 76.6 degrees at code 0 in reset, and its integrate cases read
+77.5 to 81.6 degrees (same core_loop run).
 
 Both benches start each operating point with gmin stepping and use the Sparse solver
-(`.option noopiter sparse`). On the extracted core ngspice's direct solve never converges and
-falls back to gmin stepping anyway, so starting there gives the same operating point three to
-seven times faster, and KLU, which the configurations select for the transients, is slower
-than Sparse for these .op and .ac runs.
+(`.option noopiter sparse`). On the extracted core ngspice's direct solve never converged and
+fell back to gmin stepping anyway, so starting there gives the same operating point sooner;
+KLU, which the configurations select for the transients, was slower than Sparse for these .op
+and .ac runs.
 
 ## Noise bench
 
@@ -233,7 +236,7 @@ included, is diff_amp. A body or substrate net joins nothing.
 
 A converter that takes one sample a phase sees OUT's whole band, not 10 kHz. The bench also
 prints OUT's noise over 1 Hz..100 MHz in each phase, each from a .noise at that phase's
-operating point (about 1.1 mV in integrate and 0.41 mV in reset at tt), and the noise of one
-reading, the two added in power over the gain: about 0.5 nA rms at tt and 0.65 nA at fast,
-against 8.6 pA in 10 kHz. Averaging N readings divides it by the square root of N. ngspice has
+operating point (1.12 mV in integrate and 0.41 mV in reset at tt), and the noise of one
+reading, the two added in power over the gain: 0.50 nA rms at tt and 0.65 nA at fast, against
+8.58 pA in 10 kHz (`make test` in the work tree, 2026-12-20, extracted diff_core). Averaging N readings divides it by the square root of N. ngspice has
 no periodic noise analysis, so these are estimates.
