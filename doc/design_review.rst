@@ -161,9 +161,11 @@ them.
      - evenness rows against the corner's own mean step; the startup deck's integration
        settings
      - own rows ``ladder_step_even_min``, ``ladder_step_even_max``, ``ladder_half_unit_even``;
-       ``make crossed`` (doc/crossed-corners.md: every bench ran at every crossing). On the
-       extracted core the rows in units of 9.524 kOhm miss at fast (signoff/pending: the bench
-       reads R about 0.5 % low there)
+       ``make crossed`` (doc/crossed-corners.md: every bench ran at every crossing). The ladder
+       bench reads R at DC with a probe current into X, so the extraction's capacitance at V1
+       takes no share; the rows in units of 9.524 kOhm hold at the locked corners on the
+       extracted core, and at the crossings only the half unit misses where R is at bcs and
+       70 C (0.447 units; 0.496 of that corner's own mean step)
    * - DR25
      - CI must sign off the drawn core itself
      - high

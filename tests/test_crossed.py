@@ -23,3 +23,14 @@ def test_a_row_with_a_missing_cell_fails():
 def test_an_empty_table_fails():
     with pytest.raises(SystemExit, match="no rows"):
         crossed.row_statuses("| Row | Limit |\n|---|---|")
+
+
+def test_netlists_from_signoffs_closing_line():
+    text = ("row x, met on the schematic: 1 (at least 0)\n"
+            "Not a sign-off. Schematic of integrator, bias; runs in build/crossed/run/spec\n")
+    assert crossed.netlists(text) == "Schematic of integrator, bias"
+
+
+def test_no_closing_line_fails():
+    with pytest.raises(SystemExit, match="no closing line"):
+        crossed.netlists("row x, met: 1\n")

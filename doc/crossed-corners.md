@@ -2,12 +2,12 @@
 # Crossed corners
 
 Each block's short bench was run between the locked corners, on nominal devices, by
-`python3 -m alcitrim.crossed 2` on 2026-12-20, with diff_core on its extracted
-netlist and the other blocks on their schematics, as in signoff/alcitrim.toml. Every
-figure is listed, misses too; the locked corners stay as they are, and these runs are
-not part of CI. The two ladder rows in units of 9.524 kOhm miss where R is at bcs and
-70 C, as at the fast locked corner (signoff/pending); the rows against each corner's own
-mean step hold everywhere.
+`python3 -m alcitrim.crossed 4` on 2026-12-20. signoff's account of the netlists:
+"Schematic of bias, level_up, integrator, comparator, level_down";
+the drawn block, diff_core, ran on its extraction. Every figure is listed, misses too;
+the locked corners stay as they are, and these runs are not part of CI.
+
+Rows missed at some crossing: the half-unit segment that SEARCH shorts, at code 31 (design review DR2).
 
 | corner | process | VDD | temperature | VDDL | R, C |
 |---|---|---|---|---|---|
@@ -33,12 +33,12 @@ The status is signoff's, for the worst crossing of each row.
 | input-referred noise, 1 Hz to 10 kHz, 100 pF electrode, from .noise | at most 15 | 9.5615 | pA rms | ss_3v0_70c_bcs | 7.9138 | 9.5615 | met on the schematic (stretch) |
 | every bias output at 100 us after the supply ramp is at least 2 uA - 30 % (no dead bias) | at least 1.4 | 1.5886 | uA | ss_3v6_0c_wcs | 1.5886 | 2.2838 | met on the schematic |
 | every bias output at 100 us after the supply ramp is at most 2 uA + 30 % | at most 2.6 | 2.301 | uA | ss_3v0_70c_bcs | 1.5992 | 2.301 | met on the schematic |
-| smallest of the 63 code steps of the trim ladder, in units of 9.524 kOhm (design review DR2) | at least 0.9 | 0.89516 | units | ss_3v0_70c_bcs | 0.89516 | 1.0863 | missed |
-| largest of the 63 code steps of the trim ladder (design review DR2) | at most 1.1 | 1.0893 | units | ff_3v6_0c_wcs | 0.89677 | 1.0893 | met |
-| the half-unit segment that SEARCH shorts, at code 31 (design review DR2) | at least 0.45, at most 0.55 | 0.44405 | units | ss_3v0_70c_bcs | 0.44405 | 0.54182 | missed |
-| smallest code step in units of this corner's own mean step, so that it can hold where the rppd corner moves the unit itself (design review DR24) | at least 0.9 | 0.9989 | mean steps | ff_3v6_0c_wcs | 0.9989 | 0.99928 | met |
-| largest code step in units of this corner's own mean step (design review DR24) | at most 1.1 | 1.0016 | mean steps | ff_3v6_0c_wcs | 1.0011 | 1.0016 | met |
-| the half-unit segment in units of this corner's own mean step (design review DR24) | at least 0.45, at most 0.55 | 0.49571 | mean steps | ss_3v0_70c_bcs | 0.49571 | 0.49823 | met |
+| smallest of the 63 code steps of the trim ladder, in units of 9.524 kOhm (design review DR2) | at least 0.9 | 0.90134 | units | ss_3v0_70c_bcs | 0.90134 | 1.093 | met |
+| largest of the 63 code steps of the trim ladder (design review DR2) | at most 1.1 | 1.0932 | units | ff_3v6_0c_wcs | 0.90154 | 1.0932 | met |
+| the half-unit segment that SEARCH shorts, at code 31 (design review DR2) | at least 0.45, at most 0.55 | 0.44695 | units | ss_3v0_70c_bcs | 0.44695 | 0.54491 | missed |
+| smallest code step in units of this corner's own mean step, so that it can hold where the rppd corner moves the unit itself (design review DR24) | at least 0.9 | 0.99977 | mean steps | fs_3v0_0c | 0.99977 | 0.99993 | met |
+| largest code step in units of this corner's own mean step (design review DR24) | at most 1.1 | 1.0003 | mean steps | fs_3v0_0c | 1.0001 | 1.0003 | met |
+| the half-unit segment in units of this corner's own mean step (design review DR24) | at least 0.45, at most 0.55 | 0.49582 | mean steps | ss_3v0_70c_bcs | 0.49582 | 0.49851 | met |
 | V(IN) - VCM in the integrate phase at zero input, 3 sigma of 30 mismatch samples: across a 1 GOhm electrode leakage path 5 mV draws 5 pA, a quarter of the offset row (design review DR23) | at least -5000, at most 5000 | 35.417 | uV | ff_3v6_0c_wcs | 5.156 | 35.417 | met on the schematic |
 | the trim ladder's share of the input-referred noise over the 4kTR of the R that the gain implies; on the extracted core its devices are found by model and nets (design review DR29) | at least 0.8, at most 1.2 | 1.0006 | ratio | ss_3v0_70c_bcs | 0.9998 | 1.0006 | met on the schematic |
 | comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V (design review DR3) | at least -0.3, at most 0.3 | -0.0078149 | mV | ss_3v6_0c_wcs | -0.0078149 | 0.0078102 | met on the schematic |
@@ -74,12 +74,12 @@ The status is signoff's, for the worst crossing of each row.
 
 ### ladder
 
-- ss_3v6_0c_wcs: r_min_mohm=0.98939, r_max_mohm=1.6413, step_min_units=1.0853, step_max_units=1.088, half_unit_units=0.54079, mean_step_ohm=10347, step_min_rel=0.99901, step_max_rel=1.0015, half_unit_rel=0.49777, r31_mohm=1.3101, r31_srch_mohm=1.305
-- ff_3v0_70c_bcs: r_min_mohm=0.82025, r_max_mohm=1.3592, step_min_units=0.89747, step_max_units=0.89924, half_unit_units=0.44638, mean_step_ohm=8554.3, step_min_rel=0.99921, step_max_rel=1.0012, half_unit_rel=0.49699, r31_mohm=1.0854, r31_srch_mohm=1.0812
-- ss_3v0_70c_bcs: r_min_mohm=0.82168, r_max_mohm=1.3592, step_min_units=0.89516, step_max_units=0.89677, half_unit_units=0.44405, mean_step_ohm=8531.6, step_min_rel=0.99928, step_max_rel=1.0011, half_unit_rel=0.49571, r31_mohm=1.0862, r31_srch_mohm=1.0819
-- ff_3v6_0c_wcs: r_min_mohm=0.98875, r_max_mohm=1.6413, step_min_units=1.0863, step_max_units=1.0893, half_unit_units=0.54182, mean_step_ohm=10357, step_min_rel=0.9989, step_max_rel=1.0016, half_unit_rel=0.49823, r31_mohm=1.3098, r31_srch_mohm=1.3047
-- sf_3v0_70c: r_min_mohm=0.9115, r_max_mohm=1.51, step_min_units=0.99648, step_max_units=0.99881, half_unit_units=0.49546, mean_step_ohm=9499.4, step_min_rel=0.99906, step_max_rel=1.0014, half_unit_rel=0.49674, r31_mohm=1.206, r31_srch_mohm=1.2013
-- fs_3v0_0c: r_min_mohm=0.90029, r_max_mohm=1.4923, step_min_units=0.98579, step_max_units=0.98799, half_unit_units=0.4906, mean_step_ohm=9397.1, step_min_rel=0.9991, step_max_rel=1.0013, half_unit_rel=0.49722, r31_mohm=1.1916, r31_srch_mohm=1.1869
+- ss_3v6_0c_wcs: r_min_mohm=0.99449, r_max_mohm=1.6497, step_min_units=1.0919, step_max_units=1.0921, half_unit_units=0.54384, mean_step_ohm=10400, step_min_rel=0.99991, step_max_rel=1.0001, half_unit_rel=0.49802, r31_mohm=1.3169, r31_srch_mohm=1.3117
+- ff_3v0_70c_bcs: r_min_mohm=0.82542, r_max_mohm=1.3677, step_min_units=0.90377, step_max_units=0.9039, half_unit_units=0.44942, mean_step_ohm=8608.1, step_min_rel=0.99993, step_max_rel=1.0001, half_unit_rel=0.49724, r31_mohm=1.0923, r31_srch_mohm=1.088
+- ss_3v0_70c_bcs: r_min_mohm=0.82685, r_max_mohm=1.3677, step_min_units=0.90134, step_max_units=0.90154, half_unit_units=0.44695, mean_step_ohm=8585.3, step_min_rel=0.99989, step_max_rel=1.0001, half_unit_rel=0.49582, r31_mohm=1.093, r31_srch_mohm=1.0887
+- ff_3v6_0c_wcs: r_min_mohm=0.99385, r_max_mohm=1.6497, step_min_units=1.093, step_max_units=1.0932, half_unit_units=0.54491, mean_step_ohm=10410, step_min_rel=0.99988, step_max_rel=1.0001, half_unit_rel=0.49851, r31_mohm=1.3166, r31_srch_mohm=1.3114
+- sf_3v0_70c: r_min_mohm=0.91667, r_max_mohm=1.5185, step_min_units=1.003, step_max_units=1.0031, half_unit_units=0.49854, mean_step_ohm=9553.2, step_min_rel=0.99989, step_max_rel=1.0001, half_unit_rel=0.49701, r31_mohm=1.2128, r31_srch_mohm=1.2081
+- fs_3v0_0c: r_min_mohm=0.9054, r_max_mohm=1.5008, step_min_units=0.99204, step_max_units=0.99253, half_unit_units=0.49362, mean_step_ohm=9450.3, step_min_rel=0.99977, step_max_rel=1.0003, half_unit_rel=0.49746, r31_mohm=1.1984, r31_srch_mohm=1.1937
 
 ### loop
 
@@ -110,12 +110,12 @@ The status is signoff's, for the worst crossing of each row.
 
 ### noise
 
-- ss_3v6_0c_wcs: in_vcm10_pa=3.6115, gain_1k_mohm=2.6384, out_int_uv=974.66, out_rst_uv=372.3, reading_pa=395.44, in_rms_pa=8.1207, noise_int_amp_pa=5.6296, noise_switch_pa=0.0038, noise_diff_amp_pa=2.3091, noise_ladder_pa=5.352, noise_bias_pa=0.5266, noise_comparator_pa=0, noise_other_pa=0.0002, r_4ktr_pa=5.3525, ladder_4ktr_ratio=0.9999
-- ff_3v0_70c_bcs: in_vcm10_pa=3.6239, gain_1k_mohm=2.1889, out_int_uv=1342.7, out_rst_uv=474.26, reading_pa=650.55, in_rms_pa=9.3362, noise_int_amp_pa=5.9286, noise_switch_pa=0.0154, noise_diff_amp_pa=2.8659, noise_ladder_pa=6.5914, noise_bias_pa=0.5962, noise_comparator_pa=0, noise_other_pa=0.0002, r_4ktr_pa=6.5881, ladder_4ktr_ratio=1.0005
-- ss_3v0_70c_bcs: in_vcm10_pa=3.623, gain_1k_mohm=2.1904, out_int_uv=1338.7, out_rst_uv=478.15, reading_pa=648.97, in_rms_pa=9.5615, noise_int_amp_pa=6.1836, noise_switch_pa=0.0144, noise_diff_amp_pa=3.0628, noise_ladder_pa=6.5905, noise_bias_pa=0.6082, noise_comparator_pa=0, noise_other_pa=0.0003, r_4ktr_pa=6.5866, ladder_4ktr_ratio=1.0006
-- ff_3v6_0c_wcs: in_vcm10_pa=3.6125, gain_1k_mohm=2.6377, out_int_uv=975.95, out_rst_uv=369.37, reading_pa=395.61, in_rms_pa=7.9138, noise_int_amp_pa=5.3886, noise_switch_pa=0.0041, noise_diff_amp_pa=2.1626, noise_ladder_pa=5.3519, noise_bias_pa=0.5217, noise_comparator_pa=0, noise_other_pa=0.0002, r_4ktr_pa=5.3529, ladder_4ktr_ratio=0.9998
-- sf_3v0_70c: in_vcm10_pa=3.6162, gain_1k_mohm=2.4301, out_int_uv=1204, out_rst_uv=445.03, reading_pa=528.22, in_rms_pa=9.2883, noise_int_amp_pa=6.2763, noise_switch_pa=0.0149, noise_diff_amp_pa=2.7199, noise_ladder_pa=6.2534, noise_bias_pa=0.6157, noise_comparator_pa=0, noise_other_pa=0.0003, r_4ktr_pa=6.2514, ladder_4ktr_ratio=1.0003
-- fs_3v0_0c: in_vcm10_pa=3.6171, gain_1k_mohm=2.4012, out_int_uv=1066.6, out_rst_uv=393.52, reading_pa=473.48, in_rms_pa=8.1837, noise_int_amp_pa=5.4302, noise_switch_pa=0.004, noise_diff_amp_pa=2.3979, noise_ladder_pa=5.6111, noise_bias_pa=0.5005, noise_comparator_pa=0, noise_other_pa=0.0002, r_4ktr_pa=5.6109, ladder_4ktr_ratio=1
+- ss_3v6_0c_wcs: in_vcm10_pa=3.6115, gain_1k_mohm=2.6384, out_int_uv=972.14, out_rst_uv=371.53, reading_pa=394.45, in_rms_pa=8.1207, noise_int_amp_pa=5.6296, noise_switch_pa=0.0038, noise_diff_amp_pa=2.3091, noise_ladder_pa=5.352, noise_bias_pa=0.5266, noise_comparator_pa=0, noise_other_pa=0.0002, r_4ktr_pa=5.3525, ladder_4ktr_ratio=0.9999
+- ff_3v0_70c_bcs: in_vcm10_pa=3.6239, gain_1k_mohm=2.1889, out_int_uv=1339, out_rst_uv=473.18, reading_pa=648.8, in_rms_pa=9.3362, noise_int_amp_pa=5.9286, noise_switch_pa=0.0154, noise_diff_amp_pa=2.8659, noise_ladder_pa=6.5914, noise_bias_pa=0.5962, noise_comparator_pa=0, noise_other_pa=0.0002, r_4ktr_pa=6.5881, ladder_4ktr_ratio=1.0005
+- ss_3v0_70c_bcs: in_vcm10_pa=3.623, gain_1k_mohm=2.1904, out_int_uv=1335, out_rst_uv=477.04, reading_pa=647.21, in_rms_pa=9.5615, noise_int_amp_pa=6.1836, noise_switch_pa=0.0144, noise_diff_amp_pa=3.0628, noise_ladder_pa=6.5905, noise_bias_pa=0.6082, noise_comparator_pa=0, noise_other_pa=0.0003, r_4ktr_pa=6.5866, ladder_4ktr_ratio=1.0006
+- ff_3v6_0c_wcs: in_vcm10_pa=3.6125, gain_1k_mohm=2.6377, out_int_uv=973.45, out_rst_uv=368.63, reading_pa=394.62, in_rms_pa=7.9138, noise_int_amp_pa=5.3886, noise_switch_pa=0.0041, noise_diff_amp_pa=2.1626, noise_ladder_pa=5.3519, noise_bias_pa=0.5217, noise_comparator_pa=0, noise_other_pa=0.0002, r_4ktr_pa=5.3529, ladder_4ktr_ratio=0.9998
+- sf_3v0_70c: in_vcm10_pa=3.6162, gain_1k_mohm=2.4301, out_int_uv=1200.8, out_rst_uv=444.05, reading_pa=526.84, in_rms_pa=9.2883, noise_int_amp_pa=6.2763, noise_switch_pa=0.0149, noise_diff_amp_pa=2.7199, noise_ladder_pa=6.2534, noise_bias_pa=0.6157, noise_comparator_pa=0, noise_other_pa=0.0003, r_4ktr_pa=6.2514, ladder_4ktr_ratio=1.0003
+- fs_3v0_0c: in_vcm10_pa=3.6171, gain_1k_mohm=2.4012, out_int_uv=1063.8, out_rst_uv=392.67, reading_pa=472.24, in_rms_pa=8.1837, noise_int_amp_pa=5.4302, noise_switch_pa=0.004, noise_diff_amp_pa=2.3979, noise_ladder_pa=5.6111, noise_bias_pa=0.5005, noise_comparator_pa=0, noise_other_pa=0.0002, r_4ktr_pa=5.6109, ladder_4ktr_ratio=1
 
 ## Runs that gave no value
 
