@@ -12,7 +12,7 @@ offset      off.dat: 2 frames at zero input, 1 at 100 nA
             vin_os_uv = V(IN) - V(VCM) at the 2nd frame's integrate sample: the integrator's
                         input offset, which a resistive path across the electrode turns into
                         offset current (design review DR23)
-linearity   lin.dat: 0.1, 1, 10, 50, 100, 150, 200 nA, two frames each, the second read
+linearity   lin.dat: 0.1, 1, 10, 50, 100, 150, 200 nA, one frame each
             inl_pct_fs = worst residual from the least-squares line over the 200 nA reading;
             gain_<I>n_mohm = each reading over its current
 overrange   over.dat: two frames each of 100 nA, 250 nA, 300 nA, 1 uA, 100 nA
@@ -23,7 +23,7 @@ overrange   over.dat: two frames each of 100 nA, 250 nA, 300 nA, 1 uA, 100 nA
             reading_300n_mv, reading_1u_mv = second frames' readings (over range, DR7)
             in_exc_300n_mv, in_exc_1u_mv = worst |IN - VCM| over those two frames each
             next_err_pct = first 100 nA frame after 1 uA against the second 100 nA frame
-floor       floor.dat: 100 nA and 220 nA, two frames each, the second read
+floor       floor.dat: 100 nA and 220 nA, one frame each
             floor_dev_pct = the gain at 220 nA against the gain at 100 nA, in % (design
                           review DR15: the integrator's floor stays 10 % above the range)
 strobe_kick quiet.dat and strobed.dat: 100 nA, two frames, STROBE held low / running
@@ -68,8 +68,8 @@ def offset() -> List[str]:
 
 
 def linearity() -> List[str]:
-    _, frames = load("lin.dat", 2 * len(LINEARITY_NA))
-    readings = [frames[2 * k + 1].reading for k in range(len(LINEARITY_NA))]
+    _, frames = load("lin.dat", len(LINEARITY_NA))
+    readings = [frame.reading for frame in frames]
     lines = [f"inl_pct_fs = {readout.inl_pct_fs(LINEARITY_NA, readings):.5f}"]
     for current, reading in zip(LINEARITY_NA, readings):
         label = f"{current:g}".replace(".", "p")
@@ -103,9 +103,9 @@ def overrange() -> List[str]:
 
 
 def floor() -> List[str]:
-    _, frames = load("floor.dat", 4)
-    gain_100 = frames[1].reading / 100e-9
-    gain_220 = frames[3].reading / 220e-9
+    _, frames = load("floor.dat", 2)
+    gain_100 = frames[0].reading / 100e-9
+    gain_220 = frames[1].reading / 220e-9
     return [f"floor_dev_pct = {(gain_220 / gain_100 - 1) * 100:.5f}"]
 
 

@@ -33,13 +33,13 @@ def stamp(path: str) -> str:
 def frames_plot(run: str, out: str) -> None:
     path = os.path.join(run, "spec", "linearity", "tt", "lin.dat")
     trace = readout.read_wrdata(path)
-    keep = [i for i, t in enumerate(trace.time) if 600e-6 <= t <= 1200e-6]
+    keep = [i for i, t in enumerate(trace.time) if 300e-6 <= t <= 600e-6]
     time = [trace.time[i] * 1e6 for i in keep]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True,
                                       gridspec_kw={"height_ratios": [3, 1]})
     top.plot(time, [trace["out"][i] for i in keep], lw=1)
     top.set_ylabel("OUT (V)")
-    top.set_title("alcitrim at tt: 50, 100, 150 nA, two frames each (linearity bench)")
+    top.set_title("alcitrim at tt: 50, 100, 150 nA, one frame each (linearity bench)")
     top.grid(alpha=0.3)
     bottom.plot(time, [trace["rst"][i] for i in keep], lw=1, color="tab:gray")
     bottom.set_ylabel("RST (V)")

@@ -8,7 +8,7 @@ the channel in ngspice, then reads the trimmed channel at 100 nA at the corner's
   trip_mv       the comparator's trip at zero input, less VCM
   decisions     frames that the search took
   reading_<I>_uv, gain_<I>_mohm, err_<I>_pct   the trimmed channel at 10 pA .. 200 nA
-                (each current for two frames, the second read; err against 2.4 MOhm x I)
+                (one frame each current; err against 2.4 MOhm x I)
 Exits non-zero when a simulation fails or the search cannot finish.
 
 With --decision-noise (bench trim_noise, design review DR3 and DR11) every comparator
@@ -67,11 +67,11 @@ def main(argv: list) -> int:
     except (ChannelError, ReadoutError, trim.TrimError) as err:
         print(f"trim failed: {err}", file=sys.stderr)
         return 1
-    if len(frames) != 2 * len(READ_NA):
-        print(f"trim failed: {len(frames)} frames read, expected {2 * len(READ_NA)}",
+    if len(frames) != len(READ_NA):
+        print(f"trim failed: {len(frames)} frames read, expected {len(READ_NA)}",
               file=sys.stderr)
         return 1
-    readings = {current: frames[2 * k + 1].reading for k, current in enumerate(READ_NA)}
+    readings = {current: frames[k].reading for k, current in enumerate(READ_NA)}
     print(f"gain_mohm = {readings[100.0] / 100e-9 / 1e6:.5f}")
     print(f"code = {log.code}")
     print(f"trip_mv = {(log.trip - channel.vcm) * 1e3:.3f}")

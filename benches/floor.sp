@@ -1,16 +1,17 @@
 alcitrim floor bench: the reading at 220 nA against 100 nA, code 31, normal mode
-* 100 nA for two frames, then 220 nA (10 % above the range) for two; the post script
-* (alcitrim.frame_post floor) reads the second frame of each. Run at VCM = 1.60 V, where V1's
+* 100 nA for one frame, then 220 nA (10 % above the range) for one; the post script
+* (alcitrim.frame_post floor) reads both. One frame a current serves, as in the linearity
+* bench. Run at VCM = 1.60 V, where V1's
 * ramp comes closest to the integrator's output floor (design review DR15).
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice
 .param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
-viset iset 0 PWL(0 100 199.99u 100 200u 220 400u 220)
+viset iset 0 PWL(0 100 99.99u 100 100u 220 200u 220)
 .control
 set num_threads=1
 save v(out) v(rst)
-tran 0.2u 400u
+tran 0.2u 200u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -14,22 +14,29 @@ rdcpath in xdut.v1 20g noisy=0
 set num_threads=1
 op
 noise v(out) viset dec 20 1 10k 1
+* ISET's transfer to OUT is the output noise over the input-referred noise at each point of
+* the same sweep, so no AC run of its own is needed for it
+setplot noise1
+let h_i = onoise_spectrum / inoise_spectrum
+let f_i = frequency
+set nplot = $curplot
 setplot noise2
 print all > noise_totals.txt
-* transfer of ISET and of VCM to OUT, for the VCM-noise figure
-ac dec 20 1 10k
-set acplot = $curplot
-let h_i = v(out)
+* transfer of VCM to OUT, for the VCM-noise figure, on the same frequency points
 alter vvcm ac 1
 alter viset ac 0
 ac dec 20 1 10k
 let hv = v(out)
-let ratio2 = (mag(hv) / mag({$acplot}.h_i))^2
+let fmis = vecmax(abs(real(frequency) / {$nplot}.f_i - 1))
+if fmis > 1e-9
+  echo "error: the AC and noise sweeps have different frequency points"
+end
+let ratio2 = (mag(hv) / {$nplot}.h_i)^2
 let vcm_dens2 = (10n)^2 * ratio2
 let vcm_int = integ(vcm_dens2)
 let in_vcm10 = sqrt(vcm_int[length(vcm_int) - 1]) * 1e3
 echo "in_vcm10_pa = $&in_vcm10"
-let g1k = mag({$acplot}.h_i[60]) * 1e9 / 1e6
+let g1k = {$nplot}.h_i[60] * 1e9 / 1e6
 echo "gain_1k_mohm = $&g1k"
 set gainplot = $curplot
 * One reading (design review DR17): OUT's noise over 1 Hz..100 MHz in each phase, each a

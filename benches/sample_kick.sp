@@ -1,8 +1,9 @@
 alcitrim sample_kick bench: the converter's sampling capacitor against the reading
-* Zero input for two frames, then 100 nA for two, code 31, normal mode; once with the
+* Zero input for one frame, then 100 nA for one, code 31, normal mode; once with the
 * converter's 2 pF sampling capacitor switched onto OUT as the frame switches it, once with
-* it held off OUT. Each figure reads the second frame after a change, with OUT interpolated
-* onto a 0.1 us grid (full precision; .meas keeps about seven digits).
+* it held off OUT. Each figure reads its frame with OUT interpolated onto a 0.1 us grid (full
+* precision; .meas keeps about seven digits). One frame each serves: with two frames each,
+* reading the second, the figures agreed within 0.004 uV at tt and fast (2026-12-20).
 *   sample_kick_uv   reading at zero input, with the capacitor less without it
 *   sample_gain_pct  reading at 100 nA, with the capacitor over without it, less 1, in %
 .include cells/alcitrim.spice
@@ -11,23 +12,23 @@ alcitrim sample_kick bench: the converter's sampling capacitor against the readi
 .param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
 * node tolerance well below the microvolts of the reading (20 pA is 48 uV)
 .option vntol=1e-9
-viset iset 0 PWL(0 0 199.99u 0 200u 100 400u 100)
+viset iset 0 PWL(0 0 99.99u 0 100u 100 200u 100)
 .control
 set num_threads=1
 save v(out)
-tran 0.1u 400u
+tran 0.1u 200u
 linearize v(out)
-* samples at 149.5, 199.5, 349.5 and 399.5 us
-let zero_on = v(out)[1995] - v(out)[1495]
-let full_on = v(out)[3995] - v(out)[3495]
+* samples at 49.5, 99.5, 149.5 and 199.5 us
+let zero_on = v(out)[995] - v(out)[495]
+let full_on = v(out)[1995] - v(out)[1495]
 set plot_on = $curplot
 * the sampling capacitor held off OUT: its switch never closes
 alter @vsmp[pulse] = [ 0 0 39.5u 1n 1n 9.998u 50u ]
 save v(out)
-tran 0.1u 400u
+tran 0.1u 200u
 linearize v(out)
-let zero_off = v(out)[1995] - v(out)[1495]
-let full_off = v(out)[3995] - v(out)[3495]
+let zero_off = v(out)[995] - v(out)[495]
+let full_off = v(out)[1995] - v(out)[1495]
 let sample_kick_uv = ({$plot_on}.zero_on - zero_off) * 1e6
 let sample_gain_pct = ({$plot_on}.full_on / full_off - 1) * 100
 let reading_off_mv = full_off * 1e3

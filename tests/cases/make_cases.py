@@ -11,9 +11,10 @@ comment line first saying that it was generated here. The answers are known by c
   number), nan.dat (a NaN), noedge.dat (RST stuck low through a frame: a missing edge).
 - frames/: the traces of the frame benches' post scripts (offset, linearity, overrange,
   floor, strobe_kick), each OUT a step from its reset level to its integrate level at the
-  RST fall; where a script reads the second frame after a change, the first reads otherwise,
-  so that a script that reads the wrong frame fails. frames/short/off.dat has one frame too
-  few.
+  RST fall; where a script reads the second frame after a change (offset, overrange,
+  strobe_kick), the first reads otherwise, so that a script that reads the wrong frame fails;
+  linearity and floor read one frame a current, each frame with its own reading.
+  frames/short/off.dat has one frame too few.
 - startup/ and startup_dead/: the three bias outputs, each an exponential approach to its
   final value, clamped to zero from 100.01 to 120.01 us; startup_dead has one output at
   0.5 uA.
@@ -139,13 +140,11 @@ def frame_cases():
                 {"in": vin, "vcm": vcm})
     frame_trace("frames/short/off.dat", [40e-6, 12e-6], {"in": vin, "vcm": vcm})
 
-    # linearity: the second frames lie on 2.4 MOhm x I + 0.1 mV, except -0.1, +0.2, -0.1 mV
+    # linearity: one frame a current, on 2.4 MOhm x I + 0.1 mV, except -0.1, +0.2, -0.1 mV
     # at 50, 100, 150 nA (a pattern the line cannot take up: it sums to zero, as does its
-    # product with I); the first frames read 1 mV high
-    readings = []
-    for current, bump in zip([0.1, 1, 10, 50, 100, 150, 200], [0, 0, 0, -1, 2, -1, 0]):
-        second = gain * current * 1e-9 + 1e-4 + bump * 1e-4
-        readings += [second + 1e-3, second]
+    # product with I)
+    readings = [gain * current * 1e-9 + 1e-4 + bump * 1e-4
+                for current, bump in zip([0.1, 1, 10, 50, 100, 150, 200], [0, 0, 0, -1, 2, -1, 0])]
     frame_trace("frames/lin.dat", readings)
 
     # overrange: 100, 250, 300 nA, 1 uA, 100 nA, two frames each. After the reset edge that
@@ -169,8 +168,8 @@ def frame_cases():
                 dense=[(edge + 25.5e-6, edge + 26.7e-6, 0.01e-6), (edge + 35e-6, edge + 35e-6, 1)],
                 reset_out=recovering)
 
-    # floor: 100 nA, then 220 nA reading 0.5 % under 2.4 MOhm x 220 nA
-    frame_trace("frames/floor.dat", [0.2, 0.24, 0.5, 0.528 * 0.995])
+    # floor: one frame at 100 nA, then one at 220 nA reading 0.5 % under 2.4 MOhm x 220 nA
+    frame_trace("frames/floor.dat", [0.24, 0.528 * 0.995])
 
     # strobe_kick: 3 uV between the second frames; the first differ by 50 uV
     frame_trace("frames/quiet.dat", [0.24, 0.24])
