@@ -5,11 +5,10 @@ in the run's folder ($SIGNOFF_DIR) and prints its figures. Samples come from the
 precision through alcitrim.readout (ngspice's .meas keeps about seven digits: a microvolt at
 VCM, 0.4 pA of input).
 
-offset      off.dat: 2 frames at zero input, 1 at 100 nA
-            offset_pa = 2nd frame's reading over the gain; gain_100n_mohm = 3rd frame's over
-                        100 nA (the gain only scales the offset: the first frame after the
-                        step reads as the second to 1e-7)
-            vin_os_uv = V(IN) - V(VCM) at the 2nd frame's integrate sample: the integrator's
+offset      off.dat: 1 frame at zero input, 1 at 100 nA
+            offset_pa = 1st frame's reading over the gain; gain_100n_mohm = 2nd frame's over
+                        100 nA
+            vin_os_uv = V(IN) - V(VCM) at the 1st frame's integrate sample: the integrator's
                         input offset, which a resistive path across the electrode turns into
                         offset current (design review DR23)
 linearity   lin.dat: 0.1, 1, 10, 50, 100, 150, 200 nA, one frame each
@@ -57,12 +56,12 @@ def load(name: str, count: int, **columns) -> tuple:
 
 
 def offset() -> List[str]:
-    trace, frames = load("off.dat", 3)
-    gain = frames[2].reading / 100e-9
-    at = frames[1].t_integrate_end - readout.AHEAD
+    trace, frames = load("off.dat", 2)
+    gain = frames[1].reading / 100e-9
+    at = frames[0].t_integrate_end - readout.AHEAD
     vin_os = (readout.value_at(trace.time, trace["in"], at)
               - readout.value_at(trace.time, trace["vcm"], at))
-    return [f"offset_pa = {frames[1].reading / gain * 1e12:.5f}",
+    return [f"offset_pa = {frames[0].reading / gain * 1e12:.5f}",
             f"vin_os_uv = {vin_os * 1e6:.3f}",
             f"gain_100n_mohm = {gain / 1e6:.5f}"]
 

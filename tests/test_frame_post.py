@@ -16,7 +16,7 @@ def run(monkeypatch, bench, folder=FRAMES):
     return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
-def test_offset_reads_the_second_zero_frame(monkeypatch):
+def test_offset_reads_the_zero_frame_over_the_100n_frame(monkeypatch):
     found = run(monkeypatch, "offset")
     gain = (0.24 + 12e-6) / 100e-9
     assert found["gain_100n_mohm"] == pytest.approx(gain / 1e6, abs=1e-5)
@@ -52,7 +52,7 @@ def test_floor_and_strobe_kick(monkeypatch):
 
 def test_wrong_frame_count_and_missing_files_fail(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", os.path.join(FRAMES, "short"))
-    with pytest.raises(frame_post.PostError, match="2 frames .* expected 3"):
+    with pytest.raises(frame_post.PostError, match="1 frames .* expected 2"):
         frame_post.offset()
     assert frame_post.main(["offset"]) == 1
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

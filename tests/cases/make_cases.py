@@ -11,8 +11,8 @@ comment line first saying that it was generated here. The answers are known by c
   number), nan.dat (a NaN), noedge.dat (RST stuck low through a frame: a missing edge).
 - frames/: the traces of the frame benches' post scripts (offset, linearity, overrange,
   floor, strobe_kick), each OUT a step from its reset level to its integrate level at the
-  RST fall; where a script reads the second frame after a change (offset, overrange,
-  strobe_kick), the first reads otherwise, so that a script that reads the wrong frame fails;
+  RST fall; where a script reads the second frame after a change (overrange, strobe_kick),
+  the first reads otherwise, so that a script that reads the wrong frame fails; offset,
   linearity and floor read one frame a current, each frame with its own reading.
   frames/short/off.dat has one frame too few.
 - startup/ and startup_dead/: the three bias outputs, each an exponential approach to its
@@ -127,18 +127,17 @@ def frame_cases():
     os.makedirs(os.path.join(HERE, "frames", "short"), exist_ok=True)
     gain = 2.4e6
 
-    # offset: two frames at zero input (12 uV in the second), then one at 100 nA; IN - VCM =
-    # 150 uV in the second frame's integrate phase, with VCM itself 0.3 mV off 1.65 V
+    # offset: one frame at zero input (12 uV), then one at 100 nA; IN - VCM = 150 uV in the
+    # first frame's integrate phase (40 uV elsewhere), with VCM itself 0.3 mV off 1.65 V
     def vcm(t):
         return VCM + 0.3e-3
 
     def vin(t):
         k, phase = split(t)
-        return vcm(t) + (150e-6 if k == 1 and phase >= HALF + EDGE else 40e-6)
+        return vcm(t) + (150e-6 if k == 0 and phase >= HALF + EDGE else 40e-6)
 
-    frame_trace("frames/off.dat", [40e-6, 12e-6, gain * 100e-9 + 12e-6],
-                {"in": vin, "vcm": vcm})
-    frame_trace("frames/short/off.dat", [40e-6, 12e-6], {"in": vin, "vcm": vcm})
+    frame_trace("frames/off.dat", [12e-6, gain * 100e-9 + 12e-6], {"in": vin, "vcm": vcm})
+    frame_trace("frames/short/off.dat", [12e-6], {"in": vin, "vcm": vcm})
 
     # linearity: one frame a current, on 2.4 MOhm x I + 0.1 mV, except -0.1, +0.2, -0.1 mV
     # at 50, 100, 150 nA (a pattern the line cannot take up: it sums to zero, as does its
