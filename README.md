@@ -68,8 +68,9 @@ across 100 MOhm. An auto-zeroed integrator is the way past it.
 
 ## Results
 
-From `make test` in the work tree (pytest, `make layout`, then `signoff run` on
-signoff/diff_core.toml and signoff/alcitrim.toml) on 2026-12-20, at the three corners of the
+From `bash .ci/run` on a clean clone on 2026-12-20, 12:04 to 12:45 UTC (it runs `make test`:
+pytest, `make layout`, then `signoff run` on signoff/diff_core.toml and signoff/alcitrim.toml),
+at the three corners of the
 locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, R and C wcs), fast (ff, 3.6 V, 70 C,
 R and C bcs). Every row of signoff/alcitrim.toml simulates diff_core's extracted netlist
 (Magic's, with each transistor's fingers merged) and the other blocks' schematics with

@@ -94,4 +94,4 @@ signoff/alcitrim.toml run with `signoff sim signoff/alcitrim.toml BENCH --corner
 | a trim decision at code 32, fast, stopped with "the operating point could not be simulated" on the extracted core, and again in one of five mismatch samples at tt | KLU does not find that operating point; Sparse does, from the same deck (tried: noopiter, gmin 1e-12 and 1e-13, srcsteps, pivtol, pivrel, itl1 under KLU all failed) | a command bench's deck whose operating point fails is run once more with Sparse, and both logs are kept |
 | the whole sign-off took 274 CPU-minutes (limit 180): offset 68, trim 62, comparator 46, loop 30 | Magic extracts each transistor finger as its own device (295 MOS for 219), and each is a model evaluation at every step | parallel fingers merged back into multi-finger devices (alcitrim/merge_fingers.py, 2x faster transients), loop AC at ten points a decade, trim read at three currents, the VCM rows at their worst corner only, fewer bisection steps and overdrives in the comparator bench: 177 CPU-minutes under a loaded machine |
 | the planted layout fault counted as no catch in the clean-clone CI run: "the fault's build failed" | its build was `make layout`, which now also runs signoff's extraction, and the extraction itself refuses a layout that does not match | the fault's build is `make gds`, the drawing alone, so that the LVS check judges it (caught, `signoff run signoff/diff_core.toml`) |
-| a clean-clone CI run on 2026-12-20 took 268 CPU-minutes (limit 180; 43.5 min wall on 8 cores), against 158 the day before with the same benches: offset 72, comparator 62, trim 54, noise 17, loop 17, linearity 14 | the machine ran slower that day: the same offset run at tt took 46.5 s and, half an hour later, 34 s; and every bench read two frames a current where one serves (first and second frames of a current agreed within 0.03 uV in that run), and each operating point of the comparator and trim decks first tried a direct solve that always fails at the bias and latch nodes | one frame a current in the offset (zero, then 100 nA), linearity, floor, sample_kick and trim readings; noopiter (gmin stepping first) in the comparator bench and the trim decisions (18 % and 13 % less time, the same results); the noise bench takes ISET's transfer from its own .noise sweep instead of an AC run |
+| a clean-clone CI run on 2026-12-20 took 268 CPU-minutes (limit 180; 43.5 min wall on 8 cores), against 158 the day before with the same benches: offset 72, comparator 62, trim 54, noise 17, loop 17, linearity 14 | the machine ran slower that day: the same offset run at tt took 46.5 s and, half an hour later, 34 s; and every bench read two frames a current where one serves (first and second frames of a current agreed within 0.03 uV in that run), and each operating point of the comparator and trim decks first tried a direct solve that always fails at the bias and latch nodes | one frame a current in the offset (zero, then 100 nA), linearity, floor, sample_kick and trim readings; noopiter (gmin stepping first) in the comparator bench and the trim decisions (18 % and 13 % less time, the same results); the noise bench takes ISET's transfer from its own .noise sweep instead of an AC run. Not yet enough: the clean-clone CI after these cuts took 238 CPU-minutes (41.2 min wall, 2026-12-20 12:04 UTC), while the benches left unchanged took 1.32 times as long as in the first run of the day; the operating points, which fall back to gmin stepping in every transient deck of the channel (about a quarter of an offset run), are the next place to look |

@@ -12,7 +12,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | worst deviation from 2.4 MOhm after the trim search, over the real-number model's mismatch draws | at most 2 |  | % |  |  |  | not measured |
 | real-number model's gain at 100 nA against the transistors' gain at 100 nA | at most 0.5 |  | % |  |  |  | not measured |
 | input-referred noise, 1 Hz to 10 kHz, 100 pF electrode, from .noise | at most 25 | 9.2843 | pA rms | fast | 8.1926 | 9.2843 | met on the schematic |
-| zero-input offset of the reading, untrimmed, with 30 mismatch samples at every corner | at least -20, at most 20 | 3.6245 | pA | slow, 3sigma of 30 samples | 0.19416 | 3.6245 | met on the schematic |
+| zero-input offset of the reading, untrimmed, with 30 mismatch samples at every corner | at least -20, at most 20 | 3.6226 | pA | slow, 3sigma of 30 samples | 0.20047 | 3.6226 | met on the schematic |
 | worst deviation of the reading from its best-fit line, 100 pA to 200 nA, over the 200 nA reading | at most 0.3 | 0.01161 | % FS | fast | 0.00292 | 0.01161 | met on the schematic |
 | integrator amplifier in its own loop, the worse of the reset and integrate phases | at least 50 | 91.47 | deg | fast | 91.47 | 92.39 | met on the schematic |
 | differentiator amplifier in its own loop, the worst of the reset and integrate phases at trim codes 0, 32 and 63 | at least 50 | 72.43 | deg | fast | 72.43 | 75.49 | met on the schematic |
@@ -29,15 +29,15 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | worst hold slack of the routed controller at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | every bias output at 100 us after the supply ramp is at least 2 uA - 30 % (no dead bias) | at least 1.4 | 1.5058 | uA | slow | 1.5058 | 2.3831 | met on the schematic |
 | every bias output at 100 us after the supply ramp is at most 2 uA + 30 % | at most 2.6 | 2.3996 | uA | fast | 1.5164 | 2.3996 | met on the schematic |
-| smallest of the 63 code steps of the trim ladder, in units of 9.524 kOhm (design review DR2) | at least 0.9 | 0.8987 | units | fast | 0.8987 | 1.0833 | missed |
-| largest of the 63 code steps of the trim ladder (design review DR2) | at most 1.1 | 1.0861 | units | slow | 0.89998 | 1.0861 | met |
-| the half-unit segment that SEARCH shorts, at code 31 (design review DR2) | at least 0.45, at most 0.55 | 0.44751 | units | fast | 0.44751 | 0.53877 | missed |
-| smallest code step in units of this corner's own mean step, so that it can hold where the rppd corner moves the unit itself (design review DR24) | at least 0.9 | 0.99895 | mean steps | slow | 0.99895 | 0.99943 | met |
-| largest code step in units of this corner's own mean step (design review DR24) | at most 1.1 | 1.0015 | mean steps | slow | 1.0009 | 1.0015 | met |
-| the half-unit segment in units of this corner's own mean step (design review DR24) | at least 0.45, at most 0.55 | 0.49684 | mean steps | slow | 0.49684 | 0.49766 | met |
+| smallest of the 63 code steps of the trim ladder, in units of 9.524 kOhm (design review DR2) | at least 0.9 | 0.90463 | units | fast | 0.90463 | 1.0899 | met |
+| largest of the 63 code steps of the trim ladder (design review DR2) | at most 1.1 | 1.0901 | units | slow | 0.90505 | 1.0901 | met |
+| the half-unit segment that SEARCH shorts, at code 31 (design review DR2) | at least 0.45, at most 0.55 | 0.45051 | units | fast | 0.45051 | 0.54178 | met |
+| smallest code step in units of this corner's own mean step, so that it can hold where the rppd corner moves the unit itself (design review DR24) | at least 0.9 | 0.99972 | mean steps | fast | 0.99972 | 0.99993 | met |
+| largest code step in units of this corner's own mean step (design review DR24) | at most 1.1 | 1.0002 | mean steps | fast | 1.0001 | 1.0002 | met |
+| the half-unit segment in units of this corner's own mean step (design review DR24) | at least 0.45, at most 0.55 | 0.49706 | mean steps | slow | 0.49706 | 0.49787 | met |
 | nonlinearity with VCM at 1.60 V (design review DR15) | at most 0.3 | 0.0197 | % FS | fast vcm=1.6 | 0.0197 | 0.0197 | met on the schematic |
 | nonlinearity with VCM at 1.70 V (design review DR15) | at most 0.3 | 0.00272 | % FS | slow vcm=1.7 | 0.00272 | 0.00272 | met on the schematic |
-| the gain at 220 nA within 1 % of the gain at 100 nA with VCM at 1.60 V, so the integrator's floor (where the reading falls 1 % below the line) lies at least 10 % above the range (design review DR15) | at least -1, at most 1 | -0.50661 | % | fast vcm=1.6 | -0.50661 | -0.01512 | met on the schematic |
+| the gain at 220 nA within 1 % of the gain at 100 nA with VCM at 1.60 V, so the integrator's floor (where the reading falls 1 % below the line) lies at least 10 % above the range (design review DR15) | at least -1, at most 1 | -0.50663 | % | fast vcm=1.6 | -0.50663 | -0.01511 | met on the schematic |
 | gain after the production trim search with VCM at 1.60 and 1.70 V, 27 C (design review DR15) | at least 2.352, at most 2.448 | 2.4004 | MOhm | slow temp=27 vcm=1.7 | 2.4003 | 2.4004 | met on the schematic |
 | integrator phase margin with VCM at 1.60 and 1.70 V (design review DR15) | at least 50 | 91.45 | deg | fast vcm=1.7 | 91.45 | 91.48 | met on the schematic |
 | differentiator phase margin with VCM at 1.60 and 1.70 V (design review DR15) | at least 50 | 72.43 | deg | fast vcm=1.6 | 72.43 | 72.44 | met on the schematic |
@@ -56,8 +56,8 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | COMP holds its decisions in every one of 30 mismatch samples at every corner (design review DR12) | at least 1 | 1 | 0/1 | tt sample 1 | 1 | 1 | met on the schematic |
 | smallest overdrive decided right in one run of alternating overdrives, in every one of 30 mismatch samples at every corner (design review DR12) | at most 0.5 | 0.1 | mV | tt sample 1 | 0.1 | 0.1 | met on the schematic |
 | COMP within 10 % of VDDL of 0 at 100 us and at 200 us after a 10 us supply ramp from zero with STROBE low: the level that STROBE's shifter and the SR latch come up at (design review DR20) | at least 1 | 1 | 0/1 | tt | 1 | 1 | met on the schematic |
-| zero-input reading with the converter's 2 pF sampling capacitor (discharged between 10 us tracking windows) against without it; 10 uV is 4 pA, a fifth of the offset row (design review DR14) | at least -10, at most 10 | 4.3292 | uV | slow | 0.31301 | 4.3292 | met on the schematic |
-| reading at 100 nA with the converter's sampling capacitor against without it (design review DR14) | at least -0.1, at most 0.1 | 0.0020462 | % | slow | 0.00016596 | 0.0020462 | met on the schematic |
+| zero-input reading with the converter's 2 pF sampling capacitor (discharged between 10 us tracking windows) against without it; 10 uV is 4 pA, a fifth of the offset row (design review DR14) | at least -10, at most 10 | 4.3269 | uV | slow | 0.30927 | 4.3269 | met on the schematic |
+| reading at 100 nA with the converter's sampling capacitor against without it (design review DR14) | at least -0.1, at most 0.1 | 0.00205 | % | slow | 0.00016585 | 0.00205 | met on the schematic |
 | gain after the trim search when every comparator decision sees its own noise: a seeded Gaussian on VREFC with the rms of the preamplifier's band-limited output noise over its DC gain (design review DR11) | at least 2.352, at most 2.448 | 2.3917 | MOhm | tt temp=27 | 2.3917 | 2.3917 | met on the schematic |
 
 ## Every figure the benches printed
@@ -78,7 +78,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 
 | figure | fast_vcm_1.6 | slow_vcm_1.6 | tt_vcm_1.6 |
 |---|---|---|---|
-| floor_dev_pct | -0.50661 | -0.01512 | -0.0259 |
+| floor_dev_pct | -0.50663 | -0.01511 | -0.0259 |
 
 ### idd
 
@@ -91,25 +91,25 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| r_min_mohm | 0.903701 | 0.990603 | 0.819629 |
-| r_max_mohm | 1.49842 | 1.64126 | 1.35917 |
-| step_min_units | 0.990292 | 1.08326 | 0.898705 |
-| step_max_units | 0.992506 | 1.08609 | 0.899982 |
-| half_unit_units | 0.493069 | 0.53877 | 0.447506 |
-| mean_step_ohm | 9440.04 | 10327.8 | 8564.19 |
-| step_min_rel | 0.999099 | 0.998951 | 0.999425 |
-| step_max_rel | 1.00133 | 1.00155 | 1.00085 |
-| half_unit_rel | 0.497454 | 0.496837 | 0.497659 |
-| r31_mohm | 1.19634 | 1.31076 | 1.08512 |
-| r31_srch_mohm | 1.19164 | 1.30563 | 1.08086 |
+| r_min_mohm | 0.908826 | 0.995712 | 0.824792 |
+| r_max_mohm | 1.50692 | 1.64971 | 1.36773 |
+| step_min_units | 0.996727 | 1.08987 | 0.904626 |
+| step_max_units | 0.996879 | 1.09015 | 0.905048 |
+| half_unit_units | 0.496152 | 0.541782 | 0.450513 |
+| mean_step_ohm | 9493.49 | 10381 | 8618.06 |
+| step_min_rel | 0.999929 | 0.9999 | 0.999722 |
+| step_max_rel | 1.00008 | 1.00016 | 1.00019 |
+| half_unit_rel | 0.497746 | 0.497057 | 0.497872 |
+| r31_mohm | 1.20312 | 1.31752 | 1.09195 |
+| r31_srch_mohm | 1.1984 | 1.31236 | 1.08766 |
 
 ### linearity
 
 | figure | tt | slow | fast | fast_vcm_1.6 | slow_vcm_1.7 |
 |---|---|---|---|---|---|
-| inl_pct_fs | 0.00427 | 0.00292 | 0.01161 | 0.0197 | 0.00272 |
-| gain_0p1n_mohm | 2.44539 | 2.69656 | 2.19518 | 2.1963 | 2.70008 |
-| gain_1n_mohm | 2.41426 | 2.64543 | 2.18896 | 2.18911 | 2.64577 |
+| inl_pct_fs | 0.00428 | 0.00292 | 0.01161 | 0.0197 | 0.00272 |
+| gain_0p1n_mohm | 2.44544 | 2.69652 | 2.19526 | 2.19627 | 2.7 |
+| gain_1n_mohm | 2.41426 | 2.64544 | 2.18896 | 2.1891 | 2.64577 |
 | gain_10n_mohm | 2.41112 | 2.64029 | 2.18836 | 2.1884 | 2.64036 |
 | gain_50n_mohm | 2.41081 | 2.6398 | 2.18826 | 2.18829 | 2.63984 |
 | gain_100n_mohm | 2.41071 | 2.63969 | 2.18818 | 2.1882 | 2.63972 |
@@ -161,9 +161,9 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 |---|---|---|---|
 | in_vcm10_pa | 3.6172 | 3.61068 | 3.62466 |
 | gain_1k_mohm | 2.41073 | 2.63964 | 2.18827 |
-| out_int_uv | 1123.86 | 968.675 | 1352.22 |
-| out_rst_uv | 413.267 | 372.778 | 473.843 |
-| reading_pa | 496.711 | 393.208 | 654.782 |
+| out_int_uv | 1120.87 | 966.147 | 1348.53 |
+| out_rst_uv | 412.379 | 371.996 | 472.781 |
+| reading_pa | 495.419 | 392.207 | 653.027 |
 | in_rms_pa | 8.5848 | 8.1926 | 9.2843 |
 | noise_int_amp_pa | 5.7087 | 5.732 | 5.8444 |
 | noise_switch_pa | 0.0059 | 0.0038 | 0.0166 |
@@ -179,7 +179,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| offset_pa | 0.93637 .. 2.74944 over 30 samples | 0.65584 .. 3.33181 over 30 samples | 0.24217 .. 0.43072 over 30 samples |
+| offset_pa | 0.93686 .. 2.75029 over 30 samples | 0.66362 .. 3.33077 over 30 samples | 0.2432 .. 0.4291 over 30 samples |
 | vin_os_uv | -1191.85 .. 856.991 over 30 samples | -1143.78 .. 797.672 over 30 samples | -1249.84 .. 939.59 over 30 samples |
 | gain_100n_mohm | 2.41177 .. 2.41505 over 30 samples | 2.64081 .. 2.64443 over 30 samples | 2.18914 .. 2.19213 over 30 samples |
 
@@ -199,8 +199,8 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| sample_kick_uv | 3.26685 | 4.32916 | 0.313006 |
-| sample_gain_pct | 0.0016084 | 0.00204619 | 0.000165957 |
+| sample_kick_uv | 3.26718 | 4.3269 | 0.309274 |
+| sample_gain_pct | 0.00160875 | 0.00204999 | 0.000165855 |
 | reading_100n_mv | 241.067 | 263.962 | 218.818 |
 
 ### startup
@@ -228,12 +228,9 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | code | 44 | 19 | 19 | 19 | 30 |
 | trip_mv | -0.195 | -0.195 | -0.195 | -0.195 | -0.195 |
 | decisions | 15 | 15 | 15 | 15 | 15 |
-| reading_10p_uv | 17.647 | 31.638 | 31.182 | 32.19 | 28.714 |
-| gain_10p_mohm | 1.76468 | 3.16379 | 3.11817 | 3.21904 | 2.87144 |
-| err_10p_pct | -26.472 | 31.825 | 29.924 | 34.127 | 19.643 |
-| reading_1000p_uv | 2387.95 | 2407.97 | 2407.57 | 2408.55 | 2396.57 |
-| gain_1000p_mohm | 2.38795 | 2.40797 | 2.40757 | 2.40855 | 2.39657 |
-| err_1000p_pct | -0.502 | 0.332 | 0.316 | 0.356 | -0.143 |
+| reading_10p_uv | 17.647 | 31.651 | 31.196 | 32.194 | 28.697 |
+| gain_10p_mohm | 1.76471 | 3.16506 | 3.1196 | 3.21944 | 2.86967 |
+| err_10p_pct | -26.471 | 31.878 | 29.984 | 34.143 | 19.57 |
 | reading_100000p_uv | 239410 | 240034 | 240034 | 240036 | 239171 |
 | gain_100000p_mohm | 2.3941 | 2.40034 | 2.40034 | 2.40036 | 2.39171 |
 | err_100000p_pct | -0.246 | 0.014 | 0.014 | 0.015 | -0.346 |
@@ -252,12 +249,9 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | code | 30 |
 | trip_mv | -0.195 |
 | decisions | 15 |
-| reading_10p_uv | 28.714 |
-| gain_10p_mohm | 2.87144 |
-| err_10p_pct | 19.643 |
-| reading_1000p_uv | 2396.57 |
-| gain_1000p_mohm | 2.39657 |
-| err_1000p_pct | -0.143 |
+| reading_10p_uv | 28.697 |
+| gain_10p_mohm | 2.86967 |
+| err_10p_pct | 19.57 |
 | reading_100000p_uv | 239171 |
 | gain_100000p_mohm | 2.39171 |
 | err_100000p_pct | -0.346 |
