@@ -147,6 +147,13 @@ def netlists(text: str) -> str:
     raise SystemExit("crossed: signoff's run printed no closing line; see the run log")
 
 
+def core_view(netlist: str) -> str:
+    """Which netlist of the drawn diff_core ran, read from signoff's account of the run."""
+    if "diff_core" in netlist:
+        return "diff_core, though drawn, ran on its schematic."
+    return "the drawn block, diff_core, ran on its extraction."
+
+
 def write_doc(text: str, command: str) -> None:
     found = figures(text)
     table_path = os.path.join(OUT_DIR, "run", "spec", "table.md")
@@ -164,7 +171,7 @@ def write_doc(text: str, command: str) -> None:
         "Each block's short bench was run between the locked corners, on nominal devices, by",
         f"`{command}` on {datetime.date.today().isoformat()}. signoff's account of the netlists:",
         f"\"{netlist}\";",
-        "the drawn block, diff_core, ran on its extraction. Every figure is listed, misses too;",
+        core_view(netlist) + " Every figure is listed, misses too;",
         "the locked corners stay as they are, and these runs are not part of CI.",
         "",
         "Rows missed at some crossing: " + ("; ".join(missed) if missed else "none") + ".",

@@ -34,3 +34,8 @@ def test_netlists_from_signoffs_closing_line():
 def test_no_closing_line_fails():
     with pytest.raises(SystemExit, match="no closing line"):
         crossed.netlists("row x, met: 1\n")
+
+
+def test_core_view_follows_signoffs_account():
+    assert "extraction" in crossed.core_view("Schematic of integrator, bias")
+    assert "schematic" in crossed.core_view("Schematic of integrator, diff_core, bias")
