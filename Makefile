@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # diff_core first: only its configuration (kind analog) runs DRC and LVS on the drawn core
 CONFIGS := signoff/diff_core.toml $(filter-out signoff/diff_core.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest gds layout signoff demo crossed trim-mc cases results clean
+.PHONY: test pytest gds layout signoff demo crossed trim-mc cases results nodesets clean
 
 test: pytest layout signoff
 
@@ -51,6 +51,11 @@ trim-mc:
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# the benches' starting guesses for the operating point (benches/nodesets*.spice, committed):
+# again after a change of a cell, the harness or the layout; stale guesses only cost time
+nodesets: layout
+	$(PYTHON) -m alcitrim.nodesets
 
 clean:
 	rm -rf build

@@ -127,11 +127,10 @@ class Channel:
         ])
         # second-order gear and a tight truncation-error bound: with the default settings a
         # decision close to the trip stopped the transient at STROBE's edge ('timestep too
-        # small'); purely numerical, no element is added. noopiter: the direct operating point
-        # never converges here and falls back to gmin stepping, so start there (13 % less
-        # time a decision, the same COMP level)
+        # small'); purely numerical, no element is added. The operating point starts from
+        # the harness's nodesets (benches/nodesets.spice, through frame.spice)
         text = self.run(name, params, f"{isen_na!r}", control,
-                        extra=".option maxord=2 trtol=1 noopiter")
+                        extra=".option maxord=2 trtol=1")
         value = _tagged(text, "decision_comp", name)
         if value > 0.9 * vddl:
             return 1

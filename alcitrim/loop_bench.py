@@ -17,11 +17,17 @@ MOS_MODEL = re.compile(r"sg13_(?:hv|lv)_[np]mos$", re.I)
 # R per code with the half unit in (architecture, section 3)
 R_FIXED, R_UNIT = 0.9e6, 9.524e3
 
-# The direct Newton solve of the operating point does not converge here and ngspice falls back
-# to gmin stepping every time: starting there reaches the same point 3 to 7 times faster.
-# Sparse, not the configuration's KLU: with KLU the extracted channel's .op and .ac took 1.5 to
-# 2.3 times as long.
+# The direct Newton solve of the operating point does not converge from zero and ngspice falls
+# back to gmin stepping every time: starting there reaches the same point 3 to 7 times faster
+# (core_loop's bench). Sparse, not the configuration's KLU: with KLU the extracted channel's
+# .op and .ac took 1.5 to 2.3 times as long.
 OP_OPTIONS = ".option noopiter sparse"
+# The channel's deck starts each operating point from the harness's nodesets
+# (benches/nodesets.spice, through frame.spice): the direct solve converges there, except in
+# the cases at signal, whose V1 and OUT lie far from the guesses. With them, the
+# configuration's KLU ran this bench in 82 s at tt against Sparse's 122 s, to the same
+# margins in every case (2026-12-20), so the deck keeps KLU.
+CHANNEL_OPTIONS = ""
 
 # signal cases (design review DR16): V1 through the 20 GOhm DC path, OUT through a sink on X
 V1_SWING, OUT_SWING = 1.1, 0.5
@@ -308,7 +314,7 @@ def main() -> int:
                   code=31, srch=0, vrefc=1.65, strobe=0, rstdc=1, ramp=0)
     results = measure("loop", lambda: channel.run(
         "loop", params, "dc 0", "\n".join(head + control),
-        extra=f"rdcpath in xdut.v1 {R_DCPATH:g} noisy=0\n{OP_OPTIONS}"),
+        extra=f"rdcpath in xdut.v1 {R_DCPATH:g} noisy=0\n{CHANNEL_OPTIONS}"),
         files, [c.name for c in CASES if c.signal])
     if results is None:
         return 1

@@ -50,10 +50,11 @@ XCP comp_load comp vddl vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3
 + pd=2.92u ps=2.92u
 CCL comp 0 17f
 * second-order gear and trtol = 1 carry the solver through STROBE's edges, where two of 30
-* mismatch samples stopped with "timestep too small" under the default settings (numerical);
-* noopiter starts each operating point with gmin stepping, where the direct solve ended anyway
-* (the same trips to the last digit, 18 % less time at tt)
-.option method=gear reltol=1e-4 noinit maxord=2 trtol=1 noopiter
+* mismatch samples stopped with "timestep too small" under the default settings (numerical)
+.option method=gear reltol=1e-4 noinit maxord=2 trtol=1
+* starting guesses for each operating point at each corner (generated; alcitrim/nodesets.py):
+* the direct solve converges on them, where from zero it fails over to gmin stepping
+.include nodesets_comparator.spice
 .control
 set num_threads=1
 * ---- bisection of INP - INN for COMP's trip at INN = 1.65 V and 2.15 V; COMP read at
