@@ -22,6 +22,9 @@ from . import readout
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TIMEOUT_S = 1800
 OP_FAILED = "the operating point could not be simulated"
+# a comparator decision's transient (Channel.decide), and its retry
+DECISION_OPTIONS = ".option maxord=2 cshunt=1e-16"
+DECISION_RETRY_OPTIONS = ".option maxord=2 trtol=1"
 
 
 class ChannelError(RuntimeError):
@@ -125,12 +128,21 @@ class Channel:
             "meas tran compv find v(comp) at=89.5u",
             'echo "decision_comp $&compv"',
         ])
-        # second-order gear and a tight truncation-error bound: with the default settings a
-        # decision close to the trip stopped the transient at STROBE's edge ('timestep too
-        # small'); purely numerical, no element is added. The operating point starts from
-        # the harness's nodesets (benches/nodesets.spice, through frame.spice)
-        text = self.run(name, params, f"{isen_na!r}", control,
-                        extra=".option maxord=2 trtol=1")
+        # The operating point starts from the harness's nodesets (benches/nodesets.spice,
+        # through frame.spice). Second-order gear with the default truncation-error bound and
+        # 0.1 fF from every node to ground (cshunt, a solver aid far under any wire load):
+        # 27 % less time than trtol = 1, the same OUT to 7 digits at STROBE (code 32, tt,
+        # 2026-12-20). Without cshunt, a decision close to the trip stopped the transient at
+        # STROBE's edge ('timestep too small'); should one still stop there, the decision
+        # is run again with trtol = 1, the setting that carried every decision before, and
+        # both logs are kept
+        try:
+            text = self.run(name, params, f"{isen_na!r}", control, extra=DECISION_OPTIONS)
+        except ChannelError as err:
+            if "timestep too small" not in str(err).lower():
+                raise
+            text = self.run(name + "_trtol1", params, f"{isen_na!r}", control,
+                            extra=DECISION_RETRY_OPTIONS)
         value = _tagged(text, "decision_comp", name)
         if value > 0.9 * vddl:
             return 1
