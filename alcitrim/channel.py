@@ -166,8 +166,11 @@ class Channel:
         control = "\n".join([
             "alter vvrefc ac 1",
             "op",
-            f"tf {output} vvrefc",
-            "let preamp_gain = abs(transfer_function)",
+            # the gain at 1 Hz, far under the preamplifier's 35 kHz band limit: its DC gain.
+            # ngspice's .tf, which gave the same 13.7442 at tt, stops with a segmentation
+            # fault once the harness's nodesets are in the deck (ngspice 45, Sparse)
+            "ac lin 1 1 1",
+            f"let preamp_gain = mag({output})",
             'echo "preamp_gain $&preamp_gain"',
             f"noise {output} vvrefc dec 20 1 10meg",
             "setplot noise2",
