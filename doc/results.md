@@ -12,7 +12,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | worst deviation from 2.4 MOhm after the trim search, over the real-number model's mismatch draws | at most 2 |  | % |  |  |  | not measured |
 | real-number model's gain at 100 nA against the transistors' gain at 100 nA | at most 0.5 |  | % |  |  |  | not measured |
 | input-referred noise, 1 Hz to 10 kHz, 100 pF electrode, from .noise | at most 25 | 9.2843 | pA rms | fast | 8.1926 | 9.2843 | met on the schematic |
-| zero-input offset of the reading, untrimmed, with 30 mismatch samples at every corner | at least -20, at most 20 | 3.6226 | pA | slow, 3sigma of 30 samples | 0.20047 | 3.6226 | met on the schematic |
+| zero-input offset of the reading, untrimmed, with 30 mismatch samples at every corner | at least -20, at most 20 | 3.6252 | pA | slow, 3sigma of 30 samples | 0.19794 | 3.6252 | met on the schematic |
 | worst deviation of the reading from its best-fit line, 100 pA to 200 nA, over the 200 nA reading | at most 0.3 | 0.01161 | % FS | fast | 0.00292 | 0.01161 | met on the schematic |
 | integrator amplifier in its own loop, the worse of the reset and integrate phases | at least 50 | 91.47 | deg | fast | 91.47 | 92.39 | met on the schematic |
 | differentiator amplifier in its own loop, the worst of the reset and integrate phases at trim codes 0, 32 and 63 | at least 50 | 72.43 | deg | fast | 72.43 | 75.49 | met on the schematic |
@@ -46,9 +46,9 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V (design review DR3) | at least -0.3, at most 0.3 | -0.0078149 | mV | tt | -0.0078149 | 0.0078109 | met on the schematic |
 | smallest overdrive decided correctly, against the trip search's 0.5 mV (design review DR3) | at most 0.5 | 0.1 | mV | tt | 0.1 | 0.1 | met on the schematic |
 | STROBE's rise to COMP settled at 10 mV overdrive (architecture, section 4: within 0.5 us) | at most 500 | 9.2867 | ns | slow | 4.9055 | 9.2867 | met on the schematic |
-| OUT within 0.1 mV of its level 35 us after the reset edge at 250 nA (design review DR10) | at most 100 | 0.25364 | uV | tt | 0.039865 | 0.25364 | met on the schematic |
-| the first 100 nA frame after 1 uA of over-range reads within 0.1 % of 100 nA before it (design review DR7) | at least -0.1, at most 0.1 | -4.959e-06 | % | tt | -4.959e-06 | 1.4252e-06 | met on the schematic |
-| the reading with STROBE running as in trim against the reading without it (design review DR1) | at most 5 | 0.0072015 | uV | fast | 0.0024549 | 0.0072015 | met on the schematic |
+| OUT within 0.1 mV of its level 35 us after the reset edge at 250 nA (design review DR10) | at most 100 | 0.24254 | uV | tt | 0.033392 | 0.24254 | met on the schematic |
+| the first 100 nA frame after 1 uA of over-range reads within 0.1 % of 100 nA before it (design review DR7) | at least -0.1, at most 0.1 | 8.0681e-06 | % | slow | -3.6231e-06 | 8.0681e-06 | met on the schematic |
+| the reading with STROBE running as in trim against the reading without it (design review DR1) | at most 5 | 0.019825 | uV | fast | 0.00086087 | 0.019825 | met on the schematic |
 | the bias leaves its zero-current state: every output back within 5 % of its running value 20 us after a clamp of the core's gate line to VSS is released (architecture, section 4: no zero-current state) | at most 20 | 0.229 | us | slow | 0.201 | 0.229 | met on the schematic |
 | comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V in every one of 30 mismatch samples at every corner (design review DR3) | at least -0.3, at most 0.3 | 0.02344 | mV | tt sample 14 | -0.02344 | 0.02344 | met on the schematic |
 | comparator offset at VCM at most 15 mV in every one of 30 mismatch samples at every corner (architecture, section 4) | at least -15, at most 15 | 4.2676 | mV | fast sample 19 | -3.4082 | 4.2676 | met on the schematic |
@@ -56,8 +56,8 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | COMP holds its decisions in every one of 30 mismatch samples at every corner (design review DR12) | at least 1 | 1 | 0/1 | tt sample 1 | 1 | 1 | met on the schematic |
 | smallest overdrive decided right in one run of alternating overdrives, in every one of 30 mismatch samples at every corner (design review DR12) | at most 0.5 | 0.1 | mV | tt sample 1 | 0.1 | 0.1 | met on the schematic |
 | COMP within 10 % of VDDL of 0 at 100 us and at 200 us after a 10 us supply ramp from zero with STROBE low: the level that STROBE's shifter and the SR latch come up at (design review DR20) | at least 1 | 1 | 0/1 | tt | 1 | 1 | met on the schematic |
-| zero-input reading with the converter's 2 pF sampling capacitor (discharged between 10 us tracking windows) against without it; 10 uV is 4 pA, a fifth of the offset row (design review DR14) | at least -10, at most 10 | 4.3269 | uV | slow | 0.30927 | 4.3269 | met on the schematic |
-| reading at 100 nA with the converter's sampling capacitor against without it (design review DR14) | at least -0.1, at most 0.1 | 0.00205 | % | slow | 0.00016585 | 0.00205 | met on the schematic |
+| zero-input reading with the converter's 2 pF sampling capacitor (discharged between 10 us tracking windows) against without it; 10 uV is 4 pA, a fifth of the offset row (design review DR14) | at least -10, at most 10 | 4.3524 | uV | slow | 0.31853 | 4.3524 | met on the schematic |
+| reading at 100 nA with the converter's sampling capacitor against without it (design review DR14) | at least -0.1, at most 0.1 | 0.0020508 | % | slow | 0.00015944 | 0.0020508 | met on the schematic |
 | gain after the trim search when every comparator decision sees its own noise: a seeded Gaussian on VREFC with the rms of the preamplifier's band-limited output noise over its DC gain (design review DR11) | at least 2.352, at most 2.448 | 2.3917 | MOhm | tt temp=27 | 2.3917 | 2.3917 | met on the schematic |
 
 ## Every figure the benches printed
@@ -66,13 +66,13 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| trip_vcm_mv | -0.00976565; -3.13476 .. 4.01367 over 30 samples | -0.00976565; -2.95898 .. 3.83789 over 30 samples | -0.0292969; -3.4082 .. 4.26758 over 30 samples |
-| trip_vcm05_mv | -0.0175806; -3.14257 .. 4.00586 over 30 samples | -0.00195543; -2.98241 .. 3.84571 over 30 samples | -0.021486; -3.40039 .. 4.25977 over 30 samples |
-| trip_shift_mv | -0.00781495; -0.02343 .. 0.02344 over 30 samples | 0.00781022; -0.02344 .. 0.02344 over 30 samples | 0.0078109; -0.023436 .. 0.02343 over 30 samples |
+| trip_vcm_mv | -0.00976565; -3.13476 .. 4.01367 over 30 samples | -0.00976565; -2.95898 .. 3.85742 over 30 samples | -0.0292969; -3.4082 .. 4.26758 over 30 samples |
+| trip_vcm05_mv | -0.0175806; -3.14257 .. 4.00586 over 30 samples | -0.00195543; -2.98241 .. 3.84961 over 30 samples | -0.021486; -3.40039 .. 4.25977 over 30 samples |
+| trip_shift_mv | -0.00781495; -0.02343 .. 0.02344 over 30 samples | 0.00781022; -0.023436 .. 0.02344 over 30 samples | 0.0078109; -0.02344 .. 0.02344 over 30 samples |
 | resolution_mv | 0.1; 0.1 .. 0.1 over 30 samples | 0.1; 0.1 .. 0.1 over 30 samples | 0.1; 0.1 .. 0.1 over 30 samples |
 | comp_hold | 1; 1 .. 1 over 30 samples | 1; 1 .. 1 over 30 samples | 1; 1 .. 1 over 30 samples |
-| t_decide_ns | 6.59385; 6.48933 .. 6.67735 over 30 samples | 9.28667; 9.22044 .. 9.41476 over 30 samples | 4.90555; 4.81967 .. 4.98541 over 30 samples |
-| i_cmp_ua | 10.0002; 9.90015 .. 28.5917 over 30 samples | 9.97636; 9.87264 .. 21.9838 over 30 samples | 10.0305; 9.93691 .. 35.1835 over 30 samples |
+| t_decide_ns | 6.59385; 6.48933 .. 6.67735 over 30 samples | 9.28667; 9.22044 .. 9.41476 over 30 samples | 4.90552; 4.81967 .. 4.98541 over 30 samples |
+| i_cmp_ua | 10.0004; 9.90036 .. 10.1246 over 30 samples | 9.97654; 9.87282 .. 10.1052 over 30 samples | 10.0303; 9.93667 .. 10.1458 over 30 samples |
 
 ### floor
 
@@ -85,7 +85,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | figure | tt |
 |---|---|
 | idd_ua | 121.144 |
-| iddl_ua | 0.000430923 |
+| iddl_ua | 0.000395461 |
 
 ### ladder
 
@@ -108,8 +108,8 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | figure | tt | slow | fast | fast_vcm_1.6 | slow_vcm_1.7 |
 |---|---|---|---|---|---|
 | inl_pct_fs | 0.00428 | 0.00292 | 0.01161 | 0.0197 | 0.00272 |
-| gain_0p1n_mohm | 2.44544 | 2.69652 | 2.19526 | 2.19627 | 2.7 |
-| gain_1n_mohm | 2.41426 | 2.64544 | 2.18896 | 2.1891 | 2.64577 |
+| gain_0p1n_mohm | 2.44551 | 2.69652 | 2.19528 | 2.19623 | 2.69997 |
+| gain_1n_mohm | 2.41427 | 2.64543 | 2.18896 | 2.18912 | 2.64578 |
 | gain_10n_mohm | 2.41112 | 2.64029 | 2.18836 | 2.1884 | 2.64036 |
 | gain_50n_mohm | 2.41081 | 2.6398 | 2.18826 | 2.18829 | 2.63984 |
 | gain_100n_mohm | 2.41071 | 2.63969 | 2.18818 | 2.1882 | 2.63972 |
@@ -179,7 +179,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| offset_pa | 0.93686 .. 2.75029 over 30 samples | 0.66362 .. 3.33077 over 30 samples | 0.2432 .. 0.4291 over 30 samples |
+| offset_pa | 0.93535 .. 2.74942 over 30 samples | 0.65797 .. 3.33475 over 30 samples | 0.24802 .. 0.42871 over 30 samples |
 | vin_os_uv | -1191.85 .. 856.991 over 30 samples | -1143.78 .. 797.672 over 30 samples | -1249.84 .. 939.59 over 30 samples |
 | gain_100n_mohm | 2.41177 .. 2.41505 over 30 samples | 2.64081 .. 2.64443 over 30 samples | 2.18914 .. 2.19213 over 30 samples |
 
@@ -187,20 +187,20 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| recovery_uv | 0.253641 | 0.236195 | 0.0398653 |
+| recovery_uv | 0.242542 | 0.240683 | 0.0333924 |
 | t_recover_us | 39.51 | 39.51 | 39.51 |
 | reading_300n_mv | 596.172 | 790.045 | 211.142 |
 | reading_1u_mv | 0.5952 | 1.01 | 0.4244 |
 | in_exc_300n_mv | 29.719 | 28.047 | 28.552 |
 | in_exc_1u_mv | 309.511 | 292.332 | 327.121 |
-| next_err_pct | -4.95898e-06 | -2.51974e-06 | 1.42523e-06 |
+| next_err_pct | -3.58173e-06 | 8.06813e-06 | -3.6231e-06 |
 
 ### sample_kick
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| sample_kick_uv | 3.26718 | 4.3269 | 0.309274 |
-| sample_gain_pct | 0.00160875 | 0.00204999 | 0.000165855 |
+| sample_kick_uv | 3.26998 | 4.35242 | 0.318529 |
+| sample_gain_pct | 0.0016148 | 0.00205075 | 0.000159444 |
 | reading_100n_mv | 241.067 | 263.962 | 218.818 |
 
 ### startup
@@ -218,7 +218,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| strobe_kick_uv | 0.00657551 | 0.00245489 | 0.00720153 |
+| strobe_kick_uv | 0.0049316 | 0.00086087 | 0.0198254 |
 
 ### trim
 
@@ -228,13 +228,13 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | code | 44 | 19 | 19 | 19 | 30 |
 | trip_mv | -0.195 | -0.195 | -0.195 | -0.195 | -0.195 |
 | decisions | 15 | 15 | 15 | 15 | 15 |
-| reading_10p_uv | 17.647 | 31.651 | 31.196 | 32.194 | 28.697 |
-| gain_10p_mohm | 1.76471 | 3.16506 | 3.1196 | 3.21944 | 2.86967 |
-| err_10p_pct | -26.471 | 31.878 | 29.984 | 34.143 | 19.57 |
+| reading_10p_uv | 17.648 | 31.656 | 31.195 | 32.19 | 28.705 |
+| gain_10p_mohm | 1.76481 | 3.1656 | 3.11945 | 3.21898 | 2.87048 |
+| err_10p_pct | -26.466 | 31.9 | 29.977 | 34.124 | 19.603 |
 | reading_100000p_uv | 239410 | 240034 | 240034 | 240036 | 239171 |
 | gain_100000p_mohm | 2.3941 | 2.40034 | 2.40034 | 2.40036 | 2.39171 |
 | err_100000p_pct | -0.246 | 0.014 | 0.014 | 0.015 | -0.346 |
-| reading_200000p_uv | 478710 | 480018 | 480012 | 480024 | 478276 |
+| reading_200000p_uv | 478710 | 480018 | 480012 | 480025 | 478276 |
 | gain_200000p_mohm | 2.39355 | 2.40009 | 2.40006 | 2.40012 | 2.39138 |
 | err_200000p_pct | -0.269 | 0.004 | 0.003 | 0.005 | -0.359 |
 
@@ -249,9 +249,9 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | code | 30 |
 | trip_mv | -0.195 |
 | decisions | 15 |
-| reading_10p_uv | 28.697 |
-| gain_10p_mohm | 2.86967 |
-| err_10p_pct | 19.57 |
+| reading_10p_uv | 28.705 |
+| gain_10p_mohm | 2.87048 |
+| err_10p_pct | 19.603 |
 | reading_100000p_uv | 239171 |
 | gain_100000p_mohm | 2.39171 |
 | err_100000p_pct | -0.346 |
