@@ -15,7 +15,7 @@ import os
 import re
 import subprocess
 from dataclasses import dataclass
-from typing import Dict, List, Tuple
+from typing import Callable, Dict, List, Tuple
 
 from . import readout
 
@@ -103,13 +103,9 @@ class Channel:
         extracted diff_core but now and then cannot find an operating point that Sparse finds
         (trim decision at code 32, fast, 2026-12-20). A deck whose operating point fails is
         run once more with Sparse; both logs are kept, and a second failure fails."""
-        try:
-            return self._run_once(name, params, isen_na, control, extra)
-        except ChannelError as err:
-            if OP_FAILED not in str(err).lower():
-                raise
-        return self._run_once(name + "_sparse", params, isen_na, control,
-                              extra + "\n.option sparse")
+        return with_sparse_retry(
+            lambda stem, more: self._run_once(stem, params, isen_na, control, more),
+            name, extra)
 
     def _run_once(self, name: str, params: Dict[str, float], isen_na: str, control: str,
                   extra: str) -> str:
@@ -210,6 +206,17 @@ class Channel:
         ])
         self.run(name, params, pwl, control)
         return readout.frames(readout.read_wrdata(data))
+
+
+def with_sparse_retry(run_once: Callable[[str, str], str], name: str, extra: str = "") -> str:
+    """run_once(name, extra) runs one deck and returns its log. Where KLU finds no operating
+    point, the same deck runs once more as NAME_sparse with Sparse; a second failure fails."""
+    try:
+        return run_once(name, extra)
+    except ChannelError as err:
+        if OP_FAILED not in str(err).lower():
+            raise
+    return run_once(name + "_sparse", extra + "\n.option sparse")
 
 
 def decision_sigma(output_noise: float, gain: float) -> float:

@@ -17,17 +17,11 @@ MOS_MODEL = re.compile(r"sg13_(?:hv|lv)_[np]mos$", re.I)
 # R per code with the half unit in (architecture, section 3)
 R_FIXED, R_UNIT = 0.9e6, 9.524e3
 
-# The direct Newton solve of the operating point does not converge from zero and ngspice falls
-# back to gmin stepping every time: starting there reaches the same point 3 to 7 times faster
-# (core_loop's bench). Sparse, not the configuration's KLU: with KLU the extracted channel's
-# .op and .ac took 1.5 to 2.3 times as long.
+# core_loop's bench (diff_core alone, no nodesets): the direct Newton solve does not converge
+# from zero and ngspice falls back to gmin stepping every time, so start there; Sparse, not
+# the configuration's KLU. Both were chosen on this file's channel deck before it had
+# nodesets (gmin stepping first was 3 to 7 times faster; KLU took 1.5 to 2.3 times as long).
 OP_OPTIONS = ".option noopiter sparse"
-# The channel's deck starts each operating point from the harness's nodesets
-# (benches/nodesets.spice, through frame.spice): the direct solve converges there, except in
-# the cases at signal, whose V1 and OUT lie far from the guesses. With them, the
-# configuration's KLU ran this bench in 82 s at tt against Sparse's 122 s, to the same
-# margins in every case (2026-12-20), so the deck keeps KLU.
-CHANNEL_OPTIONS = ""
 
 # signal cases (design review DR16): V1 through the 20 GOhm DC path, OUT through a sink on X
 V1_SWING, OUT_SWING = 1.1, 0.5
@@ -314,7 +308,11 @@ def main() -> int:
                   code=31, srch=0, vrefc=1.65, strobe=0, rstdc=1, ramp=0)
     results = measure("loop", lambda: channel.run(
         "loop", params, "dc 0", "\n".join(head + control),
-        extra=f"rdcpath in xdut.v1 {R_DCPATH:g} noisy=0\n{CHANNEL_OPTIONS}"),
+        # The deck's operating points start from the harness's nodesets (through
+        # frame.spice) and converge directly, but for the cases at signal, whose V1 and OUT
+        # lie far from the guesses. So the configuration's KLU serves: 82 s at tt against
+        # Sparse's 122 s, the same margins in every case (`signoff sim`, 2026-12-20).
+        extra=f"rdcpath in xdut.v1 {R_DCPATH:g} noisy=0"),
         files, [c.name for c in CASES if c.signal])
     if results is None:
         return 1

@@ -19,14 +19,14 @@ Each holds one block a corner of the specification (typical, slow, fast at their
 supplies and temperatures), chosen in the deck by .if on the supply (an alterparam and
 reset choose again). The channel has two states a corner: the reset phase (rstdc = 1, where
 every transient starts) and the integrate phase (rstdc = 0) with the 20 GOhm DC path across
-C1 that the noise and loop benches add; a supply ramp (ramp = 1) gets none. The values come from the nominal
-(mismatch-free) channel at each corner with diff_core's extracted netlist, the view of the
-sign-off runs: its inner nodes carry Magic's names, which the schematic view lacks (there
-ngspice ignores them, and without them the direct solve failed in 6 of 30 mismatch samples
-at fast). A changed layout calls for `make nodesets` again; stale guesses only cost time.
-Nodes held by ideal sources are left out. The level
-shifters of TRIM0..5 and SEARCH, and the ladder's switches, follow the deck's code and srch:
-a node that a bit moves is written as an expression of that bit (channel_block).
+C1 that the noise and loop benches add; a supply ramp (ramp = 1) gets none. The values come
+from the nominal (mismatch-free) channel at each corner with diff_core's extracted netlist,
+the view of the sign-off runs: its inner nodes carry Magic's names, which the schematic view
+lacks (there ngspice ignores them, and without them the direct solve failed in 6 of 30
+mismatch samples at fast). A changed layout calls for `make nodesets` again; stale guesses
+only cost time. Nodes held by ideal sources are left out. The level shifters of TRIM0..5
+and SEARCH, and the ladder's switches, follow the deck's code and srch: a node that a bit
+moves is written as an expression of that bit (channel_block).
 """
 
 from __future__ import annotations
@@ -39,7 +39,7 @@ from concurrent.futures import ThreadPoolExecutor
 import tomllib
 from typing import Dict, List, Tuple
 
-from .channel import OP_FAILED, ROOT, ChannelError, run_deck, write_spiceinit
+from .channel import ROOT, ChannelError, run_deck, with_sparse_retry, write_spiceinit
 
 LIMITS = os.path.join(ROOT, "signoff", "alcitrim.limits.toml")
 CHANNEL_OUT = os.path.join(ROOT, "benches", "nodesets.spice")
@@ -53,8 +53,8 @@ NODESET_INCLUDE = re.compile(r"^\.include\s+\S*nodesets\S*\.spice\s*$", re.M | r
 SLOW_BELOW, FAST_ABOVE = 3.15, 3.45
 # the code of the operating point that the guesses start from; one bit at a time moves off it
 BASE_CODE = 31
-# ngspice runs at once, one thread each
-WORKERS = 8
+# ngspice runs at once, one thread each, no more than the machine's cores
+WORKERS = min(8, os.cpu_count() or 1)
 
 
 def corners() -> List[dict]:
@@ -102,16 +102,11 @@ def operating_point(workdir: str, stem: str, corner: dict, body: str) -> Dict[st
     operating point, Sparse is tried (as Channel.run does)."""
     out = os.path.join(workdir, stem + ".ic")
 
-    def text(extra: str) -> str:
-        return "\n".join([f"nodesets {stem}", header(corner), cells(), body, extra,
-                          ".control", "set num_threads=1", "op", f"wrnodev {out}", ".endc",
-                          ".end", ""])
-    try:
-        run_deck(workdir, stem, text(""))
-    except ChannelError as err:
-        if OP_FAILED not in str(err).lower():
-            raise
-        run_deck(workdir, stem + "_sparse", text(".option sparse"))
+    def run_once(name: str, extra: str) -> str:
+        return run_deck(workdir, name, "\n".join([
+            f"nodesets {name}", header(corner), cells(), body, extra, ".control",
+            "set num_threads=1", "op", f"wrnodev {out}", ".endc", ".end", ""]))
+    with_sparse_retry(run_once, stem)
     values = {}
     with open(out, encoding="ascii") as handle:
         for line in handle:

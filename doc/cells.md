@@ -188,11 +188,15 @@ bias, the level shifters and the latches, and every run used to fall back to dyn
 stepping: about 1,700 iterations at tt and 5,000 at fast, against 5,800 for a whole 200 us
 offset transient. From the guesses the solve converges in 15 to 30 iterations, and ngspice
 releases them before it converges again, so the point is the circuit's own. Measured on
-2026-12-20 (`signoff sim`): the offset bench's 30 fast samples read the same offsets within
-0.016 pA (24 of 30 converged directly with guesses from the schematic's core; with the
-extracted core's own node names, as now, the failing sample converged in 15 iterations), the
-trim at tt reached the same code and gain (2.39171 MOhm), the comparator's trips were equal
-to the last digit, and the noise bench ran in 12 s instead of 194 s with the same figures.
+2026-12-20 with `signoff sim` on the extracted core, against the clean-clone CI run of 12:04
+UTC without guesses: the offset bench's 30 fast samples read the same offsets within
+0.016 pA (24 of 30 converged directly with guesses that lacked the core's inner nodes; with
+the extracted core's own node names, as now, one of the six that had not converged did so in
+15 iterations), the trim at tt reached the same code and gain (2.39171 MOhm), the
+comparator's 30 trips at tt were equal to the last digit, and the noise bench gave the same
+figures. Its run at tt took 12 s against 194 s in that CI run, which ran on a loaded machine;
+on one quiet machine the offset deck's operating point at fast took 0.17 s with guesses and
+13.4 s without.
 The guesses are one block for each corner and for the reset and integrate phases, picked by
 `.if` on the deck's vdd and rstdc; the TRIM and SEARCH level shifters and the ladder's
 switches follow the deck's code. A deck whose state lies far from every block (a crossed
