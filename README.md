@@ -68,7 +68,7 @@ across 100 MOhm. An auto-zeroed integrator is the way past it.
 
 ## Results
 
-From `bash .ci/run` on a clean clone on 2026-12-20, 12:04 to 12:45 UTC (it runs `make test`:
+From `bash .ci/run` on a clean clone on 2026-12-20, 16:33 to 16:59 UTC (it runs `make test`:
 pytest, `make layout`, then `signoff run` on signoff/diff_core.toml and signoff/alcitrim.toml),
 at the three corners of the
 locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, R and C wcs), fast (ff, 3.6 V, 70 C,
@@ -81,7 +81,7 @@ runs at 27 C at every corner. doc/results.md holds every figure of the run.
 |---|---|---|---|---|---|
 | gain after the trim search, 27 C (2.4 MOhm +- 2 %) | extracted core | 2.3917 (code 30) | 2.4003 (code 19) | 2.3941 (code 44) | met |
 | input-referred noise, 1 Hz..10 kHz, from .noise (<= 25 pA; stretch 15) | extracted core | 8.58 pA | 8.19 pA | 9.28 pA | met, stretch met |
-| zero-input offset, untrimmed, 3 sigma of 30 mismatch samples (+-20 pA) | extracted core | 2.68 pA | 3.62 pA | 0.47 pA | met |
+| zero-input offset, untrimmed, 3 sigma of 30 mismatch samples (+-20 pA) | extracted core | 2.68 pA | 3.63 pA | 0.47 pA | met |
 | nonlinearity, 100 pA..200 nA (<= 0.3 % FS) | extracted core | 0.0043 % | 0.0029 % | 0.0116 % | met |
 | phase margin, integrator, both phases and at signal (>= 50 deg) | extracted core | 92.1 | 92.4 | 91.5 | met |
 | phase margin, differentiator, codes 0/32/63, both phases and at signal (>= 50 deg) | extracted core | 74.1 | 75.5 | 72.4 | met |
@@ -121,8 +121,8 @@ Own rows (not locked), same run:
   and 0.9046..0.9051 (fast), the half unit 0.4961, 0.5418 and 0.4505. R at code 31 is
   1.2031 MOhm at tt on both the schematic and the extraction.
 - OUT within 0.25 uV of its level 35 us after the reset edge at 250 nA (0.1 mV); the first
-  100 nA frame after 1 uA within 5e-6 % (0.1 %); STROBE's kick under 0.008 uV (5 uV); the
-  converter's sampling kick 0.3..4.3 uV in a zero-input reading (10 uV); the ladder's noise
+  100 nA frame after 1 uA within 1e-5 % (0.1 %); STROBE's kick under 0.02 uV (5 uV); the
+  converter's sampling kick 0.3..4.4 uV in a zero-input reading (10 uV); the ladder's noise
   within 0.1 % of 4kTR.
 
 What is not met or not built yet is listed, with its reason, in signoff/pending, which CI

@@ -98,4 +98,4 @@ signoff/alcitrim.toml run with `signoff sim signoff/alcitrim.toml BENCH --corner
 | every operating point of the channel and the comparator fell back to dynamic gmin stepping: 1,700 iterations at tt and 5,000 at fast for the offset deck's, where its whole 200 us transient takes 5,800; the loop bench (225 s at tt) and the noise bench (194 s) ran 28 and 3 such solves under Sparse, at about 20 s each on the extracted channel | the kit's PSP and r3_cmc models, compiled through OSDI, bring no Newton voltage limiting: from ngspice's all-zero start the direct solve diverges in the bias, the level shifters and the latches (each cell alone converges, the comparator with its SR latch does not). Tried and dropped: itl1 up to 500, gminfactor 30 and 100, fixed gmin steps, source stepping, gmin 1e-12 and 1e-9, partial nodesets on the bias and latch nodes (all still gmin-stepped), `.ic` with `uic` (no op, but a slower transient). KLU with a nodeset or `.ic` on a node held at 0 V by an ideal source (iset, smp) stops with "out of memory" | generated starting guesses (`make nodesets`, benches/nodesets*.spice) for every node but those held by sources, from the nominal channel with the extracted core at each corner, in the reset and integrate phases: the direct solve converges in 15 to 30 iterations, to the same results (`signoff sim` on the extracted core: offset within 0.016 pA in 30 fast samples, equal trim at tt and fast, equal comparator trips in 30 tt samples, equal margins at tt); a fast offset operating point 0.17 s instead of 13.4 s (the same deck, one quiet machine); noise at tt 12 s and loop 82 s (back on KLU, which now beats Sparse's 122 s) against 194 s and 225 s in the loaded clean-clone CI run of 12:04 UTC, a comparison across machine loads |
 | a trim decision spent about 40 % of its points on STROBE's edges under trtol = 1 | trtol = 1 was the setting that carried decisions close to the trip through STROBE's edge, where the default bound stopped with 'timestep too small' | 0.1 fF from every node to ground (cshunt, far under any wire load) lets the default bound through: 27 % less time for a decision, OUT the same to 7 digits (code 32, tt); a decision that still stops is run again with trtol = 1. In the comparator bench the same options still stopped 1 to 6 of 30 fast samples at node ibn (tried: trap; trap with xmu 0.4; trtol 3 with and without cshunt; the default bound with cshunt; trap with IB as a copy of the bias cell's mirror output), and a deck cannot run again, so that bench keeps trtol = 1 |
 | the trim bench with decision noise stopped: ngspice exited with a segmentation fault (clean-clone CI, 2026-12-20 15:20 UTC) | ngspice 45's .tf crashes once the harness's nodesets are in the deck (the .op before it runs) | the preamplifier's DC gain read from a 1 Hz AC point instead: 13.7442 at tt, equal to .tf's without nodesets |
-| CI's CPU time over the 180 CPU-minute limit (238 on 2026-12-20 at 12:04 UTC) | the operating points' gmin stepping (above) in every channel and comparator run; trtol = 1 in the trim decisions | with the starting guesses and the decision options, the clean-clone CI of 2026-12-20 16:00 UTC (`bash .ci/run`, CI=true, empty HOME, 8 cores) took 166.6 CPU-minutes (user 164:59, sys 1:38) and 30.1 min wall: offset 51, comparator 48, trim 30, loop 9, linearity 8, overrange 7, the rest under 5 each. The same benches' figures moved by numerical amounts only (offset 3 sigma 3.6226 to 3.6252 pA at slow; trims, codes and margins equal). One figure moved more: the comparator bench's mean supply current, which reached 28.6, 22.0 and 35.2 uA in some mismatch samples when gmin stepping chose the operating point, reads 9.87 to 10.15 uA in every sample from the guesses; the power-up rows (startup, comp_defined) start from a supply ramp and use no guesses |
+| CI's CPU time over the 180 CPU-minute limit (238 on 2026-12-20 at 12:04 UTC) | the operating points' gmin stepping (above) in every channel and comparator run; trtol = 1 in the trim decisions | with the starting guesses and the decision options, the clean-clone CI of 2026-12-20 16:00 UTC (`bash .ci/run`, CI=true, empty HOME, 8 cores) took 166.6 CPU-minutes (user 164:59, sys 1:38) and 30.1 min wall: offset 51, comparator 48, trim 30, loop 9, linearity 8, overrange 7, the rest under 5 each; the one of 16:33 UTC, after a refactor that changed no deck, 159.2 CPU-minutes (user 157:41, sys 1:28) and 26.2 min wall: comparator 48, offset 38, trim 23, loop 8, linearity 7, overrange 6, the same figures. The same benches' figures moved by numerical amounts only (offset 3 sigma 3.6226 to 3.6252 pA at slow; trims, codes and margins equal). One figure moved more: the comparator bench's mean supply current, which reached 28.6, 22.0 and 35.2 uA in some mismatch samples when gmin stepping chose the operating point, reads 9.87 to 10.15 uA in every sample from the guesses; the power-up rows (startup, comp_defined) start from a supply ramp and use no guesses |
