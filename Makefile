@@ -14,11 +14,11 @@ pytest:
 
 # Drawn and extracted anew each time: a planted layout fault changes the script in a copy of
 # the project. The channel's benches simulate Magic's extraction with each transistor's
-# parallel fingers merged back into one device (alcitrim/merge_fingers.py).
+# parallel fingers merged back into one device (layout/merge_fingers.py).
 layout: gds
 	rm -f build/extracted/diff_core.spice build/extracted/diff_core_fingers.spice
 	signoff extract signoff/diff_core.toml diff_core
-	$(PYTHON) -m alcitrim.merge_fingers build/extracted/diff_core.spice build/extracted/diff_core_fingers.spice
+	$(PYTHON) -m layout.merge_fingers build/extracted/diff_core.spice build/extracted/diff_core_fingers.spice
 
 # the drawing alone: a planted layout fault rebuilds only this, so that LVS judges it
 gds:
@@ -39,15 +39,15 @@ signoff: layout
 
 # the production trim at typical, then readings from 10 pA to 200 nA at the trimmed code
 demo:
-	signoff sim signoff/alcitrim.toml trim --corner tt | $(PYTHON) -m alcitrim.demo
+	signoff sim signoff/alcitrim.toml trim --corner tt | $(PYTHON) -m benches.demo
 
 # outside CI: each block's short bench at the crossed corners (doc/crossed-corners.md)
 crossed:
-	$(PYTHON) -m alcitrim.crossed 4
+	$(PYTHON) -m benches.crossed 4
 
 # outside CI: five mismatch samples of the trim at typical (doc/trim-mc.md)
 trim-mc:
-	$(PYTHON) -m alcitrim.trim_mc 5
+	$(PYTHON) -m benches.trim_mc 5
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
@@ -55,10 +55,10 @@ cases:
 # the benches' starting guesses for the operating point (benches/nodesets*.spice, committed):
 # again after a change of a cell, the harness or the layout; stale guesses only cost time
 nodesets: layout
-	$(PYTHON) -m alcitrim.nodesets
+	$(PYTHON) -m benches.nodesets
 
 clean:
 	rm -rf build
 
 results:
-	$(PYTHON) -m alcitrim.results_doc
+	$(PYTHON) -m reports.results_doc

@@ -1,1 +1,1 @@
-"""alcitrim: readout, trim procedure and bench scripts of the alcitrim channel."""
+"""alcitrim: the tester's trim procedure and the readout it uses."""

@@ -52,7 +52,7 @@ CCL comp 0 17f
 * second-order gear and trtol = 1 carry the solver through STROBE's edges, where two of 30
 * mismatch samples stopped with "timestep too small" under the default settings (numerical)
 .option method=gear reltol=1e-4 noinit maxord=2 trtol=1
-* starting guesses for each operating point at each corner (generated; alcitrim/nodesets.py):
+* starting guesses for each operating point at each corner (generated; benches/nodesets.py):
 * the direct solve converges on them, where from zero it fails over to gmin stepping
 .include nodesets_comparator.spice
 .control

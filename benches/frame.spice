@@ -73,5 +73,5 @@ csmp  smp_cap 0 2p
 * the same, closed while smp is low
 .model dumpswitch sw vt=-0.5 vh=0 ron=500 roff=1e12
 
-* ---- starting guesses for the operating point at each corner (generated; alcitrim/nodesets.py)
+* ---- starting guesses for the operating point at each corner (generated; benches/nodesets.py)
 .include nodesets.spice

@@ -1,6 +1,6 @@
 alcitrim linearity bench: readings from 100 pA to 200 nA, code 31, normal mode
 * 0.1, 1, 10, 50, 100, 150 and 200 nA, one frame each, changing at a frame's start; the post
-* script (alcitrim.frame_post) reads each frame out of lin.dat, fits the least-squares line
+* script (benches.frame_post) reads each frame out of lin.dat, fits the least-squares line
 * and prints the worst residual over the 200 nA reading. One frame a current serves: the
 * reset phase clears C1 and settles X, and a second frame of each current read the same
 * within 0.03 uV at every corner (sign-off run of 2026-12-20).

@@ -4,7 +4,7 @@ alcitrim startup bench: the bias and COMP after a 10 us supply ramp, and the bia
 * clamps the bias core's NMOS gate line (xdut.xbias.nb) to VSS for 20 us, the zero-current
 * state, and lets go at 120 us: the start-up circuit must kick it back (architecture,
 * section 4: no zero-current state). STROBE stays low, as in normal mode. The three bias
-* outputs' currents go to startup.dat; the post script (alcitrim.startup_post) prints
+* outputs' currents go to startup.dat; the post script (benches.startup_post) prints
 * t_start_us, ib_min_ua, ib_max_ua and t_restart_us. The deck prints
 *   comp_powerup_v  COMP at 100 us
 *   comp_defined    1 when COMP at 100 us and at 200 us lies within 10 % of VDDL of 0,

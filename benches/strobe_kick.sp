@@ -1,7 +1,7 @@
 alcitrim strobe_kick bench: the comparator's clock against the integrate sample (DR1)
 * 100 nA, code 31, two frames in normal mode (STROBE low), then the same two frames with
 * STROBE running as in trim (88..89 us) with VREFC 30 mV under OUT's level, so the comparator
-* decides, and its latch regenerates, in every frame. The post script (alcitrim.frame_post
+* decides, and its latch regenerates, in every frame. The post script (benches.frame_post
 * strobe_kick) compares the second frames' readings: strobe_kick_uv.
 .include cells/alcitrim.spice
 .include benches/sensor.spice

@@ -3,7 +3,7 @@ review DR11)."""
 
 import pytest
 
-from alcitrim.channel import ChannelError, decision_sigma
+from benches.channel import ChannelError, decision_sigma
 
 
 def test_decision_sigma_is_output_over_gain():

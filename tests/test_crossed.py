@@ -2,7 +2,7 @@
 
 import pytest
 
-from alcitrim import crossed
+from benches import crossed
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

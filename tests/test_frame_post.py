@@ -5,7 +5,7 @@ import os
 
 import pytest
 
-from alcitrim import frame_post
+from benches import frame_post
 
 FRAMES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "frames")
 

@@ -7,9 +7,9 @@ import subprocess
 import pytest
 
 from alcitrim import readout
-from alcitrim.channel import ChannelError
-from alcitrim.core_loop import instance
-from alcitrim.loop_bench import (break_at_input, break_at_output, phase_margin, tian_control,
+from benches.channel import ChannelError
+from benches.core_loop import instance
+from benches.loop_bench import (break_at_input, break_at_output, phase_margin, tian_control,
                                  worst)
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")

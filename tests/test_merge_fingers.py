@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from alcitrim.merge_fingers import MergeError, merge
+from layout.merge_fingers import MergeError, merge
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "fingers.spice")
 

@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from alcitrim import noise_post
+from benches import noise_post
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 

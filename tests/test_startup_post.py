@@ -5,7 +5,7 @@ import os
 
 import pytest
 
-from alcitrim import startup_post
+from benches import startup_post
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 

@@ -15,7 +15,7 @@ import os
 import sys
 from typing import Dict, List
 
-from . import readout
+from alcitrim import readout
 
 NOMINAL, SPREAD, BAND = 2e-6, 0.30, 0.05
 OUTPUTS = ("ib_int", "ib_diff", "ib_cmp")

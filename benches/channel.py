@@ -17,7 +17,7 @@ import subprocess
 from dataclasses import dataclass
 from typing import Callable, Dict, List, Tuple
 
-from . import readout
+from alcitrim import readout
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TIMEOUT_S = 1800
@@ -41,7 +41,7 @@ def write_spiceinit(folder: str) -> None:
     if not osdi:
         raise ChannelError(f"no compiled models under {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi")
     with open(os.path.join(folder, ".spiceinit"), "w", encoding="ascii") as handle:
-        handle.write("* written by alcitrim/channel.py: the kit's compiled device models\n")
+        handle.write("* written by benches/channel.py: the kit's compiled device models\n")
         handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
         for path in osdi:
             handle.write(f"osdi {path}\n")

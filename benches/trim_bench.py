@@ -24,9 +24,9 @@ import os
 import random
 import sys
 
-from . import trim
+from alcitrim import trim
 from .channel import Channel, ChannelError
-from .readout import ReadoutError
+from alcitrim.readout import ReadoutError
 
 TRIM_VDD, TRIM_VDDL = 3.3, 1.2
 TARGET = 2.4e6
@@ -36,7 +36,7 @@ READ_NA = [0.01, 100.0, 200.0]
 
 def main(argv: list) -> int:
     if argv not in ([], ["--decision-noise"]):
-        print("usage: python3 -m alcitrim.trim_bench [--decision-noise]", file=sys.stderr)
+        print("usage: python3 -m benches.trim_bench [--decision-noise]", file=sys.stderr)
         return 2
     channel = Channel.from_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])

@@ -1,6 +1,6 @@
 """Post scripts of the transient benches that read the channel frame by frame.
 
-`python3 -m alcitrim.frame_post BENCH` reads the trace that the deck BENCH wrote with wrdata
+`python3 -m benches.frame_post BENCH` reads the trace that the deck BENCH wrote with wrdata
 in the run's folder ($SIGNOFF_DIR) and prints its figures. Samples come from the trace at full
 precision through alcitrim.readout (ngspice's .meas keeps about seven digits: a microvolt at
 VCM, 0.4 pA of input).
@@ -35,7 +35,7 @@ import os
 import sys
 from typing import List
 
-from . import readout
+from alcitrim import readout
 
 VCM = 1.65
 TRACK = 10e-6   # the converter's tracking window before each sample
@@ -120,7 +120,7 @@ BENCHES = {"offset": offset, "linearity": linearity, "overrange": overrange,
 
 def main(argv: List[str]) -> int:
     if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m alcitrim.frame_post {'|'.join(BENCHES)}", file=sys.stderr)
+        print(f"usage: python3 -m benches.frame_post {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     try:
         lines = BENCHES[argv[0]]()

@@ -9,8 +9,9 @@ import sys
 from dataclasses import dataclass
 from typing import Callable, Dict, List, Optional, Sequence, Tuple
 
-from . import readout
+from alcitrim import readout
 from .channel import Channel, ChannelError
+from .netlist import logical_lines
 
 MOS_MODEL = re.compile(r"sg13_(?:hv|lv)_[np]mos$", re.I)
 
@@ -46,21 +47,6 @@ CASES: List[Case] = [Case("int_reset", "int", 1, 31), Case("int_integrate", "int
 
 # the cell that closes each amplifier's loop, by its instance path in the bench
 PATHS = {"int": "xdut.xint", "dif": "xdut.xdiff"}
-
-
-INLINE_COMMENT = re.compile(r"\s(?:\$|;|//).*$")
-
-
-def logical_lines(text: str) -> List[str]:
-    """The netlist's lines with continuations joined and inline comments dropped."""
-    lines: List[str] = []
-    for raw in text.splitlines():
-        raw = INLINE_COMMENT.sub("", raw) if not raw.startswith("*") else raw
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw)
-    return lines
 
 
 def subcircuit_ports(lines: Sequence[str], name: str) -> List[str] | None:

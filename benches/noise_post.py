@@ -10,7 +10,7 @@ from collections import defaultdict
 from dataclasses import dataclass
 from typing import Dict, List, Sequence, Set, Tuple
 
-from .loop_bench import logical_lines
+from .netlist import logical_lines
 
 K_B = 1.380649e-23
 C1_OVER_CS = 10e-12 / 20e-12

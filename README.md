@@ -135,7 +135,7 @@ prints. `make crossed` records the crossed corners in doc/crossed-corners.md.
     make demo      # the production trim at typical, then the channel read at 10 pA .. 200 nA
     make crossed   # each block's short bench at the crossed corners (doc/crossed-corners.md)
     make trim-mc   # five mismatch samples of the trim at typical (doc/trim-mc.md)
-    make results   # doc/results.md from the last sign-off run; `python3 -m alcitrim.plots`
+    make results   # doc/results.md from the last sign-off run; `python3 -m reports.plots`
                    # redraws the PNG plots (it needs matplotlib)
 
 `make crossed` and `make trim-mc` take too long for CI, so they stay make targets; their
@@ -152,9 +152,10 @@ results are recorded in doc/, misses too.
 
 ## Files
 
-cells/ (one block a file), layout/ (diff_core.py, plot.py), benches/ (decks, the sensor model
-and the frame harness), alcitrim/ (python: readout, trim procedure, command benches, post
-scripts, the finger merge, the crossed-corner and trim-mismatch runs), signoff/ (alcitrim.toml,
-diff_core.toml, the locked limits files, pending), tests/ (pytest, cases/, faults/), doc/
-(cells.md, design_review.rst, design-failures.md, results.md, crossed-corners.md, trim-mc.md,
-PNG plots), Makefile, .ci/run.
+cells/ (one block a file), layout/ (diff_core.py, plot.py, the finger merge), benches/ (decks,
+the sensor model, the frame harness, and each bench's Python: the ngspice runner, command
+benches, post scripts, the crossed-corner and trim-mismatch runs), alcitrim/ (the Python that
+ships with the IP: the tester's trim procedure and its readout), reports/ (the results
+document and plots), signoff/ (alcitrim.toml, diff_core.toml, the locked limits files,
+pending), tests/ (pytest, cases/, faults/), doc/ (cells.md, design_review.rst,
+design-failures.md, results.md, crossed-corners.md, trim-mc.md, PNG plots), Makefile, .ci/run.

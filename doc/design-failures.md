@@ -92,7 +92,7 @@ signoff/alcitrim.toml run with `signoff sim signoff/alcitrim.toml BENCH --corner
 | the offset figure moved with the transient's largest step: 1.34 pA (0.1 us), 1.44 pA (0.2 us), 2.03 pA (0.4 us) at tt, nominal | the sampling kick's residue is a small difference of two settling tails, which a coarse step resolves poorly | the benches keep 0.2 us, within 0.1 pA of the finer step |
 | the ladder rows in units of 9.524 kOhm missed at fast on the extracted core (smallest step 0.8987, half unit 0.4475; 0.902 and 0.451 on the schematic), and R at code 31 read 0.56 % under the schematic's at tt while the channel's gain rose 0.14 % | the bench takes the ladder's current from the source that drives V1; on the extraction that source also charges V1's own capacitance to the substrate, whose current never reaches X | a test signal on VCM (X follows it, V1 held at AC ground) failed: the ladder's common mode swung and the steps read -1.2 to 4.7 units at fast. Fixed by reading R at DC: a probe current of +-50 nA into X can leave only through the ladder, so R = d(V(x) - V(OUT)) / dI; extracted and schematic now agree (R at code 31, tt: 1.2031 MOhm on both), and fast reads 0.9046 and 0.4505 units (`signoff sim signoff/alcitrim.toml ladder --corner fast`, 2026-12-20) |
 | a trim decision at code 32, fast, stopped with "the operating point could not be simulated" on the extracted core, and again in one of five mismatch samples at tt | KLU does not find that operating point; Sparse does, from the same deck (tried: noopiter, gmin 1e-12 and 1e-13, srcsteps, pivtol, pivrel, itl1 under KLU all failed) | a command bench's deck whose operating point fails is run once more with Sparse, and both logs are kept |
-| the whole sign-off took 274 CPU-minutes (limit 180): offset 68, trim 62, comparator 46, loop 30 | Magic extracts each transistor finger as its own device (295 MOS for 219), and each is a model evaluation at every step | parallel fingers merged back into multi-finger devices (alcitrim/merge_fingers.py, 2x faster transients), loop AC at ten points a decade, trim read at three currents, the VCM rows at their worst corner only, fewer bisection steps and overdrives in the comparator bench: 177 CPU-minutes under a loaded machine |
+| the whole sign-off took 274 CPU-minutes (limit 180): offset 68, trim 62, comparator 46, loop 30 | Magic extracts each transistor finger as its own device (295 MOS for 219), and each is a model evaluation at every step | parallel fingers merged back into multi-finger devices (layout/merge_fingers.py, 2x faster transients), loop AC at ten points a decade, trim read at three currents, the VCM rows at their worst corner only, fewer bisection steps and overdrives in the comparator bench: 177 CPU-minutes under a loaded machine |
 | the planted layout fault counted as no catch in the clean-clone CI run: "the fault's build failed" | its build was `make layout`, which now also runs signoff's extraction, and the extraction itself refuses a layout that does not match | the fault's build is `make gds`, the drawing alone, so that the LVS check judges it (caught, `signoff run signoff/diff_core.toml`) |
 | a clean-clone CI run on 2026-12-20 took 268 CPU-minutes (limit 180; 43.5 min wall on 8 cores), against 158 the day before with the same benches: offset 72, comparator 62, trim 54, noise 17, loop 17, linearity 14 | the machine ran slower that day: the same offset run at tt took 46.5 s and, half an hour later, 34 s; and every bench read two frames a current where one serves (first and second frames of a current agreed within 0.03 uV in that run), and each operating point of the comparator and trim decks first tried a direct solve that always fails at the bias and latch nodes | one frame a current in the offset (zero, then 100 nA), linearity, floor, sample_kick and trim readings; noopiter (gmin stepping first) in the comparator bench and the trim decisions (18 % and 13 % less time, the same results); the noise bench takes ISET's transfer from its own .noise sweep instead of an AC run. Not yet enough: the clean-clone CI after these cuts took 238 CPU-minutes (41.2 min wall, 2026-12-20 12:04 UTC), while the benches left unchanged took 1.32 times as long as in the first run of the day; the operating points, which fall back to gmin stepping in every transient deck of the channel (about a quarter of an offset run), are the next place to look |
 | every operating point of the channel and the comparator fell back to dynamic gmin stepping: 1,700 iterations at tt and 5,000 at fast for the offset deck's, where its whole 200 us transient takes 5,800; the loop bench (225 s at tt) and the noise bench (194 s) ran 28 and 3 such solves under Sparse, at about 20 s each on the extracted channel | the kit's PSP and r3_cmc models, compiled through OSDI, bring no Newton voltage limiting: from ngspice's all-zero start the direct solve diverges in the bias, the level shifters and the latches (each cell alone converges, the comparator with its SR latch does not). Tried and dropped: itl1 up to 500, gminfactor 30 and 100, fixed gmin steps, source stepping, gmin 1e-12 and 1e-9, partial nodesets on the bias and latch nodes (all still gmin-stepped), `.ic` with `uic` (no op, but a slower transient). KLU with a nodeset or `.ic` on a node held at 0 V by an ideal source (iset, smp) stops with "out of memory" | generated starting guesses (`make nodesets`, benches/nodesets*.spice) for every node but those held by sources, from the nominal channel with the extracted core at each corner, in the reset and integrate phases: the direct solve converges in 15 to 30 iterations, to the same results (`signoff sim` on the extracted core: offset within 0.016 pA in 30 fast samples, equal trim at tt and fast, equal comparator trips in 30 tt samples, equal margins at tt); a fast offset operating point 0.17 s instead of 13.4 s (the same deck, one quiet machine); noise at tt 12 s and loop 82 s (back on KLU, which now beats Sparse's 122 s) against 194 s and 225 s in the loaded clean-clone CI run of 12:04 UTC, a comparison across machine loads |
