@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # diff_core first: only its configuration (kind analog) runs DRC and LVS on the drawn core
 CONFIGS := signoff/diff_core.toml $(filter-out signoff/diff_core.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest gds layout signoff demo crossed trim-mc cases results nodesets clean
+.PHONY: test pytest gds layout signoff demo crossed trim-mc model-records cases results datasheet nodesets clean
 
 test: pytest layout signoff
 
@@ -38,8 +38,8 @@ signoff: layout
 	done; exit $$status
 
 # the production trim at typical, then readings from 10 pA to 200 nA at the trimmed code
-demo:
-	signoff sim signoff/alcitrim.toml trim --corner tt | $(PYTHON) -m benches.demo
+demo: layout
+	$(PYTHON) -m benches.demo
 
 # outside CI: each block's short bench at the crossed corners (doc/crossed-corners.md)
 crossed:
@@ -48,6 +48,10 @@ crossed:
 # outside CI: five mismatch samples of the trim at typical (doc/trim-mc.md)
 trim-mc:
 	$(PYTHON) -m benches.trim_mc 5
+
+# outside CI: long records on the real-number model at every corner (doc/model-records.md)
+model-records:
+	$(PYTHON) -m model.records 2
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
@@ -62,3 +66,7 @@ clean:
 
 results:
 	$(PYTHON) -m reports.results_doc
+
+# doc/datasheet.md from the last sign-off run (make test)
+datasheet:
+	$(PYTHON) -m reports.datasheet

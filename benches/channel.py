@@ -139,7 +139,7 @@ class Channel:
                 raise
             text = self.run(name + "_trtol1", params, f"{isen_na!r}", control,
                             extra=DECISION_RETRY_OPTIONS)
-        value = _tagged(text, "decision_comp", name)
+        value = tagged(text, "decision_comp", name)
         if value > 0.9 * vddl:
             return 1
         if value < 0.1 * vddl:
@@ -175,8 +175,8 @@ class Channel:
         # KLU, which the configuration selects for speed, breaks .noise: Sparse here
         text = self.run("decision_noise", params, "dc 0", control,
                         extra="rdcpath in xdut.v1 20g noisy=0\n.option sparse")
-        noise = _tagged(text, "preamp_noise_v", "decision_noise")
-        gain = _tagged(text, "preamp_gain", "decision_noise")
+        noise = tagged(text, "preamp_noise_v", "decision_noise")
+        gain = tagged(text, "preamp_gain", "decision_noise")
         return decision_sigma(noise, gain), noise, gain
 
     def readings(self, name: str, vdd: float, vddl: float, code: int, srch: int,
@@ -231,7 +231,7 @@ def decision_sigma(output_noise: float, gain: float) -> float:
     return output_noise / gain
 
 
-def _tagged(text: str, tag: str, name: str) -> float:
+def tagged(text: str, tag: str, name: str) -> float:
     match = re.search(rf"^{tag}\s+(\S+)\s*$", text, re.M)
     if not match:
         raise ChannelError(f"{name}: ngspice printed no {tag}")

@@ -20,6 +20,9 @@ setplot noise1
 let h_i = onoise_spectrum / inoise_spectrum
 let f_i = frequency
 set nplot = $curplot
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.dat inoise_spectrum
 setplot noise2
 print all > noise_totals.txt
 * transfer of VCM to OUT, for the VCM-noise figure, on the same frequency points

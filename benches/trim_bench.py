@@ -1,22 +1,5 @@
-"""signoff command bench "trim": the production trim procedure on the transistor channel.
-
-Runs alcitrim.trim's procedure at 3.3 V (VDDL 1.2 V), each comparator decision one frame of
-the channel in ngspice, then reads the trimmed channel at 100 nA at the corner's supply
-(SIGNOFF_VDD, SIGNOFF_VDDL) and prints, as figures:
-  gain_mohm     reading at 100 nA over 100 nA (the locked row gain_trimmed)
-  code          the searched code
-  trip_mv       the comparator's trip at zero input, less VCM
-  decisions     frames that the search took
-  reading_<I>_uv, gain_<I>_mohm, err_<I>_pct   the trimmed channel at 10 pA .. 200 nA
-                (one frame each current; err against 2.4 MOhm x I)
-Exits non-zero when a simulation fails or the search cannot finish.
-
-With --decision-noise (bench trim_noise, design review DR3 and DR11) every comparator
-decision of the search sees its own noise: a Gaussian draw, seeded (SIGNOFF_SEED, else 1),
-added to VREFC for that decision, with the rms of the preamplifier's band-limited output noise
-over its DC gain (Channel.decision_noise). It prints decision_noise_uv, preamp_noise_uv and
-preamp_gain beside the figures above.
-"""
+"""signoff command bench "trim": the production trim search on the transistor channel and the
+trimmed gain at 100 nA; with --decision-noise (trim_noise) each decision sees its own noise."""
 
 from __future__ import annotations
 
@@ -30,8 +13,31 @@ from alcitrim.readout import ReadoutError
 
 TRIM_VDD, TRIM_VDDL = 3.3, 1.2
 TARGET = 2.4e6
-# the trimmed channel read at the range's ends and at 100 nA (the row)
-READ_NA = [0.01, 100.0, 200.0]
+# the trimmed channel at zero input (its offset), across the range, and at 100 nA (the row)
+READ_NA = [0.0, 0.01, 1.0, 100.0, 200.0]
+
+
+def say(line: str) -> None:
+    """A line a frame while the bench runs: to stderr, and to the file that `make demo`
+    follows (ALCITRIM_PROGRESS), since signoff shows a command's output only at its end."""
+    print(line, file=sys.stderr, flush=True)
+    path = os.environ.get("ALCITRIM_PROGRESS")
+    if path:
+        with open(path, "a", encoding="ascii") as handle:
+            handle.write(line + "\n")
+
+
+def read_currents() -> list:
+    text = os.environ.get("ALCITRIM_READ_NA")
+    if not text:
+        return READ_NA
+    try:
+        currents = [float(word) for word in text.split()]
+    except ValueError:
+        raise ValueError(f"ALCITRIM_READ_NA {text!r} is not a list of currents in nA") from None
+    if 100.0 not in currents or any(c < 0 for c in currents):
+        raise ValueError(f"ALCITRIM_READ_NA {text!r} must hold 100 and no negative current")
+    return currents
 
 
 def main(argv: list) -> int:
@@ -49,12 +55,16 @@ def main(argv: list) -> int:
         return vrefc + draws.gauss(0.0, sigma) if sigma else vrefc
 
     def decide_trip(vrefc: float) -> int:
-        return channel.decide("trip", TRIM_VDD, TRIM_VDDL, code=31, srch=1,
+        comp = channel.decide("trip", TRIM_VDD, TRIM_VDDL, code=31, srch=1,
                               vrefc=noisy(vrefc), isen_na=0.0)
+        say(f"frame {channel.runs:2d}: trip search, VREFC = {vrefc:.5f} V, COMP = {comp}")
+        return comp
 
     def decide_code(code: int, vrefc: float) -> int:
-        return channel.decide(f"sar{code}", TRIM_VDD, TRIM_VDDL, code=code, srch=1,
+        comp = channel.decide(f"sar{code}", TRIM_VDD, TRIM_VDDL, code=code, srch=1,
                               vrefc=noisy(vrefc), isen_na=200.0)
+        say(f"frame {channel.runs:2d}: search at 200 nA, code {code:2d}, COMP = {comp}")
+        return comp
 
     try:
         if argv:
@@ -62,24 +72,28 @@ def main(argv: list) -> int:
             print(f"decision_noise_uv = {sigma * 1e6:.3f}")
             print(f"preamp_noise_uv = {noise * 1e6:.3f}")
             print(f"preamp_gain = {gain:.3f}")
+        currents = read_currents()
         trim.trim(decide_trip, decide_code, log, centre=channel.vcm)
-        frames = channel.readings("read", vdd, vddl, log.code, 0, READ_NA)
-    except (ChannelError, ReadoutError, trim.TrimError) as err:
-        print(f"trim failed: {err}", file=sys.stderr)
+        say(f"code {log.code}; reading {len(currents)} frames at "
+            + ", ".join(f"{c:g}" for c in currents) + " nA")
+        frames = channel.readings("read", vdd, vddl, log.code, 0, currents)
+    except (ChannelError, ReadoutError, trim.TrimError, ValueError) as err:
+        say(f"trim failed: {err}")
         return 1
-    if len(frames) != len(READ_NA):
-        print(f"trim failed: {len(frames)} frames read, expected {len(READ_NA)}",
-              file=sys.stderr)
+    if len(frames) != len(currents):
+        say(f"trim failed: {len(frames)} frames read, expected {len(currents)}")
         return 1
-    readings = {current: frames[k].reading for k, current in enumerate(READ_NA)}
+    readings = {current: frames[k].reading for k, current in enumerate(currents)}
     print(f"gain_mohm = {readings[100.0] / 100e-9 / 1e6:.5f}")
     print(f"code = {log.code}")
     print(f"trip_mv = {(log.trip - channel.vcm) * 1e3:.3f}")
     print(f"decisions = {len(log.trip_steps) + len(log.sar_steps)}")
     for current, reading in readings.items():
         label = f"{current * 1e3:g}p"
-        gain = reading / (current * 1e-9)
+        gain = reading / (current * 1e-9) if current else 0.0
         print(f"reading_{label}_uv = {reading * 1e6:.3f}")
+        if not current:
+            continue
         print(f"gain_{label}_mohm = {gain / 1e6:.5f}")
         print(f"err_{label}_pct = {(gain / TARGET - 1) * 100:.3f}")
     return 0

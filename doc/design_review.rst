@@ -1,12 +1,13 @@
 alcitrim design review
 ======================
 
-The architecture was reviewed by reading before any circuit existed (DR1 to DR10), the first cut on
-transistors was reviewed from its cells, benches and a sign-off run (DR11 to DR24), and the
-revised architecture for the layout and the locks was reviewed once more (DR25 to DR29). A second
-review of the architecture found three cases in the start-up bench, the on-chip code readout and the
-trimmed-gain row (S1 to S3). Each finding is listed with its failing case, its severity, the
-fix (or the reason for none) and the bench, row or planted fault that covers it.
+alcitrim is an integrator cascaded with a differentiator, read as the difference of two samples
+a frame and trimmed by a six-step search of its ladder; every fault below was found in that
+design by reviews that worked concrete cases through it, first by reading the architecture
+(DR1 to DR10), then on the first cut on transistors (DR11 to DR24), on the revised architecture
+for the layout and the locks (DR25 to DR29, S1 to S3) and on the drawn core (DR30 to DR33).
+Each finding is listed with its failing case, its severity, the fix (or the reason for none)
+and the bench, row or planted fault that covers it.
 
 Severity: **high** means a binding row could be met on paper and missed on silicon, or a
 check could not fail; **medium** means a figure was wrong or missing but no binding row was
@@ -60,12 +61,14 @@ them.
      - VCM noise enters as electrode current
      - medium
      - VCM pin limit of 10 nV/rtHz
-     - bench ``noise`` prints ``in_vcm10_pa``; the datasheet (pending) states the pin limit
+     - bench ``noise`` prints ``in_vcm10_pa``; the datasheet states the pin limit and the
+       figure
    * - DR7
      - over-range reads as zero with no flag
      - medium
      - the range is 200 nA; the flag comes with the resistive range
-     - own bench ``overrange``, row ``overrange_next_frame``; the datasheet (pending)
+     - own bench ``overrange``, row ``overrange_next_frame``; the datasheet's over-range
+       section and figures
    * - DR8
      - 1.2 V logic on 3.3 V pins
      - high
@@ -75,7 +78,10 @@ them.
      - the on-chip search read stale decisions
      - high
      - controller on STROBE's falling edge; START aligned to it
-     - ``trim_onchip`` with START at 98 us (pending with the controller)
+     - bench ``trim_onchip`` (START at 98 us, the reference stepped at a STROBE fall), locked
+       row ``gain_trimmed_onchip``; ``controller`` checks that the ladder's code changes only
+       at STROBE's fall, and the planted fault ``tests/faults/controller_rising_edge.patch``
+       (the controller clocked on the rising edge) fails ``controller_bench``
    * - DR10
      - the 20 us recovery target was below the passive limit
      - low
@@ -122,7 +128,7 @@ them.
      - medium
      - both figures printed and stated, with their conditions
      - bench ``noise`` prints ``out_int_uv``, ``out_rst_uv`` and ``reading_pa``; the README
-       gives both figures
+       and the datasheet give both figures
    * - DR18
      - project files cited work requests and planning notes instead of the project's documents
      - low
@@ -203,10 +209,40 @@ them.
      - the on-chip code could not be read out
      - medium
      - a CODE[5:0] output valid while DONE is 1
-     - pending with the controller
+     - bench ``controller`` (CODE equals the expected code after DONE, and is 0 while DONE is
+       0), bench ``trim_onchip`` (CODE read and programmed on the pins)
    * - S3
      - the trimmed-gain row did not run on the extracted core
      - high
      - diff_core's layout key in ``signoff/alcitrim.toml``, so every row of it simulates the
        extracted core, the trim included
      - every locked row at every corner
+   * - DR30
+     - ``make demo`` exited 0 when it could not run, and printed nothing for 6 minutes
+     - medium
+     - the demo builds the layout and its extraction first; the demo and the trim procedure
+       exit non-zero with a message on a missing netlist, a failed simulation, a missing trip,
+       decision or code; one line a frame while it runs
+     - tests/test_demo.py (empty and garbled runs), tests/test_trim.py (trip outside the
+       window, a COMP that never changes, a missing DONE, a garbled CODE); one ``make demo``
+       from a clean clone, recorded in the README
+   * - DR31
+     - the supply current could come from a latch's state found by the starting guesses
+     - high
+     - idd from a power-up, never from the guesses; the start-up bench's logic drivers rise
+       with VDDL
+     - bench ``idd`` (locked row ``supply_current``); one idd run without the guesses,
+       recorded in doc/design-failures.md
+   * - DR32
+     - offset read as gain error at low current, the plot clipped those points
+     - medium
+     - offset in pA and gain error given apart, every point shown
+     - the datasheet's table and doc/gain_error.png; ``make demo`` prints the zero-input
+       reading and the error with and without it
+   * - DR33
+     - the release did not fit CI's CPU time
+     - high
+     - comparator bench cut from 48 to at most 20 CPU-minutes with its rows, samples and corners;
+       a CPU budget for each new bench
+     - CI's CPU time in the closing record of doc/design-failures.md; the comparator's
+       figures against the last run's, recorded there

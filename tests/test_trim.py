@@ -3,6 +3,7 @@
 import pytest
 
 from alcitrim import trim
+from alcitrim import model_tester
 
 UNIT = 9.524e3
 
@@ -50,3 +51,130 @@ def test_trip_outside_window_fails():
 def test_undecided_comparator_fails():
     with pytest.raises(trim.TrimError, match="neither 0 nor 1"):
         trim.find_trip(lambda v: 0.5)
+
+
+class SyntheticTester(trim.Tester):
+    """A channel of known gain: R = r_fixed + code x unit (+ half a unit with SEARCH = 0),
+    gain = R x 2, a comparator trip at `trip`; a controller that searches as the RTL does."""
+
+    def __init__(self, r_fixed=0.9e6, trip=1.6523, comp_stuck=None, done_never=False):
+        self.r_fixed, self.trip = r_fixed, trip
+        self.comp_stuck, self.done_never = comp_stuck, done_never
+        self.vrefc, self.pins, self.search, self.current = 1.65, 0, 0, 0.0
+        self.select, self.start = 0, 0
+        self.state, self.result, self.bit = "idle", 0, 0
+        self._comp = 0
+
+    def gain(self, code, search):
+        return (self.r_fixed + (code + 0.5 * (not search)) * UNIT) * 2.0
+
+    def set_vrefc(self, volts):
+        self.vrefc = volts
+
+    def set_code(self, code, search):
+        self.pins, self.search = code, search
+
+    def set_reference(self, current_na):
+        self.current = current_na * 1e-9
+
+    def set_select(self, controller):
+        self.select = controller
+
+    def set_start(self, level):
+        self.start = level
+
+    def ladder(self):
+        if self.select:
+            return self.result, int(self.state == "search")
+        return self.pins, self.search
+
+    def frame(self):
+        code, search = self.ladder()
+        out = self.trip + self.gain(code, search) * self.current
+        self._comp = int(out > self.vrefc) if self.comp_stuck is None else self.comp_stuck
+        # the controller at the frame's last STROBE fall
+        if self.state == "idle" and self.start:
+            self.state, self.result, self.bit = "search", 32, 32
+        elif self.state == "search":
+            if self._comp:
+                self.result &= ~self.bit
+            self.bit >>= 1
+            self.result |= self.bit
+            if not self.bit and not self.done_never:
+                self.state = "done"
+
+    def comp(self):
+        return self._comp
+
+    def done(self):
+        return int(self.state == "done")
+
+    def code(self):
+        return self.result if self.state == "done" else 0
+
+
+def largest_code_at_or_below(tester, target=2.4e6):
+    return max(c for c in range(64) if tester.gain(c, 1) <= target)
+
+
+@pytest.mark.parametrize("onchip", [False, True])
+@pytest.mark.parametrize("r_fixed", [0.9e6 * 234 / 260, 0.9e6, 0.9e6 * 286 / 260])
+def test_tester_and_onchip_paths_program_the_searched_code(onchip, r_fixed):
+    tester = SyntheticTester(r_fixed=r_fixed)
+    log = trim.run(tester, onchip=onchip)
+    assert log.code == largest_code_at_or_below(tester)
+    assert (tester.pins, tester.search, tester.select) == (log.code, 0, 0)
+    # nine trip frames, the reference frame, then six decisions, after START on-chip
+    assert log.frames == 9 + 1 + (7 if onchip else 6)
+
+
+def test_comp_that_never_changes_fails():
+    with pytest.raises(trim.TrimError, match="outside"):
+        trim.run(SyntheticTester(comp_stuck=1))
+    tester = SyntheticTester(r_fixed=2.0e6)
+    with pytest.raises(trim.TrimError, match="all 6 decisions"):
+        trim.run(tester)
+
+
+def test_missing_done_fails():
+    with pytest.raises(trim.TrimError, match="DONE did not come"):
+        trim.run(SyntheticTester(done_never=True), onchip=True)
+
+
+def test_garbled_done_and_code_fail():
+    tester = SyntheticTester()
+    tester.done = lambda: 2
+    with pytest.raises(trim.TrimError, match="DONE"):
+        trim.run(tester, onchip=True)
+    tester = SyntheticTester()
+    tester.code = lambda: 64
+    with pytest.raises(trim.TrimError, match="no 6-bit code"):
+        trim.run(tester, onchip=True)
+
+
+@pytest.mark.parametrize("onchip", [False, True])
+def test_model_channel_is_trimmed_to_its_expected_code(onchip, tmp_path):
+    # ladder 4 % low and a 1.5 mV trip offset: R(code, 1) x 2 <= 2.4 MOhm up to code 35
+    params = tmp_path / "params.txt"
+    params.write_text("r_fixed_ohm 864000\nout_offset_int_v 0.0015\n")
+    with model_tester.ModelTester(params=str(params), workdir=str(tmp_path)) as tester:
+        log = trim.run(tester, onchip=onchip)
+        tester.set_reference(100.0)
+        tester.frame()
+        tester.frame()
+        reading = tester.reading()
+    expected = max(c for c in range(64) if (864e3 + c * UNIT) * 2 <= 2.4e6)
+    assert expected == 35
+    assert log.code == expected
+    assert abs(log.trip - 1.6515) <= trim.TRIP_RESOLUTION / 2
+    # the reading carries the integrate phase's offset less the reset phase's
+    assert reading == pytest.approx((864e3 + 35.5 * UNIT) * 2 * 100e-9 + 0.0015, rel=1e-9)
+
+
+def test_model_tester_rejects_a_garbled_parameter_file(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("r_fixed_ohm nine hundred\n")
+    with pytest.raises(model_tester.TesterError):
+        model_tester.ModelTester(params=str(params), workdir=str(tmp_path))
+    with pytest.raises(model_tester.TesterError, match="no parameter file"):
+        model_tester.ModelTester(params=str(tmp_path / "missing.txt"))

@@ -1,0 +1,113 @@
+* frame_onchip: the channel with the trim controller in the loop (d_cosim, Icarus)
+* Supplies, VCM, VREFC, RST, STROBE, the sensor and the loads as in frame.spice. The
+* controller's outputs, not the bench, drive the macro's TRIM and SEARCH pins; the bench drives
+* the controller's pins. Parameters: vcm, vrefc, vddl, vdd, strobe, sel, the pins' code (pincode) and SEARCH
+* (pinsrch), tstart (START's rise), and the controller's compiled image (the deck's first lines
+* give the d_cosim model, with its absolute path).
+vvdd  vdd  0 {vdd}
+vvddl vddl 0 {vddl}
+
+* ---- VCM: the chip's reference buffer
+vvcm  vcm_drive 0 {vcm}
+rvcm  vcm_drive vcm 1k noisy=0
+cvcm  vcm 0 20p
+
+* ---- VREFC: the tester's reference through the probe card
+vvrefc vrefc_drive 0 {vrefc}
+rvrefc vrefc_drive vrefc 50
+cvrefc vrefc 0 100p
+
+* ---- tester pins at VDDL, 10 ns edges, through 2k
+vrst   rst_drive   0 PULSE({vddl} 0 50u 10n 10n 49.98u 100u)
+vstb   stb_drive   0 PULSE(0 {vddl*strobe} 88u 10n 10n 0.98u 100u)
+* the controller's reset: held high at t = 0 and pulsed low (Icarus misses a reset low at 0)
+vrstn  rstn_drive  0 PULSE({vddl} 0 0.2u 10n 10n 0.5u 1)
+vstart start_drive 0 PULSE(0 {vddl} {tstart} 10n 10n 1 2)
+vsel   sel_drive   0 {vddl*sel}
+vp0    p0_drive    0 {vddl*(pincode-2*floor(pincode/2))}
+vp1    p1_drive    0 {vddl*(floor(pincode/2)-2*floor(pincode/4))}
+vp2    p2_drive    0 {vddl*(floor(pincode/4)-2*floor(pincode/8))}
+vp3    p3_drive    0 {vddl*(floor(pincode/8)-2*floor(pincode/16))}
+vp4    p4_drive    0 {vddl*(floor(pincode/16)-2*floor(pincode/32))}
+vp5    p5_drive    0 {vddl*(floor(pincode/32)-2*floor(pincode/64))}
+vpsrch psrch_drive 0 {vddl*pinsrch}
+rrst   rst_drive   rst   2k
+rstb   stb_drive   stb   2k
+rrstn  rstn_drive  rstn  2k
+rstart start_drive start 2k
+rsel   sel_drive   sel   2k
+rp0    p0_drive    p0    2k
+rp1    p1_drive    p1    2k
+rp2    p2_drive    p2    2k
+rp3    p3_drive    p3    2k
+rp4    p4_drive    p4    2k
+rp5    p5_drive    p5    2k
+rpsrch psrch_drive psrch 2k
+* controller input pins: sg13g2 gate and 100 um of Metal2
+cstb   stb   0 20f
+crstn  rstn  0 20f
+cstart start 0 20f
+csel   sel   0 20f
+cp0    p0    0 20f
+cp1    p1    0 20f
+cp2    p2    0 20f
+cp3    p3    0 20f
+cp4    p4    0 20f
+cp5    p5    0 20f
+cpsrch psrch 0 20f
+
+* ---- the controller: bridges at VDDL, the RTL in Icarus
+aadc [stb rstn start comp sel p5 p4 p3 p2 p1 p0 psrch]
++ [d_stb d_rstn d_start d_comp d_sel d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_psrch] adcvddl
+actl [d_stb d_rstn d_start d_comp d_sel d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_psrch]
++ [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_srch] trimsar
+adac [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_srch]
++ [c5_drive c4_drive c3_drive c2_drive c1_drive c0_drive done_drive
++ t5_drive t4_drive t3_drive t2_drive t1_drive t0_drive srch_drive] dacvddl
+* thresholds at half of VDDL: the defaults 0.1/0.9 V leave inputs between them unknown
+.model adcvddl adc_bridge in_low={vddl/2} in_high={vddl/2}
+.model dacvddl dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=0.2n t_fall=0.2n
+* controller outputs: sg13g2_buf_2 at 1.2 V, 1.1..1.4 ns/pF over ln 2 (typical Liberty)
+rt0   t0_drive   t0   2k
+rt1   t1_drive   t1   2k
+rt2   t2_drive   t2   2k
+rt3   t3_drive   t3   2k
+rt4   t4_drive   t4   2k
+rt5   t5_drive   t5   2k
+rsrch srch_drive srch 2k
+rc0   c0_drive   code0 2k
+rc1   c1_drive   code1 2k
+rc2   c2_drive   code2 2k
+rc3   c3_drive   code3 2k
+rc4   c4_drive   code4 2k
+rc5   c5_drive   code5 2k
+rdone done_drive done  2k
+* CODE and DONE pins into the tester: pad, probe and cable
+ccode0 code0 0 5p
+ccode1 code1 0 5p
+ccode2 code2 0 5p
+ccode3 code3 0 5p
+ccode4 code4 0 5p
+ccode5 code5 0 5p
+cdone  done  0 5p
+
+xdut vdd vddl 0 in vcm rst stb t0 t1 t2 t3 t4 t5 srch vrefc out comp alcitrim
+xsen in 0 iset sensor
+
+* ---- COMP into the controller: sg13g2_inv_1 at VDDL (the kit's netlist)
+xcompn comp_load comp 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u
++ ps=2.16u
+xcompp comp_load comp vddl vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p
++ pd=2.92u ps=2.92u
+ccomp comp 0 17f
+
+* ---- OUT into the converter, as in frame.spice
+cout  out 0 5p
+vsmp  smp 0 PULSE(0 1 39.5u 1n 1n 9.998u 50u)
+ssmp  out smp_cap smp 0 smpswitch
+sdump smp_cap 0 0 smp dumpswitch
+csmp  smp_cap 0 2p
+.model smpswitch sw vt=0.5 vh=0 ron=500 roff=1e12
+.model dumpswitch sw vt=-0.5 vh=0 ron=500 roff=1e12
+
+.include nodesets.spice

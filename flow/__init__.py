@@ -1,0 +1,1 @@
+"""The trim controller's OpenROAD flow bench."""

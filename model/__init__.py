@@ -1,0 +1,1 @@
+"""The channel's real-number model: its bench, block runs and records."""

@@ -1,0 +1,253 @@
+// Production trim and readings on the nominal model and its mismatch draws (model bench).
+`timescale 1ns / 1ps
+
+module tb_model;
+  localparam real TARGET_OHM = 2.4e6;
+  localparam real I_TRIM_A = 200.0e-9;
+  localparam real I_READ_A = 100.0e-9;
+  localparam real STEP_V = 0.48;
+  localparam real TRIP_SPAN_V = 0.1;
+  localparam real TRIP_RESOLUTION_V = 0.5e-3;
+
+  logic       rst = 1'b1, strobe = 1'b0, search = 1'b1;
+  logic [5:0] trim = 6'd31;
+  real        i_in = 0.0, vrefc = 1.65;
+  real        out;
+  logic       comp;
+
+  alcitrim_model dut (.*);
+
+  // mismatch spreads, 1 sigma
+  real    sigma_r_fixed_rel = 0.0, sigma_r_half_rel = 0.0, sigma_c_ratio_rel = 0.0;
+  real    sigma_r_seg_rel [0:5] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+  real    sigma_out_offset_v = 0.0, sigma_reading_offset_v = 0.0, sigma_cmp_offset_v = 0.0;
+
+  // one draw's deviations, in sigmas
+  real    dev_fixed, dev_half, dev_c_ratio, dev_out, dev_reading, dev_cmp;
+  real    dev_seg [0:5];
+
+  string  trim_file, read_file, cold_file, hot_file, spreads_file, records_file;
+  integer draws = 200, seed = 1, records = 0;
+
+  function automatic real unit_normal();
+    unit_normal = $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  task load_spreads(input string path);
+    integer fd, count, line_number;
+    string  line, name, rest;
+    real    value;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "tb_model: cannot open %s", path);
+    line_number = 0;
+    while ($fgets(line, fd)) begin
+      line_number++;
+      name = "";
+      rest = "";
+      count = $sscanf(line, "%s %f %s", name, value, rest);
+      if (count <= 0 || name.len() == 0 || name[0] == "#") continue;
+      if (count != 2) $fatal(1, "tb_model: %s line %0d unparsable: %s", path, line_number, line);
+      if (name == "sigma_r_fixed_rel") sigma_r_fixed_rel = value;
+      else if (name == "sigma_r_seg_rel[0]") sigma_r_seg_rel[0] = value;
+      else if (name == "sigma_r_seg_rel[1]") sigma_r_seg_rel[1] = value;
+      else if (name == "sigma_r_seg_rel[2]") sigma_r_seg_rel[2] = value;
+      else if (name == "sigma_r_seg_rel[3]") sigma_r_seg_rel[3] = value;
+      else if (name == "sigma_r_seg_rel[4]") sigma_r_seg_rel[4] = value;
+      else if (name == "sigma_r_seg_rel[5]") sigma_r_seg_rel[5] = value;
+      else if (name == "sigma_r_half_rel") sigma_r_half_rel = value;
+      else if (name == "sigma_c_ratio_rel") sigma_c_ratio_rel = value;
+      else if (name == "sigma_out_offset_v") sigma_out_offset_v = value;
+      else if (name == "sigma_reading_offset_v") sigma_reading_offset_v = value;
+      else if (name == "sigma_cmp_offset_v") sigma_cmp_offset_v = value;
+      else $fatal(1, "tb_model: %s line %0d: unknown spread %s", path, line_number, name);
+    end
+    $fclose(fd);
+  endtask
+
+  task draw_deviations(input logic nominal);
+    dev_fixed = nominal ? 0.0 : unit_normal();
+    for (int k = 0; k < 6; k++) dev_seg[k] = nominal ? 0.0 : unit_normal();
+    dev_half = nominal ? 0.0 : unit_normal();
+    dev_c_ratio = nominal ? 0.0 : unit_normal();
+    dev_out = nominal ? 0.0 : unit_normal();
+    dev_reading = nominal ? 0.0 : unit_normal();
+    dev_cmp = nominal ? 0.0 : unit_normal();
+  endtask
+
+  // the model at one temperature with this draw's mismatch; readings without OUT's noise
+  task set_model(input string path, input logic decision_noise);
+    real cmp_noise;
+    dut.load(path);
+    cmp_noise = dut.cmp_noise_v;
+    dut.r_fixed_ohm = dut.r_fixed_ohm * (1.0 + sigma_r_fixed_rel * dev_fixed);
+    for (int k = 0; k < 6; k++)
+      dut.r_seg_ohm[k] = dut.r_seg_ohm[k] * (1.0 + sigma_r_seg_rel[k] * dev_seg[k]);
+    dut.r_half_ohm = dut.r_half_ohm * (1.0 + sigma_r_half_rel * dev_half);
+    dut.c_ratio = dut.c_ratio * (1.0 + sigma_c_ratio_rel * dev_c_ratio);
+    dut.out_offset_reset_v = dut.out_offset_reset_v + sigma_out_offset_v * dev_out;
+    dut.out_offset_int_v = dut.out_offset_int_v + sigma_out_offset_v * dev_out
+                           + sigma_reading_offset_v * dev_reading;
+    dut.cmp_offset_v = dut.cmp_offset_v + sigma_cmp_offset_v * dev_cmp;
+    dut.cmp_noise_v = decision_noise ? cmp_noise : 0.0;
+    dut.noise_int_v = 0.0;
+    dut.noise_reset_v = 0.0;
+  endtask
+
+  // one 100 us frame (architecture, section 2): COMP as read at STROBE's fall, and the
+  // reading (integrate sample minus reset sample)
+  task automatic frame(input logic strobing, output real reading, output logic decision);
+    real reset_sample;
+    rst = 1'b1;
+    #49500 reset_sample = out;
+    #500 rst = 1'b0;
+    #38000 strobe = strobing;
+    #1000 strobe = 1'b0;
+    decision = comp;
+    #10500 reading = out - reset_sample;
+    #500;
+  endtask
+
+  function automatic logic decide_bit(input logic decision);
+    if (decision !== 1'b0 && decision !== 1'b1) $fatal(1, "tb_model: COMP is %b", decision);
+    return decision;
+  endfunction
+
+  // the production trim (alcitrim/trim.py): trip bisection at zero input, VREFC 0.48 V above
+  // it, 200 nA, SEARCH = 1, six frames from the MSB (COMP = 1 clears the bit), SEARCH = 0
+  task automatic trim_search(output integer code, output real trip, output logic ok);
+    real  low, high, middle, reading;
+    logic decision;
+    ok = 1'b1;
+    search = 1'b1;
+    trim = 6'd31;
+    i_in = 0.0;
+    low = dut.vcm - TRIP_SPAN_V;
+    high = dut.vcm + TRIP_SPAN_V;
+    while (high - low > TRIP_RESOLUTION_V) begin
+      middle = 0.5 * (low + high);
+      vrefc = middle;
+      frame(1'b1, reading, decision);
+      if (decide_bit(decision)) low = middle;
+      else high = middle;
+    end
+    trip = 0.5 * (low + high);
+    // a search that ran into an edge of the window may have its trip outside it
+    if (low == dut.vcm - TRIP_SPAN_V) begin
+      vrefc = low;
+      frame(1'b1, reading, decision);
+      if (!decide_bit(decision)) ok = 1'b0;
+    end
+    if (high == dut.vcm + TRIP_SPAN_V) begin
+      vrefc = high;
+      frame(1'b1, reading, decision);
+      if (decide_bit(decision)) ok = 1'b0;
+    end
+    vrefc = trip + STEP_V;
+    i_in = I_TRIM_A;
+    code = 0;
+    for (int k = 5; k >= 0; k--) begin
+      trim = 6'(code | (1 << k));
+      frame(1'b1, reading, decision);
+      if (!decide_bit(decision)) code = code | (1 << k);
+    end
+    trim = 6'(code);
+    search = 1'b0;
+  endtask
+
+  task automatic read_gain(input integer code, output real gain);
+    real  reading;
+    logic decision;
+    trim = 6'(code);
+    search = 1'b0;
+    i_in = I_READ_A;
+    frame(1'b0, reading, decision);
+    gain = reading / I_READ_A;
+  endtask
+
+  real    trip, gain_trim, gain_cold, gain_hot, gain_read, deviation, drift;
+  real    worst_deviation = 0.0, worst_drift = 0.0, gain_min = 1.0e30, gain_max = 0.0;
+  real    gain_sum = 0.0, gain_squares = 0.0, spread;
+  real    nominal_trip, nominal_gain, nominal_cold, nominal_hot;
+  integer code, nominal_code, code_min = 64, code_max = -1, failures = 0;
+  logic   ok;
+
+  initial begin
+    if (!$value$plusargs("trim=%s", trim_file) || !$value$plusargs("read=%s", read_file) ||
+        !$value$plusargs("cold=%s", cold_file) || !$value$plusargs("hot=%s", hot_file) ||
+        !$value$plusargs("spreads=%s", spreads_file))
+      $fatal(1, "tb_model: +trim= +read= +cold= +hot= +spreads= are all needed");
+    void'($value$plusargs("draws=%d", draws));
+    void'($value$plusargs("seed=%d", seed));
+    if (draws < 2) $fatal(1, "tb_model: +draws=%0d, at least 2 are needed", draws);
+    if ($value$plusargs("records=%s", records_file)) begin
+      records = $fopen(records_file, "w");
+      if (records == 0) $fatal(1, "tb_model: cannot write %s", records_file);
+      $fwrite(records, "draw code trip_mv gain_27c_ohm gain_cold_ohm gain_hot_ohm\n");
+    end
+    load_spreads(spreads_file);
+
+    // draw 0: the nominal model, no mismatch and no decision noise
+    for (int draw = 0; draw <= draws; draw++) begin
+      draw_deviations(draw == 0);
+      set_model(trim_file, draw != 0);
+      dut.seed = seed + draw;
+      trim_search(code, trip, ok);
+      if (!ok) begin
+        failures++;
+        $display("draw %0d: comparator trip outside VCM +- %0g V", draw, TRIP_SPAN_V);
+        continue;
+      end
+      read_gain(code, gain_trim);
+      set_model(cold_file, 1'b0);
+      read_gain(code, gain_cold);
+      set_model(hot_file, 1'b0);
+      read_gain(code, gain_hot);
+      drift = $abs(gain_cold / gain_trim - 1.0) > $abs(gain_hot / gain_trim - 1.0)
+            ? $abs(gain_cold / gain_trim - 1.0) : $abs(gain_hot / gain_trim - 1.0);
+      if (drift > worst_drift) worst_drift = drift;
+      if (records != 0)
+        $fwrite(records, "%0d %0d %.4f %.3f %.3f %.3f\n", draw, code,
+                (trip - dut.vcm) * 1.0e3, gain_trim, gain_cold, gain_hot);
+      if (draw == 0) begin
+        nominal_code = code;
+        nominal_trip = trip;
+        nominal_gain = gain_trim;
+        nominal_cold = gain_cold;
+        nominal_hot = gain_hot;
+        set_model(read_file, 1'b0);
+        read_gain(code, gain_read);
+      end else begin
+        deviation = $abs(gain_trim / TARGET_OHM - 1.0);
+        if (deviation > worst_deviation) worst_deviation = deviation;
+        if (gain_trim < gain_min) gain_min = gain_trim;
+        if (gain_trim > gain_max) gain_max = gain_trim;
+        if (code < code_min) code_min = code;
+        if (code > code_max) code_max = code;
+        gain_sum += gain_trim;
+        gain_squares += gain_trim * gain_trim;
+      end
+    end
+    if (records != 0) $fclose(records);
+
+    $display("trim_failures = %0d", failures);
+    if (failures == 0) begin
+      $display("nominal_code = %0d", nominal_code);
+      $display("nominal_trip_mv = %.9e", (nominal_trip - dut.vcm) * 1.0e3);
+      $display("nominal_gain_ohm = %.9e", nominal_gain);
+      $display("read_gain_ohm = %.9e", gain_read);
+      $display("drift_cold_pct = %.9e", (nominal_cold / nominal_gain - 1.0) * 100.0);
+      $display("drift_hot_pct = %.9e", (nominal_hot / nominal_gain - 1.0) * 100.0);
+      $display("mc_draws = %0d", draws);
+      $display("mc_gain_dev_pct = %.9e", worst_deviation * 100.0);
+      $display("mc_gain_min_ohm = %.9e", gain_min);
+      $display("mc_gain_max_ohm = %.9e", gain_max);
+      $display("mc_gain_mean_ohm = %.9e", gain_sum / draws);
+      spread = (gain_squares - gain_sum * gain_sum / draws) / (draws - 1);
+      $display("mc_gain_sigma_ohm = %.9e", spread > 0.0 ? $sqrt(spread) : 0.0);
+      $display("mc_code_min = %0d", code_min);
+      $display("mc_code_max = %0d", code_max);
+      $display("drift_pct = %.9e", worst_drift * 100.0);
+    end
+    $finish;
+  end
+endmodule

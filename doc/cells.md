@@ -1,11 +1,11 @@
 # alcitrim cells
 
-This page explains each block of the channel to a new colleague: what it does, why it is sized
-the way it is, and what to watch when changing it. The sizes and their short reasons sit beside
-each device in cells/; the figures here come from the project's benches, with the run named.
-The channel works in 100 us frames (architecture, section 2): a 50 us reset phase that clears
-C1 and a 50 us integrate phase in which the input current ramps V1 down and the differentiator
-turns that slope into a level at OUT.
+The channel works in 100 us frames (architecture, section 2): a 50 us reset phase clears C1
+and a 50 us integrate phase lets the input current ramp V1 down, while the differentiator
+turns that slope into a level at OUT. Each block below is described as a new colleague needs
+it: what it does, why it is sized the way it is, and what to watch when changing it. The sizes
+and their short reasons sit beside each device in cells/; the figures here come from the
+project's benches, with the run named.
 
 ## integrator (cells/integrator.spice)
 
@@ -154,6 +154,30 @@ absent or still low; without the skew the STROBE shifter fired during the supply
 COMP at random. level_down is two HV inverters on VDDL; the first takes COMP's VDD-level gate,
 which the HV oxide stands. Neither draws static current.
 
+## trim_sar (rtl/trim_sar.sv)
+
+The on-chip trim controller, on sg13g2 standard cells at VDDL: a six-step successive
+approximation from the MSB, clocked by STROBE's falling edge (the library has no falling-edge
+flip-flop, so Yosys puts an inverter on each register's clock). It reads COMP and changes the
+code only at that edge, 0.5 us after the comparator has settled (design review DR9). COMP = 1
+(gain too high) clears the bit under test. After six decisions DONE = 1, SEARCH = 0 and CODE
+holds the result until START is seen low; CODE is 0 while DONE is 0. SEL = 1 puts the
+controller's code on the ladder, SEL = 0 the TRIM and SEARCH pins, so the controller sits
+between the pins and the ladder's level shifters, and its outputs are the 2 kOhm drivers that
+the harness models. RESET_N is asynchronous, active low.
+
+rtl/tb_trim_sar.sv checks it around the real-number model in real 100 us frames: gains over the
+whole span and past both ends, mismatch draws, decision noise (where a neighbouring code is
+accepted only if the boundary lies within 4 sigma of the noise), SEL = 0 passing every pin
+value, a second search, and a monitor that fails any change of the ladder's code away from
+STROBE's fall. rtl/tb_reset.sv checks that no output is x or z after reset in 64 combinations
+of the inputs, and that an unreset controller does show unknowns, so that the count can fail.
+flow/run_flow.py takes it through the kit's stock OpenROAD flow and times it with OpenSTA at
+the slow and fast Liberty corners with a 5 % derate, to a 100 ns period on STROBE with 30 ns
+of it for the inputs and outputs. The real window is 99 us for the code and 0.5 us for COMP, so
+every path settles within a tenth of its shortest real window. The flow runs on one thread:
+with eight, global placement's threads spun on the 78 cells for 150 CPU-seconds.
+
 ## alcitrim (cells/alcitrim.spice)
 
 The top cell wires the leaf cells. Its capacitors are estimated route loads, not devices:
@@ -202,6 +226,21 @@ The guesses are one block for each corner and for the reset and integrate phases
 switches follow the deck's code. A deck whose state lies far from every block (a crossed
 corner, a case at signal) falls back to gmin stepping as before. After a change of a cell,
 the harness or the layout, run `make nodesets` again: stale guesses cost time, never a result.
+
+## The on-chip trim bench (benches/trim_onchip.py, benches/frame_onchip.spice)
+
+trim_onchip puts rtl/trim_sar.sv into the transistor channel through ngspice's d_cosim with
+Icarus (benches/trim_sar_cosim.sv wraps it in one input and one output vector). Its harness,
+benches/frame_onchip.spice, is frame.spice with the controller between the pins and the macro:
+adc_bridges at half of VDDL read STROBE, COMP, START, SEL, RESET_N and the pins, dac_bridges
+at VDDL drive the TRIM and SEARCH lines through the same 2 kOhm as the pins' harness, and
+CODE and DONE into 5 pF of pad and probe. The tester's trip search and the final reading run
+on the pins' harness, because there SEL is low and the controller only passes static levels:
+XSPICE's bridges alone made a decision 1.8 times longer (doc/design-failures.md). The search
+itself is one transient of eight frames: the 200 nA reference steps at frame 0's STROBE fall
+(89 us), START rises at 98 us, the controller starts at frame 1's fall, decides in frames 2
+to 7, and raises DONE at frame 7's fall; the bench reads CODE and DONE at 795 us and then reads
+the channel with CODE on the pins.
 
 ## Loop gain benches
 

@@ -99,3 +99,12 @@ signoff/alcitrim.toml run with `signoff sim signoff/alcitrim.toml BENCH --corner
 | a trim decision spent about 40 % of its points on STROBE's edges under trtol = 1 | trtol = 1 was the setting that carried decisions close to the trip through STROBE's edge, where the default bound stopped with 'timestep too small' | 0.1 fF from every node to ground (cshunt, far under any wire load) lets the default bound through: 27 % less time for a decision, OUT the same to 7 digits (code 32, tt); a decision that still stops is run again with trtol = 1. In the comparator bench the same options still stopped 1 to 6 of 30 fast samples at node ibn (tried: trap; trap with xmu 0.4; trtol 3 with and without cshunt; the default bound with cshunt; trap with IB as a copy of the bias cell's mirror output), and a deck cannot run again, so that bench keeps trtol = 1 |
 | the trim bench with decision noise stopped: ngspice exited with a segmentation fault (clean-clone CI, 2026-12-20 15:20 UTC) | ngspice 45's .tf crashes once the harness's nodesets are in the deck (the .op before it runs) | the preamplifier's DC gain read from a 1 Hz AC point instead: 13.7442 at tt, equal to .tf's without nodesets |
 | CI's CPU time over the 180 CPU-minute limit (238 on 2026-12-20 at 12:04 UTC) | the operating points' gmin stepping (above) in every channel and comparator run; trtol = 1 in the trim decisions | with the starting guesses and the decision options, the clean-clone CI of 2026-12-20 16:00 UTC (`bash .ci/run`, CI=true, empty HOME, 8 cores) took 166.6 CPU-minutes (user 164:59, sys 1:38) and 30.1 min wall: offset 51, comparator 48, trim 30, loop 9, linearity 8, overrange 7, the rest under 5 each; the one of 16:33 UTC, after a refactor that changed no deck, 159.2 CPU-minutes (user 157:41, sys 1:28) and 26.2 min wall: comparator 48, offset 38, trim 23, loop 8, linearity 7, overrange 6, the same figures. The same benches' figures moved by numerical amounts only (offset 3 sigma 3.6226 to 3.6252 pA at slow; trims, codes and margins equal). One figure moved more: the comparator bench's mean supply current, which reached 28.6, 22.0 and 35.2 uA in some mismatch samples when gmin stepping chose the operating point, reads 9.87 to 10.15 uA in every sample from the guesses; the power-up rows (startup, comp_defined) start from a supply ramp and use no guesses |
+
+## Trim controller, on-chip trim and flow
+
+| what failed | cause | fix |
+|---|---|---|
+| an on-chip trip decision took 27 s against 15 s for the same decision on the pins' harness (2,273 time points against 1,261; tt, 2026-12-20, one deck run by hand with ngspice -b, rusage) | the presence of any XSPICE event-driven instance: a single adc_bridge on a static node gave 1,935 points; the dac_bridge's edges and trtol (3) changed nothing | the tester's trip search and the final reading run on the pins' harness, where SEL is low and the controller only passes static levels; only the eight-frame search carries the bridges and d_cosim. `signoff sim signoff/alcitrim.toml trim_onchip --corner tt` went from 8.7 to 6.8 CPU-minutes on a loaded machine, with the same code (30) and gain (2.39171 MOhm) |
+| the flow bench took 289 CPU-seconds (budget 5 CPU-minutes) | with NUM_CORES = 8 global placement's threads spun on 78 cells (150 CPU-seconds, 14 s wall each step) | NUM_CORES = 1: 144 CPU-seconds in the same wall time |
+| `signoff run --only faults` with one fault took 49 CPU-minutes | signoff first runs the whole clean configuration as its baseline | while working, a fault's bench runs by hand on a patched copy of the project |
+| the demo's reader found no line of the trim bench | signoff prints the bench's line with its `at` values (`trim tt temp=27 vcm=1.65:`), which the pattern did not allow; and `signoff sim ... trim --corner tt` ran the bench three times, for the own VCM rows at 1.60 and 1.70 V as well | the reader takes anything up to the colon (tests/test_demo.py); the demo asks for `--at vcm=1.65` |
