@@ -27,14 +27,14 @@ gds:
 doc/diff_core_layout.png: layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py build/diff_core.gds $@
 
-# Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is on the pending
-# list. Every configuration runs even after one fails, and any FAIL or ERROR fails the target.
+# Only a last line of SIGNOFF PASS is signed off. The release bars hold: nothing may stand
+# open, so OPEN is a failure too. Every configuration runs even after one fails.
 signoff: layout
 	mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config | tee build/signoff-$$name.log; \
-	  tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	  signoff run --release $$config | tee build/signoff-$$name.log; \
+	  tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF PASS' || status=1; \
 	done; exit $$status
 
 # the production trim at typical, then readings from 10 pA to 200 nA at the trimmed code

@@ -259,6 +259,10 @@ def run_deck(workdir: str, stem: str, text: str) -> str:
         handle.write(output)
     if OP_FAILED in output.lower():
         raise ChannelError(f"{deck}: {OP_FAILED}; see {log}")
+    # a stopped transient is named before the exit code, so that a caller can run it again
+    for line in output.splitlines():
+        if "timestep too small" in line.lower():
+            raise ChannelError(f"{deck}: {line.strip()}; see {log}")
     if proc.returncode != 0:
         raise ChannelError(f"{deck}: ngspice exited {proc.returncode}; see {log}")
     for line in output.splitlines():

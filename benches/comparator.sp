@@ -1,20 +1,6 @@
 comparator bench: trip at two common modes, resolution and hold in one run, decision time
-* The comparator between its neighbours in the top cell: STROBE from a VDDL driver through
-* level_up, COMP through level_down into a sg13g2_inv_1, INP and INN as the frame drives
-* OUT and VREFC. Figures:
-*   trip_vcm_mv, trip_vcm05_mv   INP - INN at COMP's trip, INN at 1.65 V and 2.15 V: each a
-*                                bisection, one short run a step from the operating point
-*   trip_shift_mv                the second less the first (design review DR3)
-*   resolution_mv                one run of alternating overdrives about the first trip, each
-*                                decided at a strobe after 38 us of settling: the smallest
-*                                overdrive decided right, with every larger one (DR12); 100
-*                                when even 10 mV is decided wrong
-*   comp_hold                    1 when COMP keeps each decision of the first six strobes
-*                                (10, 1 and 0.5 mV) at its logic level through STROBE's fall
-*                                and until the next strobe; else 0 (DR12)
-*   t_decide_ns                  STROBE pin at VDDL/2 to COMP pin at 90 % (rise) or 10 % (fall)
-*                                of VDDL, 10 mV overdrive, the worse of the two
-*   i_cmp_ua                     mean I(VDD) over the overdrive run
+* The comparator between its neighbours in the top cell; each trip is a bracket of at most
+* 10 uV whose ends COMP decided 0 and 1, each decision one short run from the operating point.
 .include cells/comparator.spice
 .include cells/level_up.spice
 .include cells/level_down.spice
@@ -33,8 +19,8 @@ CINN inn 0 100p
 VINP inp_drive inn_drive PWL(0 0 1 0)
 RINP inp_drive inp 1k
 CINP inp 0 5.05p
-* STROBE pin: a sg13g2_buf_2 at VDDL (2 kOhm), 10 ns edges; one strobe at 0.5 us
-VST st_drive 0 PULSE(0 {vddl} 0.5u 10n 10n 0.98u 60u)
+* STROBE pin: a sg13g2_buf_2 at VDDL (2 kOhm), 10 ns edges; one strobe at 50 ns
+VST st_drive 0 PWL(0 0 50n 0 60n {vddl} 1.04u {vddl} 1.05u 0)
 RST st_drive st 2k
 XLS vddl vdd 0 st st_h st_hb level_up
 * 300 um route to the comparator, as in the top cell
@@ -57,95 +43,247 @@ CCL comp 0 17f
 .include nodesets_comparator.spice
 .control
 set num_threads=1
-* ---- bisection of INP - INN for COMP's trip at INN = 1.65 V and 2.15 V; COMP read at
-* 1.45 us, before STROBE's fall, where the controller reads it
-* (the second over the first trip +- 1 mV, which holds far more than the 0.3 mV row);
-* 11 steps over +-20 mV and 7 over +-1 mV end within 20 and 16 uV of each trip
+set polydegree = 1
+* ---- VDDL and the preamplifier's balance (OP = OM) at INN = 1.65 and 2.15 V, from two
+* operating points each: the preamp is linear over +-1 mV
+let bal = 0 * vector(2)
+let gain = 0 * vector(2)
+let trips = 0 * vector(2)
+let j = 0
 foreach vn 1.65 2.15
   alter vinn dc = $vn
-  if $vn = 1.65
-    set lo = -0.02
-    set hi = 0.02
-    let steps = 11
-  else
-    let lo1 = $trip1 - 1e-3
-    let hi1 = $trip1 + 1e-3
-    set lo = "$&lo1"
-    set hi = "$&hi1"
-    let steps = 7
-  end
-  let k = 0
-  while k < steps
-    let mid = ($lo + $hi)/2
-    alter @vinp[pwl] = [ 0 $&mid 1 $&mid ]
-    save v(comp) v(vddl)
-    tran 20n 1.45u
-    let c = v(comp)[length(time)-1]
-    let h = v(vddl)[0]/2
-    let vlevel = v(vddl)[0]
-    set vddl_level = "$&vlevel"
-    let tend = time[length(time)-1]
-    if tend < 1.44e-6
-      echo "error: transient stopped early at $&tend"
-    end
-    if c > h
-      set hi = "$&mid"
-    else
-      set lo = "$&mid"
-    end
-    destroy all
-    let k = k + 1
-  end
-  let trip = ($lo + $hi)/2
-  if $vn = 1.65
-    set trip1 = "$&trip"
-  else
-    set trip2 = "$&trip"
-  end
+  alter @vinp[pwl] = [ 0 0 1 0 ]
+  op
+  let op_d = v(x1.op) - v(x1.om)
+  let op_vl = v(vddl)
+  set tp = "$curplot"
+  alter @vinp[pwl] = [ 0 1e-3 1 1e-3 ]
+  op
+  let op_d = v(x1.op) - v(x1.om)
+  set tq = "$curplot"
+  setplot const
+  let gain[j] = ({$tq}.op_d - {$tp}.op_d) / 1e-3
+  let bal[j] = -{$tp}.op_d / gain[j]
+  let vl = {$tp}.op_vl
+  destroy $tp
+  destroy $tq
+  let j = j + 1
 end
-let trip_vcm_mv = $trip1 * 1000
-let trip_vcm05_mv = $trip2 * 1000
-let trip_shift_mv = trip_vcm05_mv - trip_vcm_mv
-echo "trip_vcm_mv = $&trip_vcm_mv"
-echo "trip_vcm05_mv = $&trip_vcm05_mv"
-echo "trip_shift_mv = $&trip_shift_mv"
+set vddl_level = "$&vl"
+* ---- trip search at each common mode: each decision one run from the operating point,
+* COMP read 0.1 us after STROBE's rise, before its fall, where the controller reads it. The
+* preamp's balance leaves out the latch's own offset (2.7 mV apart from the trip at the
+* input in one of 30 fast samples), so the next INP - INN comes from the runs' X - Y: early
+* in the regeneration it is linear in INP - INN, and the straight line through two runs'
+* X - Y at the latest time where both lie within 0.5 V crosses zero within a few uV of the
+* trip when both runs lie near it. The search ends when two decisions at most 10 uV apart
+* bracket the trip, which is then their middle. At 2.15 V it starts 5 uV below and above
+* the first trip moved as the preamp's balance and gain move.
+* X - Y on a grid from STROBE's rise + 2 ns to + 32 ns, 20 ps apart, one vector a run
+setplot new
+set gp = "$curplot"
+let tg = 52n + 20p * vector(1501)
+setscale tg
+setplot const
+let wb = 10e-6
+let nmax = 24
+let pv = 0 * vector(nmax)
+let pc = 0 * vector(nmax)
+let j = 0
+foreach vn 1.65 2.15
+  alter vinn dc = $vn
+  * the search range, +-20 mV
+  let lo = -0.02
+  let hi = 0.02
+  let n = 0
+  if j = 0
+    let p = bal[0]
+  else
+    let p = bal[1] + (trips[0] - bal[0]) * gain[0] / gain[1] - wb / 2
+  end
+  while hi - lo > 1.001 * wb and n < nmax
+    alter @vinp[pwl] = [ 0 $&p 1 $&p ]
+    save v(comp) v(x1.x) v(x1.y)
+    tran 1n 0.15u 0 20n
+    set tp = "$curplot"
+    let tr_end = time[length(time) - 1]
+    let tr_c = v(comp)[length(time) - 1]
+    let tr_d = v(x1.x) - v(x1.y)
+    if tr_end < 0.1499e-6
+      echo "error: transient stopped early at $&tr_end"
+    end
+    setplot $gp
+    set ns = "$&n"
+    let g$ns = interpolate({$tp}.tr_d)
+    setplot const
+    let pv[n] = p
+    let pc[n] = 0
+    let c_now = {$tp}.tr_c
+    if c_now > vl / 2
+      let pc[n] = 1
+      if p < hi
+        let hi = p
+      end
+    else
+      if p > lo
+        let lo = p
+      end
+    end
+    destroy $tp
+    let n = n + 1
+    * next INP - INN
+    if n = 1
+      * the first step: 1 mV towards the trip at 1.65 V, 10 uV across it at 2.15 V
+      let step = 1e-3
+      if j = 1
+        let step = wb
+      end
+      if pc[0] > 0.5
+        let p = p - step
+      else
+        let p = p + step
+      end
+    else
+      * the line through the last run and the earlier run nearest to it; from the tenth run
+      * on, the middle of the bracket
+      let ia = n - 1
+      let ib = n - 2
+      let m = 0
+      while m < n - 1
+        if abs(pv[m] - pv[ia]) < abs(pv[ib] - pv[ia])
+          let ib = m
+        end
+        let m = m + 1
+      end
+      setplot $gp
+      set sa = "$&ia"
+      set sb = "$&ib"
+      let g_a = g$sa
+      let g_b = g$sb
+      let lin = (abs(g_a) le 0.5) * (abs(g_b) le 0.5) * vector(length(tg))
+      let k_lin = vecmax(lin)
+      let d_a = g_a[k_lin]
+      let d_b = g_b[k_lin]
+      setplot const
+      let d_a = {$gp}.d_a
+      let d_b = {$gp}.d_b
+      let est = (lo + hi) / 2
+      if abs(d_b - d_a) > 1e-6 and n < 10
+        let est = pv[ia] - d_a * (pv[ib] - pv[ia]) / (d_b - d_a)
+      end
+      * the next decision: 10 uV inside the end of the bracket nearer the estimate, when
+      * that lands 2 uV or more on the estimate's other side, and closes the bracket; else 5
+      * uV past the estimate, away from the nearer end, to make an end near the trip
+      let near_hi = est - (hi - wb)
+      let near_lo = lo + wb - est
+      if est <= lo
+        let p = lo + wb / 2
+      else
+        if est >= hi
+          let p = hi - wb / 2
+        else
+          if near_hi >= wb / 5 and near_hi >= near_lo
+            let p = hi - wb
+          else
+            if near_lo >= wb / 5
+              let p = lo + wb
+            else
+              if est - lo <= hi - est
+                let p = est + wb / 2
+              else
+                let p = est - wb / 2
+              end
+            end
+          end
+        end
+      end
+      if p <= lo or p >= hi
+        let p = (lo + hi) / 2
+      end
+    end
+  end
+  let trips[j] = (lo + hi) / 2
+  if hi - lo > 1.001 * wb
+    echo "error: trip search at INN = $vn V left a bracket of $&hi - $&lo"
+  else
+    if j = 0
+      let trip_vcm_mv = trips[0] * 1000
+      echo "trip_vcm_mv = $&trip_vcm_mv"
+    else
+      let trip_vcm05_mv = trips[1] * 1000
+      echo "trip_vcm05_mv = $&trip_vcm05_mv"
+      let trip_shift_mv = (trips[1] - trips[0]) * 1000
+      echo "trip_shift_mv = $&trip_shift_mv"
+    end
+  end
+  let j = j + 1
+end
+setplot const
+destroy $gp
 * ---- one run of alternating overdrives about the trip at 1.65 V: a clearing level of
 * -10 mV (the operating point may leave the SR latch either way), then +od and -od for each
-* od below; a level every 40 us, a strobe 38 us into each level (the preamp's 35 kHz pole
-* settles 8 time constants), COMP read 0.9 us into the strobe, after its fall (39.5 us) and
-* before the next strobe (77.9 us)
+* od below. Each level settles for as many of the preamp's time constants (5.5 us, the
+* slow corner's 29 kHz pole) as bring the step from the last level within 2 % of the new
+* overdrive; its strobe follows, COMP is read 0.9 us into it (before its fall), 1.5 us into
+* it (after its fall) and 0.1 us before the next strobe, and the level changes 2 us after
+* STROBE's rise. The clearing strobe comes 1 us after the start: the operating point has
+* settled the preamp at -10 mV.
 alter vinn dc = 1.65
-compose ods values 10e-3 1e-3 0.5e-3 0.25e-3 0.1e-3
+compose ods values 10e-3 1e-3 0.5e-3 0.1e-3
 let nod = length(ods)
 let nlev = 2 * nod + 1
-let lprev = $trip1 - 10e-3
-set pw = ( 0 $&lprev )
+let lev = 0 * vector(nlev)
+let ts = 0 * vector(nlev)
+let lev[0] = -10e-3
+let ts[0] = 1u
 let k = 1
 while k < nlev
   let m = k - 1
   let sg = 1 - 2 * (m - 2 * floor(m / 2))
   let jj = floor(m / 2)
-  let lv = $trip1 + sg * ods[jj]
-  let t0 = k * 40u
+  let lev[k] = sg * ods[jj]
+  let settle = 5.5u * ln(abs(lev[k] - lev[k - 1]) / (0.02 * abs(lev[k])))
+  * on a 0.1 us grid, so that the PWL's six digits keep every edge where it is computed
+  let ts[k] = 0.1u * floor((ts[k - 1] + 2u + settle) / 0.1u + 1)
+  let k = k + 1
+end
+let lprev = trips[0] + lev[0]
+set pw = ( 0 $&lprev )
+let s0 = ts[0]
+let s1 = s0 + 10n
+let s2 = s0 + 0.99u
+let s3 = s0 + 1u
+set sw = ( 0 0 $&s0 0 $&s1 $vddl_level $&s2 $vddl_level $&s3 0 )
+let k = 1
+while k < nlev
+  let t0 = ts[k - 1] + 2u
   let t1 = t0 + 10n
+  let lv = trips[0] + lev[k]
   set pw = ( $pw $&t0 $&lprev $&t1 $&lv )
   let lprev = lv
+  let s0 = ts[k]
+  let s1 = s0 + 10n
+  let s2 = s0 + 0.99u
+  let s3 = s0 + 1u
+  set sw = ( $sw $&s0 0 $&s1 $vddl_level $&s2 $vddl_level $&s3 0 )
   let k = k + 1
 end
 alter @vinp[pwl] = [ $pw ]
-let tstop = nlev * 40u
-alter @vst[pulse] = [ 0 $vddl_level 38u 10n 10n 0.98u 40u ]
-save v(comp) v(st) i(vdd)
-* output on a 0.1 us grid, steps up to 0.5 us between strobes (2 us stopped at fast)
-tran 0.1u $&tstop 0 0.5u
-let vl = $vddl_level
+alter @vst[pwl] = [ $sw ]
+let half = 0.5 * vl
 let hi90 = 0.9 * vl
 let lo10 = 0.1 * vl
-let half = 0.5 * vl
-* decision time: the +10 mV strobe (the second, 78 us) raises COMP, the -10 mV one (118 us)
+* the run ends 0.95 us into the last strobe, once its decision is read
+let tstop = ts[nlev - 1] + 0.95u
+save v(comp) v(st) i(vdd)
+* steps up to 0.5 us between strobes (2 us stopped at fast)
+tran 0.1u $&tstop 0 0.5u
+* decision time: the +10 mV strobe (the second) raises COMP, the -10 mV one (the third)
 * lowers it
-meas tran t_up trig v(st) val=$&half rise=2 targ v(comp) val=$&hi90 rise=1 td=77u
-meas tran t_dn trig v(st) val=$&half rise=3 targ v(comp) val=$&lo10 fall=1 td=117u
+let td_up = ts[1] - 1u
+let td_dn = ts[2] - 1u
+meas tran t_up trig v(st) val=$&half rise=2 targ v(comp) val=$&hi90 rise=1 td=$&td_up
+meas tran t_dn trig v(st) val=$&half rise=3 targ v(comp) val=$&lo10 fall=1 td=$&td_dn
 let t_decide_ns = t_up * 1e9
 if t_dn > t_up
   let t_decide_ns = t_dn * 1e9
@@ -154,9 +292,28 @@ meas tran iavg avg i(vdd) from=1u to=$&tstop
 let i_cmp_ua = -iavg * 1e6
 set t_decide = "$&t_decide_ns"
 set i_cmp = "$&i_cmp_ua"
-linearize v(comp)
-let hi90 = 0.9 * $vddl_level
-let lo10 = 0.1 * $vddl_level
+let comp_w = v(comp)
+set tp = "$curplot"
+* COMP at the three reads of each strobe
+setplot new
+set rp = "$curplot"
+let tread = 0 * vector(3 * nlev)
+let k = 0
+while k < nlev
+  let tread[3 * k] = ts[k] + 0.9u
+  let tread[3 * k + 1] = ts[k] + 1.5u
+  let tread[3 * k + 2] = ts[k] + 40u
+  if k < nlev - 1
+    let tread[3 * k + 2] = ts[k + 1] - 0.1u
+  end
+  let k = k + 1
+end
+* the last strobe's later reads fall after the run's end: its decision alone is used
+let tread[3 * nlev - 2] = tstop - 20n
+let tread[3 * nlev - 1] = tstop - 10n
+setscale tread
+let cread = interpolate({$tp}.comp_w)
+setplot const
 * decision at each strobe after the clearing one, and its hold
 let right = 0 * vector(nlev)
 let held = 0 * vector(nlev)
@@ -164,15 +321,10 @@ let k = 1
 while k < nlev
   let m = k - 1
   let sg = 1 - 2 * (m - 2 * floor(m / 2))
-  let ia = k * 400 + 389
-  let ib = k * 400 + 395
-  let ic = k * 400 + 779
-  if k = nlev - 1
-    let ic = nlev * 400 - 1
-  end
-  let ca = v(comp)[ia]
-  let cb = v(comp)[ib]
-  let cc = v(comp)[ic]
+  let cr = {$rp}.cread
+  let ca = cr[3 * k]
+  let cb = cr[3 * k + 1]
+  let cc = cr[3 * k + 2]
   if sg > 0 and ca > hi90
     let right[k] = 1
   end

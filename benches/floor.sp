@@ -1,8 +1,5 @@
 alcitrim floor bench: the reading at 220 nA against 100 nA, code 31, normal mode
-* 100 nA for one frame, then 220 nA (10 % above the range) for one; the post script
-* (benches.frame_post floor) reads both. One frame a current serves, as in the linearity
-* bench. Run at VCM = 1.60 V, where V1's
-* ramp comes closest to the integrator's output floor (design review DR15).
+* Run at VCM = 1.60 V, where V1's ramp comes closest to the integrator's floor (DR15).
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice

@@ -1,25 +1,10 @@
 * frame_onchip: the channel with the trim controller in the loop (d_cosim, Icarus)
-* Supplies, VCM, VREFC, RST, STROBE, the sensor and the loads as in frame.spice. The
-* controller's outputs, not the bench, drive the macro's TRIM and SEARCH pins; the bench drives
-* the controller's pins. Parameters: vcm, vrefc, vddl, vdd, strobe, sel, the pins' code (pincode) and SEARCH
-* (pinsrch), tstart (START's rise), and the controller's compiled image (the deck's first lines
-* give the d_cosim model, with its absolute path).
-vvdd  vdd  0 {vdd}
-vvddl vddl 0 {vddl}
-
-* ---- VCM: the chip's reference buffer
-vvcm  vcm_drive 0 {vcm}
-rvcm  vcm_drive vcm 1k noisy=0
-cvcm  vcm 0 20p
-
-* ---- VREFC: the tester's reference through the probe card
-vvrefc vrefc_drive 0 {vrefc}
-rvrefc vrefc_drive vrefc 50
-cvrefc vrefc 0 100p
+* The controller's outputs, not the bench, drive the macro's TRIM and SEARCH pins; the bench
+* drives the controller's pins. Parameters beside frame_core.spice's: sel, the pins' code
+* (pincode) and SEARCH (pinsrch), and tstart (START's rise); the deck's first lines give the
+* d_cosim model trimsar, with the controller's compiled image by its absolute path.
 
 * ---- tester pins at VDDL, 10 ns edges, through 2k
-vrst   rst_drive   0 PULSE({vddl} 0 50u 10n 10n 49.98u 100u)
-vstb   stb_drive   0 PULSE(0 {vddl*strobe} 88u 10n 10n 0.98u 100u)
 * the controller's reset: held high at t = 0 and pulsed low (Icarus misses a reset low at 0)
 vrstn  rstn_drive  0 PULSE({vddl} 0 0.2u 10n 10n 0.5u 1)
 vstart start_drive 0 PULSE(0 {vddl} {tstart} 10n 10n 1 2)
@@ -31,8 +16,6 @@ vp3    p3_drive    0 {vddl*(floor(pincode/8)-2*floor(pincode/16))}
 vp4    p4_drive    0 {vddl*(floor(pincode/16)-2*floor(pincode/32))}
 vp5    p5_drive    0 {vddl*(floor(pincode/32)-2*floor(pincode/64))}
 vpsrch psrch_drive 0 {vddl*pinsrch}
-rrst   rst_drive   rst   2k
-rstb   stb_drive   stb   2k
 rrstn  rstn_drive  rstn  2k
 rstart start_drive start 2k
 rsel   sel_drive   sel   2k
@@ -91,23 +74,4 @@ ccode4 code4 0 5p
 ccode5 code5 0 5p
 cdone  done  0 5p
 
-xdut vdd vddl 0 in vcm rst stb t0 t1 t2 t3 t4 t5 srch vrefc out comp alcitrim
-xsen in 0 iset sensor
-
-* ---- COMP into the controller: sg13g2_inv_1 at VDDL (the kit's netlist)
-xcompn comp_load comp 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u
-+ ps=2.16u
-xcompp comp_load comp vddl vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p
-+ pd=2.92u ps=2.92u
-ccomp comp 0 17f
-
-* ---- OUT into the converter, as in frame.spice
-cout  out 0 5p
-vsmp  smp 0 PULSE(0 1 39.5u 1n 1n 9.998u 50u)
-ssmp  out smp_cap smp 0 smpswitch
-sdump smp_cap 0 0 smp dumpswitch
-csmp  smp_cap 0 2p
-.model smpswitch sw vt=0.5 vh=0 ron=500 roff=1e12
-.model dumpswitch sw vt=-0.5 vh=0 ron=500 roff=1e12
-
-.include nodesets.spice
+.include frame_core.spice

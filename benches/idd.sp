@@ -1,16 +1,15 @@
-alcitrim idd bench: supply current over a whole frame, from a transient
-* Normal mode, code 31, 200 nA in (the largest swings of the range). The mean of I(VDD) and
-* I(VDDL) together over the second frame, 100..200 us (architecture, section 7); the first
-* frame settles the start from the operating point.
+alcitrim idd bench: supply current over a whole frame, from a transient after power-up
+* Code 31, 200 nA in; the supplies ramp from zero (uic), so the SR latch holds the state it
+* powers up in and no figure leans on the starting guesses (design review DR31).
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice
-.param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
+.param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=1
 viset iset 0 200
 .control
 set num_threads=1
 save i(vvdd) i(vvddl) v(out)
-tran 0.2u 200u
+tran 0.2u 200u uic
 meas tran ivdd avg i(vvdd) from=100u to=200u
 meas tran ivddl avg i(vvddl) from=100u to=200u
 let idd = -(ivdd + ivddl) * 1e6

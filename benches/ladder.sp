@@ -1,11 +1,6 @@
 ladder bench: R of the trim ladder inside diff_core over all 64 codes, SEARCH low and high
-* diff_core alone, in its own loop, at DC: a probe current into the virtual ground X can only
-* leave through the ladder (Cs and Cf are open at DC, diff_amp's input is a gate), so
-* R = d(V(x) - V(out)) / dI from two probe currents, +-50 nA around the operating point. Parasitic
-* capacitance at V1, X or OUT carries no DC current, so the same deck reads the schematic and the
-* extracted core alike (X is reached by its net name, xdut.x, which both keep). Steps are given
-* in units of 9.524 kOhm (the architecture's unit) and, for the evenness rows, in units of this
-* corner's own mean step (r63 - r0) / 63.
+* At DC a probe current into X can only leave through the ladder, so R = d(V(x) - V(out)) / dI
+* reads the schematic and the extracted core alike.
 .param vcm=1.65
 vvdd vdd 0 {vdd}
 vvcm vcm_src 0 {vcm}

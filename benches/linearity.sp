@@ -1,9 +1,5 @@
 alcitrim linearity bench: readings from 100 pA to 200 nA, code 31, normal mode
-* 0.1, 1, 10, 50, 100, 150 and 200 nA, one frame each, changing at a frame's start; the post
-* script (benches.frame_post) reads each frame out of lin.dat, fits the least-squares line
-* and prints the worst residual over the 200 nA reading. One frame a current serves: the
-* reset phase clears C1 and settles X, and a second frame of each current read the same
-* within 0.03 uV at every corner (sign-off run of 2026-12-20).
+* One frame each of 0.1, 1, 10, 50, 100, 150 and 200 nA.
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice

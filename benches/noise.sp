@@ -1,7 +1,6 @@
 alcitrim noise bench: input-referred noise, 1 Hz..10 kHz, 100 pF electrode, from .noise
-* Integrate phase (RST = 0) at zero input, code 31, normal mode. C1 has no DC path in
-* integrate, so a noiseless 20 GOhm bench resistor across it sets the operating point (a pole
-* at 0.8 Hz, below the band). ISET is 1 V = 1 nA, so inoise in V times 1000 is pA.
+* Integrate phase at zero input; C1 has no DC path there, so a noiseless 20 GOhm bench
+* resistor across it sets the operating point (a pole at 0.8 Hz, below the band).
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice

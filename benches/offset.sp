@@ -1,10 +1,5 @@
 alcitrim offset bench: zero-input offset of the reading, untrimmed, code 31, normal mode
-* Zero input for one frame, then 100 nA for one. The post script (benches.frame_post)
-* reads off.dat: the offset is the first frame's reading over the gain at 100 nA, the second
-* frame's reading over 100 nA, of the same run. A frame's reading does not depend on the frame
-* before it (the reset phase clears C1): in the sign-off run of 2026-12-20 a second zero frame
-* read the first's offset within 0.014 pA in every sample tried, so no frame more is run.
-* STROBE is held low (design review DR1).
+* A zero frame, then a 100 nA frame for the gain that refers its reading to the input.
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice

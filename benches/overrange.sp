@@ -1,8 +1,5 @@
 alcitrim overrange bench: recovery at 250 nA and over-range at 300 nA and 1 uA
-* Own rows (design review DR7 and DR10). Code 31, normal mode. Two frames each of 100 nA
-* (reference), 250 nA, 300 nA, 1 uA, then 100 nA again, changing at a frame's start. The post
-* script (benches.frame_post overrange) reads over.dat and prints recovery_uv, t_recover_us,
-* reading_300n_mv, reading_1u_mv, in_exc_300n_mv, in_exc_1u_mv and next_err_pct.
+* Two frames each of 100, 250, 300 nA, 1 uA and 100 nA again (design review DR7, DR10).
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice

@@ -1,11 +1,6 @@
 alcitrim sample_kick bench: the converter's sampling capacitor against the reading
-* Zero input for one frame, then 100 nA for one, code 31, normal mode; once with the
-* converter's 2 pF sampling capacitor switched onto OUT as the frame switches it, once with
-* it held off OUT. Each figure reads its frame with OUT interpolated onto a 0.1 us grid (full
-* precision; .meas keeps about seven digits). One frame each serves: with two frames each,
-* reading the second, the figures agreed within 0.004 uV at tt and fast (2026-12-20).
-*   sample_kick_uv   reading at zero input, with the capacitor less without it
-*   sample_gain_pct  reading at 100 nA, with the capacitor over without it, less 1, in %
+* The zero-input and 100 nA readings with the 2 pF sampling capacitor switched onto OUT, against
+* the same with it held off OUT.
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice

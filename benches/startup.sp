@@ -1,14 +1,6 @@
 alcitrim startup bench: the bias and COMP after a 10 us supply ramp, and the bias restart
-* VDD and VDDL rise from 0 to the corner's supplies in 10 us; every node starts at zero (uic),
-* so no operating point can put the bias in its running state. At 100 us a bench switch
-* clamps the bias core's NMOS gate line (xdut.xbias.nb) to VSS for 20 us, the zero-current
-* state, and lets go at 120 us: the start-up circuit must kick it back (architecture,
-* section 4: no zero-current state). STROBE stays low, as in normal mode. The three bias
-* outputs' currents go to startup.dat; the post script (benches.startup_post) prints
-* t_start_us, ib_min_ua, ib_max_ua and t_restart_us. The deck prints
-*   comp_powerup_v  COMP at 100 us
-*   comp_defined    1 when COMP at 100 us and at 200 us lies within 10 % of VDDL of 0,
-*                   the level the SR latch comes up at (design review DR20); else 0
+* Every node starts at zero (uic); at 100 us the bias core's gate line is clamped to VSS for
+* 20 us, and the start-up circuit must kick it back (architecture, section 4).
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice

@@ -1,8 +1,6 @@
 alcitrim strobe_kick bench: the comparator's clock against the integrate sample (DR1)
-* 100 nA, code 31, two frames in normal mode (STROBE low), then the same two frames with
-* STROBE running as in trim (88..89 us) with VREFC 30 mV under OUT's level, so the comparator
-* decides, and its latch regenerates, in every frame. The post script (benches.frame_post
-* strobe_kick) compares the second frames' readings: strobe_kick_uv.
+* 100 nA, two frames with STROBE low, then two with STROBE running as in trim and the latch
+* regenerating in every frame.
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice

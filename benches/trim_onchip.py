@@ -10,8 +10,8 @@ from typing import Dict, List
 from alcitrim import trim
 from alcitrim.readout import ReadoutError
 
-from .channel import (DECISION_OPTIONS, ROOT, Channel, ChannelError, run_deck, tagged,
-                      with_sparse_retry)
+from .channel import (DECISION_OPTIONS, DECISION_RETRY_OPTIONS, ROOT, Channel, ChannelError,
+                      run_deck, tagged, with_sparse_retry)
 
 PERIOD = 100e-6
 # START late in frame 0, after its STROBE fall; the 200 nA reference steps at that fall
@@ -101,7 +101,15 @@ class OnChip:
             *lines,
             *[f'echo "onchip_{n} $&{n}"' for n in names],
         ])
-        text = self.run("search", params, isen, control, extra=DECISION_OPTIONS)
+        # the decisions' options, and trtol = 1 again should a STROBE edge stop the transient
+        # ('timestep too small'), as Channel.decide does; both logs are kept
+        try:
+            text = self.run("search", params, isen, control, extra=DECISION_OPTIONS)
+        except ChannelError as err:
+            if "timestep too small" not in str(err).lower():
+                raise
+            text = self.run("search_trtol1", params, isen, control,
+                            extra=DECISION_RETRY_OPTIONS)
         level = {n: logic_level(tagged(text, f"onchip_{n}", "search"), self.vddl, n)
                  for n in names}
         result = {"done": level["donev"], "search_after": level["srchv"],

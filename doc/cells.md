@@ -190,10 +190,14 @@ shifters in a row under diff_core, with the logic pins on the bottom edge. Route
 TRIM and SEARCH 150, COMP 300 to level_down and 30 to the pin. The drawn diff_core carries no
 such loads: its extraction gives its own.
 
-## The bench harness (benches/frame.spice)
+## The bench harness (benches/frame.spice, benches/frame_core.spice)
 
-Every transient bench and the command benches drive the macro through the same harness.
-Logic pins come from a sg13g2_buf_2 at VDDL, modelled as 2 kOhm with 10 ns edges. VCM comes
+Every transient bench and the command benches drive the macro through the same harness:
+frame_core.spice holds the supplies, references, RST and STROBE and the loads, and
+frame.spice adds the TRIM and SEARCH drivers (frame_onchip.spice puts the trim controller
+there instead). Logic pins come from a sg13g2_buf_2 at VDDL, modelled as 2 kOhm with 10 ns
+edges; under a supply ramp (the startup and idd benches) the drivers sit on VDDL and rise
+with it from zero. VCM comes
 from an on-chip buffer's 1 kOhm (an estimate, noiseless: VCM noise is booked at the pin limit of
 10 nV/rtHz, design review DR6) with 20 pF of decoupling; VREFC from the tester through 50 Ohm
 with 100 pF of probe card and pad. COMP drives a sg13g2_inv_1 at VDDL and 100 um of Metal2. OUT
