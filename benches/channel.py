@@ -15,7 +15,7 @@ import os
 import re
 import subprocess
 from dataclasses import dataclass
-from typing import Callable, Dict, List, Tuple
+from typing import Callable, Dict, List, Sequence, Tuple
 
 from alcitrim import readout
 
@@ -74,7 +74,8 @@ class Channel:
         return cls(header, netlist, workdir, vcm=vcm)
 
     def _deck(self, name: str, params: Dict[str, float], isen_na: str, control: str,
-              extra: str = "") -> str:
+              extra: str = "", harness: Sequence[str] = ()) -> str:
+        """The deck: the top cell, the sensor and a harness (frame.spice unless given)."""
         params = {"vcm": self.vcm, **params}
         lines = [
             f"alcitrim {name}",
@@ -82,7 +83,7 @@ class Channel:
             f".include {self.netlist}",
             f".include {ROOT}/cells/alcitrim.spice",
             f".include {ROOT}/benches/sensor.spice",
-            f".include {ROOT}/benches/frame.spice",
+            *(harness or [f".include {ROOT}/benches/frame.spice"]),
             ".param " + " ".join(f"{k}={v!r}" for k, v in params.items()),
             f"viset iset 0 {isen_na}",
             extra,

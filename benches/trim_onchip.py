@@ -43,24 +43,9 @@ class OnChip:
         # the harness's nodesets follow code and srch: the code that the ladder sees at t = 0
         params = {"vcm": self.channel.vcm, "vdd": self.vdd, "vddl": self.vddl, "ramp": 0,
                   "rstdc": 1, "tstart": T_START, **params}
-        return "\n".join([
-            f"alcitrim {name}",
-            f".include {self.channel.header}",
-            f".include {self.channel.netlist}",
-            f".include {ROOT}/cells/alcitrim.spice",
-            f".include {ROOT}/benches/sensor.spice",
+        return self.channel._deck(name, params, isen, control, extra, harness=[
             f'.model trimsar d_cosim simulation="ivlng" sim_args=["{self.image}"]',
-            f".include {ROOT}/benches/frame_onchip.spice",
-            ".param " + " ".join(f"{k}={v!r}" for k, v in params.items()),
-            f"viset iset 0 {isen}",
-            extra,
-            ".control",
-            "set num_threads=1",
-            control,
-            ".endc",
-            ".end",
-            "",
-        ])
+            f".include {ROOT}/benches/frame_onchip.spice"])
 
     def run(self, name: str, params: Dict[str, float], isen: str, control: str,
             extra: str = "") -> str:

@@ -242,7 +242,8 @@ them.
    * - DR33
      - the release did not fit CI's CPU time
      - high
-     - comparator bench cut from 48 to at most 20 CPU-minutes with its rows, samples and corners;
-       a CPU budget for each new bench
-     - CI's CPU time in the closing record of doc/design-failures.md; the comparator's
-       figures against the last run's, recorded there
+     - comparator bench cut from 48 to 24 CPU-minutes with its rows, samples and corners (its
+       budget of 20 is not reached); a CPU budget for each new bench
+     - CI's CPU time (158 CPU-minutes in the release run) and each bench's share in
+       doc/design-failures.md; the comparator's figures against the last run's, recorded
+       there

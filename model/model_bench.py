@@ -212,7 +212,8 @@ def run_model(workdir: str, files: Dict[str, str], draws: int, seed: int,
               records: str | None = None) -> Dict[str, float]:
     """Compiles and runs tb_model.sv; returns its figures."""
     binary = os.path.join(workdir, "tb_model.vvp")
-    compile_cmd = [IVERILOG, "-g2012", "-o", binary, os.path.join(ROOT, "model", "alcitrim.sv"),
+    compile_cmd = [IVERILOG, "-g2012", "-I", os.path.join(ROOT, "model"), "-o", binary,
+                   os.path.join(ROOT, "model", "alcitrim.sv"),
                    os.path.join(ROOT, "model", "tb_model.sv")]
     proc = subprocess.run(compile_cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           check=False)

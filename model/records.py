@@ -99,7 +99,8 @@ def trim_mc_samples(path: str) -> List[Tuple[float, int]]:
 
 def run_records(folder: str, code: int, prefix: str) -> Dict[str, float]:
     binary = os.path.join(OUT_DIR, "tb_records.vvp")
-    subprocess.run([IVERILOG, "-g2012", "-o", binary, os.path.join(ROOT, "model", "alcitrim.sv"),
+    subprocess.run([IVERILOG, "-g2012", "-I", os.path.join(ROOT, "model"), "-o", binary,
+                    os.path.join(ROOT, "model", "alcitrim.sv"),
                     os.path.join(ROOT, "model", "tb_records.sv")], check=True)
     proc = subprocess.run([VVP, "-n", binary, f"+params={folder}/model_trim.txt",
                            f"+code={code}", f"+out={prefix}"], stdout=subprocess.PIPE,
@@ -161,7 +162,7 @@ def document(command: str, results: Dict[str, Dict], transistors: List[Tuple[flo
         "the SEARCH = 1 gain of code n to that of n + 1, for every n from 0 to 63, and once past",
         "each end of the span (expected -1 and 64). Each case runs the production search with",
         "decision noise and reads the trimmed gain at 100 nA. A miss is a gain more than 2 %",
-        "from 2.4 MOhm or a search whose trip bisection ran into its window's edge; a",
+        "from 2.4 MOhm or a search whose trip lay outside its window; a",
         "neighbour is a search that ended one code off, near a boundary, within 2 %.",
         "",
         "| corner | searches | misses | neighbours | trimmed gain inside the span |",

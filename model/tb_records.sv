@@ -2,12 +2,6 @@
 `timescale 1ns / 1ps
 
 module tb_records;
-  localparam real TARGET_OHM = 2.4e6;
-  localparam real I_TRIM_A = 200.0e-9;
-  localparam real I_READ_A = 100.0e-9;
-  localparam real STEP_V = 0.48;
-  localparam real TRIP_SPAN_V = 0.1;
-  localparam real TRIP_RESOLUTION_V = 0.5e-3;
   localparam integer NOISE_FRAMES = 16384;
   localparam integer LOG_POINTS = 81;
   localparam integer FLOOR_POINTS = 41;
@@ -24,47 +18,7 @@ module tb_records;
   integer code, seed = 1, fd;
   real    noise_int, noise_reset, cmp_noise, c_ratio;
 
-  task automatic frame(input logic strobing, output real reading, output logic decision);
-    real reset_sample;
-    rst = 1'b1;
-    #49500 reset_sample = out;
-    #500 rst = 1'b0;
-    #38000 strobe = strobing;
-    #1000 strobe = 1'b0;
-    decision = comp;
-    #10500 reading = out - reset_sample;
-    #500;
-  endtask
-
-  // the production trim, as in tb_model.sv
-  task automatic trim_search(output integer found, output logic ok);
-    real  low, high, middle, reading, trip;
-    logic decision;
-    ok = 1'b1;
-    search = 1'b1;
-    trim = 6'd31;
-    i_in = 0.0;
-    low = dut.vcm - TRIP_SPAN_V;
-    high = dut.vcm + TRIP_SPAN_V;
-    while (high - low > TRIP_RESOLUTION_V) begin
-      middle = 0.5 * (low + high);
-      vrefc = middle;
-      frame(1'b1, reading, decision);
-      if (decision) low = middle;
-      else high = middle;
-    end
-    trip = 0.5 * (low + high);
-    if (low == dut.vcm - TRIP_SPAN_V || high == dut.vcm + TRIP_SPAN_V) ok = 1'b0;
-    vrefc = trip + STEP_V;
-    i_in = I_TRIM_A;
-    found = 0;
-    for (int k = 5; k >= 0; k--) begin
-      trim = 6'(found | (1 << k));
-      frame(1'b1, reading, decision);
-      if (!decision) found = found | (1 << k);
-    end
-    search = 1'b0;
-  endtask
+  `include "trim_search.svh"
 
   task automatic read_at(input integer at_code, input real current, output real reading);
     logic decision;
@@ -80,7 +34,7 @@ module tb_records;
   // The search should end on n and the trimmed gain lie within half a step of 2.4 MOhm.
   task automatic codes_record();
     real    fractions [0:2] = '{0.02, 0.5, 0.98};
-    real    low, high, gain, error;
+    real    low, high, gain, error, trip;
     integer found, misses = 0, neighbours = 0;
     logic   ok, miss;
     fd = $fopen({prefix, "_codes.txt"}, "w");
@@ -94,7 +48,7 @@ module tb_records;
           high = n < 63 ? dut.r_ohm(6'(n + 1), 1'b1) : low + dut.r_seg_ohm[0];
           dut.c_ratio = TARGET_OHM / (low + fractions[f] * (high - low));
         end
-        trim_search(found, ok);
+        trim_search(found, trip, ok);
         read_at(found, I_READ_A, gain);
         gain = gain / I_READ_A;
         error = gain / TARGET_OHM - 1.0;

@@ -1,4 +1,4 @@
-"""Writes doc/datasheet.md from a finished sign-off run: python3 -m reports.datasheet [RUN]."""
+"""Writes doc/datasheet.md from a finished sign-off run: python3 -m reports.datasheet [RUN CORE OUT GDS]."""
 
 from __future__ import annotations
 
@@ -116,7 +116,7 @@ def characteristics(run: Run) -> List[str]:
         mean, three = mean_3sigma(run.samples("offset", "offset_pa", corner))
         offsets += [mean - three, mean + three]
     add("Zero-input offset, untrimmed", "mean +- 3 sigma of 30 mismatch samples a corner",
-        [number(min(offsets)), number(run.nominal("offset", "offset_pa", "tt")),
+        [number(min(offsets)), number(statistics.fmean(run.samples("offset", "offset_pa", "tt"))),
          number(max(offsets))], "pA", EXTRACTED)
     vin = []
     for corner in CORNERS:
@@ -182,31 +182,39 @@ def flow_table(run: Run) -> List[str]:
     return lines
 
 
-def layout_size(folder: str) -> str:
-    """The drawn core's size from signoff's report of diff_core, where it gives one."""
+def layout_size(folder: str, gds: str) -> str:
+    """The drawn core's size: its area from signoff's report of diff_core, its sides from the
+    GDS that was signed off."""
     report = os.path.join(folder, "report.json")
     if not os.path.isfile(report):
         raise DatasheetError(f"no {report}: run the sign-off of diff_core first")
     with open(report, encoding="utf-8") as handle:
-        data = json.load(handle)
-    figures = data.get("figures", {})
-    width = figures.get("diff_core.width_um")
-    height = figures.get("diff_core.height_um")
-    if width is None or height is None:
-        raise DatasheetError(f"{report} gives no width and height of diff_core")
-    return f"{width:.1f} x {height:.1f} um ({width * height:,.0f} um^2)"
+        area = json.load(handle).get("figures", {}).get("diff_core.area_um2")
+    if area is None:
+        raise DatasheetError(f"{report} gives no area of diff_core")
+    try:
+        import klayout.db as db
+    except ImportError:
+        raise DatasheetError("the klayout module is missing: run with $PYTHON_EXE") from None
+    if not os.path.isfile(gds):
+        raise DatasheetError(f"no {gds}")
+    layout = db.Layout()
+    layout.read(gds)
+    box = layout.top_cell().dbbox()
+    return f"{box.width():.1f} x {box.height():.1f} um ({area:,.0f} um^2)"
 
 
 def main(argv: List[str]) -> int:
     folder = argv[0] if argv else os.path.join("build", "signoff", "alcitrim")
     core = argv[1] if len(argv) > 1 else os.path.join("build", "signoff", "diff_core")
     output = argv[2] if len(argv) > 2 else os.path.join("doc", "datasheet.md")
+    gds = argv[3] if len(argv) > 3 else os.path.join("build", "diff_core.gds")
     try:
         run = Run(folder)
         text = TEMPLATE.format(
             date=run.date, characteristics="\n".join(characteristics(run)),
             leakage="\n".join(leakage_table(run)), flow="\n".join(flow_table(run)),
-            size=layout_size(core),
+            size=layout_size(core, gds),
             code_tt=f"{run.nominal('trim', 'code', 'tt'):.0f}",
             onchip_code=f"{run.nominal('trim_onchip', 'code', 'tt'):.0f}")
     except DatasheetError as err:

@@ -3,6 +3,7 @@
 import json
 import os
 
+import klayout.db as db
 import pytest
 
 from reports import datasheet
@@ -15,7 +16,6 @@ NOMINAL = {
     "linearity": {"inl_pct_fs": (0.0043, 0.0029, 0.0116)},
     "noise": {"in_rms_pa": (8.58, 8.19, 9.28), "reading_pa": (500, 390, 650),
               "in_vcm10_pa": (3.6, 3.5, 3.7)},
-    "offset": {"offset_pa": (1.0, 2.0, 0.5)},
     "loop": {"pm_int_deg": (92.1, 92.4, 91.5), "pm_diff_deg": (74.1, 75.5, 72.4)},
     "startup": {"t_start_us": (7.4, 8.0, 6.9)},
     "idd": {"idd_ua": (121.0,)},
@@ -57,28 +57,33 @@ def run(tmp_path):
                       {name: v[n] for name, v in figures.items()})
     core = tmp_path / "diff_core"
     core.mkdir()
-    (core / "report.json").write_text(json.dumps(
-        {"figures": {"diff_core.width_um": 244.9, "diff_core.height_um": 208.5}}))
+    (core / "report.json").write_text(json.dumps({"figures": {"diff_core.area_um2": 51059.2}}))
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("diff_core")
+    top.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 244.9, 208.5))
+    layout.write(str(core / "diff_core.gds"))
     return folder, core
 
 
 def test_datasheet_gives_known_figures(run, tmp_path):
     folder, core = run
     out = tmp_path / "datasheet.md"
-    assert datasheet.main([str(folder), str(core), str(out)]) == 0
+    assert datasheet.main([str(folder), str(core), str(out), str(core / "diff_core.gds")]) == 0
     text = out.read_text()
     # gain error of the three corners: -0.346, +0.0125 and -0.246 %
     assert "| Gain error after trim | against 2.4 MOhm | -0.346 | -0.346 | 0.0125 | % |" in text
     # V(IN) - VCM samples of -500 and +500 uV: mean 0, 3 sigma 2121 uV, over 1 GOhm 2.12 pA
     assert "| 1 GOhm | 2.12 pA |" in text
-    assert "244.9 x 208.5 um (51,062 um^2)" in text
+    assert "244.9 x 208.5 um (51,059 um^2)" in text
     assert "{" not in text
 
 
 def test_missing_figure_fails(run, tmp_path):
     folder, core = run
     os.remove(folder / "spec" / "psrr" / "slow" / "command.log")
-    assert datasheet.main([str(folder), str(core), str(tmp_path / "d.md")]) == 1
+    assert datasheet.main([str(folder), str(core), str(tmp_path / "d.md"),
+                           str(core / "diff_core.gds")]) == 1
     assert not (tmp_path / "d.md").exists()
 
 

@@ -281,7 +281,7 @@ def icarus(tmp_path, bench, args):
     if not (os.path.isfile(IVERILOG) and os.path.isfile(VVP)):
         pytest.fail(f"{IVERILOG} or {VVP} is missing")
     binary = tmp_path / f"{bench}.vvp"
-    subprocess.run([IVERILOG, "-g2012", "-o", str(binary),
+    subprocess.run([IVERILOG, "-g2012", "-I", os.path.join(ROOT, "model"), "-o", str(binary),
                     os.path.join(ROOT, "model", "alcitrim.sv"),
                     os.path.join(ROOT, "model", f"{bench}.sv")], check=True)
     return subprocess.run([VVP, "-n", str(binary)] + args, stdout=subprocess.PIPE,

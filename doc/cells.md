@@ -190,6 +190,28 @@ shifters in a row under diff_core, with the logic pins on the bottom edge. Route
 TRIM and SEARCH 150, COMP 300 to level_down and 30 to the pin. The drawn diff_core carries no
 such loads: its extraction gives its own.
 
+## The real-number model (model/alcitrim.sv)
+
+The model reads like the channel's equations: in integrate OUT sits at VCM plus its offset
+plus R(code, SEARCH) x Cs/C1 x I, in reset at VCM plus its offset, and each phase adds one
+held noise draw with the rms that .noise gives for one sample (design review DR17). R is the
+ladder's fixed part with its switch residue, the six binary segments and the half unit.
+Above the integrator's floor the reading folds back through R x Cf (DR7). The comparator
+decides OUT's level against VREFC plus its trip offset and a decision-noise draw. OUT steps to
+its level at each phase change, because the converter samples long after the loops settle.
+
+Every parameter is a variable that the bench fills in from block runs at the same corner
+(model/blocks.py): the ladder's R at eight states by the probe-current method on the
+extracted core, R x Cs and C1 from the imaginary part of a 10 Hz AC run, the offsets, the
+preamplifier's trip offset and gain, the integrator's floor, and OUT's noise in each phase
+from a .noise of the channel. The mismatch spreads come from ten fixed-seed instances of
+diff_core and of the integrator and comparator under the kit's mismatch sections; the
+ladder's spread is pooled into one strip sigma. The model bench then runs the production
+trim on the nominal model and on 200 draws with decision noise, reads each at 27, 0 and 70 C,
+and reads the transistors at 100 nA at the model's code. The kit's mismatch sections also
+move the ladder's mean by about +0.11 %, which the bench prints but the draws leave out, so
+the five transistor trim samples of doc/trim-mc.md sit about 0.08 % above the draws' mean.
+
 ## The bench harness (benches/frame.spice, benches/frame_core.spice)
 
 Every transient bench and the command benches drive the macro through the same harness:

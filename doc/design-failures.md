@@ -108,3 +108,32 @@ signoff/alcitrim.toml run with `signoff sim signoff/alcitrim.toml BENCH --corner
 | the flow bench took 289 CPU-seconds (budget 5 CPU-minutes) | with NUM_CORES = 8 global placement's threads spun on 78 cells (150 CPU-seconds, 14 s wall each step) | NUM_CORES = 1: 144 CPU-seconds in the same wall time |
 | `signoff run --only faults` with one fault took 49 CPU-minutes | signoff first runs the whole clean configuration as its baseline | while working, a fault's bench runs by hand on a patched copy of the project |
 | the demo's reader found no line of the trim bench | signoff prints the bench's line with its `at` values (`trim tt temp=27 vcm=1.65:`), which the pattern did not allow; and `signoff sim ... trim --corner tt` ran the bench three times, for the own VCM rows at 1.60 and 1.70 V as well | the reader takes anything up to the colon (tests/test_demo.py); the demo asks for `--at vcm=1.65` |
+
+## Comparator bench, idd and the harness (2026-12-20)
+
+| what failed | cause | fix |
+|---|---|---|
+| the comparator bench took 48 CPU-minutes of CI's 180 (93 runs: nominal and 30 samples at each corner) | STROBE's edges: about 1,000 Newton iterations a rise and 900 a fall under trtol = 1, across 18 bisection runs and 11 strobes a sample; the 38 us settling windows were only 16 % of the overdrive run | each trip search starts at the preamplifier's balance point from two operating points, is steered by the latch's X - Y in the two runs before, and ends at a bracket of at most 10 uV; the second common mode starts from the first trip shifted by the balance and scaled by the gain ratio; 9 strobes in the resolution run (0.25 mV dropped: the 0.5 mV verdict cannot change), settling windows sized to each step, no last fall. 30 fast samples: 530 s against 940 s (0.56) on one machine (`signoff sim ... comparator --corner fast --samples 30`, old and new decks, 2026-12-20); trips within 14.3 uV (VCM) and 10.4 uV (VCM + 0.5 V) of the old deck's, whose steps were 19.5 and 15.6 uV; trip shift -0.016..0.026 mV against -0.023..0.023; resolution 0.1 mV and hold 1 in every sample; decision time within 0.002 ns. About 27 CPU-minutes in CI by that ratio: the 20 CPU-minute target is not met |
+| looser numerics for the comparator's edges stopped runs | chgtol 3e-13 stopped 7 of 93 runs, chgtol 3e-13 with rshunt 1e12 6 of 58, chgtol 1e-13 4 of 66, trtol 7 some fast samples, all with "timestep too small", mostly at node ibn; Sparse and a 1 GOhm shunt at ibn only moved the failures | kept trtol = 1 and the default chgtol; a deck cannot run itself again |
+| the preamplifier's balance point is not the trip | the latch's own offset, 0.05 to 2.7 mV referred to the input (30 fast samples, preamplifier gain about 12) | the search is steered by X - Y at the latest time where both runs lie within 0.5 V |
+| the trip at VCM + 0.5 V, predicted from the balance shift alone, was 22 uV off (fast sample 26) | the preamplifier's gain changes with the common mode | the shift scaled by the gain ratio: two runs served in 85 of 93 |
+| idd came from an operating point found from the starting guesses (design review DR31) | the deck started from the harness's operating point | the supplies ramp from zero with uic: 121.14 uA with and without benches/nodesets*.spice in the deck (equal to six digits, `signoff sim signoff/alcitrim.toml idd --corner tt` on a copy without the include, 2026-12-20), against 121.144 uA from the guesses before; a third frame read 121.141 uA |
+| the start-up bench's logic pins sat at 1.2 V while VDDL ramped from zero | the drivers were fixed sources | under a ramp the drivers are V(VDDL) times a 1 V pattern: t_start 7.968 / 7.402 / 6.948 us (slow, tt, fast) against 7.968 / 7.402 / 6.949 before, comp_defined 1 and t_restart unchanged |
+| the behavioural drivers moved two held-supply figures at tt by nanovolts (sample_kick 3.26998 to 3.25522 uV, strobe_kick 0.0049 to 0.0006 uV) | a behavioural source changes the matrix and so the time steps | behavioural drivers only under a ramp (ramp = 1); held supplies keep plain sources: sample_kick 3.26998 uV again |
+| an on-chip search stopped with 'timestep too small' at the first decision's STROBE edge (tt, after the harness split) | the decision options' default truncation bound, as in Channel.decide | the search runs again with trtol = 1, as a decision does; run_deck names a stopped transient before ngspice's exit code, so that the retry sees it |
+
+## CI's CPU time at the release
+
+The clean-clone CI of 2026-12-20 20:38 UTC (`bash .ci/run` on d298bd0, CI=true, empty HOME,
+8 cores, signoff at the release bars) was green in 34.7 min wall and 158.1 CPU-minutes
+(user 156:16, sys 1:53), under the limit of 180. By bench, from the run folders' file times
+(each run is one single-threaded process): offset 31.9, comparator 24.2, trim 23.4, the
+planted bias fault 18.6, loop 7.3, overrange 6.9, trim_onchip 6.9, linearity 5.9, trim_noise
+4.2, ladder 4.1, strobe_kick 4.0, model 2.8 (three corners), startup 2.8, flow 2.4, the
+planted C1 fault 2.1, sample_kick 2.1, noise 1.5, floor 1.1, idd 0.8, psrr 0.1, controller
+and the planted controller fault under 0.1 each; the rest (pytest, layout, LVS, DRC) about 5.
+
+| what failed | cause | fix |
+|---|---|---|
+| the comparator bench took 24.2 CPU-minutes in that run, over its budget of 20 | its STROBE edges (above) | not met; the attempts are recorded above |
+| the planted bias fault took 18.6 CPU-minutes: the startup bench at each corner took about 6 minutes with the kick removed, against about 1 minute on the sound circuit | not looked into further: with the kick removed the bias stays in its zero-current state after the clamp, and the run is slow there | none yet: the fault must run its row at every corner, and the sound design is not changed for it |

@@ -3,7 +3,7 @@
 
 Records too long for CI, run on the real-number model (model/alcitrim.sv) with the parameters
 that the model bench takes from its block runs at each corner, the same runs that CI makes. Run
-by `signoff sim signoff/alcitrim.toml model --corner tt,slow,fast -j 1` and Icarus on
+by `signoff sim signoff/alcitrim.toml model --corner tt,slow,fast -j 2` and Icarus on
 model/tb_records.sv on 2026-12-20. Every search and reading is listed or counted below, misses
 too.
 
@@ -25,7 +25,7 @@ Cs/C1 of the model is scaled so that 2.4 MOhm lies 0.02, 0.5 or 0.98 of the way 
 the SEARCH = 1 gain of code n to that of n + 1, for every n from 0 to 63, and once past
 each end of the span (expected -1 and 64). Each case runs the production search with
 decision noise and reads the trimmed gain at 100 nA. A miss is a gain more than 2 %
-from 2.4 MOhm or a search whose trip bisection ran into its window's edge; a
+from 2.4 MOhm or a search whose trip lay outside its window; a
 neighbour is a search that ended one code off, near a boundary, within 2 %.
 
 | corner | searches | misses | neighbours | trimmed gain inside the span |

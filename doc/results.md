@@ -8,25 +8,25 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | gain after the production trim search (trimmed at 3.3 V), reading at 100 nA over 100 nA at the corner's supply, 27 C | at least 2.352, at most 2.448 | 2.3917 | MOhm | tt temp=27 | 2.3917 | 2.4003 | met on the schematic |
-| gain after the on-chip successive-approximation controller sets the code in six frames | at least 2.352, at most 2.448 |  | MOhm |  |  |  | not measured |
-| worst deviation from 2.4 MOhm after the trim search, over the real-number model's mismatch draws | at most 2 |  | % |  |  |  | not measured |
-| real-number model's gain at 100 nA against the transistors' gain at 100 nA | at most 0.5 |  | % |  |  |  | not measured |
+| gain after the on-chip successive-approximation controller sets the code in six frames | at least 2.352, at most 2.448 | 2.3917 | MOhm | tt | 2.3917 | 2.3917 | met on the schematic |
+| worst deviation from 2.4 MOhm after the trim search, over the real-number model's mismatch draws | at most 2 | 0.50398 | % | fast | 0.091748 | 0.50398 | met on the schematic |
+| real-number model's gain at 100 nA against the transistors' gain at 100 nA | at most 0.5 | 0.0066238 | % | fast | 0.00045417 | 0.0066238 | met on the schematic |
 | input-referred noise, 1 Hz to 10 kHz, 100 pF electrode, from .noise | at most 25 | 9.2843 | pA rms | fast | 8.1926 | 9.2843 | met on the schematic |
 | zero-input offset of the reading, untrimmed, with 30 mismatch samples at every corner | at least -20, at most 20 | 3.6252 | pA | slow, 3sigma of 30 samples | 0.19794 | 3.6252 | met on the schematic |
 | worst deviation of the reading from its best-fit line, 100 pA to 200 nA, over the 200 nA reading | at most 0.3 | 0.01161 | % FS | fast | 0.00292 | 0.01161 | met on the schematic |
 | integrator amplifier in its own loop, the worse of the reset and integrate phases | at least 50 | 91.47 | deg | fast | 91.47 | 92.39 | met on the schematic |
 | differentiator amplifier in its own loop, the worst of the reset and integrate phases at trim codes 0, 32 and 63 | at least 50 | 72.43 | deg | fast | 72.43 | 75.49 | met on the schematic |
-| from the start of a 10 us supply ramp until every bias current is within 5% of its final value | at most 20 | 7.968 | us | slow | 6.949 | 7.968 | met on the schematic |
+| from the start of a 10 us supply ramp until every bias current is within 5% of its final value | at most 20 | 7.968 | us | slow | 6.948 | 7.968 | met on the schematic |
 | mean current of VDD and VDDL together over a whole reset and integrate frame, from a transient | at most 300 | 121.14 | uA | tt | 121.14 | 121.14 | met on the schematic |
-| gain change over 0 to 70 C after a single trim at 27 C, from the real-number model | at most 1.5 |  | % |  |  |  | not measured (stretch) |
+| gain change over 0 to 70 C after a single trim at 27 C, from the real-number model | at most 1.5 | 0.7954 | % | slow | 0.77315 | 0.7954 | met on the schematic (stretch) |
 | input-referred noise, 1 Hz to 10 kHz, 100 pF electrode, from .noise | at most 15 | 9.2843 | pA rms | fast | 8.1926 | 9.2843 | met on the schematic (stretch) |
-| failed checks of the trim controller's self-checking bench around the channel's real-number model | at most 0 |  | checks |  |  |  | not measured |
-| controller outputs that are unknown (x or z) after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| routing violations of the controller after the kit's stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
-| worst setup slack of the routed controller at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed controller at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack of the routed controller at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed controller at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| failed checks of the trim controller's self-checking bench around the channel's real-number model | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| controller outputs that are unknown (x or z) after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| routing violations of the controller after the kit's stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack of the routed controller at the slow corner, 5 % derate | at least 0 | 38.808 | ns | tt | 38.808 | 38.808 | met |
+| worst hold slack of the routed controller at the slow corner, 5 % derate | at least 0 | 0.478 | ns | tt | 0.478 | 0.478 | met |
+| worst setup slack of the routed controller at the fast corner, 5 % derate | at least 0 | 39.445 | ns | tt | 39.445 | 39.445 | met |
+| worst hold slack of the routed controller at the fast corner, 5 % derate | at least 0 | 0.2004 | ns | tt | 0.2004 | 0.2004 | met |
 | every bias output at 100 us after the supply ramp is at least 2 uA - 30 % (no dead bias) | at least 1.4 | 1.5058 | uA | slow | 1.5058 | 2.3831 | met on the schematic |
 | every bias output at 100 us after the supply ramp is at most 2 uA + 30 % | at most 2.6 | 2.3996 | uA | fast | 1.5164 | 2.3996 | met on the schematic |
 | smallest of the 63 code steps of the trim ladder, in units of 9.524 kOhm (design review DR2) | at least 0.9 | 0.90463 | units | fast | 0.90463 | 1.0899 | met |
@@ -43,15 +43,16 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | differentiator phase margin with VCM at 1.60 and 1.70 V (design review DR15) | at least 50 | 72.43 | deg | fast vcm=1.6 | 72.43 | 72.44 | met on the schematic |
 | V(IN) - VCM in the integrate phase at zero input, 3 sigma of 30 mismatch samples: across a 1 GOhm electrode leakage path 5 mV draws 5 pA, a quarter of the offset row (design review DR23) | at least -5000, at most 5000 | 1525.6 | uV | fast, 3sigma of 30 samples | -1420.1 | 1525.6 | met on the schematic |
 | the trim ladder's share of the input-referred noise over the 4kTR of the R that the gain implies; on the extracted core its devices are found by model and nets (design review DR29) | at least 0.8, at most 1.2 | 1.0006 | ratio | fast | 0.9999 | 1.0006 | met on the schematic |
-| comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V (design review DR3) | at least -0.3, at most 0.3 | -0.0078149 | mV | tt | -0.0078149 | 0.0078109 | met on the schematic |
+| comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V (design review DR3) | at least -0.3, at most 0.3 | 0.00014153 | mV | fast | -1.9786e-05 | 0.00014153 | met on the schematic |
 | smallest overdrive decided correctly, against the trip search's 0.5 mV (design review DR3) | at most 0.5 | 0.1 | mV | tt | 0.1 | 0.1 | met on the schematic |
-| STROBE's rise to COMP settled at 10 mV overdrive (architecture, section 4: within 0.5 us) | at most 500 | 9.2867 | ns | slow | 4.9055 | 9.2867 | met on the schematic |
+| STROBE's rise to COMP settled at 10 mV overdrive (architecture, section 4: within 0.5 us) | at most 500 | 9.2867 | ns | slow | 4.9044 | 9.2867 | met on the schematic |
 | OUT within 0.1 mV of its level 35 us after the reset edge at 250 nA (design review DR10) | at most 100 | 0.24254 | uV | tt | 0.033392 | 0.24254 | met on the schematic |
 | the first 100 nA frame after 1 uA of over-range reads within 0.1 % of 100 nA before it (design review DR7) | at least -0.1, at most 0.1 | 8.0681e-06 | % | slow | -3.6231e-06 | 8.0681e-06 | met on the schematic |
 | the reading with STROBE running as in trim against the reading without it (design review DR1) | at most 5 | 0.019825 | uV | fast | 0.00086087 | 0.019825 | met on the schematic |
 | the bias leaves its zero-current state: every output back within 5 % of its running value 20 us after a clamp of the core's gate line to VSS is released (architecture, section 4: no zero-current state) | at most 20 | 0.229 | us | slow | 0.201 | 0.229 | met on the schematic |
-| comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V in every one of 30 mismatch samples at every corner (design review DR3) | at least -0.3, at most 0.3 | 0.02344 | mV | tt sample 14 | -0.02344 | 0.02344 | met on the schematic |
-| comparator offset at VCM at most 15 mV in every one of 30 mismatch samples at every corner (architecture, section 4) | at least -15, at most 15 | 4.2676 | mV | fast sample 19 | -3.4082 | 4.2676 | met on the schematic |
+| a 1 mV VDD ripple at 10 kHz, referred to input current, at most the noise row's 25 pA (datasheet, supply rejection) | at most 25 | 6.7275 | pA/mV | slow | 6.2946 | 6.7275 | met on the schematic |
+| comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V in every one of 30 mismatch samples at every corner (design review DR3) | at least -0.3, at most 0.3 | 0.02588 | mV | fast sample 14 | -0.016604 | 0.02588 | met on the schematic |
+| comparator offset at VCM at most 15 mV in every one of 30 mismatch samples at every corner (architecture, section 4) | at least -15, at most 15 | 4.2721 | mV | fast sample 19 | -3.4001 | 4.2721 | met on the schematic |
 | COMP keeps each decision at 10, 1 and 0.5 mV of overdrive at its logic level through STROBE's fall and until the next strobe (design review DR12) | at least 1 | 1 | 0/1 | tt | 1 | 1 | met on the schematic |
 | COMP holds its decisions in every one of 30 mismatch samples at every corner (design review DR12) | at least 1 | 1 | 0/1 | tt sample 1 | 1 | 1 | met on the schematic |
 | smallest overdrive decided right in one run of alternating overdrives, in every one of 30 mismatch samples at every corner (design review DR12) | at most 0.5 | 0.1 | mV | tt sample 1 | 0.1 | 0.1 | met on the schematic |
@@ -66,13 +67,24 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| trip_vcm_mv | -0.00976565; -3.13476 .. 4.01367 over 30 samples | -0.00976565; -2.95898 .. 3.85742 over 30 samples | -0.0292969; -3.4082 .. 4.26758 over 30 samples |
-| trip_vcm05_mv | -0.0175806; -3.14257 .. 4.00586 over 30 samples | -0.00195543; -2.98241 .. 3.84961 over 30 samples | -0.021486; -3.40039 .. 4.25977 over 30 samples |
-| trip_shift_mv | -0.00781495; -0.02343 .. 0.02344 over 30 samples | 0.00781022; -0.023436 .. 0.02344 over 30 samples | 0.0078109; -0.02344 .. 0.02344 over 30 samples |
+| trip_vcm_mv | -0.0115787; -3.13593 .. 4.01417 over 30 samples | -0.00499988; -2.95871 .. 3.85129 over 30 samples | -0.0256956; -3.40008 .. 4.27214 over 30 samples |
+| trip_vcm05_mv | -0.0115597; -3.14771 .. 4.0097 over 30 samples | -0.00501967; -2.97449 .. 3.85135 over 30 samples | -0.0255541; -3.40675 .. 4.26246 over 30 samples |
+| trip_shift_mv | 1.89084e-05; -0.014076 .. 0.0169598 over 30 samples | -1.97856e-05; -0.0166036 .. 0.0189978 over 30 samples | 0.000141532; -0.0160531 .. 0.0258803 over 30 samples |
 | resolution_mv | 0.1; 0.1 .. 0.1 over 30 samples | 0.1; 0.1 .. 0.1 over 30 samples | 0.1; 0.1 .. 0.1 over 30 samples |
 | comp_hold | 1; 1 .. 1 over 30 samples | 1; 1 .. 1 over 30 samples | 1; 1 .. 1 over 30 samples |
-| t_decide_ns | 6.59385; 6.48933 .. 6.67735 over 30 samples | 9.28667; 9.22044 .. 9.41476 over 30 samples | 4.90552; 4.81967 .. 4.98541 over 30 samples |
-| i_cmp_ua | 10.0004; 9.90036 .. 10.1246 over 30 samples | 9.97654; 9.87282 .. 10.1052 over 30 samples | 10.0303; 9.93667 .. 10.1458 over 30 samples |
+| t_decide_ns | 6.59402; 6.48961 .. 6.67724 over 30 samples | 9.28673; 9.22118 .. 9.41529 over 30 samples | 4.90439; 4.8194 .. 4.98548 over 30 samples |
+| i_cmp_ua | 10.0173; 9.91727 .. 10.1416 over 30 samples | 9.99094; 9.88719 .. 10.1196 over 30 samples | 10.0499; 9.95618 .. 10.1654 over 30 samples |
+
+### controller
+
+| figure | tt |
+|---|---|
+| searches | 371 |
+| neighbour_codes | 5 |
+| checks | 8840 |
+| failures | 0 |
+| unknown_outputs_unreset | 14 |
+| unknown_outputs | 0 |
 
 ### floor
 
@@ -80,11 +92,21 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 |---|---|---|---|
 | floor_dev_pct | -0.50663 | -0.01511 | -0.0259 |
 
+### flow
+
+| figure | tt |
+|---|---|
+| route_violations | 0 |
+| setup_slack_slow_ns | 38.8083 |
+| hold_slack_slow_ns | 0.478 |
+| setup_slack_fast_ns | 39.4451 |
+| hold_slack_fast_ns | 0.2004 |
+
 ### idd
 
 | figure | tt |
 |---|---|
-| idd_ua | 121.144 |
+| idd_ua | 121.14 |
 | iddl_ua | 0.000395461 |
 
 ### ladder
@@ -155,6 +177,49 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | pm_int_deg | 92.07 | 92.39 | 91.47 | 91.48 | 91.45 |
 | pm_diff_deg | 74.08 | 75.49 | 72.43 | 72.43 | 72.44 |
 
+### model
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gain_err_pct | 0.00130967 | 0.00045417 | 0.00662384 |
+| gain_err_signed_pct | 0.00130967 | -0.00045417 | 0.00662384 |
+| mc_gain_dev_pct | 0.484683 | 0.0917484 | 0.50398 |
+| drift_pct | 0.785033 | 0.795399 | 0.773152 |
+| code | 30 | 19 | 44 |
+| transistor_gain_mohm | 2.39171 | 2.39016 | 2.41264 |
+| model_gain_mohm | 2.39174 | 2.39015 | 2.4128 |
+| model_trimmed_gain_mohm | 2.39174 | 2.40035 | 2.39429 |
+| model_trip_mv | -0.195312 | -0.195312 | -0.195312 |
+| mc_draws | 200 | 200 | 200 |
+| mc_gain_min_mohm | 2.38995 | 2.39841 | 2.39248 |
+| mc_gain_max_mohm | 2.41163 | 2.4022 | 2.4121 |
+| mc_gain_sigma_pct | 0.284559 | 0.0326124 | 0.143214 |
+| mc_code_min | 30 | 19 | 44 |
+| mc_code_max | 31 | 19 | 45 |
+| drift_cold_pct | -0.417815 | -0.425179 | -0.410009 |
+| drift_hot_pct | 0.785001 | 0.795377 | 0.773126 |
+| r_fixed_kohm | 904.101 | 994.902 | 813.981 |
+| r_unit_ohm | 9493.49 | 10419.4 | 8556.94 |
+| r_half_ohm | 4725.04 | 5178.36 | 4261.54 |
+| c_ratio | 2.00375 | 2.00355 | 2.00401 |
+| out_offset_reset_uv | -205.452 | -202.569 | -209.24 |
+| reading_offset_pa | -0.0150153 | -0.0156065 | 0.0455437 |
+| cmp_offset_mv | 1.57799e-05 | 2.8713e-06 | 2.57809e-05 |
+| i_floor_na | 283.17 | 311.137 | 255.162 |
+| cmp_noise_uv | 211.146 | 192.362 | 235.375 |
+| noise_int_uv | 1120.87 | 1016.16 | 1253.41 |
+| noise_reset_uv | 412.379 | 392.282 | 437.945 |
+| reading_noise_na | 0.493457 | 0.409284 | 0.609053 |
+| in_rms_pa | 8.58438 | 8.68362 | 8.57423 |
+| sigma_unit_pct | 0.256918 | 0.258379 | 0.25597 |
+| sigma_r_fixed_pct | 0.0308715 | 0.030888 | 0.0308422 |
+| sigma_c_ratio_pct | 0.0208973 | 0.0208747 | 0.0209191 |
+| sigma_out_offset_uv | 467.723 | 466.78 | 469.105 |
+| sigma_cmp_offset_mv | 1.36358 | 1.36531 | 1.3619 |
+| mismatch_shift_r_fixed_pct | 0.112672 | 0.112619 | 0.112711 |
+| mismatch_shift_c_ratio_pct | -0.00159836 | -0.0016732 | -0.00150094 |
+| cpu_s | 61.9483 | 69.4388 | 84.0572 |
+
 ### noise
 
 | figure | tt | slow | fast |
@@ -195,6 +260,14 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | in_exc_1u_mv | 309.511 | 292.332 | 327.121 |
 | next_err_pct | -3.58173e-06 | 8.06813e-06 | -3.6231e-06 |
 
+### psrr
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| psr_1k_pa_per_mv | 0.640736 | 0.671699 | 0.629229 |
+| psr_10k_pa_per_mv | 6.4147 | 6.72746 | 6.29461 |
+| psr_100k_pa_per_mv | 70.4289 | 75.92 | 66.9847 |
+
 ### sample_kick
 
 | figure | tt | slow | fast |
@@ -209,7 +282,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 |---|---|---|---|
 | comp_powerup_v | 9.8776e-08 | 2.42563e-08 | 5.25516e-07 |
 | comp_defined | 1 | 1 | 1 |
-| t_start_us | 7.402 | 7.968 | 6.949 |
+| t_start_us | 7.402 | 7.968 | 6.948 |
 | ib_min_ua | 1.858 | 1.5058 | 2.3831 |
 | ib_max_ua | 1.8709 | 1.5164 | 2.3996 |
 | t_restart_us | 0.219 | 0.229 | 0.201 |
@@ -228,13 +301,17 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | code | 44 | 19 | 19 | 19 | 30 |
 | trip_mv | -0.195 | -0.195 | -0.195 | -0.195 | -0.195 |
 | decisions | 15 | 15 | 15 | 15 | 15 |
-| reading_10p_uv | 17.648 | 31.656 | 31.195 | 32.19 | 28.705 |
-| gain_10p_mohm | 1.76481 | 3.1656 | 3.11945 | 3.21898 | 2.87048 |
-| err_10p_pct | -26.466 | 31.9 | 29.977 | 34.124 | 19.603 |
+| reading_0p_uv | -6.294 | 7.634 | 7.193 | 8.197 | 4.786 |
+| reading_10p_uv | 17.649 | 31.636 | 31.184 | 32.194 | 28.705 |
+| gain_10p_mohm | 1.76494 | 3.16359 | 3.11843 | 3.21936 | 2.87046 |
+| err_10p_pct | -26.461 | 31.816 | 29.934 | 34.14 | 19.603 |
+| reading_1000p_uv | 2387.95 | 2407.98 | 2407.57 | 2408.57 | 2396.57 |
+| gain_1000p_mohm | 2.38795 | 2.40798 | 2.40757 | 2.40857 | 2.39657 |
+| err_1000p_pct | -0.502 | 0.332 | 0.315 | 0.357 | -0.143 |
 | reading_100000p_uv | 239410 | 240034 | 240034 | 240036 | 239171 |
 | gain_100000p_mohm | 2.3941 | 2.40034 | 2.40034 | 2.40036 | 2.39171 |
 | err_100000p_pct | -0.246 | 0.014 | 0.014 | 0.015 | -0.346 |
-| reading_200000p_uv | 478710 | 480018 | 480012 | 480025 | 478276 |
+| reading_200000p_uv | 478710 | 480018 | 480012 | 480024 | 478276 |
 | gain_200000p_mohm | 2.39355 | 2.40009 | 2.40006 | 2.40012 | 2.39138 |
 | err_200000p_pct | -0.269 | 0.004 | 0.003 | 0.005 | -0.359 |
 
@@ -249,12 +326,26 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | code | 30 |
 | trip_mv | -0.195 |
 | decisions | 15 |
+| reading_0p_uv | 4.786 |
 | reading_10p_uv | 28.705 |
-| gain_10p_mohm | 2.87048 |
+| gain_10p_mohm | 2.87046 |
 | err_10p_pct | 19.603 |
+| reading_1000p_uv | 2396.57 |
+| gain_1000p_mohm | 2.39657 |
+| err_1000p_pct | -0.143 |
 | reading_100000p_uv | 239171 |
 | gain_100000p_mohm | 2.39171 |
 | err_100000p_pct | -0.346 |
 | reading_200000p_uv | 478276 |
 | gain_200000p_mohm | 2.39138 |
 | err_200000p_pct | -0.359 |
+
+### trim_onchip
+
+| figure | tt |
+|---|---|
+| gain_mohm | 2.39171 |
+| code | 30 |
+| trip_mv | -0.195 |
+| done | 1 |
+| decisions | 15 |
