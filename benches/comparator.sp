@@ -35,8 +35,12 @@ XCN comp_load comp 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p p
 XCP comp_load comp vddl vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p
 + pd=2.92u ps=2.92u
 CCL comp 0 17f
-* second-order gear and trtol = 1 carry the solver through STROBE's edges, where two of 30
-* mismatch samples stopped with "timestep too small" under the default settings (numerical)
+* ICLR: a bench element, not in the IP. Off in the trip search; in the resolution run it
+* pulls Q1 low through the operating point and the first 0.1 us, clearing COMP to 0
+ICLR x1.q1 0 PWL(0 0 1 0)
+* second-order gear and a tight truncation bound carry the solver through STROBE's edges,
+* where two of 30 mismatch samples stopped with "timestep too small" under the default
+* settings (numerical); trtol is set for each run below
 .option method=gear reltol=1e-4 noinit maxord=2 trtol=1
 * starting guesses for each operating point at each corner (generated; benches/nodesets.py):
 * the direct solve converges on them, where from zero it fails over to gmin stepping
@@ -85,6 +89,10 @@ set gp = "$curplot"
 let tg = 52n + 20p * vector(1501)
 setscale tg
 setplot const
+* trtol = 3 in the short decision runs: 21 % fewer iterations, trips within 8 uV of
+* trtol = 1's; their 20 ns maximum step lets the step fall 25 times lower than the
+* resolution run's 0.5 us before ngspice stops
+option trtol=3
 let wb = 10e-6
 let nmax = 24
 let pv = 0 * vector(nmax)
@@ -220,14 +228,13 @@ foreach vn 1.65 2.15
 end
 setplot const
 destroy $gp
-* ---- one run of alternating overdrives about the trip at 1.65 V: a clearing level of
-* -10 mV (the operating point may leave the SR latch either way), then +od and -od for each
-* od below. Each level settles for as many of the preamp's time constants (5.5 us, the
+* ---- one run of alternating overdrives about the trip at 1.65 V: the operating point at
+* -10 mV with ICLR clearing the SR latch (it may come up either way), then +od and -od for
+* each od below. Each level settles for as many of the preamp's time constants (5.5 us, the
 * slow corner's 29 kHz pole) as bring the step from the last level within 2 % of the new
 * overdrive; its strobe follows, COMP is read 0.9 us into it (before its fall), 1.5 us into
 * it (after its fall) and 0.1 us before the next strobe, and the level changes 2 us after
-* STROBE's rise. The clearing strobe comes 1 us after the start: the operating point has
-* settled the preamp at -10 mV.
+* STROBE's rise. The first level change comes 0.5 us after the start, once ICLR is off.
 alter vinn dc = 1.65
 compose ods values 10e-3 1e-3 0.5e-3 0.1e-3
 let nod = length(ods)
@@ -235,7 +242,8 @@ let nlev = 2 * nod + 1
 let lev = 0 * vector(nlev)
 let ts = 0 * vector(nlev)
 let lev[0] = -10e-3
-let ts[0] = 1u
+* the clearing level's strobe time, were there one: its timing sets the first level change
+let ts[0] = -1.5u
 let k = 1
 while k < nlev
   let m = k - 1
@@ -249,11 +257,7 @@ while k < nlev
 end
 let lprev = trips[0] + lev[0]
 set pw = ( 0 $&lprev )
-let s0 = ts[0]
-let s1 = s0 + 10n
-let s2 = s0 + 0.99u
-let s3 = s0 + 1u
-set sw = ( 0 0 $&s0 0 $&s1 $vddl_level $&s2 $vddl_level $&s3 0 )
+set sw = ( 0 0 )
 let k = 1
 while k < nlev
   let t0 = ts[k - 1] + 2u
@@ -270,20 +274,23 @@ while k < nlev
 end
 alter @vinp[pwl] = [ $pw ]
 alter @vst[pwl] = [ $sw ]
+alter @iclr[pwl] = [ 0 1m 0.1u 1m 0.2u 0 ]
 let half = 0.5 * vl
 let hi90 = 0.9 * vl
 let lo10 = 0.1 * vl
 * the run ends 0.95 us into the last strobe, once its decision is read
 let tstop = ts[nlev - 1] + 0.95u
 save v(comp) v(st) i(vdd)
+* trtol = 1 here: 3 stopped 2 of 30 fast samples, 2 stopped 7, at rises and falls
+option trtol=1
 * steps up to 0.5 us between strobes (2 us stopped at fast)
 tran 0.1u $&tstop 0 0.5u
-* decision time: the +10 mV strobe (the second) raises COMP, the -10 mV one (the third)
+* decision time: the +10 mV strobe (the first) raises COMP, the -10 mV one (the second)
 * lowers it
 let td_up = ts[1] - 1u
 let td_dn = ts[2] - 1u
-meas tran t_up trig v(st) val=$&half rise=2 targ v(comp) val=$&hi90 rise=1 td=$&td_up
-meas tran t_dn trig v(st) val=$&half rise=3 targ v(comp) val=$&lo10 fall=1 td=$&td_dn
+meas tran t_up trig v(st) val=$&half rise=1 targ v(comp) val=$&hi90 rise=1 td=$&td_up
+meas tran t_dn trig v(st) val=$&half rise=2 targ v(comp) val=$&lo10 fall=1 td=$&td_dn
 let t_decide_ns = t_up * 1e9
 if t_dn > t_up
   let t_decide_ns = t_dn * 1e9
@@ -297,8 +304,9 @@ set tp = "$curplot"
 * COMP at the three reads of each strobe
 setplot new
 set rp = "$curplot"
-let tread = 0 * vector(3 * nlev)
-let k = 0
+* the clearing level has no strobe: three reads before the first level change, unused
+let tread = 0.1u * vector(3 * nlev) + 0.1u
+let k = 1
 while k < nlev
   let tread[3 * k] = ts[k] + 0.9u
   let tread[3 * k + 1] = ts[k] + 1.5u
@@ -314,7 +322,7 @@ let tread[3 * nlev - 1] = tstop - 10n
 setscale tread
 let cread = interpolate({$tp}.comp_w)
 setplot const
-* decision at each strobe after the clearing one, and its hold
+* decision at each strobe, and its hold
 let right = 0 * vector(nlev)
 let held = 0 * vector(nlev)
 let k = 1

@@ -115,6 +115,7 @@ signoff/alcitrim.toml run with `signoff sim signoff/alcitrim.toml BENCH --corner
 |---|---|---|
 | the comparator bench took 48 CPU-minutes of CI's 180 (93 runs: nominal and 30 samples at each corner) | STROBE's edges: about 1,000 Newton iterations a rise and 900 a fall under trtol = 1, across 18 bisection runs and 11 strobes a sample; the 38 us settling windows were only 16 % of the overdrive run | each trip search starts at the preamplifier's balance point from two operating points, is steered by the latch's X - Y in the two runs before, and ends at a bracket of at most 10 uV; the second common mode starts from the first trip shifted by the balance and scaled by the gain ratio; 9 strobes in the resolution run (0.25 mV dropped: the 0.5 mV verdict cannot change), settling windows sized to each step, no last fall. 30 fast samples: 530 s against 940 s (0.56) on one machine (`signoff sim ... comparator --corner fast --samples 30`, old and new decks, 2026-12-20); trips within 14.3 uV (VCM) and 10.4 uV (VCM + 0.5 V) of the old deck's, whose steps were 19.5 and 15.6 uV; trip shift -0.016..0.026 mV against -0.023..0.023; resolution 0.1 mV and hold 1 in every sample; decision time within 0.002 ns. About 27 CPU-minutes in CI by that ratio: the 20 CPU-minute target is not met |
 | looser numerics for the comparator's edges stopped runs | chgtol 3e-13 stopped 7 of 93 runs, chgtol 3e-13 with rshunt 1e12 6 of 58, chgtol 1e-13 4 of 66, trtol 7 some fast samples, all with "timestep too small", mostly at node ibn; Sparse and a 1 GOhm shunt at ibn only moved the failures | kept trtol = 1 and the default chgtol; a deck cannot run itself again |
+| the comparator bench still took 24.2 CPU-minutes in CI after the cut above | the resolution run's 17 STROBE edges are two thirds of it, and its clearing strobe added two more; each edge costs about 270 time points on a rise and 210 on a fall, a quarter of them rejected | the clearing strobe replaced by a bench current source that pulls the SR latch's Q1 low through the operating point and the first 0.1 us (not in the IP); trtol set for each run in the control section: 3 in the 0.15 us trip runs (21 % fewer iterations on fast sample 7; no stop in the 93 runs of all three corners, trips within 8 uV of trtol = 1's), 1 in the resolution run, where trtol 3 stopped 2 of 30 fast samples and trtol 2 stopped 7 ("timestep too small" at ibn and xld.x). 455.6 s against 504.5 s (0.90) for `signoff sim signoff/alcitrim.toml comparator --corner fast --samples 30 -j 3` (2026-12-20); about 22 CPU-minutes in CI by that ratio, so the 20 CPU-minute target is still not met. Left untried: fewer strobes (they would change the figures), and a looser bound between edges by ngspice's stop and resume |
 | the preamplifier's balance point is not the trip | the latch's own offset, 0.05 to 2.7 mV referred to the input (30 fast samples, preamplifier gain about 12) | the search is steered by X - Y at the latest time where both runs lie within 0.5 V |
 | the trip at VCM + 0.5 V, predicted from the balance shift alone, was 22 uV off (fast sample 26) | the preamplifier's gain changes with the common mode | the shift scaled by the gain ratio: two runs served in 85 of 93 |
 | idd came from an operating point found from the starting guesses (design review DR31) | the deck started from the harness's operating point | the supplies ramp from zero with uic: 121.14 uA with and without benches/nodesets*.spice in the deck (equal to six digits, `signoff sim signoff/alcitrim.toml idd --corner tt` on a copy without the include, 2026-12-20), against 121.144 uA from the guesses before; a third frame read 121.141 uA |
