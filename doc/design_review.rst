@@ -242,8 +242,8 @@ them.
    * - DR33
      - the release did not fit CI's CPU time
      - high
-     - comparator bench cut from 48 to 24 CPU-minutes with its rows, samples and corners (its
+     - comparator bench cut from 48 to 23 CPU-minutes with its rows, samples and corners (its
        budget of 20 is not reached); a CPU budget for each new bench
-     - CI's CPU time (158 CPU-minutes in the release run) and each bench's share in
+     - CI's CPU time (158 and 165 CPU-minutes in the two release runs) and each bench's share in
        doc/design-failures.md; the comparator's figures against the last run's, recorded
        there

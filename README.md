@@ -32,7 +32,7 @@ it through the pins. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-From `bash .ci/run` on a clean clone of d298bd0 on 2026-12-20, 20:38 to 21:13 UTC, with CI=true
+From `bash .ci/run` on a clean clone of c377941 on 2026-12-20, 21:37 to 22:15 UTC, with CI=true
 and an empty HOME (it runs `make test`: pytest, `make layout`, then `signoff run --release` on
 signoff/diff_core.toml and signoff/alcitrim.toml, each ending in SIGNOFF PASS), at the three
 corners of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, R and C wcs) and fast
@@ -81,11 +81,11 @@ electrode draws from the integrator's input offset (design review DR23).
 
 Own rows (not locked) are met in the same run; doc/results.md lists them. Among them: the trim
 with decision noise (2.3917 MOhm at tt) and at VCM 1.60 and 1.70 V (2.4003 and 2.4004 MOhm at
-slow); the comparator's offset (-3.4..4.3 mV) and trip shift (within 0.026 mV) over 30
+slow); the comparator's offset (-3.4..4.3 mV) and trip shift (within 0.019 mV) over 30
 mismatch samples at every corner; the ladder's steps within 0.03 % of each corner's mean step;
 supply rejection of 6.3 to 6.7 pA per mV of VDD ripple at 10 kHz.
 
-Not met: the comparator bench, cut from 48 to 24 CPU-minutes in this run, misses the
+Not met: the comparator bench, cut from 48 to 23 CPU-minutes in this run, misses the
 project's own CPU budget of 20 (doc/design-failures.md). Nothing of the specification is
 pending (signoff/pending).
 
@@ -96,10 +96,10 @@ pending (signoff/pending).
     make demo      # the production trim at tt on the transistor channel, then readings
     make test      # pytest, the layout, then signoff --release on every configuration
 
-`make demo` from a clean clone (2026-12-20, 21:15 UTC, 8 cores shared with other runs) built the
-layout and its extraction, then ran the trim at tt in 5.4 minutes wall (5.4 CPU-minutes),
-printing a line a frame, and ended with this table (the reading is OUT's step over
-2.4 MOhm; the last column is the error less the zero-input reading):
+`make demo` from a clean clone of d298bd0 (2026-12-20, 21:15 UTC, 8 cores shared with other
+runs) built the layout and its extraction, then ran the trim at tt in 5.4 minutes wall
+(5.4 CPU-minutes), printing a line a frame, and ended with this table (the reading is OUT's
+step over 2.4 MOhm; the last column is the error less the zero-input reading):
 
 ```
 trimmed code 30, comparator trip -0.195 mV from VCM, gain at 100 nA 2.3917 MOhm (-0.35 %)
@@ -115,7 +115,7 @@ offset (zero input) +1.994 pA; each reading is OUT's step over 2.4 MOhm
 
 It stops with a message and a non-zero exit when the extraction is missing, a simulation
 fails or the run prints no trip, decision or code. `make test`, the command that CI runs,
-took 34.7 minutes wall and 158 CPU-minutes on 8 cores in the run above; on 2 cores the same
+took 38.2 minutes wall and 165 CPU-minutes on 8 cores in the run above; on 2 cores the same
 CPU time would take about 80 minutes (an estimate, not run).
 
 Outside CI, because they take too long, with their results recorded in doc/, misses too:

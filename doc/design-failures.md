@@ -134,7 +134,15 @@ planted bias fault 18.6, loop 7.3, overrange 6.9, trim_onchip 6.9, linearity 5.9
 planted C1 fault 2.1, sample_kick 2.1, noise 1.5, floor 1.1, idd 0.8, psrr 0.1, controller
 and the planted controller fault under 0.1 each; the rest (pytest, layout, LVS, DRC) about 5.
 
+The clean-clone CI of 2026-12-20 21:37 UTC (on c377941, after the comparator's second cut, the
+same way) was green in 38.2 min wall and 165.1 CPU-minutes (user 163:15, sys 1:52): offset
+33.2, bias fault 23.1, comparator 22.9, trim 21.7, loop 7.4, linearity 7.1, overrange 7.1,
+trim_onchip 6.7, trim_noise 5.1, ladder 4.2, strobe_kick 3.6, C1 fault 3.1, startup 3.0, model
+2.5 (three corners), sample_kick 2.5, flow 2.3, the rest under 1.3 each. The same benches
+took up to 24 % longer than in the run before (the bias fault 23.1 against 18.6), so the
+machine's speed moved between the two runs.
+
 | what failed | cause | fix |
 |---|---|---|
-| the comparator bench took 24.2 CPU-minutes in that run, over its budget of 20 | its STROBE edges (above) | not met; the attempts are recorded above |
+| the comparator bench took 24.2 CPU-minutes in the first run and 22.9 in the second, over its budget of 20 | its STROBE edges (above) | not met; the attempts are recorded above |
 | the planted bias fault took 18.6 CPU-minutes: the startup bench at each corner took about 6 minutes with the kick removed, against about 1 minute on the sound circuit | not looked into further: with the kick removed the bias stays in its zero-current state after the clamp, and the run is slow there | none yet: the fault must run its row at every corner, and the sound design is not changed for it |

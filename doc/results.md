@@ -43,7 +43,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | differentiator phase margin with VCM at 1.60 and 1.70 V (design review DR15) | at least 50 | 72.43 | deg | fast vcm=1.6 | 72.43 | 72.44 | met on the schematic |
 | V(IN) - VCM in the integrate phase at zero input, 3 sigma of 30 mismatch samples: across a 1 GOhm electrode leakage path 5 mV draws 5 pA, a quarter of the offset row (design review DR23) | at least -5000, at most 5000 | 1525.6 | uV | fast, 3sigma of 30 samples | -1420.1 | 1525.6 | met on the schematic |
 | the trim ladder's share of the input-referred noise over the 4kTR of the R that the gain implies; on the extracted core its devices are found by model and nets (design review DR29) | at least 0.8, at most 1.2 | 1.0006 | ratio | fast | 0.9999 | 1.0006 | met on the schematic |
-| comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V (design review DR3) | at least -0.3, at most 0.3 | 0.00014153 | mV | fast | -1.9786e-05 | 0.00014153 | met on the schematic |
+| comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V (design review DR3) | at least -0.3, at most 0.3 | 0.00013932 | mV | fast | -1.9786e-05 | 0.00013932 | met on the schematic |
 | smallest overdrive decided correctly, against the trip search's 0.5 mV (design review DR3) | at most 0.5 | 0.1 | mV | tt | 0.1 | 0.1 | met on the schematic |
 | STROBE's rise to COMP settled at 10 mV overdrive (architecture, section 4: within 0.5 us) | at most 500 | 9.2867 | ns | slow | 4.9044 | 9.2867 | met on the schematic |
 | OUT within 0.1 mV of its level 35 us after the reset edge at 250 nA (design review DR10) | at most 100 | 0.24254 | uV | tt | 0.033392 | 0.24254 | met on the schematic |
@@ -51,8 +51,8 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | the reading with STROBE running as in trim against the reading without it (design review DR1) | at most 5 | 0.019825 | uV | fast | 0.00086087 | 0.019825 | met on the schematic |
 | the bias leaves its zero-current state: every output back within 5 % of its running value 20 us after a clamp of the core's gate line to VSS is released (architecture, section 4: no zero-current state) | at most 20 | 0.229 | us | slow | 0.201 | 0.229 | met on the schematic |
 | a 1 mV VDD ripple at 10 kHz, referred to input current, at most the noise row's 25 pA (datasheet, supply rejection) | at most 25 | 6.7275 | pA/mV | slow | 6.2946 | 6.7275 | met on the schematic |
-| comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V in every one of 30 mismatch samples at every corner (design review DR3) | at least -0.3, at most 0.3 | 0.02588 | mV | fast sample 14 | -0.016604 | 0.02588 | met on the schematic |
-| comparator offset at VCM at most 15 mV in every one of 30 mismatch samples at every corner (architecture, section 4) | at least -15, at most 15 | 4.2721 | mV | fast sample 19 | -3.4001 | 4.2721 | met on the schematic |
+| comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V in every one of 30 mismatch samples at every corner (design review DR3) | at least -0.3, at most 0.3 | 0.01899 | mV | slow sample 8 | -0.017304 | 0.01899 | met on the schematic |
+| comparator offset at VCM at most 15 mV in every one of 30 mismatch samples at every corner (architecture, section 4) | at least -15, at most 15 | 4.2699 | mV | fast sample 19 | -3.3971 | 4.2699 | met on the schematic |
 | COMP keeps each decision at 10, 1 and 0.5 mV of overdrive at its logic level through STROBE's fall and until the next strobe (design review DR12) | at least 1 | 1 | 0/1 | tt | 1 | 1 | met on the schematic |
 | COMP holds its decisions in every one of 30 mismatch samples at every corner (design review DR12) | at least 1 | 1 | 0/1 | tt sample 1 | 1 | 1 | met on the schematic |
 | smallest overdrive decided right in one run of alternating overdrives, in every one of 30 mismatch samples at every corner (design review DR12) | at most 0.5 | 0.1 | mV | tt sample 1 | 0.1 | 0.1 | met on the schematic |
@@ -67,13 +67,13 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| trip_vcm_mv | -0.0115787; -3.13593 .. 4.01417 over 30 samples | -0.00499988; -2.95871 .. 3.85129 over 30 samples | -0.0256956; -3.40008 .. 4.27214 over 30 samples |
-| trip_vcm05_mv | -0.0115597; -3.14771 .. 4.0097 over 30 samples | -0.00501967; -2.97449 .. 3.85135 over 30 samples | -0.0255541; -3.40675 .. 4.26246 over 30 samples |
-| trip_shift_mv | 1.89084e-05; -0.014076 .. 0.0169598 over 30 samples | -1.97856e-05; -0.0166036 .. 0.0189978 over 30 samples | 0.000141532; -0.0160531 .. 0.0258803 over 30 samples |
+| trip_vcm_mv | -0.0118255; -3.13536 .. 4.01153 over 30 samples | -0.00499988; -2.96043 .. 3.84888 over 30 samples | -0.0252945; -3.39709 .. 4.26992 over 30 samples |
+| trip_vcm05_mv | -0.0118062; -3.14714 .. 4.00707 over 30 samples | -0.00501967; -2.97622 .. 3.84892 over 30 samples | -0.0251551; -3.40378 .. 4.26025 over 30 samples |
+| trip_shift_mv | 1.93087e-05; -0.0173043 .. 0.0169592 over 30 samples | -1.97856e-05; -0.016604 .. 0.0189896 over 30 samples | 0.000139317; -0.0160323 .. 0.0158374 over 30 samples |
 | resolution_mv | 0.1; 0.1 .. 0.1 over 30 samples | 0.1; 0.1 .. 0.1 over 30 samples | 0.1; 0.1 .. 0.1 over 30 samples |
 | comp_hold | 1; 1 .. 1 over 30 samples | 1; 1 .. 1 over 30 samples | 1; 1 .. 1 over 30 samples |
-| t_decide_ns | 6.59402; 6.48961 .. 6.67724 over 30 samples | 9.28673; 9.22118 .. 9.41529 over 30 samples | 4.90439; 4.8194 .. 4.98548 over 30 samples |
-| i_cmp_ua | 10.0173; 9.91727 .. 10.1416 over 30 samples | 9.99094; 9.88719 .. 10.1196 over 30 samples | 10.0499; 9.95618 .. 10.1654 over 30 samples |
+| t_decide_ns | 6.59402; 6.48958 .. 6.67716 over 30 samples | 9.28673; 9.22304 .. 9.41346 over 30 samples | 4.90438; 4.82045 .. 4.98536 over 30 samples |
+| i_cmp_ua | 10.0125; 9.91245 .. 10.1368 over 30 samples | 9.98686; 9.88312 .. 10.1156 over 30 samples | 10.0446; 9.95099 .. 10.1602 over 30 samples |
 
 ### controller
 
@@ -218,7 +218,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | sigma_cmp_offset_mv | 1.36358 | 1.36531 | 1.3619 |
 | mismatch_shift_r_fixed_pct | 0.112672 | 0.112619 | 0.112711 |
 | mismatch_shift_c_ratio_pct | -0.00159836 | -0.0016732 | -0.00150094 |
-| cpu_s | 61.9483 | 69.4388 | 84.0572 |
+| cpu_s | 58.6319 | 57.6791 | 75.5512 |
 
 ### noise
 
