@@ -210,7 +210,8 @@ ladder's spread is pooled into one strip sigma. The model bench then runs the pr
 trim on the nominal model and on 200 draws with decision noise, reads each at 27, 0 and 70 C,
 and reads the transistors at 100 nA at the model's code. The kit's mismatch sections also
 move the ladder's mean by about +0.11 %, which the bench prints but the draws leave out, so
-the five transistor trim samples of doc/trim-mc.md sit about 0.08 % above the draws' mean.
+the five transistor trim samples of doc/trim-mc.md sit about 0.08 % above the draws' mean
+(model bench, `signoff sim signoff/alcitrim.toml model --corner tt`, 2026-12-20).
 
 ## The bench harness (benches/frame.spice, benches/frame_core.spice)
 
