@@ -31,7 +31,8 @@ class ModelTester(Tester):
         folder = workdir or self._tmp.name
         image = os.path.join(folder, "tester.vvp")
         sources = [os.path.join(ROOT, s) for s in SOURCES]
-        build = subprocess.run([IVERILOG, "-g2012", "-o", image, *sources],
+        build = subprocess.run([IVERILOG, "-g2012", "-I", os.path.join(ROOT, "model"), "-o",
+                                image, *sources],
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                check=False)
         if build.returncode != 0:

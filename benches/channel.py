@@ -25,6 +25,9 @@ OP_FAILED = "the operating point could not be simulated"
 # a comparator decision's transient (Channel.decide), and its retry
 DECISION_OPTIONS = ".option maxord=2 cshunt=1e-16"
 DECISION_RETRY_OPTIONS = ".option maxord=2 trtol=1"
+# with XSPICE devices in the deck ngspice lowers trtol to 1 unless xtrtol says otherwise: the
+# decision options' default bound there too
+XSPICE_DECISION_OPTIONS = DECISION_OPTIONS + " xtrtol=7"
 
 
 class ChannelError(RuntimeError):
@@ -133,20 +136,10 @@ class Channel:
         # STROBE's edge ('timestep too small'); should one still stop there, the decision
         # is run again with trtol = 1, the setting that carried every decision before, and
         # both logs are kept
-        try:
-            text = self.run(name, params, f"{isen_na!r}", control, extra=DECISION_OPTIONS)
-        except ChannelError as err:
-            if "timestep too small" not in str(err).lower():
-                raise
-            text = self.run(name + "_trtol1", params, f"{isen_na!r}", control,
-                            extra=DECISION_RETRY_OPTIONS)
-        value = tagged(text, "decision_comp", name)
-        if value > 0.9 * vddl:
-            return 1
-        if value < 0.1 * vddl:
-            return 0
-        raise ChannelError(f"{name}: COMP at {value:.3f} V is no logic level "
-                           f"(VDDL {vddl} V): undecided")
+        text = with_decision_retry(
+            lambda stem, extra: self.run(stem, params, f"{isen_na!r}", control, extra=extra),
+            name)
+        return logic_level(tagged(text, "decision_comp", name), vddl, f"{name}: COMP")
 
     def decision_noise(self, vdd: float, vddl: float) -> Tuple[float, float, float]:
         """Noise of one comparator decision, referred to its input, in V rms (design review
@@ -218,6 +211,29 @@ def with_sparse_retry(run_once: Callable[[str, str], str], name: str, extra: str
         if OP_FAILED not in str(err).lower():
             raise
     return run_once(name + "_sparse", extra + "\n.option sparse")
+
+
+def with_decision_retry(run: Callable[[str, str], str], name: str,
+                        first: str = DECISION_OPTIONS) -> str:
+    """run(stem, extra) runs a deck with a comparator decision and returns its log: first with
+    FIRST, the decision options; where a STROBE edge stops the transient ('timestep too
+    small'), once more as NAME_trtol1 with trtol = 1. Both logs are kept; a second stop
+    fails."""
+    try:
+        return run(name, first)
+    except ChannelError as err:
+        if "timestep too small" not in str(err).lower():
+            raise
+    return run(name + "_trtol1", DECISION_RETRY_OPTIONS)
+
+
+def logic_level(value: float, vddl: float, what: str) -> int:
+    """A pin's voltage as a logic level: within 10 % of VDDL of either rail, else fails."""
+    if value > 0.9 * vddl:
+        return 1
+    if value < 0.1 * vddl:
+        return 0
+    raise ChannelError(f"{what} at {value:.3f} V is no logic level (VDDL {vddl} V): undecided")
 
 
 def decision_sigma(output_noise: float, gain: float) -> float:

@@ -1,6 +1,7 @@
 comparator bench: trip at two common modes, resolution and hold in one run, decision time
 * The comparator between its neighbours in the top cell; each trip is a bracket of at most
 * 10 uV whose ends COMP decided 0 and 1, each decision one short run from the operating point.
+* Run by benches/comparator_bench.py, which sets the truncation-error bounds below.
 .include cells/comparator.spice
 .include cells/level_up.spice
 .include cells/level_down.spice
@@ -38,16 +39,17 @@ CCL comp 0 17f
 * ICLR: a bench element, not in the IP. Off in the trip search; in the resolution run it
 * pulls Q1 low through the operating point and the first 0.1 us, clearing COMP to 0
 ICLR x1.q1 0 PWL(0 0 1 0)
-* second-order gear and a tight truncation bound carry the solver through STROBE's edges,
-* where two of 30 mismatch samples stopped with "timestep too small" under the default
-* settings (numerical); trtol is set for each run below
-.option method=gear reltol=1e-4 noinit maxord=2 trtol=1
+* second-order gear through STROBE's edges; trtol is set for each run below
+.option method=gear reltol=1e-4 noinit maxord=2
 * starting guesses for each operating point at each corner (generated; benches/nodesets.py):
 * the direct solve converges on them, where from zero it fails over to gmin stepping
 .include nodesets_comparator.spice
 .control
 set num_threads=1
 set polydegree = 1
+* set before this section by benches/comparator_bench.py: trip_trtol and res_trtol, the
+* truncation-error bounds of the trip runs and of the resolution run, and trip_mv, the trip
+* at VCM from an earlier run, when only the resolution run is run again
 * ---- VDDL and the preamplifier's balance (OP = OM) at INN = 1.65 and 2.15 V, from two
 * operating points each: the preamp is linear over +-1 mV
 let bal = 0 * vector(2)
@@ -74,160 +76,162 @@ foreach vn 1.65 2.15
   let j = j + 1
 end
 set vddl_level = "$&vl"
-* ---- trip search at each common mode: each decision one run from the operating point,
-* COMP read 0.1 us after STROBE's rise, before its fall, where the controller reads it. The
-* preamp's balance leaves out the latch's own offset (2.7 mV apart from the trip at the
-* input in one of 30 fast samples), so the next INP - INN comes from the runs' X - Y: early
-* in the regeneration it is linear in INP - INN, and the straight line through two runs'
-* X - Y at the latest time where both lie within 0.5 V crosses zero within a few uV of the
-* trip when both runs lie near it. The search ends when two decisions at most 10 uV apart
-* bracket the trip, which is then their middle. At 2.15 V it starts 5 uV below and above
-* the first trip moved as the preamp's balance and gain move.
-* X - Y on a grid from STROBE's rise + 2 ns to + 32 ns, 20 ps apart, one vector a run
-setplot new
-set gp = "$curplot"
-let tg = 52n + 20p * vector(1501)
-setscale tg
-setplot const
-* trtol = 3 in the short decision runs: 21 % fewer iterations, trips within 8 uV of
-* trtol = 1's; their 20 ns maximum step lets the step fall 25 times lower than the
-* resolution run's 0.5 us before ngspice stops
-option trtol=3
-let wb = 10e-6
-let nmax = 24
-let pv = 0 * vector(nmax)
-let pc = 0 * vector(nmax)
-let j = 0
-foreach vn 1.65 2.15
-  alter vinn dc = $vn
-  * the search range, +-20 mV
-  let lo = -0.02
-  let hi = 0.02
-  let n = 0
-  if j = 0
-    let p = bal[0]
-  else
-    let p = bal[1] + (trips[0] - bal[0]) * gain[0] / gain[1] - wb / 2
-  end
-  while hi - lo > 1.001 * wb and n < nmax
-    alter @vinp[pwl] = [ 0 $&p 1 $&p ]
-    save v(comp) v(x1.x) v(x1.y)
-    tran 1n 0.15u 0 20n
-    set tp = "$curplot"
-    let tr_end = time[length(time) - 1]
-    let tr_c = v(comp)[length(time) - 1]
-    let tr_d = v(x1.x) - v(x1.y)
-    if tr_end < 0.1499e-6
-      echo "error: transient stopped early at $&tr_end"
-    end
-    setplot $gp
-    set ns = "$&n"
-    let g$ns = interpolate({$tp}.tr_d)
-    setplot const
-    let pv[n] = p
-    let pc[n] = 0
-    let c_now = {$tp}.tr_c
-    if c_now > vl / 2
-      let pc[n] = 1
-      if p < hi
-        let hi = p
-      end
+if $?trip_mv
+  * the resolution run alone: the trip from the earlier run
+  let trips[0] = $trip_mv * 1e-3
+else
+  * ---- trip search at each common mode: each decision one run from the operating point,
+  * COMP read 0.1 us after STROBE's rise, before its fall, where the controller reads it. The
+  * preamp's balance leaves out the latch's own offset (2.7 mV apart from the trip at the
+  * input in one of 30 fast samples), so the next INP - INN comes from the runs' X - Y: early
+  * in the regeneration it is linear in INP - INN, and the straight line through two runs'
+  * X - Y at the latest time where both lie within 0.5 V crosses zero within a few uV of the
+  * trip when both runs lie near it. The search ends when two decisions at most 10 uV apart
+  * bracket the trip, which is then their middle. At 2.15 V it starts 5 uV below and above
+  * the first trip moved as the preamp's balance and gain move.
+  * X - Y on a grid from STROBE's rise + 2 ns to + 32 ns, 20 ps apart, one vector a run
+  setplot new
+  set gp = "$curplot"
+  let tg = 52n + 20p * vector(1501)
+  setscale tg
+  setplot const
+  option trtol=$trip_trtol
+  let wb = 10e-6
+  let nmax = 24
+  let pv = 0 * vector(nmax)
+  let pc = 0 * vector(nmax)
+  let j = 0
+  foreach vn 1.65 2.15
+    alter vinn dc = $vn
+    * the search range, +-20 mV
+    let lo = -0.02
+    let hi = 0.02
+    let n = 0
+    if j = 0
+      let p = bal[0]
     else
-      if p > lo
-        let lo = p
-      end
+      let p = bal[1] + (trips[0] - bal[0]) * gain[0] / gain[1] - wb / 2
     end
-    destroy $tp
-    let n = n + 1
-    * next INP - INN
-    if n = 1
-      * the first step: 1 mV towards the trip at 1.65 V, 10 uV across it at 2.15 V
-      let step = 1e-3
-      if j = 1
-        let step = wb
-      end
-      if pc[0] > 0.5
-        let p = p - step
-      else
-        let p = p + step
-      end
-    else
-      * the line through the last run and the earlier run nearest to it; from the tenth run
-      * on, the middle of the bracket
-      let ia = n - 1
-      let ib = n - 2
-      let m = 0
-      while m < n - 1
-        if abs(pv[m] - pv[ia]) < abs(pv[ib] - pv[ia])
-          let ib = m
-        end
-        let m = m + 1
+    while hi - lo > 1.001 * wb and n < nmax
+      alter @vinp[pwl] = [ 0 $&p 1 $&p ]
+      save v(comp) v(x1.x) v(x1.y)
+      tran 1n 0.15u 0 20n
+      set tp = "$curplot"
+      let tr_end = time[length(time) - 1]
+      let tr_c = v(comp)[length(time) - 1]
+      let tr_d = v(x1.x) - v(x1.y)
+      if tr_end < 0.1499e-6
+        echo "error: transient stopped early at $&tr_end"
       end
       setplot $gp
-      set sa = "$&ia"
-      set sb = "$&ib"
-      let g_a = g$sa
-      let g_b = g$sb
-      let lin = (abs(g_a) le 0.5) * (abs(g_b) le 0.5) * vector(length(tg))
-      let k_lin = vecmax(lin)
-      let d_a = g_a[k_lin]
-      let d_b = g_b[k_lin]
+      set ns = "$&n"
+      let g$ns = interpolate({$tp}.tr_d)
       setplot const
-      let d_a = {$gp}.d_a
-      let d_b = {$gp}.d_b
-      let est = (lo + hi) / 2
-      if abs(d_b - d_a) > 1e-6 and n < 10
-        let est = pv[ia] - d_a * (pv[ib] - pv[ia]) / (d_b - d_a)
-      end
-      * the next decision: 10 uV inside the end of the bracket nearer the estimate, when
-      * that lands 2 uV or more on the estimate's other side, and closes the bracket; else 5
-      * uV past the estimate, away from the nearer end, to make an end near the trip
-      let near_hi = est - (hi - wb)
-      let near_lo = lo + wb - est
-      if est <= lo
-        let p = lo + wb / 2
+      let pv[n] = p
+      let pc[n] = 0
+      let c_now = {$tp}.tr_c
+      if c_now > vl / 2
+        let pc[n] = 1
+        if p < hi
+          let hi = p
+        end
       else
-        if est >= hi
-          let p = hi - wb / 2
+        if p > lo
+          let lo = p
+        end
+      end
+      destroy $tp
+      let n = n + 1
+      * next INP - INN
+      if n = 1
+        * the first step: 1 mV towards the trip at 1.65 V, 10 uV across it at 2.15 V
+        let step = 1e-3
+        if j = 1
+          let step = wb
+        end
+        if pc[0] > 0.5
+          let p = p - step
         else
-          if near_hi >= wb / 5 and near_hi >= near_lo
-            let p = hi - wb
+          let p = p + step
+        end
+      else
+        * the line through the last run and the earlier run nearest to it; from the tenth run
+        * on, the middle of the bracket
+        let ia = n - 1
+        let ib = n - 2
+        let m = 0
+        while m < n - 1
+          if abs(pv[m] - pv[ia]) < abs(pv[ib] - pv[ia])
+            let ib = m
+          end
+          let m = m + 1
+        end
+        setplot $gp
+        set sa = "$&ia"
+        set sb = "$&ib"
+        let g_a = g$sa
+        let g_b = g$sb
+        let lin = (abs(g_a) le 0.5) * (abs(g_b) le 0.5) * vector(length(tg))
+        let k_lin = vecmax(lin)
+        let d_a = g_a[k_lin]
+        let d_b = g_b[k_lin]
+        setplot const
+        let d_a = {$gp}.d_a
+        let d_b = {$gp}.d_b
+        let est = (lo + hi) / 2
+        if abs(d_b - d_a) > 1e-6 and n < 10
+          let est = pv[ia] - d_a * (pv[ib] - pv[ia]) / (d_b - d_a)
+        end
+        * the next decision: 10 uV inside the end of the bracket nearer the estimate, when
+        * that lands 2 uV or more on the estimate's other side, and closes the bracket; else 5
+        * uV past the estimate, away from the nearer end, to make an end near the trip
+        let near_hi = est - (hi - wb)
+        let near_lo = lo + wb - est
+        if est <= lo
+          let p = lo + wb / 2
+        else
+          if est >= hi
+            let p = hi - wb / 2
           else
-            if near_lo >= wb / 5
-              let p = lo + wb
+            if near_hi >= wb / 5 and near_hi >= near_lo
+              let p = hi - wb
             else
-              if est - lo <= hi - est
-                let p = est + wb / 2
+              if near_lo >= wb / 5
+                let p = lo + wb
               else
-                let p = est - wb / 2
+                if est - lo <= hi - est
+                  let p = est + wb / 2
+                else
+                  let p = est - wb / 2
+                end
               end
             end
           end
         end
-      end
-      if p <= lo or p >= hi
-        let p = (lo + hi) / 2
+        if p <= lo or p >= hi
+          let p = (lo + hi) / 2
+        end
       end
     end
-  end
-  let trips[j] = (lo + hi) / 2
-  if hi - lo > 1.001 * wb
-    echo "error: trip search at INN = $vn V left a bracket of $&hi - $&lo"
-  else
-    if j = 0
-      let trip_vcm_mv = trips[0] * 1000
-      echo "trip_vcm_mv = $&trip_vcm_mv"
+    let trips[j] = (lo + hi) / 2
+    if hi - lo > 1.001 * wb
+      echo "error: trip search at INN = $vn V left a bracket of $&hi - $&lo"
     else
-      let trip_vcm05_mv = trips[1] * 1000
-      echo "trip_vcm05_mv = $&trip_vcm05_mv"
-      let trip_shift_mv = (trips[1] - trips[0]) * 1000
-      echo "trip_shift_mv = $&trip_shift_mv"
+      if j = 0
+        let trip_vcm_mv = trips[0] * 1000
+        echo "trip_vcm_mv = $&trip_vcm_mv"
+      else
+        let trip_vcm05_mv = trips[1] * 1000
+        echo "trip_vcm05_mv = $&trip_vcm05_mv"
+        let trip_shift_mv = (trips[1] - trips[0]) * 1000
+        echo "trip_shift_mv = $&trip_shift_mv"
+      end
     end
+    let j = j + 1
   end
-  let j = j + 1
+  setplot const
+  destroy $gp
 end
-setplot const
-destroy $gp
 * ---- one run of alternating overdrives about the trip at 1.65 V: the operating point at
 * -10 mV with ICLR clearing the SR latch (it may come up either way), then +od and -od for
 * each od below. Each level settles for as many of the preamp's time constants (5.5 us, the
@@ -235,8 +239,10 @@ destroy $gp
 * overdrive; its strobe follows, COMP is read 0.9 us into it (before its fall), 1.5 us into
 * it (after its fall) and 0.1 us before the next strobe, and the level changes 2 us after
 * STROBE's rise. The first level change comes 0.5 us after the start, once ICLR is off.
+* 10 mV gives the decision time, 0.5 mV is the resolution row's bound and 0.1 mV the
+* smallest step; 0.5 mV right after -10 mV recovers from 21 times its overdrive
 alter vinn dc = 1.65
-compose ods values 10e-3 1e-3 0.5e-3 0.1e-3
+compose ods values 10e-3 0.5e-3 0.1e-3
 let nod = length(ods)
 let nlev = 2 * nod + 1
 let lev = 0 * vector(nlev)
@@ -281,8 +287,7 @@ let lo10 = 0.1 * vl
 * the run ends 0.95 us into the last strobe, once its decision is read
 let tstop = ts[nlev - 1] + 0.95u
 save v(comp) v(st) i(vdd)
-* trtol = 1 here: 3 stopped 2 of 30 fast samples, 2 stopped 7, at rises and falls
-option trtol=1
+option trtol=$res_trtol
 * steps up to 0.5 us between strobes (2 us stopped at fast)
 tran 0.1u $&tstop 0 0.5u
 * decision time: the +10 mV strobe (the first) raises COMP, the -10 mV one (the second)
@@ -359,10 +364,10 @@ while j < nod
   end
   let j = j + 1
 end
-* hold over the six strobes of 10, 1 and 0.5 mV
+* hold over the four strobes of 10 and 0.5 mV
 let comp_hold = 1
 let k = 1
-while k < 7
+while k < 5
   if held[k] < 0.5
     let comp_hold = 0
   end

@@ -17,7 +17,8 @@ sclamp xdut.xbias.nb 0 clamp 0 clampsw
 set num_threads=1
 save @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]
 + @n.xdut.xbias.xmo3.nsg13_hv_nmos[ids] v(comp) v(vddl)
-tran 0.2u 200u uic
+* to 40 us after the release: twice the restart row's bound
+tran 0.2u 160u uic
 let ib_int = @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids]
 let ib_diff = @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]
 let ib_cmp = @n.xdut.xbias.xmo3.nsg13_hv_nmos[ids]
@@ -26,7 +27,7 @@ set wr_vecnames
 option numdgt=12
 wrdata startup.dat ib_int ib_diff ib_cmp
 meas tran comp_powerup_v find v(comp) at=100u
-meas tran comp_end find v(comp) at=200u
+meas tran comp_end find v(comp) at=160u
 let comp_defined = 0
 if abs(comp_powerup_v) < 0.1 * v(vddl)[length(time) - 1] and abs(comp_end) < 0.1 * v(vddl)[length(time) - 1]
   let comp_defined = 1

@@ -6,7 +6,7 @@ currents) in the run's folder and prints
                 (a dead bias must fail)
   ib_min_ua, ib_max_ua   the least and largest output at 100 us
   t_restart_us  from the clamp's release at 120 us until every output is back in that band
-                for good; 80 (the whole window) when any output ends outside it
+                for good by 160 us; 40 (the whole window) when any output ends outside it
 """
 
 from __future__ import annotations
@@ -19,7 +19,7 @@ from alcitrim import readout
 
 NOMINAL, SPREAD, BAND = 2e-6, 0.30, 0.05
 OUTPUTS = ("ib_int", "ib_diff", "ib_cmp")
-SETTLED, RELEASE, END = 100e-6, 120e-6, 200e-6
+SETTLED, RELEASE, END = 100e-6, 120e-6, 160e-6
 
 
 def settle_time(time: List[float], columns: Dict[str, List[float]], finals: Dict[str, float],

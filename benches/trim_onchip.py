@@ -10,8 +10,8 @@ from typing import Dict, List
 from alcitrim import trim
 from alcitrim.readout import ReadoutError
 
-from .channel import (DECISION_OPTIONS, DECISION_RETRY_OPTIONS, ROOT, Channel, ChannelError,
-                      run_deck, tagged, with_sparse_retry)
+from .channel import (ROOT, XSPICE_DECISION_OPTIONS, Channel, ChannelError, logic_level,
+                      run_deck, tagged, with_decision_retry, with_sparse_retry)
 
 PERIOD = 100e-6
 # START late in frame 0, after its STROBE fall; the 200 nA reference steps at that fall
@@ -86,15 +86,12 @@ class OnChip:
             *lines,
             *[f'echo "onchip_{n} $&{n}"' for n in names],
         ])
-        # the decisions' options, and trtol = 1 again should a STROBE edge stop the transient
-        # ('timestep too small'), as Channel.decide does; both logs are kept
-        try:
-            text = self.run("search", params, isen, control, extra=DECISION_OPTIONS)
-        except ChannelError as err:
-            if "timestep too small" not in str(err).lower():
-                raise
-            text = self.run("search_trtol1", params, isen, control,
-                            extra=DECISION_RETRY_OPTIONS)
+        # the decisions' options with their default truncation bound (ngspice would lower it
+        # to 1 for the bridges), and trtol = 1 again should a STROBE edge stop the transient,
+        # as in Channel.decide
+        text = with_decision_retry(
+            lambda stem, extra: self.run(stem, params, isen, control, extra=extra), "search",
+            first=XSPICE_DECISION_OPTIONS)
         level = {n: logic_level(tagged(text, f"onchip_{n}", "search"), self.vddl, n)
                  for n in names}
         result = {"done": level["donev"], "search_after": level["srchv"],
@@ -107,15 +104,6 @@ class OnChip:
             print(f"frame {frame}: on-chip search, code {ladder:2d}, SEARCH = "
                   f"{level[f'd{frame}srch']}, COMP = {level[f'd{frame}comp']}", file=sys.stderr)
         return result
-
-
-def logic_level(value: float, vddl: float, name: str) -> int:
-    """A pin's voltage as a logic level: within 10 % of VDDL of either rail, else fails."""
-    if value > 0.9 * vddl:
-        return 1
-    if value < 0.1 * vddl:
-        return 0
-    raise ChannelError(f"{name} at {value:.3f} V is no logic level (VDDL {vddl} V)")
 
 
 def main(argv: List[str]) -> int:

@@ -110,31 +110,21 @@ module alcitrim_model (
     comp <= #(t_decide_ns) decision;
   end
 
-  // parameter file: lines `name value`, `#` comments and blank lines skipped. The task is
-  // static because Icarus 13's $sscanf writes no string inside an automatic task.
+  `include "param_file.svh"
+
+  // the block parameters of one corner and temperature (model/blocks.py writes them)
   task load(input string path);
-    integer fd, count, line_number;
-    string  line, name, rest;
+    string  name;
     real    value;
-    fd = $fopen(path, "r");
-    if (fd == 0) $fatal(1, "alcitrim_model: cannot open %s", path);
-    line_number = 0;
-    while ($fgets(line, fd)) begin
-      line_number++;
-      name = "";
-      rest = "";
-      count = $sscanf(line, "%s %f %s", name, value, rest);
-      if (count <= 0 || name.len() == 0 || name[0] == "#") continue;
-      if (count != 2)
-        $fatal(1, "alcitrim_model: %s line %0d unparsable: %s", path, line_number, line);
-      if (name == "vcm") vcm = value;
+    logic   got;
+    integer k;
+    param_open(path);
+    param_next(got, name, value);
+    while (got) begin
+      k = param_index(name, "r_seg_ohm");
+      if (k >= 0) r_seg_ohm[k] = value;
+      else if (name == "vcm") vcm = value;
       else if (name == "r_fixed_ohm") r_fixed_ohm = value;
-      else if (name == "r_seg_ohm[0]") r_seg_ohm[0] = value;
-      else if (name == "r_seg_ohm[1]") r_seg_ohm[1] = value;
-      else if (name == "r_seg_ohm[2]") r_seg_ohm[2] = value;
-      else if (name == "r_seg_ohm[3]") r_seg_ohm[3] = value;
-      else if (name == "r_seg_ohm[4]") r_seg_ohm[4] = value;
-      else if (name == "r_seg_ohm[5]") r_seg_ohm[5] = value;
       else if (name == "r_half_ohm") r_half_ohm = value;
       else if (name == "c_ratio") c_ratio = value;
       else if (name == "cf_f") cf_f = value;
@@ -151,12 +141,11 @@ module alcitrim_model (
       else if (name == "seed") begin
         if (value != $rtoi(value))
           $fatal(1, "alcitrim_model: %s line %0d: seed %g is not an integer", path,
-                 line_number, value);
+                 param_line_number, value);
         seed = $rtoi(value);
-      end else
-        $fatal(1, "alcitrim_model: %s line %0d: unknown parameter %s", path, line_number, name);
+      end else param_unknown(name);
+      param_next(got, name, value);
     end
-    $fclose(fd);
   endtask
 
 endmodule

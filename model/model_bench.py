@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import math
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -13,6 +12,7 @@ from typing import Dict, List, Sequence, Tuple
 
 from alcitrim.readout import ReadoutError
 from benches.channel import ROOT, Channel, ChannelError, run_deck, tagged, with_sparse_retry
+from benches.figures import FigureError, parse_figures
 
 from . import blocks
 
@@ -32,7 +32,6 @@ TB_FIGURES = ["trim_failures", "nominal_code", "nominal_trip_mv", "nominal_gain_
               "read_gain_ohm", "drift_cold_pct", "drift_hot_pct", "mc_draws", "mc_gain_dev_pct",
               "mc_gain_min_ohm", "mc_gain_max_ohm", "mc_gain_mean_ohm", "mc_gain_sigma_ohm",
               "mc_code_min", "mc_code_max", "drift_pct"]
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
 
 class ModelError(RuntimeError):
@@ -48,21 +47,10 @@ def cpu_seconds() -> float:
 def figures(text: str, names: Sequence[str]) -> Dict[str, float]:
     """Every `name = number` line of TEXT; each of NAMES must be there, once, as a finite
     number."""
-    found: Dict[str, float] = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, raw = match.groups()
-        if name in found:
-            raise ModelError(f"{name} printed twice")
-        try:
-            value = float(raw)
-        except ValueError:
-            raise ModelError(f"{name} = {raw!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{name} = {raw}")
-        found[name] = value
+    try:
+        found = parse_figures(text)
+    except FigureError as err:
+        raise ModelError(str(err)) from None
     missing = [name for name in names if name not in found]
     if missing:
         raise ModelError(f"no {', '.join(missing)} in the model's output")

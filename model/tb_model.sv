@@ -27,35 +27,27 @@ module tb_model;
     unit_normal = $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
+  `include "param_file.svh"
+
   task load_spreads(input string path);
-    integer fd, count, line_number;
-    string  line, name, rest;
+    string  name;
     real    value;
-    fd = $fopen(path, "r");
-    if (fd == 0) $fatal(1, "tb_model: cannot open %s", path);
-    line_number = 0;
-    while ($fgets(line, fd)) begin
-      line_number++;
-      name = "";
-      rest = "";
-      count = $sscanf(line, "%s %f %s", name, value, rest);
-      if (count <= 0 || name.len() == 0 || name[0] == "#") continue;
-      if (count != 2) $fatal(1, "tb_model: %s line %0d unparsable: %s", path, line_number, line);
-      if (name == "sigma_r_fixed_rel") sigma_r_fixed_rel = value;
-      else if (name == "sigma_r_seg_rel[0]") sigma_r_seg_rel[0] = value;
-      else if (name == "sigma_r_seg_rel[1]") sigma_r_seg_rel[1] = value;
-      else if (name == "sigma_r_seg_rel[2]") sigma_r_seg_rel[2] = value;
-      else if (name == "sigma_r_seg_rel[3]") sigma_r_seg_rel[3] = value;
-      else if (name == "sigma_r_seg_rel[4]") sigma_r_seg_rel[4] = value;
-      else if (name == "sigma_r_seg_rel[5]") sigma_r_seg_rel[5] = value;
+    logic   got;
+    integer k;
+    param_open(path);
+    param_next(got, name, value);
+    while (got) begin
+      k = param_index(name, "sigma_r_seg_rel");
+      if (k >= 0) sigma_r_seg_rel[k] = value;
+      else if (name == "sigma_r_fixed_rel") sigma_r_fixed_rel = value;
       else if (name == "sigma_r_half_rel") sigma_r_half_rel = value;
       else if (name == "sigma_c_ratio_rel") sigma_c_ratio_rel = value;
       else if (name == "sigma_out_offset_v") sigma_out_offset_v = value;
       else if (name == "sigma_reading_offset_v") sigma_reading_offset_v = value;
       else if (name == "sigma_cmp_offset_v") sigma_cmp_offset_v = value;
-      else $fatal(1, "tb_model: %s line %0d: unknown spread %s", path, line_number, name);
+      else param_unknown(name);
+      param_next(got, name, value);
     end
-    $fclose(fd);
   endtask
 
   task draw_deviations(input logic nominal);

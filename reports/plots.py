@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from typing import Dict, List, Sequence, Tuple
 
 from alcitrim import readout
+from benches.figures import FigureError, parse_figures
 from benches.frame_post import LINEARITY_NA
 
 CORNERS = ("tt", "slow", "fast")
@@ -29,7 +30,6 @@ RUN_SUFFIX = {
     "noise": r"",
     "model": r"",
 }
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 READING = re.compile(r"^reading_(\d+(?:\.\d+)?)p_uv$")
 LOGS = ("command.log", "run.log", "post.log")
 
@@ -110,22 +110,10 @@ def run_date(paths: Sequence[str]) -> str:
 
 def figures(text: str) -> Dict[str, float]:
     """A bench's printed figures, `name = value` a line; a name printed twice is an error."""
-    found: Dict[str, float] = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise PlotError(f"figure {name} = {value!r} is not a number") from None
-        if not math.isfinite(number):
-            raise PlotError(f"figure {name} = {value}")
-        if name in found:
-            raise PlotError(f"figure {name} printed twice")
-        found[name] = number
-    return found
+    try:
+        return parse_figures(text)
+    except FigureError as err:
+        raise PlotError(str(err)) from None
 
 
 def run_figures(folder: str) -> Tuple[Dict[str, float], List[str]]:

@@ -70,7 +70,8 @@ def run(command: list) -> str:
 
 def run_bench(bench: str, sources: list, names: list, folder: str) -> dict:
     program = os.path.join(folder, bench + ".vvp")
-    run([IVERILOG, "-g2012", "-o", program] + sources)
+    # model/ holds the include files of the real-number model
+    run([IVERILOG, "-g2012", "-I", os.path.join(ROOT, "model"), "-o", program] + sources)
     text = run([VVP, "-n", program])
     with open(os.path.join(folder, bench + ".log"), "w") as log:
         log.write(text)

@@ -1,0 +1,137 @@
+"""signoff command bench "comparator": benches/comparator.sp, run again where an edge stops it.
+
+The deck's trip runs go at trtol = 3 and its resolution run at ngspice's default
+truncation-error bound (trtol = 7), which stops now and then at a STROBE edge ('timestep
+too small', numerical: the latch's regeneration). The part that stopped then runs again at
+trtol = 1, the bound that carried every resolution run before. A stop in the resolution run
+(past the trip runs' 0.15 us, with both trips printed and no trip run stopped) reruns that
+run alone, from the trip that the first run found; any other stop reruns the whole deck.
+Every log is kept. The figures are printed as the deck printed them; a missing one, or a
+second stop, fails the bench.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import sys
+from typing import Dict, Tuple
+
+from .channel import ROOT, ChannelError, run_deck, write_spiceinit
+
+DECK = os.path.join(ROOT, "benches", "comparator.sp")
+# trtol of the (trip runs, resolution run), first and when run again
+FIRST = (3, 7)
+RETRY = (1, 1)
+# the trip runs' length in the deck (tran 1n 0.15u): a later stop is the resolution run's
+TRIP_RUN_END = 0.15e-6
+STOP_TIME = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
+TRIP_STOPPED = "transient stopped early"
+TRIP_FIGURES = ("trip_vcm_mv", "trip_vcm05_mv", "trip_shift_mv")
+RUN_FIGURES = ("t_up", "t_dn", "iavg", "resolution_mv", "comp_hold", "t_decide_ns",
+               "i_cmp_ua")
+FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)")
+
+
+def deck_text(header: str, netlist: str, trtol: Tuple[int, int], trip_mv: str = "") -> str:
+    """The bench deck with signoff's header and cells in place of its own cell includes, and
+    the control variables that the deck's control section reads."""
+    with open(DECK, encoding="ascii") as handle:
+        lines = handle.read().splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        low = line.strip().lower()
+        if low.startswith(".include cells/"):
+            continue
+        if low.startswith(".include ") and "/" not in low.split()[1]:
+            line = f".include {os.path.join(ROOT, 'benches', line.split()[1])}"
+        out.append(line)
+        if low == ".control":
+            out.append(f"set trip_trtol = {trtol[0]}")
+            out.append(f"set res_trtol = {trtol[1]}")
+            if trip_mv:
+                out.append(f"set trip_mv = {trip_mv}")
+    return "\n".join(out) + "\n"
+
+
+def figures(text: str) -> Dict[str, str]:
+    found: Dict[str, str] = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    return found
+
+
+def stopped_in_resolution(text: str) -> Tuple[bool, float]:
+    """Whether the log's one stopped transient is the resolution run, and its time. ngspice
+    writes the stop on its unbuffered error stream, so its place among the echoed figures
+    says nothing: the time does, with both trips printed and no trip run stopped."""
+    times = [float(t) for t in STOP_TIME.findall(text)]
+    if len(times) != 1:
+        return False, times[0] if times else float("nan")
+    found = figures(text)
+    return (times[0] > TRIP_RUN_END and TRIP_STOPPED not in text
+            and all(name in found for name in TRIP_FIGURES)), times[0]
+
+
+def failed_log(workdir: str, stem: str) -> str:
+    with open(os.path.join(workdir, stem + ".log"), encoding="ascii", errors="replace") as h:
+        return h.read()
+
+
+def run(header: str, netlist: str, workdir: str) -> Dict[str, str]:
+    """All figures of one corner or sample."""
+    try:
+        text = run_deck(workdir, "001_comparator", deck_text(header, netlist, FIRST))
+        return pick(figures(text), TRIP_FIGURES + RUN_FIGURES, "001_comparator")
+    except ChannelError as err:
+        if "timestep too small" not in str(err).lower():
+            raise
+    log = failed_log(workdir, "001_comparator")
+    resolution, when = stopped_in_resolution(log)
+    if resolution:
+        # the trips were found: the resolution run alone, from the trip at VCM
+        print(f"note: a STROBE edge stopped 001_comparator's resolution run at "
+              f"{when * 1e6:.3f} us; that run again at trtol {RETRY[1]} (002_resolution)",
+              file=sys.stderr)
+        trips = pick(figures(log), TRIP_FIGURES, "001_comparator")
+        text = run_deck(workdir, "002_resolution",
+                        deck_text(header, netlist, RETRY, trip_mv=trips["trip_vcm_mv"]))
+        return {**trips, **pick(figures(text), RUN_FIGURES, "002_resolution")}
+    print(f"note: a STROBE edge stopped a transient of 001_comparator at {when * 1e6:.3f} us; "
+          f"the deck again at trtol {RETRY[0]} and {RETRY[1]} (002_comparator)",
+          file=sys.stderr)
+    text = run_deck(workdir, "002_comparator", deck_text(header, netlist, RETRY))
+    return pick(figures(text), TRIP_FIGURES + RUN_FIGURES, "002_comparator")
+
+
+def pick(found: Dict[str, str], names: Tuple[str, ...], stem: str) -> Dict[str, str]:
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ChannelError(f"{stem}: no {', '.join(missing)} in its log")
+    return {name: found[name] for name in names}
+
+
+def main() -> int:
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        print(f"error: {missing} is not set: run this as a signoff command bench",
+              file=sys.stderr)
+        return 1
+    try:
+        write_spiceinit(workdir)
+        values = run(header, netlist, workdir)
+    except (ChannelError, OSError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
