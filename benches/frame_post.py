@@ -14,7 +14,7 @@ offset      off.dat: 1 frame at zero input, 1 at 100 nA
 linearity   lin.dat: 0.1, 1, 10, 50, 100, 150, 200 nA, one frame each
             inl_pct_fs = worst residual from the least-squares line over the 200 nA reading;
             gain_<I>n_mohm = each reading over its current
-overrange   over.dat: two frames each of 100 nA, 250 nA, 300 nA, 1 uA, 100 nA
+overrange   over.dat: two frames each of 100 nA, 250 nA, 300 nA and 1 uA, then one of 100 nA
             recovery_uv = |OUT 35 us after the reset edge that ends the first 250 nA frame
                           - the next reset sample| (design review DR10: at most 0.1 mV)
             t_recover_us = from that edge to the last time OUT is more than 0.1 mV from the
@@ -77,7 +77,7 @@ def linearity() -> List[str]:
 
 
 def overrange() -> List[str]:
-    trace, frames = load("over.dat", 10)
+    trace, frames = load("over.dat", 9)
     time, out, vin = trace.time, trace["out"], trace["in"]
     edge = frames[2].t_integrate_end           # RST rises after the first 250 nA frame
     level = frames[3].reset_sample

@@ -6,12 +6,13 @@ alcitrim overrange bench: recovery at 250 nA and over-range at 300 nA and 1 uA
 .param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
 * node tolerance well below the 0.1 mV of the recovery row
 .option vntol=1e-9
+* two frames each at 100 nA, 250 nA, 300 nA and 1 uA, then the frame that reads the recovery
 viset iset 0 PWL(0 100 199.99u 100 200u 250 399.99u 250 400u 300 599.99u 300 600u 1000
-+ 799.99u 1000 800u 100 1000u 100)
++ 799.99u 1000 800u 100 900u 100)
 .control
 set num_threads=1
 save v(out) v(rst) v(in)
-tran 0.2u 1000u
+tran 0.2u 900u
 set wr_singlescale
 set wr_vecnames
 option numdgt=15

@@ -22,7 +22,8 @@ def test_deck_takes_signoffs_cells_and_the_control_variables():
     assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
     assert not any(line.startswith(".include cells/") for line in lines)
     nodesets = [line for line in lines if "nodesets_comparator" in line]
-    assert nodesets == [f".include {os.path.join(bench.ROOT, 'benches', 'nodesets_comparator.spice')}"]
+    guesses = os.path.join(bench.ROOT, "benches", "nodesets_comparator.spice")
+    assert nodesets == [f".include {guesses}"]
     k = lines.index(".control")
     assert lines[k + 1:k + 3] == ["set trip_trtol = 3", "set res_trtol = 7"]
     assert "set trip_mv" not in text

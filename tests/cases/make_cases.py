@@ -146,12 +146,12 @@ def frame_cases():
                 for current, bump in zip([0.1, 1, 10, 50, 100, 150, 200], [0, 0, 0, -1, 2, -1, 0])]
     frame_trace("frames/lin.dat", readings)
 
-    # overrange: 100, 250, 300 nA, 1 uA, 100 nA, two frames each. After the reset edge that
-    # ends the first 250 nA frame (299.995 us) OUT falls back to its level with 0.6 V x
+    # overrange: 100, 250, 300 nA, 1 uA, two frames each, then one of 100 nA. After the reset
+    # edge that ends the first 250 nA frame (299.995 us) OUT falls back to its level with 0.6 V x
     # exp(-t / 3 us) for 45 us; 35 us after the edge that is 0.6 exp(-35/3) V, and it last
     # lies 0.1 mV off at 3 ln(6000) = 26.099 us
     edge = 299.995e-6
-    over = [0.24, 0.24, 0.6, 0.61, 0.594, 0.593, 0.01, 0.0009, 0.240024, 0.24]
+    over = [0.24, 0.24, 0.6, 0.61, 0.594, 0.593, 0.01, 0.0009, 0.240024]
 
     def recovering(t, out):
         if edge < t < edge + 45e-6:

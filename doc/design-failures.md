@@ -142,10 +142,19 @@ trim_onchip 6.7, trim_noise 5.1, ladder 4.2, strobe_kick 3.6, C1 fault 3.1, star
 took up to 24 % longer than in the run before (the bias fault 23.1 against 18.6), so the
 machine's speed moved between the two runs.
 
+The clean-clone CI of 2026-12-20 23:48 UTC (on 6cdd978, after the cuts of the last section,
+the same way) was green in 34.7 min wall and 179.0 CPU-minutes (user 176:36, sys 2:26):
+offset 43.0, trim 32.1, comparator 16.3, bias fault 11.5, loop 9.2, overrange 8.7, linearity
+8.0, diff_core's core_loop 7.1, trim_onchip 6.9, trim_noise 5.1, ladder 5.1, strobe_kick 5.0,
+model 4.1, startup 3.5, C1 fault 2.8, sample_kick 2.8, flow 2.4, noise 2.0, the rest under 1.5
+each. The benches that did not change took 13 to 64 % longer than at 21:37 UTC (offset 33.2
+to 43.0, trim 21.7 to 32.1, model 2.5 to 4.1), so the machine ran slower again; the three
+that changed took less (comparator 22.9 to 16.3, bias fault 23.1 to 11.5).
+
 | what failed | cause | fix |
 |---|---|---|
-| the comparator bench took 24.2 CPU-minutes in the first run and 22.9 in the second, over its budget of 20 | its STROBE edges (above) | not met; the attempts are recorded above |
-| the planted bias fault took 18.6 CPU-minutes: the startup bench at each corner took about 6 minutes with the kick removed, against about 1 minute on the sound circuit | not looked into further: with the kick removed the bias stays in its zero-current state after the clamp, and the run is slow there | none yet: the fault must run its row at every corner, and the sound design is not changed for it |
+| the comparator bench took 24.2 CPU-minutes in the first run and 22.9 in the second, over its budget of 20 | its STROBE edges (above) | the third cut (next section): 16.3 CPU-minutes in the CI of 23:48 UTC, on a slower machine |
+| the planted bias fault took 18.6 CPU-minutes: the startup bench at each corner took about 6 minutes with the kick removed, against about 1 minute on the sound circuit | not looked into further: with the kick removed the bias stays in its zero-current state after the clamp, and the run is slow there | the startup run ends 40 us after the release (next section): 11.5 CPU-minutes in the CI of 23:48 UTC; the sound design is not changed for the fault |
 
 ## CPU budgets after the release (2026-12-20, late)
 
@@ -154,3 +163,4 @@ machine's speed moved between the two runs.
 | the comparator bench took 22.9 CPU-minutes in the clean-clone CI of 21:37 UTC, over its budget of 20 | the resolution run under trtol = 1, two thirds of the bench: 17 STROBE edges, each a few hundred time points of the latch's regeneration; looser bounds stop it now and then ('timestep too small'), and in a deck bench any stop voids the run, so no looser bound could be tried with a way back | the bench is a command (benches/comparator_bench.py) that runs the same deck: its trip runs at trtol = 3 as before, its resolution run at the default bound (trtol 7); where an edge stops that run, the run alone goes again at trtol = 1 from the trip already found (1 of 93 runs: fast sample 3). The resolution run's 1 mV pair is dropped: 10 mV gives the decision time, 0.5 mV is the resolution row's bound and 0.1 mV the smallest step, and 0.5 mV now follows -10 mV directly, a recovery from 21 times its overdrive; hold is judged over the four strobes of 10 and 0.5 mV. Against the clean-clone CI of 21:37 UTC, all 93 runs (`signoff sim signoff/alcitrim.toml comparator --corner C --samples 30 -j 4`, C = fast, tt, slow, 2026-12-20 23:38 to 23:43 UTC): both trips and the trip shift equal to every printed digit, resolution 0.1 mV and hold 1 in every run, decision time within 0.026 ns, mean current within 0.0022 uA. Time: fast samples 1 to 6 with `-j 3` took 79.7 CPU-seconds against 112, 138 and 123 for the deck of c377941 (a worktree, same machine, 23:20 to 23:45 UTC), 0.64 of it |
 | trim_onchip took 6.7 CPU-minutes in the same CI (budget 6) | its eight-frame search stopped at frame 2's STROBE edge (node stb, 288 us) and ran again at trtol = 1: 55 s lost and 198 s for the rerun. With an XSPICE device in the deck ngspice lowers trtol to 1 ('Reducing trtol to 1 for xspice A devices') unless the option xtrtol is set, so the search never had the decisions' default bound | xtrtol = 7 in the search's first try, the decisions' own bound; a stopped search still runs again at trtol = 1. The search deck of that CI ran through with it (13,373 time points, code 30); `signoff sim signoff/alcitrim.toml trim_onchip --corner tt` took 6.05 CPU-minutes on a machine shared with four comparator runs (2026-12-20 23:24 UTC), gain 2.39171 MOhm at code 30 as before. The decisions on a bridge in the row above ("trtol (3) changed nothing") ran under that override too; they were not run again with xtrtol |
 | the planted bias fault took 23.1 CPU-minutes in the same CI (its startup bench about 8 minutes a corner, against 1 on the sound circuit) | with the kick removed the bias stays dead after the clamp, and a time point of the dead channel costs several times one of the running channel (at tt in that CI, 5,257 points in about 8 minutes against 4,684 in 1 minute) | the startup run ends 40 us after the clamp's release, twice the restart row's bound of 20 us (the sound bias restarts in 0.2 us). The fault at tt took 3.5 CPU-minutes and still fails bias_restart (40 us; a patched copy, `signoff sim signoff/alcitrim.toml startup --corner tt`, 23:35 UTC); the sound bench at tt gives t_start 7.402 us, t_restart 0.219 us and comp_defined 1, as before |
+| CI took 179.0 CPU-minutes at 23:48 UTC, 1 under the limit, with the cuts above | the machine ran 13 to 64 % slower than at 21:37 UTC (above) | the overrange run ends after its ninth frame, the last one read (900 instead of 1000 us: the tenth frame fed no figure); its figures are those of the longer run, since ngspice's steps up to 900 us do not depend on the end time. Tried and dropped: (1) decision transients that start 35 or 45 us into the reset phase, leaving out what looked like a settled stretch after the operating point, cut 57 % of a decision's iterations but moved OUT at STROBE by 20 mV and flipped the decision (trip decision 5, tt): the reset phase is not settled at its operating point; (2) starting guesses for the core_loop bench from one operating point (ngspice's wrnodev) sent a signal case into true gmin stepping for over 10 minutes, against 111 s for the whole deck without them |
