@@ -56,7 +56,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | COMP keeps each decision at 10 and 0.5 mV of overdrive at its logic level through STROBE's fall and until the next strobe (design review DR12) | at least 1 | 1 | 0/1 | tt | 1 | 1 | met on the schematic |
 | COMP holds its decisions in every one of 30 mismatch samples at every corner (design review DR12) | at least 1 | 1 | 0/1 | tt sample 1 | 1 | 1 | met on the schematic |
 | smallest overdrive decided right in one run of alternating overdrives, in every one of 30 mismatch samples at every corner (design review DR12) | at most 0.5 | 0.1 | mV | tt sample 1 | 0.1 | 0.1 | met on the schematic |
-| COMP within 10 % of VDDL of 0 at 100 us and at 200 us after a 10 us supply ramp from zero with STROBE low: the level that STROBE's shifter and the SR latch come up at (design review DR20) | at least 1 | 1 | 0/1 | tt | 1 | 1 | met on the schematic |
+| COMP within 10 % of VDDL of 0 at 100 us and at 160 us after a 10 us supply ramp from zero with STROBE low: the level that STROBE's shifter and the SR latch come up at (design review DR20) | at least 1 | 1 | 0/1 | tt | 1 | 1 | met on the schematic |
 | zero-input reading with the converter's 2 pF sampling capacitor (discharged between 10 us tracking windows) against without it; 10 uV is 4 pA, a fifth of the offset row (design review DR14) | at least -10, at most 10 | 4.3524 | uV | slow | 0.31853 | 4.3524 | met on the schematic |
 | reading at 100 nA with the converter's sampling capacitor against without it (design review DR14) | at least -0.1, at most 0.1 | 0.0020508 | % | slow | 0.00015944 | 0.0020508 | met on the schematic |
 | gain after the trim search when every comparator decision sees its own noise: a seeded Gaussian on VREFC with the rms of the preamplifier's band-limited output noise over its DC gain (design review DR11) | at least 2.352, at most 2.448 | 2.3917 | MOhm | tt temp=27 | 2.3917 | 2.3917 | met on the schematic |
@@ -221,7 +221,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | sigma_cmp_offset_mv | 1.36358 | 1.36531 | 1.3619 |
 | mismatch_shift_r_fixed_pct | 0.112672 | 0.112619 | 0.112711 |
 | mismatch_shift_c_ratio_pct | -0.00159836 | -0.0016732 | -0.00150094 |
-| cpu_s | 89.6143 | 100.198 | 118.57 |
+| cpu_s | 82.7175 | 92.0162 | 107.825 |
 
 ### noise
 
