@@ -6,8 +6,8 @@ too small', numerical: the latch's regeneration). The part that stopped then run
 trtol = 1, the bound that carried every resolution run before. A stop in the resolution run
 (past the trip runs' 0.15 us, with both trips printed and no trip run stopped) reruns that
 run alone, from the trip that the first run found; any other stop reruns the whole deck.
-Every log is kept. The figures are printed as the deck printed them; a missing one, or a
-second stop, fails the bench.
+Every log is kept. The figures are printed as the deck echoed them; a missing or garbled
+one, or a second stop, fails the bench.
 """
 
 from __future__ import annotations
@@ -18,6 +18,7 @@ import sys
 from typing import Dict, Tuple
 
 from .channel import ROOT, ChannelError, run_deck, write_spiceinit
+from .figures import FigureError, parse_figures
 
 DECK = os.path.join(ROOT, "benches", "comparator.sp")
 # trtol of the (trip runs, resolution run), first and when run again
@@ -28,9 +29,8 @@ TRIP_RUN_END = 0.15e-6
 STOP_TIME = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 TRIP_STOPPED = "transient stopped early"
 TRIP_FIGURES = ("trip_vcm_mv", "trip_vcm05_mv", "trip_shift_mv")
-RUN_FIGURES = ("t_up", "t_dn", "iavg", "resolution_mv", "comp_hold", "t_decide_ns",
-               "i_cmp_ua")
-FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)")
+# the deck's echoed figures; its meas lines (t_up, t_dn, iavg) feed t_decide_ns and i_cmp_ua
+RUN_FIGURES = ("resolution_mv", "comp_hold", "t_decide_ns", "i_cmp_ua")
 
 
 def deck_text(header: str, netlist: str, trtol: Tuple[int, int], trip_mv: str = "") -> str:
@@ -54,13 +54,11 @@ def deck_text(header: str, netlist: str, trtol: Tuple[int, int], trip_mv: str = 
     return "\n".join(out) + "\n"
 
 
-def figures(text: str) -> Dict[str, str]:
-    found: Dict[str, str] = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = match.group(2)
-    return found
+def figures(text: str) -> Dict[str, float]:
+    try:
+        return parse_figures(text)
+    except FigureError as err:
+        raise ChannelError(str(err)) from None
 
 
 def stopped_in_resolution(text: str) -> Tuple[bool, float]:
@@ -80,7 +78,7 @@ def failed_log(workdir: str, stem: str) -> str:
         return h.read()
 
 
-def run(header: str, netlist: str, workdir: str) -> Dict[str, str]:
+def run(header: str, netlist: str, workdir: str) -> Dict[str, float]:
     """All figures of one corner or sample."""
     try:
         text = run_deck(workdir, "001_comparator", deck_text(header, netlist, FIRST))
@@ -97,7 +95,7 @@ def run(header: str, netlist: str, workdir: str) -> Dict[str, str]:
               file=sys.stderr)
         trips = pick(figures(log), TRIP_FIGURES, "001_comparator")
         text = run_deck(workdir, "002_resolution",
-                        deck_text(header, netlist, RETRY, trip_mv=trips["trip_vcm_mv"]))
+                        deck_text(header, netlist, RETRY, trip_mv=repr(trips["trip_vcm_mv"])))
         return {**trips, **pick(figures(text), RUN_FIGURES, "002_resolution")}
     print(f"note: a STROBE edge stopped a transient of 001_comparator at {when * 1e6:.3f} us; "
           f"the deck again at trtol {RETRY[0]} and {RETRY[1]} (002_comparator)",
@@ -106,7 +104,7 @@ def run(header: str, netlist: str, workdir: str) -> Dict[str, str]:
     return pick(figures(text), TRIP_FIGURES + RUN_FIGURES, "002_comparator")
 
 
-def pick(found: Dict[str, str], names: Tuple[str, ...], stem: str) -> Dict[str, str]:
+def pick(found: Dict[str, float], names: Tuple[str, ...], stem: str) -> Dict[str, float]:
     missing = [name for name in names if name not in found]
     if missing:
         raise ChannelError(f"{stem}: no {', '.join(missing)} in its log")
@@ -129,7 +127,7 @@ def main() -> int:
         print(f"error: {err}", file=sys.stderr)
         return 1
     for name, value in values.items():
-        print(f"{name} = {value}")
+        print(f"{name} = {value!r}")
     return 0
 
 

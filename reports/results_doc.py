@@ -6,7 +6,8 @@ greatest).
     python3 -m reports.results_doc [RUN_FOLDER] [OUTPUT]
 
 RUN_FOLDER defaults to build/signoff/alcitrim, OUTPUT to doc/results.md. A bench folder whose
-logs hold no figure, or a run with no table, is an error: nothing is written then.
+logs hold no figure, a figure that is no finite number or stands twice in one log, or a run
+with no table, is an error: nothing is written then.
 """
 
 from __future__ import annotations
@@ -18,7 +19,8 @@ import sys
 from collections import defaultdict
 from typing import Dict, List
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+from benches.figures import FigureError, parse_figures
+
 LOGS = ("command.log", "run.log", "post.log")
 CORNERS = ("tt", "slow", "fast")
 
@@ -39,13 +41,8 @@ def bench_figures(folder: str) -> Dict[str, Dict[str, List[float]]]:
             if not os.path.isfile(name):
                 continue
             with open(name, encoding="ascii", errors="replace") as handle:
-                for line in handle:
-                    match = FIGURE.match(line.strip())
-                    if match:
-                        try:
-                            table[match.group(1)][corner].append(float(match.group(2)))
-                        except ValueError:
-                            pass
+                for figure, value in parse_figures(handle.read()).items():
+                    table[figure][corner].append(value)
     return table
 
 
@@ -86,7 +83,11 @@ def main(argv: List[str]) -> int:
         folder = os.path.join(spec, bench)
         if not os.path.isdir(folder):
             continue
-        figures = bench_figures(folder)
+        try:
+            figures = bench_figures(folder)
+        except FigureError as err:
+            print(f"results_doc: bench {bench} in {folder}: {err}", file=sys.stderr)
+            return 1
         if not figures:
             print(f"results_doc: bench {bench} printed no figure in {folder}", file=sys.stderr)
             return 1

@@ -66,15 +66,15 @@ def run_with(monkeypatch, tmp_path, logs):
 def test_no_stop_runs_once(monkeypatch, tmp_path):
     values, calls = run_with(monkeypatch, tmp_path, [TRIPS + RESOLUTION])
     assert [stem for stem, _ in calls] == ["001_comparator"]
-    assert values["trip_vcm_mv"] == "-3.39709" and values["t_decide_ns"] == "4.90655"
-    assert values["t_up"] == "4.666669e-09"
+    assert values["trip_vcm_mv"] == -3.39709 and values["t_decide_ns"] == 4.90655
+    assert "t_up" not in values
 
 
 def test_a_stop_in_the_resolution_run_reruns_it_alone_from_the_trip(monkeypatch, tmp_path):
     values, calls = run_with(monkeypatch, tmp_path, [STOP + TRIPS, RESOLUTION])
     assert [stem for stem, _ in calls] == ["001_comparator", "002_resolution"]
     assert "set trip_trtol = 1\nset res_trtol = 1\nset trip_mv = -3.39709\n" in calls[1][1]
-    assert values["trip_shift_mv"] == "-0.00668205" and values["comp_hold"] == "1"
+    assert values["trip_shift_mv"] == -0.00668205 and values["comp_hold"] == 1
 
 
 def test_a_stop_in_a_trip_run_reruns_the_whole_deck(monkeypatch, tmp_path):
@@ -82,7 +82,7 @@ def test_a_stop_in_a_trip_run_reruns_the_whole_deck(monkeypatch, tmp_path):
     values, calls = run_with(monkeypatch, tmp_path, [partial, TRIPS + RESOLUTION])
     assert [stem for stem, _ in calls] == ["001_comparator", "002_comparator"]
     assert "set trip_mv" not in calls[1][1]
-    assert values["trip_vcm05_mv"] == "-3.40378"
+    assert values["trip_vcm05_mv"] == -3.40378
 
 
 def test_a_second_stop_fails(monkeypatch, tmp_path):
@@ -93,6 +93,11 @@ def test_a_second_stop_fails(monkeypatch, tmp_path):
 def test_a_missing_figure_fails(monkeypatch, tmp_path):
     with pytest.raises(ChannelError, match="comp_hold"):
         run_with(monkeypatch, tmp_path, [TRIPS + RESOLUTION.replace("comp_hold = 1\n", "")])
+
+
+def test_a_garbled_figure_fails(monkeypatch, tmp_path):
+    with pytest.raises(ChannelError, match="not a number"):
+        run_with(monkeypatch, tmp_path, [TRIPS + RESOLUTION.replace("= 0.1", "= 0.1x")])
 
 
 def test_another_error_is_not_rerun(monkeypatch, tmp_path):
