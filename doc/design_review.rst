@@ -243,10 +243,10 @@ them.
      - the release did not fit CI's CPU time
      - high
      - comparator bench cut from 48 CPU-minutes to 0.64 of its second cut's time with its
-       rows, samples and corners (16.3 and 20.6 CPU-minutes in the last two CI runs, against
-       a budget of 20); the bias fault's startup run shortened; a CPU budget for each new
-       bench. Not met in the last CI: 197.5 CPU-minutes, with the machine slower than in the
-       runs before (179.0 in the run before it)
-     - CI's CPU time (158, 165, 179 and 197.5 CPU-minutes in the four release runs) and each
-       bench's share in doc/design-failures.md; the comparator's figures against the last
-       run's, recorded there
+       rows, samples and corners (16.3, 20.6 and 18.8 CPU-minutes in the last three CI runs,
+       against a budget of 20); the bias fault's startup run shortened; a CPU budget for each
+       new bench. Not met in the last CI: 195.1 CPU-minutes, with the machine slower than in
+       the first runs (179.0 two runs before)
+     - CI's CPU time (158, 165, 179, 197.5 and 195.1 CPU-minutes in the five release runs)
+       and each bench's share in doc/design-failures.md; the comparator's figures against
+       the last run's, recorded there

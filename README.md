@@ -32,7 +32,7 @@ it through the pins. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-From `bash .ci/run` on a clean clone of 4d22a1b on 2026-12-21, 00:46 to 01:27 UTC, with CI=true
+From `bash .ci/run` on a clean clone of 52d4044 on 2026-12-21, 01:36 to 02:18 UTC, with CI=true
 and an empty HOME (it runs `make test`: pytest, `make layout`, then `signoff run --release` on
 signoff/diff_core.toml and signoff/alcitrim.toml, each ending in SIGNOFF PASS), at the three
 corners of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, R and C wcs) and fast
@@ -85,12 +85,12 @@ slow); the comparator's offset (-3.4..4.3 mV) and trip shift (within 0.019 mV) o
 mismatch samples at every corner; the ladder's steps within 0.03 % of each corner's mean step;
 supply rejection of 6.3 to 6.7 pA per mV of VDD ripple at 10 kHz.
 
-Not met: CI's CPU time. This run took 197.5 CPU-minutes, over the limit of 180; the run
-before it, at 23:48 UTC on 6cdd978 with the same benches but for one frame of the overrange
-run, took 179.0. The machine's speed moved through the day: the offset bench, unchanged since
-the first release run, took 31.9, 33.2, 43.0 and 53.0 CPU-minutes in four clean-clone CI runs.
-The comparator bench took 16.3 and 20.6 CPU-minutes in the last two (its own budget is 20);
-against its deck before the last cut it takes 0.64 of the time on one machine. Both are
+Not met: CI's CPU time. This run took 195.1 CPU-minutes, over the limit of 180; the two runs
+before it, with the same simulations, took 197.5 (00:46 UTC) and 179.0 (2026-12-20 23:48
+UTC). The machine's speed moved through the day: the offset bench, unchanged since the first
+release run, took 31.9, 33.2, 43.0, 53.0 and 51.5 CPU-minutes in five clean-clone CI runs.
+The comparator bench took 16.3, 20.6 and 18.8 CPU-minutes in the last three (its own budget
+is 20); against its deck before the last cut it takes 0.64 of the time on one machine. Both are
 recorded in doc/design-failures.md. Nothing of the specification is pending (signoff/pending).
 
 ![gain error](doc/gain_error.png)
@@ -119,7 +119,7 @@ offset (zero input) +1.994 pA; each reading is OUT's step over 2.4 MOhm
 
 It stops with a message and a non-zero exit when the extraction is missing, a simulation
 fails or the run prints no trip, decision or code. `make test`, the command that CI runs,
-took 41.0 minutes wall and 197.5 CPU-minutes on 8 cores in the run above; on 2 cores the
+took 42.0 minutes wall and 195.1 CPU-minutes on 8 cores in the run above; on 2 cores the
 same CPU time would take about 100 minutes (an estimate, not run).
 
 Outside CI, because they take too long, with their results recorded in doc/, misses too:

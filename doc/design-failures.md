@@ -162,6 +162,15 @@ but the model's own CPU time. The benches that did not change took 5 to 32 % lon
 33.2, 43.0 and 53.0 CPU-minutes for the same work. A single comparator sample's deck, run alone on the idle machine four times in a row
 after this CI, took 8.5 to 11.6 CPU-seconds.
 
+The clean-clone CI of 2026-12-21 01:36 UTC (on 52d4044: the comparator bench and the results
+writer read figures with the shared reader, the simulations unchanged) was green in 42.0 min
+wall and 195.1 CPU-minutes (user 192:22, sys 2:45): offset 51.5, trim 36.0, comparator 18.8,
+bias fault 15.0, loop 11.2, linearity 10.6, overrange 9.3, trim_onchip 7.6, ladder 7.0,
+trim_noise 6.7, strobe_kick 6.2, startup 4.3, model 3.8, flow 3.6, sample_kick 3.4, C1 fault
+3.3, the rest under 2 each. Every figure in doc/results.md equals that of the run before, but
+the model's own CPU time and the comparator's t_up, t_dn and iavg, which the bench no longer
+prints (t_decide_ns and i_cmp_ua carry them).
+
 | what failed | cause | fix |
 |---|---|---|
 | the comparator bench took 24.2 CPU-minutes in the first run and 22.9 in the second, over its budget of 20 | its STROBE edges (above) | the third cut (next section): 16.3 CPU-minutes in the CI of 23:48 UTC, on a slower machine |
@@ -175,7 +184,7 @@ after this CI, took 8.5 to 11.6 CPU-seconds.
 | trim_onchip took 6.7 CPU-minutes in the same CI (budget 6) | its eight-frame search stopped at frame 2's STROBE edge (node stb, 288 us) and ran again at trtol = 1: 55 s lost and 198 s for the rerun. With an XSPICE device in the deck ngspice lowers trtol to 1 ('Reducing trtol to 1 for xspice A devices') unless the option xtrtol is set, so the search never had the decisions' default bound | xtrtol = 7 in the search's first try, the decisions' own bound; a stopped search still runs again at trtol = 1. The search deck of that CI ran through with it (13,373 time points, code 30); `signoff sim signoff/alcitrim.toml trim_onchip --corner tt` took 6.05 CPU-minutes on a machine shared with four comparator runs (2026-12-20 23:24 UTC), gain 2.39171 MOhm at code 30 as before. The decisions on a bridge in the row above ("trtol (3) changed nothing") ran under that override too; they were not run again with xtrtol |
 | the planted bias fault took 23.1 CPU-minutes in the same CI (its startup bench about 8 minutes a corner, against 1 on the sound circuit) | with the kick removed the bias stays dead after the clamp, and a time point of the dead channel costs several times one of the running channel (at tt in that CI, 5,257 points in about 8 minutes against 4,684 in 1 minute) | the startup run ends 40 us after the clamp's release, twice the restart row's bound of 20 us (the sound bias restarts in 0.2 us). The fault at tt took 3.5 CPU-minutes and still fails bias_restart (40 us; a patched copy, `signoff sim signoff/alcitrim.toml startup --corner tt`, 23:35 UTC); the sound bench at tt gives t_start 7.402 us, t_restart 0.219 us and comp_defined 1, as before |
 | CI took 179.0 CPU-minutes at 23:48 UTC, 1 under the limit, with the cuts above | the machine ran 13 to 64 % slower than at 21:37 UTC (above) | the overrange run ends after its ninth frame, the last one read (900 instead of 1000 us: the tenth frame fed no figure); its figures are those of the longer run, since ngspice's steps up to 900 us do not depend on the end time. Tried and dropped: (1) decision transients that start 35 or 45 us into the reset phase, leaving out what looked like a settled stretch after the operating point, cut 57 % of a decision's iterations but moved OUT at STROBE by 20 mV and flipped the decision (trip decision 5, tt): the reset phase is not settled at its operating point; (2) starting guesses for the core_loop bench from one operating point (ngspice's wrnodev) sent a signal case into true gmin stepping for over 10 minutes, against 111 s for the whole deck without them |
-| CI took 197.5 CPU-minutes at 00:46 UTC, over the limit of 180, the comparator bench 20.6, over its own budget of 20, and trim_onchip 8.2 (6.9 at 23:48 UTC), over its budget of 6 | the machine's speed (above): the same work took 1.66 times as long as in the first release run | not met. What is left to cut costs figures or checks: the offset bench's gain frame could run with a 1 us step bound (15 % fewer iterations for the offset bench, the offset within 0.001 pA on tt sample 2; not built), and the comparator's trip runs at the default bound (9 % of the bench, trips moved by up to 14 uV; not built) |
+| CI took 197.5 CPU-minutes at 00:46 UTC and 195.1 at 01:36 UTC, over the limit of 180; the comparator bench 20.6 at 00:46 UTC, over its own budget of 20 (18.8 at 01:36 UTC); trim_onchip 8.2 and 7.6 (6.9 at 23:48 UTC), over its budget of 6 | the machine's speed (above): the same work took 1.66 times as long as in the first release run | not met. What is left to cut costs figures or checks: the offset bench's gain frame could run with a 1 us step bound (15 % fewer iterations for the offset bench, the offset within 0.001 pA on tt sample 2; not built), and the comparator's trip runs at the default bound (9 % of the bench, trips moved by up to 14 uV; not built) |
 | the first cut of the comparator command lost 4 of 30 fast samples: signoff judged them failed though each rerun had completed | the bench's note on its error stream quoted ngspice's own stop message, which signoff takes for a failed simulation in a command's output | the note says where a STROBE edge stopped which run and what ran again, in the bench's words; ngspice's message stays in the kept log |
 | a stop in the resolution run was rerun as a whole deck (trips and all) | the bench placed the stop by its line among the echoed figures, but ngspice writes the stop on its unbuffered error stream, which lands in the log before the buffered figures | the stop is placed by its time: past the trip runs' 0.15 us, with both trips printed and no trip run stopped (tests/test_comparator_bench.py); fast sample 5 then reran its resolution run alone |
 | a 1 us step bound for the offset bench's whole run moved tt sample 2's offset from 1.83 to 9.31 pA (0.5 us: 3.44 pA) | the offset is OUT's step of a few microvolts, and coarse steps move OUT at the samples by that much | not taken; the 0.2 us bound stands (0.1 us gives 1.70 pA, and 0.1 us with reltol 1e-5 gives 1.70 pA: the figure is settled to about 0.13 pA). Only the 100 nA gain frame could take a looser bound (above) |

@@ -70,9 +70,6 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | trip_vcm_mv | -0.0118255; -3.13536 .. 4.01153 over 30 samples | -0.00499988; -2.96043 .. 3.84888 over 30 samples | -0.0252945; -3.39709 .. 4.26992 over 30 samples |
 | trip_vcm05_mv | -0.0118062; -3.14714 .. 4.00707 over 30 samples | -0.00501967; -2.97622 .. 3.84892 over 30 samples | -0.0251551; -3.40378 .. 4.26025 over 30 samples |
 | trip_shift_mv | 1.93087e-05; -0.0173043 .. 0.0169592 over 30 samples | -1.97856e-05; -0.016604 .. 0.0189896 over 30 samples | 0.000139317; -0.0160323 .. 0.0158374 over 30 samples |
-| t_up | 6.40186e-09; 6.29482e-09 .. 6.49427e-09 over 30 samples | 9.28104e-09; 9.10745e-09 .. 9.43167e-09 over 30 samples | 4.65294e-09; 4.57528e-09 .. 4.7306e-09 over 30 samples |
-| t_dn | 6.5979e-09; 6.49445e-09 .. 6.68268e-09 over 30 samples | 9.29762e-09; 9.11918e-09 .. 9.42007e-09 over 30 samples | 4.90403e-09; 4.82374e-09 .. 4.98536e-09 over 30 samples |
-| iavg | -1.00107e-05; -1.0135e-05 .. -9.9107e-06 over 30 samples | -9.98537e-06; -1.01141e-05 .. -9.88163e-06 over 30 samples | -1.00425e-05; -1.01581e-05 .. -9.94892e-06 over 30 samples |
 | resolution_mv | 0.1; 0.1 .. 0.1 over 30 samples | 0.1; 0.1 .. 0.1 over 30 samples | 0.1; 0.1 .. 0.1 over 30 samples |
 | comp_hold | 1; 1 .. 1 over 30 samples | 1; 1 .. 1 over 30 samples | 1; 1 .. 1 over 30 samples |
 | t_decide_ns | 6.5979; 6.49445 .. 6.68268 over 30 samples | 9.29762; 9.23623 .. 9.43167 over 30 samples | 4.90403; 4.82374 .. 4.98536 over 30 samples |
@@ -221,7 +218,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | sigma_cmp_offset_mv | 1.36358 | 1.36531 | 1.3619 |
 | mismatch_shift_r_fixed_pct | 0.112672 | 0.112619 | 0.112711 |
 | mismatch_shift_c_ratio_pct | -0.00159836 | -0.0016732 | -0.00150094 |
-| cpu_s | 82.7175 | 92.0162 | 107.825 |
+| cpu_s | 82.421 | 91.7976 | 109.476 |
 
 ### noise
 
