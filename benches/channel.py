@@ -119,12 +119,13 @@ class Channel:
 
     def decide(self, name: str, vdd: float, vddl: float, code: int, srch: int, vrefc: float,
                isen_na: float) -> int:
-        """COMP after the STROBE of the first integrate phase (88 us), read at 89.5 us.
-        The frame starts from the reset phase's operating point."""
+        """COMP after the STROBE of the first integrate phase (88 us), read at 89.5 us, where
+        the run ends: the converter's tracking window, which opens there, has no bearing on
+        the decision. The frame starts from the reset phase's operating point."""
         params = dict(vdd=vdd, vddl=vddl, code=code, srch=srch, vrefc=vrefc, strobe=1,
                       rstdc=1, ramp=0)
         control = "\n".join([
-            "tran 0.2u 90u",
+            "tran 0.2u 89.5u",
             "meas tran compv find v(comp) at=89.5u",
             'echo "decision_comp $&compv"',
         ])

@@ -32,7 +32,7 @@ CROSSINGS = {
 
 # the shortest bench of each block: bias, comparator, diff_core (ladder), both amplifiers'
 # loops, and the channel's offset, linearity and noise
-BENCHES = ["startup", "comparator", "ladder", "loop", "offset", "linearity", "noise"]
+BENCHES = ["startup", "restart", "comparator", "ladder", "loop", "offset", "linearity", "noise"]
 
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 

@@ -5,10 +5,10 @@ in the run's folder ($SIGNOFF_DIR) and prints its figures. Samples come from the
 precision through alcitrim.readout (ngspice's .meas keeps about seven digits: a microvolt at
 VCM, 0.4 pA of input).
 
-offset      off.dat: 1 frame at zero input, 1 at 100 nA
-            offset_pa = 1st frame's reading over the gain; gain_100n_mohm = 2nd frame's over
-                        100 nA
-            vin_os_uv = V(IN) - V(VCM) at the 1st frame's integrate sample: the integrator's
+offset      off.dat: 1 frame at zero input; gain.dat: 1 frame at 100 nA, a run of its own
+            offset_pa = the zero frame's reading over the gain; gain_100n_mohm = the 100 nA
+                        frame's reading over 100 nA
+            vin_os_uv = V(IN) - V(VCM) at the zero frame's integrate sample: the integrator's
                         input offset, which a resistive path across the electrode turns into
                         offset current (design review DR23)
 linearity   lin.dat: 0.1, 1, 10, 50, 100, 150, 200 nA, one frame each
@@ -56,8 +56,9 @@ def load(name: str, count: int, **columns) -> tuple:
 
 
 def offset() -> List[str]:
-    trace, frames = load("off.dat", 2)
-    gain = frames[1].reading / 100e-9
+    trace, frames = load("off.dat", 1)
+    _, gain_frames = load("gain.dat", 1)
+    gain = gain_frames[0].reading / 100e-9
     at = frames[0].t_integrate_end - readout.AHEAD
     vin_os = (readout.value_at(trace.time, trace["in"], at)
               - readout.value_at(trace.time, trace["vcm"], at))

@@ -1,4 +1,5 @@
-ladder bench: R of the trim ladder inside diff_core over all 64 codes, SEARCH low and high
+ladder bench: R of the trim ladder inside diff_core over all 64 codes with SEARCH low, and at
+* code 31 with SEARCH high (the half unit that SEARCH shorts)
 * At DC a probe current into X can only leave through the ladder, so R = d(V(x) - V(out)) / dI
 * reads the schematic and the extracted core alike.
 .param vcm=1.65
@@ -46,8 +47,10 @@ let s = 0
 while s < 2
   let lv = $vsup * s
   alter vs dc = $&lv
-  let code = 0
-  while code < 64
+  * SEARCH high: code 31 alone, the only code a row reads with SEARCH high
+  let code = 31 * s
+  let last = 63 - 32 * s
+  while code <= last
     let rem = code
     let k = 0
     while k < 6

@@ -146,7 +146,7 @@ def break_at_input(netlist: str, cell: str, amp: str, port: str, net: str,
 def tian_control(path: str, tag: str, data: str, setup: Sequence[str]) -> List[str]:
     """ngspice lines for one case: an AC run with voltage injection, one with current
     injection, T = -1 / (1 - 1 / (2 (i_v v_i - v_v i_i) + v_v + i_i)) written to `data`.
-    `setup` runs before each AC run (alterparam, reset)."""
+    `setup` runs before each AC run (the case's DC sources)."""
     control: List[str] = []
     for inject, other in (("v", "i"), ("i", "v")):
         control += list(setup)
@@ -272,16 +272,24 @@ def main() -> int:
         handle.write(netlist)
     channel.netlist = broken
 
+    params = dict(vdd=float(os.environ["SIGNOFF_VDD"]), vddl=float(os.environ["SIGNOFF_VDDL"]),
+                  code=31, srch=0, vrefc=1.65, strobe=0, rstdc=1, ramp=0)
     control = []
     files: Dict[str, str] = {}
+    built = (params["rstdc"], params["code"])
     for case in CASES:
         path = PATHS[case.amp]
         iin = V1_SWING / R_DCPATH * 1e9 if case.signal else 0.0
         xsink = OUT_SWING / ladder_r(case.code) if case.signal else 0.0
-        # one parameter a command: ngspice's alterparam takes only the first of several
+        # the circuit is built again (alterparam, reset: 0.9 s each) only where RST's level
+        # or the code changes; the margins and every trace were the same to the last digit
+        # with a reset before each analysis (tt, 2026-12-21). One parameter a command:
+        # ngspice's alterparam takes only the first of several
+        if (case.rst, case.code) != built:
+            control += [f"alterparam rstdc={case.rst}", f"alterparam code={case.code}", "reset"]
+            built = (case.rst, case.code)
         # an alterparam does not reach a source inside a subcircuit after `reset`: alter it
-        setup = [f"alterparam rstdc={case.rst}", f"alterparam code={case.code}", "reset",
-                 f"alter viset dc={iin!r}", f"alter i.xdut.xdiff.isig_dif dc={xsink!r}"]
+        setup = [f"alter viset dc={iin!r}", f"alter i.xdut.xdiff.isig_dif dc={xsink!r}"]
         if case.signal:
             control += setup + ["op", "let v1op = v(xdut.v1)", "let outop = v(out)",
                                 f'echo "v1_{case.name}_v = $&v1op"',
@@ -290,8 +298,6 @@ def main() -> int:
         files[case.name] = data
         control += tian_control(path, case.amp, data, setup)
     head = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    params = dict(vdd=float(os.environ["SIGNOFF_VDD"]), vddl=float(os.environ["SIGNOFF_VDDL"]),
-                  code=31, srch=0, vrefc=1.65, strobe=0, rstdc=1, ramp=0)
     results = measure("loop", lambda: channel.run(
         "loop", params, "dc 0", "\n".join(head + control),
         # The deck's operating points start from the harness's nodesets (through

@@ -6,14 +6,23 @@ alcitrim offset bench: zero-input offset of the reading, untrimmed, code 31, nor
 .param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
 * node tolerance well below the microvolts of the reading (20 pA is 48 uV)
 .option vntol=1e-9
-viset iset 0 PWL(0 0 99.99u 0 100u 100 200u 100)
+viset iset 0 dc 0
 .control
 set num_threads=1
 save v(out) v(rst) v(in) v(vcm)
-tran 0.2u 200u
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
+* the zero frame, from the reset phase's operating point; 0.2 us steps settle its reading
+* to about 0.1 pA (0.1 us moved it by 0.08 pA, tt sample 1, 2026-12-21)
+tran 0.2u 100u
 wrdata off.dat v(out) v(rst) v(in) v(vcm)
+* the gain frame, a run of its own from the same operating point at 100 nA: the gain only
+* scales the offset, so 1 us steps and ngspice's default reltol serve (2.41257 against
+* 2.41205 MOhm at 0.2 us, tt sample 1, 2026-12-21: 0.02 %, 0.0003 pA of offset)
+alter viset dc = 100
+option reltol=1e-3
+tran 1u 100u
+wrdata gain.dat v(out) v(rst)
 .endc
 .end

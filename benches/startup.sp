@@ -1,15 +1,10 @@
-alcitrim startup bench: the bias and COMP after a 10 us supply ramp, and the bias restart
-* Every node starts at zero (uic); at 100 us the bias core's gate line is clamped to VSS for
-* 20 us, and the start-up circuit must kick it back (architecture, section 4).
+alcitrim startup bench: the bias and COMP after a 10 us supply ramp from zero
+* Every node starts at zero (uic); the bias outputs at 100 us and COMP at 100 and 160 us.
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice
 .param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=1
 viset iset 0 0
-* the clamp: closed (1 Ohm) from 100 to 120 us, open (1e15 Ohm, 2 fA) otherwise
-vclamp clamp 0 PWL(0 0 100u 0 100.01u 1 120u 1 120.01u 0)
-sclamp xdut.xbias.nb 0 clamp 0 clampsw
-.model clampsw sw vt=0.5 vh=0 ron=1 roff=1e15
 * second-order gear and trtol = 1, as the other latch benches: the first cut stopped with
 * 'timestep too small' at fs, 3.0 V, 0 C (numerical)
 .option maxord=2 trtol=1
@@ -17,7 +12,6 @@ sclamp xdut.xbias.nb 0 clamp 0 clampsw
 set num_threads=1
 save @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]
 + @n.xdut.xbias.xmo3.nsg13_hv_nmos[ids] v(comp) v(vddl)
-* to 40 us after the release: twice the restart row's bound
 tran 0.2u 160u uic
 let ib_int = @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids]
 let ib_diff = @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]

@@ -1,12 +1,17 @@
-"""Post script of the startup bench: reads startup.dat (time and the three bias outputs'
-currents) in the run's folder and prints
+"""Post script of the startup and restart benches: reads the three bias outputs' currents
+(time, ib_int, ib_diff, ib_cmp) in the run's folder.
+
+`python3 -m benches.startup_post` reads startup.dat and prints
   t_start_us    from the ramp's start until every output has entered, for the last time, its
                 5 % band about its own value at 100 us; 100 (the whole window) when any output
                 at 100 us lies outside 2 uA +- 30 %: a bias that never started has not started
                 (a dead bias must fail)
   ib_min_ua, ib_max_ua   the least and largest output at 100 us
-  t_restart_us  from the clamp's release at 120 us until every output is back in that band
-                for good by 160 us; 40 (the whole window) when any output ends outside it
+`python3 -m benches.startup_post --restart` reads restart.dat and prints
+  t_restart_us  from the clamp's release at 21 us until every output is back, for good by
+                61 us, in its 5 % band about its own value at 1 us, before the clamp; 40 (the
+                whole window) when any output ends outside it, or lies outside 2 uA +- 30 %
+                before the clamp (a bias that was not running has not restarted)
 """
 
 from __future__ import annotations
@@ -19,7 +24,8 @@ from alcitrim import readout
 
 NOMINAL, SPREAD, BAND = 2e-6, 0.30, 0.05
 OUTPUTS = ("ib_int", "ib_diff", "ib_cmp")
-SETTLED, RELEASE, END = 100e-6, 120e-6, 160e-6
+SETTLED = 100e-6                           # startup.sp: the ramp starts at 0
+CLAMP, RELEASE, END = 1e-6, 21e-6, 61e-6   # restart.sp
 
 
 def settle_time(time: List[float], columns: Dict[str, List[float]], finals: Dict[str, float],
@@ -38,26 +44,50 @@ def settle_time(time: List[float], columns: Dict[str, List[float]], finals: Dict
     return latest - start
 
 
-def main(path: str) -> int:
+def read(path: str, end: float, at: float):
+    """time, the outputs' columns and each output's value at `at`, from a run to `end`."""
+    trace = readout.read_wrdata(path)
+    time = trace.time
+    columns = {name: trace[name] for name in OUTPUTS}
+    if time[-1] < end * 0.9999:
+        raise readout.ReadoutError(f"{path}: the run ends at {time[-1]:.3e} s")
+    finals = {n: readout.value_at(time, v, at) for n, v in columns.items()}
+    return time, columns, finals
+
+
+def running(finals: Dict[str, float]) -> bool:
+    return all(abs(f / NOMINAL - 1) <= SPREAD for f in finals.values())
+
+
+def startup(path: str) -> List[str]:
+    time, columns, finals = read(path, SETTLED, SETTLED)
+    t_start = settle_time(time, columns, finals, 0.0, SETTLED) if running(finals) else SETTLED
+    return [f"t_start_us = {t_start * 1e6:.3f}",
+            f"ib_min_ua = {min(finals.values()) * 1e6:.4f}",
+            f"ib_max_ua = {max(finals.values()) * 1e6:.4f}"]
+
+
+def restart(path: str) -> List[str]:
+    time, columns, finals = read(path, END, CLAMP)
+    t_restart = (settle_time(time, columns, finals, RELEASE, END) if running(finals)
+                 else END - RELEASE)
+    return [f"t_restart_us = {t_restart * 1e6:.3f}"]
+
+
+def main(argv: List[str]) -> int:
+    if argv not in ([], ["--restart"]):
+        print("usage: python3 -m benches.startup_post [--restart]", file=sys.stderr)
+        return 2
+    name, post = ("restart.dat", restart) if argv else ("startup.dat", startup)
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
     try:
-        trace = readout.read_wrdata(path)
-        time = trace.time
-        columns = {name: trace[name] for name in OUTPUTS}
-        if time[-1] < END * 0.9999:
-            raise readout.ReadoutError(f"{path}: the run ends at {time[-1]:.3e} s")
-        finals = {n: readout.value_at(time, v, SETTLED) for n, v in columns.items()}
+        lines = post(path)
     except (OSError, readout.ReadoutError) as err:
         print(f"startup_post: {err}", file=sys.stderr)
         return 1
-    alive = all(abs(f / NOMINAL - 1) <= SPREAD for f in finals.values())
-    t_start = settle_time(time, columns, finals, 0.0, SETTLED) if alive else SETTLED
-    t_restart = settle_time(time, columns, finals, RELEASE, END)
-    print(f"t_start_us = {t_start * 1e6:.3f}")
-    print(f"ib_min_ua = {min(finals.values()) * 1e6:.4f}")
-    print(f"ib_max_ua = {max(finals.values()) * 1e6:.4f}")
-    print(f"t_restart_us = {t_restart * 1e6:.3f}")
+    print("\n".join(lines))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")))
+    sys.exit(main(sys.argv[1:]))

@@ -201,10 +201,10 @@ them.
    * - S1
      - the start-up bench passed a dead bias
      - high
-     - start from zero (uic), last entry into the 5 % band, every output within 2 uA +- 30 %,
-       a clamp to the zero-current state and its release
-     - rows ``startup``, ``startup_ib_min``, ``startup_ib_max``, ``bias_restart``; planted
-       fault ``tests/faults/bias_no_kick.patch``
+     - start from zero (uic), last entry into the 5 % band, every output within 2 uA +- 30 %;
+       in a bench of its own, a clamp to the zero-current state and its release
+     - benches ``startup`` and ``restart``: rows ``startup``, ``startup_ib_min``,
+       ``startup_ib_max``, ``bias_restart``; planted fault ``tests/faults/bias_no_kick.patch``
    * - S2
      - the on-chip code could not be read out
      - medium

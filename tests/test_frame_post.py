@@ -51,11 +51,15 @@ def test_floor_and_strobe_kick(monkeypatch):
 
 
 def test_wrong_frame_count_and_missing_files_fail(monkeypatch, tmp_path, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", os.path.join(FRAMES, "short"))
-    with pytest.raises(frame_post.PostError, match="1 frames .* expected 2"):
+    monkeypatch.setenv("SIGNOFF_DIR", os.path.join(FRAMES, "extra"))
+    with pytest.raises(frame_post.PostError, match="2 frames .* expected 1"):
         frame_post.offset()
     assert frame_post.main(["offset"]) == 1
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert frame_post.main(["linearity"]) == 1
     assert "lin.dat" in capsys.readouterr().err
+    # the zero frame without its gain frame
+    (tmp_path / "off.dat").write_text(open(os.path.join(FRAMES, "off.dat")).read())
+    assert frame_post.main(["offset"]) == 1
+    assert "gain.dat" in capsys.readouterr().err
     assert frame_post.main(["nosuch"]) == 2

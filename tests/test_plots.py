@@ -119,7 +119,7 @@ def test_linearity_readings_and_residuals():
 
 
 def test_linearity_wrong_frame_count_fails():
-    with pytest.raises(plots.PlotError, match="2 frames"):
+    with pytest.raises(plots.PlotError, match="1 frames"):
         plots.linearity_readings(os.path.join(CASES, "frames", "off.dat"))
     with pytest.raises(OSError):
         plots.linearity_readings(os.path.join(CASES, "frames", "none.dat"))

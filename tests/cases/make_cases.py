@@ -14,10 +14,12 @@ comment line first saying that it was generated here. The answers are known by c
   RST fall; where a script reads the second frame after a change (overrange, strobe_kick),
   the first reads otherwise, so that a script that reads the wrong frame fails; offset,
   linearity and floor read one frame a current, each frame with its own reading.
-  frames/short/off.dat has one frame too few.
-- startup/ and startup_dead/: the three bias outputs, each an exponential approach to its
-  final value, clamped to zero from 100.01 to 120.01 us; startup_dead has one output at
-  0.5 uA.
+  frames/extra/off.dat has one frame too many.
+- startup/ and startup_dead/: the three bias outputs after power-up, each an exponential
+  approach to its final value; startup_dead has one output at 0.5 uA.
+- restart/, restart_stuck/ and restart_idle/: the three bias outputs at their values, clamped
+  to zero from 1.01 us and each coming back from its own start after 21 us; in restart_stuck
+  one output comes back only after the run, in restart_idle one sits at 0.5 uA throughout.
 - noise_schematic/ and noise_extracted/: ngspice noise summaries over a small channel whose
   diff_core (beside them, cells.spice, written by hand) is hierarchical or flat; the
   generators carry the same values in both, so the block shares agree.
@@ -124,11 +126,12 @@ def frame_trace(name, readings, columns=None, dense=(), reset_out=None):
 
 
 def frame_cases():
-    os.makedirs(os.path.join(HERE, "frames", "short"), exist_ok=True)
+    os.makedirs(os.path.join(HERE, "frames", "extra"), exist_ok=True)
     gain = 2.4e6
 
-    # offset: one frame at zero input (12 uV), then one at 100 nA; IN - VCM = 150 uV in the
-    # first frame's integrate phase (40 uV elsewhere), with VCM itself 0.3 mV off 1.65 V
+    # offset: one frame at zero input (12 uV) and, in a trace of its own, one at 100 nA;
+    # IN - VCM = 150 uV in the zero frame's integrate phase (40 uV in its reset phase), with
+    # VCM itself 0.3 mV off 1.65 V
     def vcm(t):
         return VCM + 0.3e-3
 
@@ -136,8 +139,10 @@ def frame_cases():
         k, phase = split(t)
         return vcm(t) + (150e-6 if k == 0 and phase >= HALF + EDGE else 40e-6)
 
-    frame_trace("frames/off.dat", [12e-6, gain * 100e-9 + 12e-6], {"in": vin, "vcm": vcm})
-    frame_trace("frames/short/off.dat", [12e-6], {"in": vin, "vcm": vcm})
+    frame_trace("frames/off.dat", [12e-6], {"in": vin, "vcm": vcm})
+    frame_trace("frames/gain.dat", [gain * 100e-9 + 12e-6])
+    frame_trace("frames/extra/off.dat", [12e-6, 12e-6], {"in": vin, "vcm": vcm})
+    frame_trace("frames/extra/gain.dat", [gain * 100e-9 + 12e-6])
 
     # linearity: one frame a current, on 2.4 MOhm x I + 0.1 mV, except -0.1, +0.2, -0.1 mV
     # at 50, 100, 150 nA (a pattern the line cannot take up: it sums to zero, as does its
@@ -175,40 +180,51 @@ def frame_cases():
     frame_trace("frames/strobed.dat", [0.24 + 50e-6, 0.24 + 3e-6])
 
 
-def startup_rows(finals, starts, taus, restarts, restart_taus):
-    grid = {round(n * 0.5e-6, 12) for n in range(401)}
-    for start, tau in list(zip(starts, taus)) + list(zip(restarts, restart_taus)):
+def approach_rows(finals, starts, taus, stop, running_until=None):
+    """Each output an exponential approach to its final value from its start. With
+    running_until, every output sits at its final value until then and at zero from then
+    until its own start (a clamp and its release)."""
+    grid = {round(n * 0.5e-6, 12) for n in range(int(round(stop / 0.5e-6)) + 1)}
+    for start, tau in zip(starts, taus):
         entry = start + tau * math.log(20)
         grid |= {round(entry + n * 0.01e-6, 12) for n in range(-30, 31)}
-    grid |= {100.01e-6, 100.02e-6, 120.01e-6}
+    if running_until is not None:
+        grid |= {running_until, round(running_until + 0.01e-6, 12)}
     rows = []
     for t in sorted(grid):
         row = [t]
-        for final, start, tau, restart, restart_tau in zip(finals, starts, taus, restarts,
-                                                           restart_taus):
-            if t <= 100.01e-6:
-                value = final * (1 - math.exp(-(t - start) / tau)) if t > start else 0.0
-            elif t < restart:
-                value = 0.0
+        for final, start, tau in zip(finals, starts, taus):
+            if running_until is not None and t <= running_until:
+                value = final
             else:
-                value = final * (1 - math.exp(-(t - restart) / restart_tau))
+                value = final * (1 - math.exp(-(t - start) / tau)) if t > start else 0.0
             row.append(value)
         rows.append(row)
     return rows
 
 
 def startup_cases():
-    for folder in ("startup", "startup_dead"):
+    for folder in ("startup", "startup_dead", "restart", "restart_stuck", "restart_idle"):
         os.makedirs(os.path.join(HERE, folder), exist_ok=True)
     header = ["time", "ib_int", "ib_diff", "ib_cmp"]
-    # ib_diff enters its 5 % band last: 4 us + 1.5 us x ln 20 = 8.4936 us; after the release
-    # ib_diff again: 120.1 us + 0.1 us x ln 20, 0.3996 us after 120 us
+    starts, taus = [3e-6, 4e-6, 2e-6], [1e-6, 1.5e-6, 1e-6]
+    # ib_diff enters its 5 % band last: 4 us + 1.5 us x ln 20 = 8.4936 us
     write("startup/startup.dat", header,
-          startup_rows([2.0e-6, 1.8e-6, 2.3e-6], [3e-6, 4e-6, 2e-6], [1e-6, 1.5e-6, 1e-6],
-                       [120.05e-6, 120.1e-6, 120.05e-6], [0.05e-6, 0.1e-6, 0.08e-6]))
+          approach_rows([2.0e-6, 1.8e-6, 2.3e-6], starts, taus, 160e-6))
     write("startup_dead/startup.dat", header,
-          startup_rows([2.0e-6, 0.5e-6, 2.3e-6], [3e-6, 4e-6, 2e-6], [1e-6, 1.5e-6, 1e-6],
-                       [120.05e-6, 120.1e-6, 120.05e-6], [0.05e-6, 0.1e-6, 0.08e-6]))
+          approach_rows([2.0e-6, 0.5e-6, 2.3e-6], starts, taus, 160e-6))
+    # clamped from 1.01 us; after the release at 21 us ib_diff is back last:
+    # 21.1 us + 0.1 us x ln 20, 0.3996 us after 21 us
+    restarts, restart_taus = [21.05e-6, 21.1e-6, 21.05e-6], [0.05e-6, 0.1e-6, 0.08e-6]
+    write("restart/restart.dat", header,
+          approach_rows([2.0e-6, 1.8e-6, 2.3e-6], restarts, restart_taus, 61e-6, 1.01e-6))
+    # ib_cmp never comes back
+    write("restart_stuck/restart.dat", header,
+          approach_rows([2.0e-6, 1.8e-6, 2.3e-6], restarts[:2] + [70e-6], restart_taus, 61e-6,
+                        1.01e-6))
+    # ib_diff at 0.5 uA before the clamp: not running, so it has nothing to restart to
+    write("restart_idle/restart.dat", header,
+          approach_rows([2.0e-6, 0.5e-6, 2.3e-6], restarts, restart_taus, 61e-6, 1.01e-6))
 
 
 # Noise generators: (name, [part values in V rms]); each part line is ngspice's

@@ -141,9 +141,9 @@ A beta multiplier (MN2 = 8 x MN1 over R1 = 185 rppd squares) under a 4 um long P
 with three NMOS outputs that each copy MN1 and sink 2 uA from a PMOS diode in the receiving
 block. For start-up, a trickle through four long PMOS devices holds node S high while the core
 is dead, and MS6 pours current from PB into NB until MS5 pulls S down, so the zero-current state
-cannot hold. The startup bench shows it from a supply ramp and again after a clamp of NB to VSS
-is released; the planted fault tests/faults/bias_no_kick.patch removes the kick device and
-must fail the restart row.
+cannot hold. The startup bench shows it from a supply ramp; the restart bench clamps NB to VSS
+for 20 us from the running operating point and releases it. The planted fault
+tests/faults/bias_no_kick.patch removes the kick device and must fail the restart row.
 
 ## level_up and level_down (cells/level_up.spice, cells/level_down.spice)
 
