@@ -32,7 +32,7 @@ it through the pins. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-From `bash .ci/run` on a clean clone of 52d4044 on 2026-12-21, 01:36 to 02:18 UTC, with CI=true
+From `bash .ci/run` on a clean clone of 4ee2acf on 2026-12-21, 03:38 to 04:00 UTC, with CI=true
 and an empty HOME (it runs `make test`: pytest, `make layout`, then `signoff run --release` on
 signoff/diff_core.toml and signoff/alcitrim.toml, each ending in SIGNOFF PASS), at the three
 corners of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, R and C wcs) and fast
@@ -50,7 +50,7 @@ every figure of the run and doc/datasheet.md the electrical characteristics.
 | model against transistors at 100 nA (<= 0.5 %) | model and extracted core | 0.0013 % | 0.0005 % | 0.0066 % | met |
 | gain drift 0 to 70 C after a 27 C trim (stretch, <= 1.5 %) | model | 0.785 % | 0.795 % | 0.773 % | met |
 | input-referred noise, 1 Hz..10 kHz, from .noise (<= 25 pA; stretch 15) | extracted core | 8.58 pA | 8.19 pA | 9.28 pA | met, stretch met |
-| zero-input offset, untrimmed, 3 sigma of 30 mismatch samples (+-20 pA) | extracted core | 2.68 pA | 3.63 pA | 0.47 pA | met |
+| zero-input offset, untrimmed, 3 sigma of 30 mismatch samples (+-20 pA) | extracted core | 2.68 pA | 3.62 pA | 0.47 pA | met |
 | nonlinearity, 100 pA..200 nA (<= 0.3 % FS) | extracted core | 0.0043 % | 0.0029 % | 0.0116 % | met |
 | phase margin, integrator, both phases and at signal (>= 50 deg) | extracted core | 92.1 | 92.4 | 91.5 | met |
 | phase margin, differentiator, codes 0/32/63, both phases and at signal (>= 50 deg) | extracted core | 74.1 | 75.5 | 72.4 | met |
@@ -85,13 +85,13 @@ slow); the comparator's offset (-3.4..4.3 mV) and trip shift (within 0.019 mV) o
 mismatch samples at every corner; the ladder's steps within 0.03 % of each corner's mean step;
 supply rejection of 6.3 to 6.7 pA per mV of VDD ripple at 10 kHz.
 
-Not met: CI's CPU time. This run took 195.1 CPU-minutes, over the limit of 180; the two runs
-before it, with the same simulations, took 197.5 (00:46 UTC) and 179.0 (2026-12-20 23:48
-UTC). The machine's speed moved through the day: the offset bench, unchanged since the first
-release run, took 31.9, 33.2, 43.0, 53.0 and 51.5 CPU-minutes in five clean-clone CI runs.
-The comparator bench took 16.3, 20.6 and 18.8 CPU-minutes in the last three (its own budget
-is 20); against its deck before the last cut it takes 0.64 of the time on one machine. Both are
-recorded in doc/design-failures.md. Nothing of the specification is pending (signoff/pending).
+CI's CPU time: this run took 128.2 CPU-minutes (user 126:17, sys 1:55), under the limit of
+180; the comparator bench 14.7 (budget 20), trim_onchip 5.3 (6), the model 2.9 over three
+corners (3 a corner), the flow 2.2 (5), and the planted faults 3.4, 1.1 and 0.1. The machine's
+speed moves: the benches that did not change took 0.74 of their time in the run of 01:36 UTC
+(52d4044, 195.1 CPU-minutes), so at that run's speed this one would take about 174, an
+estimate. doc/design-failures.md has each bench's share. Nothing of the specification is
+pending (signoff/pending).
 
 ![gain error](doc/gain_error.png)
 
@@ -100,9 +100,9 @@ recorded in doc/design-failures.md. Nothing of the specification is pending (sig
     make demo      # the production trim at tt on the transistor channel, then readings
     make test      # pytest, the layout, then signoff --release on every configuration
 
-`make demo` from a clean clone of 6cdd978 (2026-12-20, 23:41 UTC, 8 cores, nothing else
-running) built the layout and its extraction, then ran the trim at tt in 6.2 minutes wall
-(6.2 CPU-minutes), printing a line a frame, and ended with this table (the reading is OUT's
+`make demo` from a clean clone of 4ee2acf (2026-12-21, 03:33 UTC, 8 cores, nothing else
+running) built the layout and its extraction, then ran the trim at tt in 5.1 minutes wall
+(5.1 CPU-minutes), printing a line a frame, and ended with this table (the reading is OUT's
 step over 2.4 MOhm; the last column is the error less the zero-input reading):
 
 ```
@@ -119,8 +119,8 @@ offset (zero input) +1.994 pA; each reading is OUT's step over 2.4 MOhm
 
 It stops with a message and a non-zero exit when the extraction is missing, a simulation
 fails or the run prints no trip, decision or code. `make test`, the command that CI runs,
-took 42.0 minutes wall and 195.1 CPU-minutes on 8 cores in the run above; on 2 cores the
-same CPU time would take about 100 minutes (an estimate, not run).
+took 22.0 minutes wall and 128.2 CPU-minutes on 8 cores in the run above; on 2 cores the
+same CPU time would take about 65 minutes (an estimate, not run).
 
 Outside CI, because they take too long, with their results recorded in doc/, misses too:
 

@@ -94,7 +94,7 @@ Min and max are over the three corners, typ is tt.
 | Input-referred noise | 1 Hz to 10 kHz, 100 pF electrode, .noise | 8.19 | 8.58 | 9.28 | pA rms | extracted core |
 | Noise of one reading | whole band, one sample a phase (estimate) | 0.392 | 0.495 | 0.653 | nA rms | extracted core |
 | Noise from a 10 nV/rtHz VCM source | 1 Hz to 10 kHz | 3.61 | 3.62 | 3.62 | pA rms | extracted core |
-| Zero-input offset, untrimmed | mean +- 3 sigma of 30 mismatch samples a corner | 0.198 | 1.53 | 3.63 | pA | extracted core |
+| Zero-input offset, untrimmed | mean +- 3 sigma of 30 mismatch samples a corner | 0.198 | 1.53 | 3.62 | pA | extracted core |
 | V(IN) - VCM | integrate, mean +- 3 sigma of 30 samples | -1.42 |  | 1.53 | mV | extracted core |
 | Phase margin, integrator | both phases, at signal | 91.5 | 92.1 | 92.4 | deg | extracted core |
 | Phase margin, differentiator | both phases, codes 0/32/63, at signal | 72.4 | 74.1 | 75.5 | deg | extracted core |

@@ -189,3 +189,33 @@ prints (t_decide_ns and i_cmp_ua carry them).
 | a stop in the resolution run was rerun as a whole deck (trips and all) | the bench placed the stop by its line among the echoed figures, but ngspice writes the stop on its unbuffered error stream, which lands in the log before the buffered figures | the stop is placed by its time: past the trip runs' 0.15 us, with both trips printed and no trip run stopped (tests/test_comparator_bench.py); fast sample 5 then reran its resolution run alone |
 | a 1 us step bound for the offset bench's whole run moved tt sample 2's offset from 1.83 to 9.31 pA (0.5 us: 3.44 pA) | the offset is OUT's step of a few microvolts, and coarse steps move OUT at the samples by that much | not taken; the 0.2 us bound stands (0.1 us gives 1.70 pA, and 0.1 us with reltol 1e-5 gives 1.70 pA: the figure is settled to about 0.13 pA). Only the 100 nA gain frame could take a looser bound (above) |
 | doc/results.md's writer skipped a figure whose value was no number, without a word | its own reader dropped what float() refused | it reads each log with the benches' shared reader (benches/figures.py): a garbled or repeated figure stops it and nothing is written (tests/test_results_doc.py) |
+
+## CPU cuts of 2026-12-21
+
+Each cut was checked with `signoff sim signoff/alcitrim.toml BENCH --corner tt` (2026-12-21,
+03:00 to 03:40 UTC) against the clean-clone CI of 01:36 UTC. On the idle machine at 03:03 UTC
+one offset sample took 21.4 CPU-seconds alone and 20.0 to 31.4 (mean 24.2) with eight side by
+side, against about 34 in that CI: the machine ran faster than then.
+
+| what failed | cause | fix |
+|---|---|---|
+| CI's CPU time stayed over 180 (195.1 at 01:36 UTC), with the planted bias fault at 15.0 CPU-minutes | the fault reran the whole startup bench at each corner: 160 us from a supply ramp, of which only the 40 us after the clamp's release bear on its row; with the kick removed that run took 179 s at tt | the restart is a bench of its own (benches/restart.sp, row bias_restart): from the running operating point NB is clamped to VSS from 1 to 21 us, and the run ends 40 us after the release; a bias outside 2 uA +- 30 % before the clamp reads the whole window. The startup bench keeps the power-up rows and comp_defined, without the clamp. The fault reruns only the restart bench: 9 s at tt on a patched clone, t_restart 40 us, the row still missed. The sound restart: 0.219 us at tt and 0.201 at fast as before, 0.234 at slow (0.229 after the power-up); the restart bench took 21 s at tt, the startup bench 50 s |
+| the offset bench took 51.5 CPU-minutes, a quarter of CI | its 100 nA gain frame ran at the zero frame's 0.2 us step bound, though the gain only scales the offset | the gain frame is a second run of the same deck from the same operating point, at 1 us and ngspice's default reltol (1e-3): gain 2.41257 against 2.41205 MOhm (0.02 %), offsets 1.21974 and 1.82961 pA against 1.22000 and 1.83010 (tt samples 1 and 2); 37.5 against 46.1 CPU-seconds for the two. The zero frame run alone reads the same OUT step to 3e-16 V |
+| the ladder bench ran 128 sweeps a corner, 64 of them with SEARCH high | only code 31 with SEARCH high feeds a row (the half unit) | SEARCH high at code 31 alone, 65 sweeps: at tt every figure the same to the last digit, in 47 s |
+| each comparator decision of the trim benches ran to 90 us, past COMP's reading at 89.5 us | the converter's tracking window opens at 89.5 us: its kick took 91 of a decision's 1,017 time points (trip decision 1, tt) | the decision ends at 89.5 us, where COMP is read; the time points before it do not move (89.5 us is a breakpoint already): 926 points, the same COMP. The trim at tt reached code 30, 2.39171 MOhm and every reading as before |
+| the loop bench rebuilt the circuit (alterparam and reset, 0.9 s each) before each of its 29 analyses | its setup lines, written before every analysis, held the rebuild | it rebuilds only where RST's level or the code changes, 7 times instead of 28: every loop-gain trace at tt the same byte for byte, in 106.7 against 128.3 CPU-seconds |
+
+The clean-clone CI of 2026-12-21 03:38 UTC (on 4ee2acf, with the cuts above) was green in
+22.0 min wall and 128.2 CPU-minutes (user 126:17, sys 1:55), under the limit of 180: offset
+28.7, trim 23.7, comparator 14.7, linearity 7.3, loop 6.3, overrange 6.1, trim_onchip 5.3,
+strobe_kick 4.6, trim_noise 3.7, C1 fault 3.4, model 2.9, startup 2.5, sample_kick 2.3, ladder
+2.2, flow 2.2, noise 1.5, floor 1.5, bias fault 1.1, restart 1.0, the rest under 1 each (from
+the run folders' file times). The benches that did not change (comparator, linearity,
+overrange, strobe_kick, sample_kick, model, flow, C1 fault) took 43.5 CPU-minutes against 59.0
+at 01:36 UTC, 0.74 of it: the machine ran faster, and at that run's speed this one would take
+about 174 CPU-minutes (an estimate, not run). Against the run of 01:36 UTC these figures moved:
+the offset's 3 sigma at slow from 3.6252 to 3.6236 pA, the extremes of each corner's 30 offsets
+by at most 0.0017 pA and gain_100n_mohm by up to 0.04 % (the gain frame's looser bounds);
+t_restart at slow from 0.229 to 0.234 us (from the running point rather than after the
+power-up); t_start at fast from 6.948 to 6.951 us (the startup deck without the clamp's switch
+and source). Every other figure in doc/results.md is as before, but the model's own CPU time.

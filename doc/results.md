@@ -12,11 +12,11 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | worst deviation from 2.4 MOhm after the trim search, over the real-number model's mismatch draws | at most 2 | 0.50398 | % | fast | 0.091748 | 0.50398 | met on the schematic |
 | real-number model's gain at 100 nA against the transistors' gain at 100 nA | at most 0.5 | 0.0066238 | % | fast | 0.00045417 | 0.0066238 | met on the schematic |
 | input-referred noise, 1 Hz to 10 kHz, 100 pF electrode, from .noise | at most 25 | 9.2843 | pA rms | fast | 8.1926 | 9.2843 | met on the schematic |
-| zero-input offset of the reading, untrimmed, with 30 mismatch samples at every corner | at least -20, at most 20 | 3.6252 | pA | slow, 3sigma of 30 samples | 0.19794 | 3.6252 | met on the schematic |
+| zero-input offset of the reading, untrimmed, with 30 mismatch samples at every corner | at least -20, at most 20 | 3.6236 | pA | slow, 3sigma of 30 samples | 0.19794 | 3.6236 | met on the schematic |
 | worst deviation of the reading from its best-fit line, 100 pA to 200 nA, over the 200 nA reading | at most 0.3 | 0.01161 | % FS | fast | 0.00292 | 0.01161 | met on the schematic |
 | integrator amplifier in its own loop, the worse of the reset and integrate phases | at least 50 | 91.47 | deg | fast | 91.47 | 92.39 | met on the schematic |
 | differentiator amplifier in its own loop, the worst of the reset and integrate phases at trim codes 0, 32 and 63 | at least 50 | 72.43 | deg | fast | 72.43 | 75.49 | met on the schematic |
-| from the start of a 10 us supply ramp until every bias current is within 5% of its final value | at most 20 | 7.968 | us | slow | 6.948 | 7.968 | met on the schematic |
+| from the start of a 10 us supply ramp until every bias current is within 5% of its final value | at most 20 | 7.968 | us | slow | 6.951 | 7.968 | met on the schematic |
 | mean current of VDD and VDDL together over a whole reset and integrate frame, from a transient | at most 300 | 121.14 | uA | tt | 121.14 | 121.14 | met on the schematic |
 | gain change over 0 to 70 C after a single trim at 27 C, from the real-number model | at most 1.5 | 0.7954 | % | slow | 0.77315 | 0.7954 | met on the schematic (stretch) |
 | input-referred noise, 1 Hz to 10 kHz, 100 pF electrode, from .noise | at most 15 | 9.2843 | pA rms | fast | 8.1926 | 9.2843 | met on the schematic (stretch) |
@@ -49,7 +49,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | OUT within 0.1 mV of its level 35 us after the reset edge at 250 nA (design review DR10) | at most 100 | 0.24254 | uV | tt | 0.033392 | 0.24254 | met on the schematic |
 | the first 100 nA frame after 1 uA of over-range reads within 0.1 % of 100 nA before it (design review DR7) | at least -0.1, at most 0.1 | 8.0681e-06 | % | slow | -3.6231e-06 | 8.0681e-06 | met on the schematic |
 | the reading with STROBE running as in trim against the reading without it (design review DR1) | at most 5 | 0.019825 | uV | fast | 0.00086087 | 0.019825 | met on the schematic |
-| the bias leaves its zero-current state: every output back within 5 % of its running value 20 us after a clamp of the core's gate line to VSS is released (architecture, section 4: no zero-current state) | at most 20 | 0.229 | us | slow | 0.201 | 0.229 | met on the schematic |
+| the bias leaves its zero-current state: every output back within 5 % of its running value 20 us after a clamp of the core's gate line to VSS is released (architecture, section 4: no zero-current state) | at most 20 | 0.234 | us | slow | 0.201 | 0.234 | met on the schematic |
 | a 1 mV VDD ripple at 10 kHz, referred to input current, at most the noise row's 25 pA (datasheet, supply rejection) | at most 25 | 6.7275 | pA/mV | slow | 6.2946 | 6.7275 | met on the schematic |
 | comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V in every one of 30 mismatch samples at every corner (design review DR3) | at least -0.3, at most 0.3 | 0.01899 | mV | slow sample 8 | -0.017304 | 0.01899 | met on the schematic |
 | comparator offset at VCM at most 15 mV in every one of 30 mismatch samples at every corner (architecture, section 4) | at least -15, at most 15 | 4.2699 | mV | fast sample 19 | -3.3971 | 4.2699 | met on the schematic |
@@ -218,7 +218,7 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | sigma_cmp_offset_mv | 1.36358 | 1.36531 | 1.3619 |
 | mismatch_shift_r_fixed_pct | 0.112672 | 0.112619 | 0.112711 |
 | mismatch_shift_c_ratio_pct | -0.00159836 | -0.0016732 | -0.00150094 |
-| cpu_s | 82.421 | 91.7976 | 109.476 |
+| cpu_s | 62.9185 | 68.3633 | 84.0509 |
 
 ### noise
 
@@ -244,9 +244,9 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| offset_pa | 0.93535 .. 2.74942 over 30 samples | 0.65797 .. 3.33475 over 30 samples | 0.24802 .. 0.42871 over 30 samples |
+| offset_pa | 0.93519 .. 2.74838 over 30 samples | 0.65775 .. 3.33305 over 30 samples | 0.24801 .. 0.42867 over 30 samples |
 | vin_os_uv | -1191.85 .. 856.991 over 30 samples | -1143.78 .. 797.672 over 30 samples | -1249.84 .. 939.59 over 30 samples |
-| gain_100n_mohm | 2.41177 .. 2.41505 over 30 samples | 2.64081 .. 2.64443 over 30 samples | 2.18914 .. 2.19213 over 30 samples |
+| gain_100n_mohm | 2.41236 .. 2.41555 over 30 samples | 2.64176 .. 2.64534 over 30 samples | 2.18929 .. 2.19224 over 30 samples |
 
 ### overrange
 
@@ -268,6 +268,12 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | psr_10k_pa_per_mv | 6.4147 | 6.72746 | 6.29461 |
 | psr_100k_pa_per_mv | 70.4289 | 75.92 | 66.9847 |
 
+### restart
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| t_restart_us | 0.219 | 0.234 | 0.201 |
+
 ### sample_kick
 
 | figure | tt | slow | fast |
@@ -282,10 +288,9 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 |---|---|---|---|
 | comp_powerup_v | 9.8776e-08 | 2.42563e-08 | 5.25516e-07 |
 | comp_defined | 1 | 1 | 1 |
-| t_start_us | 7.402 | 7.968 | 6.948 |
+| t_start_us | 7.402 | 7.968 | 6.951 |
 | ib_min_ua | 1.858 | 1.5058 | 2.3831 |
 | ib_max_ua | 1.8709 | 1.5164 | 2.3996 |
-| t_restart_us | 0.219 | 0.229 | 0.201 |
 
 ### strobe_kick
 
