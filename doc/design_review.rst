@@ -244,10 +244,10 @@ them.
      - high
      - comparator bench cut from 48 CPU-minutes to 0.64 of its second cut's time with its
        rows, samples and corners; the bias restart in a bench of its own from the running
-       point, so that its planted fault reruns a 61 us run, not a power-up; the offset bench's gain
-       frame at looser bounds; the ladder's SEARCH-high sweep at code 31 only; decisions end
-       at their reading; the loop bench rebuilds its circuit only where the phase or code
-       changes; a CPU budget for each new bench. The last CI took 128.2 CPU-minutes (about
-       174 at the speed of the slowest release run, an estimate)
+       point, so that its planted fault reruns a 61 us run, not a power-up; the offset
+       bench's gain frame at looser bounds; the ladder's SEARCH-high sweep at code 31 only;
+       decisions end at their reading; the loop bench rebuilds its circuit only where the
+       phase or code changes; a CPU budget for each new bench. The last CI took 128.2
+       CPU-minutes (about 174 at the speed of the run of 01:36 UTC, an estimate)
      - CI's CPU time (158, 165, 179, 197.5, 195.1 and 128.2 CPU-minutes in the six release
        runs) and each bench's share in doc/design-failures.md, with the figures that moved
