@@ -8,10 +8,10 @@ import subprocess
 import tempfile
 from typing import Optional
 
+from . import tools
 from .trim import Tester
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-IVERILOG = "/usr/local/bin/iverilog"
 SOURCES = ["model/tester.sv", "model/alcitrim.sv", "rtl/trim_sar.sv"]
 FRAME_LINE = re.compile(r"^frame (\d+) comp ([01]) done ([01]) code (\d+) reading (\S+)$")
 
@@ -24,22 +24,29 @@ class ModelTester(Tester):
     """Each call talks to one vvp process over a pipe; frame() advances the model by one
     frame of 100 us."""
 
-    def __init__(self, params: Optional[str] = None, workdir: Optional[str] = None):
+    def __init__(self, params: Optional[str] = None, workdir: Optional[str] = None,
+                 vcm: Optional[float] = None):
         if params is not None and not os.path.isfile(params):
             raise TesterError(f"no parameter file {params}")
+        try:
+            iverilog, vvp = tools.iverilog(), tools.vvp()
+        except tools.ToolError as err:
+            raise TesterError(str(err)) from None
         self._tmp = None if workdir else tempfile.TemporaryDirectory(prefix="alcitrim-tester-")
         folder = workdir or self._tmp.name
         image = os.path.join(folder, "tester.vvp")
         sources = [os.path.join(ROOT, s) for s in SOURCES]
-        build = subprocess.run([IVERILOG, "-g2012", "-I", os.path.join(ROOT, "model"), "-o",
+        build = subprocess.run([iverilog, "-g2012", "-I", os.path.join(ROOT, "model"), "-o",
                                 image, *sources],
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                check=False)
         if build.returncode != 0:
             raise TesterError(f"iverilog failed: {build.stdout.strip()}")
-        command = ["vvp", "-n", image]
+        command = [vvp, "-n", image]
         if params:
             command.append(f"+params={os.path.abspath(params)}")
+        if vcm is not None:
+            command.append(f"+vcm={vcm!r}")
         self._proc = subprocess.Popen(command, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                       stderr=subprocess.STDOUT, text=True, bufsize=1)
         self._last = {"comp": 0, "done": 0, "code": 0, "reading": 0.0}
@@ -71,6 +78,7 @@ class ModelTester(Tester):
     def _expect(self, word: str) -> None:
         line = self._line()
         if line != word:
+            # the model's loader stops with a FATAL line that names the file and line
             raise TesterError(f"the model answered {line!r}, expected {word!r}")
 
     def _send(self, text: str) -> None:
@@ -98,6 +106,9 @@ class ModelTester(Tester):
     def set_start(self, level: int) -> None:
         self._set(f"start {int(bool(level))}")
 
+    def pulse_reset(self) -> None:
+        self._set("resetn")
+
     def frame(self) -> None:
         self._send("frame")
         line = self._line()
@@ -117,5 +128,4 @@ class ModelTester(Tester):
         return self._last["code"]
 
     def reading(self) -> float:
-        """The last whole frame's reading in V: its integrate sample less its reset sample."""
         return self._last["reading"]

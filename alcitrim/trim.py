@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 from abc import ABC, abstractmethod
 from dataclasses import dataclass, field
@@ -14,9 +15,18 @@ TRIP_RESOLUTION = 0.5e-3  # to 0.5 mV
 STEP_200NA = 0.48         # 2.4 MOhm x 200 nA
 REFERENCE_NA = 200.0
 BITS = 6
+TOP_CODE = (1 << BITS) - 1
 TRIP_CODE = 31
 # START's frame, six decisions, and three frames of slack
 ONCHIP_FRAMES = 10
+# R with SEARCH = 1 is 94.5 + code units of the ladder: at the top code 157.5, one step more
+# 158.5. A search that ends on the top code is inside the span if that step would reach the
+# target, i.e. if OUT at 200 nA clears 0.48 V x 157.5 / 158.5 (design review DR34).
+TOP_STEP_SCALE = 157.5 / 158.5
+# the trimmed gain, read at 100 nA after the search, must lie within 2 % of 2.4 MOhm
+TARGET_OHM = 2.4e6
+GAIN_TOLERANCE = 0.02
+READ_NA = 100.0
 
 
 class TrimError(RuntimeError):
@@ -30,6 +40,8 @@ class TrimLog:
     trip: float = float("nan")
     vrefc: float = float("nan")
     code: int = -1
+    end_step: Optional[Tuple[int, float, int]] = None
+    gain_ohm: float = float("nan")
     frames: int = 0
 
 
@@ -67,6 +79,14 @@ class Tester(ABC):
     @abstractmethod
     def code(self) -> int: ...
 
+    @abstractmethod
+    def pulse_reset(self) -> None:
+        """RESET_N low for a moment after the next STROBE fall: the controller starts clear."""
+
+    @abstractmethod
+    def reading(self) -> float:
+        """The last whole frame's reading in V: its integrate sample less its reset sample."""
+
 
 def _bit(decision, name: str = "comparator decision") -> int:
     if decision not in (0, 1):
@@ -103,22 +123,47 @@ def find_trip(decide: Callable[[float], int], centre: float = VCM, span: float =
 def search_code(decide: Callable[[int], int], bits: int = BITS,
                 log: TrimLog | None = None) -> int:
     """Successive approximation from the MSB; decide(code) returns COMP at 200 nA with
-    SEARCH = 1. COMP = 1 (gain too high) clears the bit under test. Six equal decisions mean
-    that the gain lies at or past an end of the trim span: that fails."""
+    SEARCH = 1. COMP = 1 (gain too high) clears the bit under test. Ends on the largest code
+    whose gain is at or below the target; an end code gets its own check (end_check)."""
     code = 0
-    decisions = []
     for k in reversed(range(bits)):
         trial = code | (1 << k)
         comp = _bit(decide(trial))
-        decisions.append(comp)
         if log is not None:
             log.sar_steps.append((trial, comp))
         if not comp:
             code = trial
-    if len(set(decisions)) == 1:
-        raise TrimError(f"COMP was {decisions[0]} in all {bits} decisions: the gain lies at or "
-                        f"past the {'low' if decisions[0] else 'high'} end of the trim span")
     return code
+
+
+def end_vrefc(code: int, trip: float) -> Optional[float]:
+    """VREFC of the one more decision that a search ending on an end code takes, at that code
+    with SEARCH = 1 and 200 nA; None for any other code. Code 0 is right if its own gain is at
+    or below the target (COMP = 0 at the search's VREFC); the top code if one step more would
+    reach it (COMP = 1 at the VREFC scaled by TOP_STEP_SCALE)."""
+    if code == 0:
+        return trip + STEP_200NA
+    if code == TOP_CODE:
+        return trip + STEP_200NA * TOP_STEP_SCALE
+    return None
+
+
+def end_check(code: int, comp: int) -> None:
+    """Fails a part whose gain lies outside the trim span, from the end decision's COMP."""
+    comp = _bit(comp, "end-code decision")
+    if code == 0 and comp:
+        raise TrimError("the gain at code 0 is above the target: the part lies past the high "
+                        "end of the trim span")
+    if code == TOP_CODE and not comp:
+        raise TrimError(f"the gain one step above code {TOP_CODE} is still under the target: "
+                        "the part lies past the low end of the trim span")
+
+
+def judge_gain(gain_ohm: float) -> None:
+    """Fails a trimmed gain outside 2.4 MOhm +- 2 % (or one that is not a number)."""
+    if not math.isfinite(gain_ohm) or abs(gain_ohm / TARGET_OHM - 1) > GAIN_TOLERANCE:
+        raise TrimError(f"trimmed gain {gain_ohm / 1e6:.4f} MOhm lies outside "
+                        f"{TARGET_OHM / 1e6:g} MOhm +- {GAIN_TOLERANCE * 100:g} %")
 
 
 def trim(decide_trip: Callable[[float], int], decide_code: Callable[[int, float], int],
@@ -131,6 +176,11 @@ def trim(decide_trip: Callable[[float], int], decide_code: Callable[[int, float]
     log.trip = find_trip(decide_trip, centre=centre, log=log)
     log.vrefc = log.trip + STEP_200NA
     log.code = search_code(lambda c: decide_code(c, log.vrefc), log=log)
+    vrefc = end_vrefc(log.code, log.trip)
+    if vrefc is not None:
+        comp = decide_code(log.code, vrefc)
+        log.end_step = (log.code, vrefc, comp)
+        end_check(log.code, comp)
     return log
 
 
@@ -171,18 +221,35 @@ def tester_search(tester: Tester, log: TrimLog,
         _frame(tester, log, say, f"search, code {code:2d}")
         return tester.comp()
     log.code = search_code(decide, log=log)
+    end_decision(tester, log, say)
     tester.set_code(log.code, 0)
     return log.code
 
 
+def end_decision(tester: Tester, log: TrimLog,
+                 say: Callable[[str], None] = lambda line: None) -> None:
+    """Where either search ended on code 0 or 63: one more frame on the pins with SEARCH = 1
+    and 200 nA, and the part fails if its gain lies outside the span (design review DR34)."""
+    vrefc = end_vrefc(log.code, log.trip)
+    if vrefc is None:
+        return
+    tester.set_select(0)
+    tester.set_code(log.code, 1)
+    tester.set_vrefc(vrefc)
+    _frame(tester, log, say, f"end check at code {log.code}, VREFC = {vrefc:.5f} V")
+    log.end_step = (log.code, vrefc, tester.comp())
+    end_check(log.code, tester.comp())
+
+
 def onchip_search(tester: Tester, log: TrimLog, frames: int = ONCHIP_FRAMES,
                   say: Callable[[str], None] = lambda line: None) -> int:
-    """The controller's search: the reference a frame ahead, START, wait for DONE, read CODE,
-    then program it on the pins and select the pins."""
+    """The controller's search: RESET_N pulsed and the reference set a frame ahead, START,
+    wait for DONE, read CODE, then program it on the pins and select the pins."""
     tester.set_vrefc(log.vrefc)
     tester.set_select(1)
     tester.set_reference(REFERENCE_NA)
-    _frame(tester, log, say, "200 nA reference settles")
+    tester.pulse_reset()
+    _frame(tester, log, say, "RESET_N pulsed, 200 nA reference settles")
     tester.set_start(1)
     for _ in range(frames):
         _frame(tester, log, say, "on-chip search")
@@ -195,9 +262,21 @@ def onchip_search(tester: Tester, log: TrimLog, frames: int = ONCHIP_FRAMES,
         raise TrimError(f"CODE {code!r} is no {BITS}-bit code")
     log.code = code
     tester.set_start(0)
+    end_decision(tester, log, say)
     tester.set_code(code, 0)
     tester.set_select(0)
     return code
+
+
+def measure_gain(tester: Tester, log: TrimLog,
+                 say: Callable[[str], None] = lambda line: None) -> float:
+    """The trimmed gain: 100 nA for two frames, the second read. Fails outside +- 2 %."""
+    tester.set_reference(READ_NA)
+    _frame(tester, log, say, f"{READ_NA:g} nA settles")
+    _frame(tester, log, say, f"reading at {READ_NA:g} nA")
+    log.gain_ohm = tester.reading() / (READ_NA * 1e-9)
+    judge_gain(log.gain_ohm)
+    return log.gain_ohm
 
 
 def run(tester: Tester, onchip: bool = False, centre: float = VCM,
@@ -211,6 +290,7 @@ def run(tester: Tester, onchip: bool = False, centre: float = VCM,
     else:
         tester_search(tester, log, say=say)
     say(f"code {log.code} programmed, SEARCH = 0")
+    measure_gain(tester, log, say=say)
     return log
 
 
@@ -226,17 +306,14 @@ def main(argv: Optional[List[str]] = None) -> int:
     args = parser.parse_args(argv)
     from .model_tester import ModelTester, TesterError
     try:
-        with ModelTester(params=args.params) as tester:
+        with ModelTester(params=args.params, vcm=args.vcm) as tester:
             log = run(tester, onchip=args.onchip, centre=args.vcm, say=print)
-            tester.set_reference(100.0)
-            tester.frame()
-            tester.frame()
-            gain = tester.reading() / 100e-9
     except (TrimError, TesterError) as err:
         print(f"trim failed: {err}", file=sys.stderr)
         return 1
+    gain = log.gain_ohm
     print(f"trimmed code {log.code}, gain at 100 nA {gain / 1e6:.4f} MOhm "
-          f"({(gain / 2.4e6 - 1) * 100:+.2f} %), {log.frames} frames")
+          f"({(gain / TARGET_OHM - 1) * 100:+.2f} %), {log.frames} frames")
     return 0
 
 

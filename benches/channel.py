@@ -15,9 +15,11 @@ import os
 import re
 import subprocess
 from dataclasses import dataclass
-from typing import Callable, Dict, List, Sequence, Tuple
+from typing import Callable, Dict, List, Sequence, Tuple, TypeVar
 
-from alcitrim import readout
+from alcitrim import readout, tools
+
+T = TypeVar("T")
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TIMEOUT_S = 1800
@@ -36,9 +38,10 @@ class ChannelError(RuntimeError):
 
 def write_spiceinit(folder: str) -> None:
     """ngspice reads .spiceinit from its working folder: load the kit's compiled models."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ChannelError("PDK_ROOT is not set")
+    try:
+        pdk = tools.pdk_root()
+    except tools.ToolError as err:
+        raise ChannelError(str(err)) from None
     osdi = sorted(glob.glob(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi",
                                          "*.osdi")))
     if not osdi:
@@ -175,7 +178,8 @@ class Channel:
         return decision_sigma(noise, gain), noise, gain
 
     def readings(self, name: str, vdd: float, vddl: float, code: int, srch: int,
-                 steps_na: List[float], frames_each: int = 1) -> List[readout.Frame]:
+                 steps_na: List[float], frames_each: int = 1,
+                 extra: str = "") -> List[readout.Frame]:
         """Normal mode (STROBE low): each current of steps_na for frames_each frames,
         changing at a frame's start. Returns every whole frame, read by alcitrim.readout.
         A frame's reading does not depend on the frame before it (the reset phase clears C1
@@ -199,7 +203,7 @@ class Channel:
             "option numdgt=12",
             f"wrdata {data} v(out) v(rst)",
         ])
-        self.run(name, params, pwl, control)
+        self.run(name, params, pwl, control, extra=extra)
         return readout.frames(readout.read_wrdata(data))
 
 
@@ -214,18 +218,24 @@ def with_sparse_retry(run_once: Callable[[str, str], str], name: str, extra: str
     return run_once(name + "_sparse", extra + "\n.option sparse")
 
 
-def with_decision_retry(run: Callable[[str, str], str], name: str,
-                        first: str = DECISION_OPTIONS) -> str:
-    """run(stem, extra) runs a deck with a comparator decision and returns its log: first with
-    FIRST, the decision options; where a STROBE edge stops the transient ('timestep too
-    small'), once more as NAME_trtol1 with trtol = 1. Both logs are kept; a second stop
-    fails."""
+def again_where_stopped(first: Callable[[], T], again: Callable[[], T]) -> T:
+    """first(); where a transient of it stopped ('timestep too small', which run_deck raises
+    as a ChannelError), again() instead. Any other failure, and a stop in again(), fails."""
     try:
-        return run(name, first)
+        return first()
     except ChannelError as err:
         if "timestep too small" not in str(err).lower():
             raise
-    return run(name + "_trtol1", DECISION_RETRY_OPTIONS)
+    return again()
+
+
+def with_decision_retry(run: Callable[[str, str], str], name: str,
+                        first: str = DECISION_OPTIONS) -> str:
+    """run(stem, extra) runs a deck with a comparator decision and returns its log: first with
+    FIRST, the decision options; where a STROBE edge stops the transient, once more as
+    NAME_trtol1 with trtol = 1. Both logs are kept; a second stop fails."""
+    return again_where_stopped(lambda: run(name, first),
+                               lambda: run(name + "_trtol1", DECISION_RETRY_OPTIONS))
 
 
 def logic_level(value: float, vddl: float, what: str) -> int:

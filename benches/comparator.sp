@@ -239,10 +239,10 @@ end
 * overdrive; its strobe follows, COMP is read 0.9 us into it (before its fall), 1.5 us into
 * it (after its fall) and 0.1 us before the next strobe, and the level changes 2 us after
 * STROBE's rise. The first level change comes 0.5 us after the start, once ICLR is off.
-* 10 mV gives the decision time, 0.5 mV is the resolution row's bound and 0.1 mV the
-* smallest step; 0.5 mV right after -10 mV recovers from 21 times its overdrive
+* 10 mV gives the decision time, 1 mV and 0.5 mV (the resolution row's bound) are the hold
+* row's small overdrives and 0.1 mV the smallest step
 alter vinn dc = 1.65
-compose ods values 10e-3 0.5e-3 0.1e-3
+compose ods values 10e-3 1e-3 0.5e-3 0.1e-3
 let nod = length(ods)
 let nlev = 2 * nod + 1
 let lev = 0 * vector(nlev)
@@ -364,10 +364,10 @@ while j < nod
   end
   let j = j + 1
 end
-* hold over the four strobes of 10 and 0.5 mV
+* hold over the six strobes of 10, 1 and 0.5 mV
 let comp_hold = 1
 let k = 1
-while k < 5
+while k < 7
   if held[k] < 0.5
     let comp_hold = 0
   end

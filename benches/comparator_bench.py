@@ -17,7 +17,7 @@ import re
 import sys
 from typing import Dict, Tuple
 
-from .channel import ROOT, ChannelError, run_deck, write_spiceinit
+from .channel import ROOT, ChannelError, again_where_stopped, run_deck, write_spiceinit
 from .figures import FigureError, parse_figures
 
 DECK = os.path.join(ROOT, "benches", "comparator.sp")
@@ -80,12 +80,14 @@ def failed_log(workdir: str, stem: str) -> str:
 
 def run(header: str, netlist: str, workdir: str) -> Dict[str, float]:
     """All figures of one corner or sample."""
-    try:
+    def first() -> Dict[str, float]:
         text = run_deck(workdir, "001_comparator", deck_text(header, netlist, FIRST))
         return pick(figures(text), TRIP_FIGURES + RUN_FIGURES, "001_comparator")
-    except ChannelError as err:
-        if "timestep too small" not in str(err).lower():
-            raise
+    return again_where_stopped(first, lambda: again(header, netlist, workdir))
+
+
+def again(header: str, netlist: str, workdir: str) -> Dict[str, float]:
+    """The part of 001_comparator that a STROBE edge stopped, at the retry bounds."""
     log = failed_log(workdir, "001_comparator")
     resolution, when = stopped_in_resolution(log)
     if resolution:

@@ -181,8 +181,8 @@ def block_of(generator: str, core: Dict[str, str]) -> str:
         raise NoiseError(f"noise generator {generator} is no element of diff_core")
     if len(parts) < 2 or parts[0] != "xdut":
         return "other"
-    if parts[1] == "xint":  # integrator: xa is int_amp, xf holds C1 and the reset switch
-        return "switch" if len(parts) > 2 and parts[2] == "xf" else "int_amp"
+    if parts[1] == "xint":  # integrator: xa is int_amp; xf and the gates hold the switch
+        return "int_amp" if len(parts) > 2 and parts[2] == "xa" else "switch"
     return TOP.get(parts[1], "other")
 
 

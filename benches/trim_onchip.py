@@ -7,7 +7,7 @@ import subprocess
 import sys
 from typing import Dict, List
 
-from alcitrim import trim
+from alcitrim import tools, trim
 from alcitrim.readout import ReadoutError
 
 from .channel import (ROOT, XSPICE_DECISION_OPTIONS, Channel, ChannelError, logic_level,
@@ -20,7 +20,6 @@ T_REFERENCE = 89e-6
 # frame 1's fall starts the search, frames 2..7 decide, DONE at frame 7's fall (789 us)
 SEARCH_FRAMES = 8
 T_DONE_READ = 795e-6
-IVERILOG = "/usr/local/bin/iverilog"
 SOURCES = ["benches/trim_sar_cosim.sv", "rtl/trim_sar.sv"]
 
 
@@ -31,7 +30,11 @@ class OnChip:
         self.channel = channel
         self.vdd, self.vddl = vdd, vddl
         self.image = os.path.join(channel.workdir, "trim_sar.vvp")
-        command = [IVERILOG, "-g2012", "-o", self.image] + [os.path.join(ROOT, s) for s in SOURCES]
+        try:
+            iverilog = tools.iverilog()
+        except tools.ToolError as err:
+            raise ChannelError(str(err)) from None
+        command = [iverilog, "-g2012", "-o", self.image] + [os.path.join(ROOT, s) for s in SOURCES]
         proc = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                               check=False)
         if proc.returncode != 0 or not os.path.isfile(self.image):

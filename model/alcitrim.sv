@@ -114,38 +114,35 @@ module alcitrim_model (
 
   // the block parameters of one corner and temperature (model/blocks.py writes them)
   task load(input string path);
-    string  name;
-    real    value;
-    logic   got;
-    integer k;
-    param_open(path);
-    param_next(got, name, value);
-    while (got) begin
-      k = param_index(name, "r_seg_ohm");
-      if (k >= 0) r_seg_ohm[k] = value;
-      else if (name == "vcm") vcm = value;
-      else if (name == "r_fixed_ohm") r_fixed_ohm = value;
-      else if (name == "r_half_ohm") r_half_ohm = value;
-      else if (name == "c_ratio") c_ratio = value;
-      else if (name == "cf_f") cf_f = value;
-      else if (name == "out_offset_reset_v") out_offset_reset_v = value;
-      else if (name == "out_offset_int_v") out_offset_int_v = value;
-      else if (name == "cmp_offset_v") cmp_offset_v = value;
-      else if (name == "cmp_noise_v") cmp_noise_v = value;
-      else if (name == "t_decide_ns") t_decide_ns = value;
-      else if (name == "i_floor_a") i_floor_a = value;
-      else if (name == "t_sample_ns") t_sample_ns = value;
-      else if (name == "noise_int_v") noise_int_v = value;
-      else if (name == "noise_reset_v") noise_reset_v = value;
-      else if (name == "in_rms_a") in_rms_a = value;
-      else if (name == "seed") begin
-        if (value != $rtoi(value))
-          $fatal(1, "alcitrim_model: %s line %0d: seed %g is not an integer", path,
-                 param_line_number, value);
-        seed = $rtoi(value);
-      end else param_unknown(name);
-      param_next(got, name, value);
-    end
+    param_load(path);
   endtask
+
+  function automatic logic param_apply(input string name, input real value);
+    integer k;
+    param_apply = 1'b1;
+    k = param_index(name, "r_seg_ohm");
+    if (k >= 0) r_seg_ohm[k] = value;
+    else if (name == "vcm") vcm = value;
+    else if (name == "r_fixed_ohm") r_fixed_ohm = value;
+    else if (name == "r_half_ohm") r_half_ohm = value;
+    else if (name == "c_ratio") c_ratio = value;
+    else if (name == "cf_f") cf_f = value;
+    else if (name == "out_offset_reset_v") out_offset_reset_v = value;
+    else if (name == "out_offset_int_v") out_offset_int_v = value;
+    else if (name == "cmp_offset_v") cmp_offset_v = value;
+    else if (name == "cmp_noise_v") cmp_noise_v = value;
+    else if (name == "t_decide_ns") t_decide_ns = value;
+    else if (name == "i_floor_a") i_floor_a = value;
+    else if (name == "t_sample_ns") t_sample_ns = value;
+    else if (name == "noise_int_v") noise_int_v = value;
+    else if (name == "noise_reset_v") noise_reset_v = value;
+    else if (name == "in_rms_a") in_rms_a = value;
+    else if (name == "seed") begin
+      if (value != $rtoi(value))
+        $fatal(1, "alcitrim_model: %s line %0d: seed %g is not an integer", param_path,
+               param_line_number, value);
+      seed = $rtoi(value);
+    end else param_apply = 1'b0;
+  endfunction
 
 endmodule

@@ -10,14 +10,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from typing import Dict, List, Sequence, Tuple
 
+from alcitrim import tools
 from alcitrim.readout import ReadoutError
 from benches.channel import ROOT, Channel, ChannelError, run_deck, tagged, with_sparse_retry
 from benches.figures import FigureError, parse_figures
 
 from . import blocks
 
-IVERILOG = "/usr/local/bin/iverilog"
-VVP = "/usr/local/bin/vvp"
 TRIM_TEMP = 27.0
 DRIFT_TEMPS = (0.0, 70.0)
 # mismatch instances of diff_core and of the front end (integrator and comparator), and the
@@ -26,10 +25,14 @@ LADDER_SAMPLES = 10
 FRONT_SAMPLES = 10
 DRAWS = 200
 READ_NA = 100.0
+# the code of the zero-input frame that gives the model its phase offsets (the offset bench's)
+OFFSET_CODE = 31
+# node tolerance well below the microvolts of a zero-input reading, as in the offset bench
+ZERO_OPTIONS = ".option vntol=1e-9"
 MODEL_TIMEOUT_S = 600
 # the model bench's figures from tb_model.sv, all of which must be there
 TB_FIGURES = ["trim_failures", "nominal_code", "nominal_trip_mv", "nominal_gain_ohm",
-              "read_gain_ohm", "drift_cold_pct", "drift_hot_pct", "mc_draws", "mc_gain_dev_pct",
+              "read_gain_ohm", "read_zero_v", "drift_cold_pct", "drift_hot_pct", "mc_draws", "mc_gain_dev_pct",
               "mc_gain_min_ohm", "mc_gain_max_ohm", "mc_gain_mean_ohm", "mc_gain_sigma_ohm",
               "mc_code_min", "mc_code_max", "drift_pct"]
 
@@ -133,14 +136,20 @@ def block_parameters(channel: Channel, vdd: float, corner_temp: float,
     base = by_temp[TRIM_TEMP]
     mid_gain = ladders[TRIM_TEMP][0].r_ohm[(32, 1)] * base["c_ratio"]
     spreads["sigma_reading_offset_v"] = spreads["sigma_leak_a"] * mid_gain
-    # the kit's mismatch sections also move the mean: printed, not drawn
-    shift = {
-        "shift_r_fixed_rel": mean([item.r_fixed_ohm for item in spread_ladders[TRIM_TEMP]])
+    # the kit's mismatch sections also move the mean: the draws are centred on it (design
+    # review DR37)
+    instances = spread_ladders[TRIM_TEMP]
+    spreads.update({
+        "shift_r_fixed_rel": mean([item.r_fixed_ohm for item in instances])
         / base["r_fixed_ohm"] - 1,
-        "shift_c_ratio_rel": mean([item.cs_f for item in spread_ladders[TRIM_TEMP]])
+        **{f"shift_r_seg_rel[{k}]": mean([item.r_seg_ohm[k] for item in instances])
+           / base[f"r_seg_ohm[{k}]"] - 1 for k in range(6)},
+        "shift_r_half_rel": mean([item.r_half_ohm for item in instances]) / base["r_half_ohm"]
+        - 1,
+        "shift_c_ratio_rel": mean([item.cs_f for item in instances])
         / mean([item.c1_f for item in spread_fronts[TRIM_TEMP]]) / base["c_ratio"] - 1,
-    }
-    return by_temp, spreads, {"mid_gain_ohm": mid_gain, **shift}
+    })
+    return by_temp, spreads, {"mid_gain_ohm": mid_gain}
 
 
 def mean(items: Sequence[float]) -> float:
@@ -200,14 +209,18 @@ def run_model(workdir: str, files: Dict[str, str], draws: int, seed: int,
               records: str | None = None) -> Dict[str, float]:
     """Compiles and runs tb_model.sv; returns its figures."""
     binary = os.path.join(workdir, "tb_model.vvp")
-    compile_cmd = [IVERILOG, "-g2012", "-I", os.path.join(ROOT, "model"), "-o", binary,
+    try:
+        iverilog, vvp = tools.iverilog(), tools.vvp()
+    except tools.ToolError as err:
+        raise ModelError(str(err)) from None
+    compile_cmd = [iverilog, "-g2012", "-I", os.path.join(ROOT, "model"), "-o", binary,
                    os.path.join(ROOT, "model", "alcitrim.sv"),
                    os.path.join(ROOT, "model", "tb_model.sv")]
     proc = subprocess.run(compile_cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           check=False)
     if proc.returncode != 0:
         raise ModelError("iverilog failed:\n" + proc.stdout.decode(errors="replace"))
-    args = [VVP, "-n", binary] + [f"+{key}={path}" for key, path in files.items()]
+    args = [vvp, "-n", binary] + [f"+{key}={path}" for key, path in files.items()]
     args += [f"+draws={draws}", f"+seed={seed}"]
     if records:
         args.append(f"+records={records}")
@@ -254,13 +267,15 @@ def main(argv: List[str]) -> int:
     """At the corner (SIGNOFF_*), through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
     $SIGNOFF_DIR: block runs of diff_core (extracted), the integrator and the comparator give
     the model its parameters at 27 C, at 0 and 70 C and at the corner's own temperature, and
-    its mismatch spreads (model/blocks.py); one .noise deck of the channel at 27 C gives OUT's
-    noise in each phase, the 10 kHz input noise and the comparator's decision noise. Icarus
-    then runs model/tb_model.sv: the production trim on the nominal model and on mismatch
-    draws with decision noise, each read at 100 nA at 27 C and at 0 and 70 C. The channel on
-    transistors is read at 100 nA at the nominal model's trimmed code at the corner's
-    temperature, and the two gains are compared. Any failed simulation or missing figure
-    returns 1."""
+    its mismatch spreads and the mismatch instances' mean (model/blocks.py); .noise decks of
+    the channel give OUT's noise in each phase and the 10 kHz input noise at the corner's
+    temperature, and the comparator's decision noise at 27 C; a zero-input frame of the
+    channel at code 31 gives the phase offsets. Icarus then runs model/tb_model.sv: the
+    production trim on the nominal model and on mismatch draws with decision noise, each read
+    at 100 nA at 27 C and at 0 and 70 C. The channel on transistors is read at zero input and
+    at 100 nA at the nominal model's trimmed code at the corner's temperature, and both
+    readings are compared with the model's. Any failed simulation or missing figure returns
+    1."""
     if argv:
         print("usage: python3 -m model.model_bench", file=sys.stderr)
         return 2
@@ -275,50 +290,70 @@ def main(argv: List[str]) -> int:
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     workdir = channel.workdir
     try:
-        # the noise deck at 27 C, where the trim runs
-        noise_header = os.path.join(workdir, "model_noise_header.spice")
+        # .noise at the corner's temperature for the readings and the records, and at 27 C,
+        # where the trim runs, for the comparator's decisions (design review DR37)
         with open(channel.header, encoding="ascii") as handle:
             text = handle.read()
+        noise_header = os.path.join(workdir, "model_noise_header.spice")
         with open(noise_header, "w", encoding="ascii") as handle:
             handle.write(blocks.header_variant(text, temp=TRIM_TEMP))
         noisy = Channel(noise_header, channel.netlist, workdir, vcm=channel.vcm)
         with ThreadPoolExecutor(max_workers=2) as pool:
-            noise_job = pool.submit(noise_parameters, noisy, vdd, vddl)
+            trim_noise_job = pool.submit(noise_parameters, noisy, vdd, vddl)
             by_temp, spreads, extra = block_parameters(channel, vdd, corner_temp, pool)
-            noise = noise_job.result()
+            trim_noise = trim_noise_job.result()
+        noise = trim_noise if corner_temp == TRIM_TEMP else \
+            noise_parameters(channel, vdd, vddl)
+        noise["cmp_noise_v"] = trim_noise["cmp_noise_v"]
+
+        # the phase offsets from the transistor channel's zero-input frame at the corner
+        # (design review DR36): the converter's kick and the switches' tails are in no block
+        zero = channel.readings("model_offsets", vdd, vddl, OFFSET_CODE, 0, [0.0],
+                                extra=ZERO_OPTIONS)
+        if len(zero) != 1:
+            raise ModelError(f"{len(zero)} zero-input frames read, expected 1")
+        offsets = {"out_offset_reset_v": zero[0].reset_sample - channel.vcm,
+                   "out_offset_int_v": zero[0].integrate_sample - channel.vcm}
 
         files = {}
         for key, temp in (("trim", TRIM_TEMP), ("read", corner_temp), ("cold", DRIFT_TEMPS[0]),
                           ("hot", DRIFT_TEMPS[1])):
             path = os.path.join(workdir, f"model_{key}.txt")
-            write_parameters(path, {**by_temp[temp], **noise},
+            write_parameters(path, {**by_temp[temp], **offsets, **noise},
                              f"alcitrim_model at {temp:g} C, {os.environ.get('SIGNOFF_CORNER')}")
             files[key] = path
         files["spreads"] = os.path.join(workdir, "model_spreads.txt")
         write_parameters(files["spreads"],
                          {k: v for k, v in spreads.items()
-                          if k.startswith("sigma_") and k not in ("sigma_unit_rel",
-                                                                  "sigma_leak_a")},
-                         "mismatch spreads, 1 sigma")
+                          if k.startswith(("sigma_", "shift_")) and k not in ("sigma_unit_rel",
+                                                                              "sigma_leak_a")},
+                         "mismatch spreads (1 sigma) and the mismatch instances' mean shifts")
         model = run_model(workdir, files, DRAWS, seed,
                           records=os.path.join(workdir, "model_draws.txt"))
         write_gains(os.path.join(workdir, "model_draws.txt"),
                     os.path.join(workdir, "mc_gains.txt"))
 
+        # the transistors at the nominal model's trimmed code: zero input, then 100 nA
         code = int(model["nominal_code"])
-        frames = channel.readings("model_read", vdd, vddl, code, 0, [READ_NA])
-        if len(frames) != 1:
-            raise ModelError(f"{len(frames)} frames read, expected 1")
-        transistor_gain = frames[0].reading / (READ_NA * 1e-9)
+        frames = channel.readings("model_read", vdd, vddl, code, 0, [0.0, READ_NA],
+                                  extra=ZERO_OPTIONS)
+        if len(frames) != 2:
+            raise ModelError(f"{len(frames)} frames read, expected 2")
+        transistor_zero = frames[0].reading
+        transistor_gain = frames[1].reading / (READ_NA * 1e-9)
     except (ChannelError, ReadoutError, ModelError, OSError) as err:
         print(f"model bench failed: {err}", file=sys.stderr)
         return 1
 
     error, signed = agreement(model["read_gain_ohm"], transistor_gain)
     base = by_temp[TRIM_TEMP]
+    zero_err_pa = (model["read_zero_v"] - transistor_zero) / transistor_gain * 1e12
     lines = [
         ("gain_err_pct", error),
         ("gain_err_signed_pct", signed),
+        ("zero_err_pa", zero_err_pa),
+        ("transistor_zero_pa", transistor_zero / transistor_gain * 1e12),
+        ("model_zero_pa", model["read_zero_v"] / transistor_gain * 1e12),
         ("mc_gain_dev_pct", model["mc_gain_dev_pct"]),
         ("drift_pct", model["drift_pct"]),
         ("code", code),
@@ -338,9 +373,8 @@ def main(argv: List[str]) -> int:
         ("r_unit_ohm", base["r_seg_ohm[5]"] / 32),
         ("r_half_ohm", base["r_half_ohm"]),
         ("c_ratio", base["c_ratio"]),
-        ("out_offset_reset_uv", base["out_offset_reset_v"] * 1e6),
-        ("reading_offset_pa", (base["out_offset_int_v"] - base["out_offset_reset_v"])
-         / extra["mid_gain_ohm"] * 1e12),
+        ("out_offset_reset_uv", offsets["out_offset_reset_v"] * 1e6),
+        ("out_offset_int_uv", offsets["out_offset_int_v"] * 1e6),
         ("cmp_offset_mv", base["cmp_offset_v"] * 1e3),
         ("i_floor_na", base["i_floor_a"] * 1e9),
         ("cmp_noise_uv", noise["cmp_noise_v"] * 1e6),
@@ -354,8 +388,8 @@ def main(argv: List[str]) -> int:
         ("sigma_c_ratio_pct", spreads["sigma_c_ratio_rel"] * 100),
         ("sigma_out_offset_uv", spreads["sigma_out_offset_v"] * 1e6),
         ("sigma_cmp_offset_mv", spreads["sigma_cmp_offset_v"] * 1e3),
-        ("mismatch_shift_r_fixed_pct", extra["shift_r_fixed_rel"] * 100),
-        ("mismatch_shift_c_ratio_pct", extra["shift_c_ratio_rel"] * 100),
+        ("mismatch_shift_r_fixed_pct", spreads["shift_r_fixed_rel"] * 100),
+        ("mismatch_shift_c_ratio_pct", spreads["shift_c_ratio_rel"] * 100),
         ("cpu_s", cpu_seconds()),
     ]
     for name, value in lines:

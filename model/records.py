@@ -11,7 +11,9 @@ import sys
 import textwrap
 from typing import Dict, List, Sequence, Tuple
 
-from .model_bench import IVERILOG, VVP, ModelError, figures
+from alcitrim import tools
+
+from .model_bench import ModelError, figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT_DIR = os.path.join("build", "model_records")
@@ -99,10 +101,10 @@ def trim_mc_samples(path: str) -> List[Tuple[float, int]]:
 
 def run_records(folder: str, code: int, prefix: str) -> Dict[str, float]:
     binary = os.path.join(OUT_DIR, "tb_records.vvp")
-    subprocess.run([IVERILOG, "-g2012", "-I", os.path.join(ROOT, "model"), "-o", binary,
+    subprocess.run([tools.iverilog(), "-g2012", "-I", os.path.join(ROOT, "model"), "-o", binary,
                     os.path.join(ROOT, "model", "alcitrim.sv"),
                     os.path.join(ROOT, "model", "tb_records.sv")], check=True)
-    proc = subprocess.run([VVP, "-n", binary, f"+params={folder}/model_trim.txt",
+    proc = subprocess.run([tools.vvp(), "-n", binary, f"+params={folder}/model_trim.txt",
                            f"+code={code}", f"+out={prefix}"], stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, check=False)
     text = proc.stdout.decode(errors="replace")

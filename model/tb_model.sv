@@ -15,6 +15,10 @@ module tb_model;
   real    sigma_r_fixed_rel = 0.0, sigma_r_half_rel = 0.0, sigma_c_ratio_rel = 0.0;
   real    sigma_r_seg_rel [0:5] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
   real    sigma_out_offset_v = 0.0, sigma_reading_offset_v = 0.0, sigma_cmp_offset_v = 0.0;
+  // the mean of the kit's mismatch instances against the nominal models, relative: the draws
+  // are centred on it (design review DR37)
+  real    shift_r_fixed_rel = 0.0, shift_r_half_rel = 0.0, shift_c_ratio_rel = 0.0;
+  real    shift_r_seg_rel [0:5] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
 
   // one draw's deviations, in sigmas
   real    dev_fixed, dev_half, dev_c_ratio, dev_out, dev_reading, dev_cmp;
@@ -30,27 +34,32 @@ module tb_model;
   `include "param_file.svh"
 
   task load_spreads(input string path);
-    string  name;
-    real    value;
-    logic   got;
-    integer k;
-    param_open(path);
-    param_next(got, name, value);
-    while (got) begin
-      k = param_index(name, "sigma_r_seg_rel");
-      if (k >= 0) sigma_r_seg_rel[k] = value;
-      else if (name == "sigma_r_fixed_rel") sigma_r_fixed_rel = value;
-      else if (name == "sigma_r_half_rel") sigma_r_half_rel = value;
-      else if (name == "sigma_c_ratio_rel") sigma_c_ratio_rel = value;
-      else if (name == "sigma_out_offset_v") sigma_out_offset_v = value;
-      else if (name == "sigma_reading_offset_v") sigma_reading_offset_v = value;
-      else if (name == "sigma_cmp_offset_v") sigma_cmp_offset_v = value;
-      else param_unknown(name);
-      param_next(got, name, value);
-    end
+    param_load(path);
   endtask
 
+  function automatic logic param_apply(input string name, input real value);
+    integer k;
+    param_apply = 1'b1;
+    k = param_index(name, "sigma_r_seg_rel");
+    if (k >= 0) sigma_r_seg_rel[k] = value;
+    else if (param_index(name, "shift_r_seg_rel") >= 0)
+      shift_r_seg_rel[param_index(name, "shift_r_seg_rel")] = value;
+    else if (name == "shift_r_fixed_rel") shift_r_fixed_rel = value;
+    else if (name == "shift_r_half_rel") shift_r_half_rel = value;
+    else if (name == "shift_c_ratio_rel") shift_c_ratio_rel = value;
+    else if (name == "sigma_r_fixed_rel") sigma_r_fixed_rel = value;
+    else if (name == "sigma_r_half_rel") sigma_r_half_rel = value;
+    else if (name == "sigma_c_ratio_rel") sigma_c_ratio_rel = value;
+    else if (name == "sigma_out_offset_v") sigma_out_offset_v = value;
+    else if (name == "sigma_reading_offset_v") sigma_reading_offset_v = value;
+    else if (name == "sigma_cmp_offset_v") sigma_cmp_offset_v = value;
+    else param_apply = 1'b0;
+  endfunction
+
+  logic   drawn = 1'b0;
+
   task draw_deviations(input logic nominal);
+    drawn = !nominal;
     dev_fixed = nominal ? 0.0 : unit_normal();
     for (int k = 0; k < 6; k++) dev_seg[k] = nominal ? 0.0 : unit_normal();
     dev_half = nominal ? 0.0 : unit_normal();
@@ -65,11 +74,15 @@ module tb_model;
     real cmp_noise;
     dut.load(path);
     cmp_noise = dut.cmp_noise_v;
-    dut.r_fixed_ohm = dut.r_fixed_ohm * (1.0 + sigma_r_fixed_rel * dev_fixed);
+    dut.r_fixed_ohm = dut.r_fixed_ohm * (1.0 + (drawn ? shift_r_fixed_rel : 0.0)
+                                         + sigma_r_fixed_rel * dev_fixed);
     for (int k = 0; k < 6; k++)
-      dut.r_seg_ohm[k] = dut.r_seg_ohm[k] * (1.0 + sigma_r_seg_rel[k] * dev_seg[k]);
-    dut.r_half_ohm = dut.r_half_ohm * (1.0 + sigma_r_half_rel * dev_half);
-    dut.c_ratio = dut.c_ratio * (1.0 + sigma_c_ratio_rel * dev_c_ratio);
+      dut.r_seg_ohm[k] = dut.r_seg_ohm[k] * (1.0 + (drawn ? shift_r_seg_rel[k] : 0.0)
+                                             + sigma_r_seg_rel[k] * dev_seg[k]);
+    dut.r_half_ohm = dut.r_half_ohm * (1.0 + (drawn ? shift_r_half_rel : 0.0)
+                                       + sigma_r_half_rel * dev_half);
+    dut.c_ratio = dut.c_ratio * (1.0 + (drawn ? shift_c_ratio_rel : 0.0)
+                                 + sigma_c_ratio_rel * dev_c_ratio);
     dut.out_offset_reset_v = dut.out_offset_reset_v + sigma_out_offset_v * dev_out;
     dut.out_offset_int_v = dut.out_offset_int_v + sigma_out_offset_v * dev_out
                            + sigma_reading_offset_v * dev_reading;
@@ -91,7 +104,16 @@ module tb_model;
     gain = reading / I_READ_A;
   endtask
 
-  real    trip, gain_trim, gain_cold, gain_hot, gain_read, deviation, drift;
+  // the reading at zero input, in V
+  task automatic read_zero(input integer code, output real reading);
+    logic decision;
+    trim = 6'(code);
+    search = 1'b0;
+    i_in = 0.0;
+    frame(1'b0, reading, decision);
+  endtask
+
+  real    trip, gain_trim, gain_cold, gain_hot, gain_read, zero_read, deviation, drift;
   real    worst_deviation = 0.0, worst_drift = 0.0, gain_min = 1.0e30, gain_max = 0.0;
   real    gain_sum = 0.0, gain_squares = 0.0, spread;
   real    nominal_trip, nominal_gain, nominal_cold, nominal_hot;
@@ -143,6 +165,7 @@ module tb_model;
         nominal_hot = gain_hot;
         set_model(read_file, 1'b0);
         read_gain(code, gain_read);
+        read_zero(code, zero_read);
       end else begin
         deviation = $abs(gain_trim / TARGET_OHM - 1.0);
         if (deviation > worst_deviation) worst_deviation = deviation;
@@ -162,6 +185,7 @@ module tb_model;
       $display("nominal_trip_mv = %.9e", (nominal_trip - dut.vcm) * 1.0e3);
       $display("nominal_gain_ohm = %.9e", nominal_gain);
       $display("read_gain_ohm = %.9e", gain_read);
+      $display("read_zero_v = %.9e", zero_read);
       $display("drift_cold_pct = %.9e", (nominal_cold / nominal_gain - 1.0) * 100.0);
       $display("drift_hot_pct = %.9e", (nominal_hot / nominal_gain - 1.0) * 100.0);
       $display("mc_draws = %0d", draws);

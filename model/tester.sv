@@ -30,7 +30,7 @@ module tester;
   );
 
   // pins as the tester set them, applied at the next fall
-  logic       next_start = 1'b0, next_sel = 1'b0, next_search = 1'b0;
+  logic       next_start = 1'b0, next_sel = 1'b0, next_search = 1'b0, next_reset = 1'b0;
   logic [5:0] next_code = 6'd0;
   real        next_vrefc = 1.65, next_i = 0.0;
   real        reset_sample = 0.0, reading = 0.0;
@@ -51,7 +51,13 @@ module tester;
     sel = next_sel;
     trim_pin = next_code;
     search_pin = next_search;
-    #(START_AT) start = next_start;
+    // RESET_N pulsed for 1 us just after the fall, when the tester asks for it
+    if (next_reset) begin
+      rst_n = 1'b0;
+      #1000 rst_n = 1'b1;
+      next_reset = 1'b0;
+      #(START_AT - 1000) start = next_start;
+    end else #(START_AT) start = next_start;
     #(INT_SAMPLE - START_AT) reading = out - reset_sample;
     #(RST_RISE - INT_SAMPLE) rst = 1'b1;
     #(RESET_SAMPLE - RST_RISE) reset_sample = out;
@@ -68,9 +74,8 @@ module tester;
 
   initial begin
     if ($value$plusargs("params=%s", params)) channel.load(params);
-    // the controller's reset, pulsed (Icarus misses an asynchronous reset low at time 0)
-    #10 rst_n = 1'b0;
-    #10 rst_n = 1'b1;
+    if ($value$plusargs("vcm=%f", value)) channel.vcm = value;
+    // the controller is not reset here: the procedure pulses RESET_N before a search
     $display("ready");
     $fflush();
     while ($fgets(line, 32'h8000_0000)) begin
@@ -91,6 +96,9 @@ module tester;
         reply_ok();
       end else if (command == "start" && fields == 2) begin
         next_start = value != 0.0;
+        reply_ok();
+      end else if (command == "resetn" && fields == 1) begin
+        next_reset = 1'b1;
         reply_ok();
       end else if (command == "frame" && fields == 1) run_frame();
       else if (command == "quit") $finish;

@@ -8,6 +8,8 @@ localparam real I_READ_A = 100.0e-9;
 localparam real STEP_V = 0.48;
 localparam real TRIP_SPAN_V = 0.1;
 localparam real TRIP_RESOLUTION_V = 0.5e-3;
+// one step above the top code, 158.5 units over 157.5 (alcitrim/trim.py, TOP_STEP_SCALE)
+localparam real TOP_STEP_SCALE = 157.5 / 158.5;
 
 // one 100 us frame (architecture, section 2): COMP as read at STROBE's fall, and the
 // reading (integrate sample minus reset sample)
@@ -29,7 +31,8 @@ function automatic logic decide_bit(input logic decision);
 endfunction
 
 // the production trim (alcitrim/trim.py): trip bisection at zero input, VREFC 0.48 V above
-// it, 200 nA, SEARCH = 1, six frames from the MSB (COMP = 1 clears the bit), SEARCH = 0
+// it, 200 nA, SEARCH = 1, six frames from the MSB (COMP = 1 clears the bit), one frame more
+// where that ends on code 0 or 63 (ok = 0 for a part outside the span), SEARCH = 0
 task automatic trim_search(output integer code, output real trip, output logic ok);
   real  low, high, middle, reading;
   logic decision;
@@ -65,6 +68,12 @@ task automatic trim_search(output integer code, output real trip, output logic o
     trim = 6'(code | (1 << k));
     frame(1'b1, reading, decision);
     if (!decide_bit(decision)) code = code | (1 << k);
+  end
+  if (code == 0 || code == 63) begin
+    trim = 6'(code);
+    vrefc = trip + STEP_V * (code == 0 ? 1.0 : TOP_STEP_SCALE);
+    frame(1'b1, reading, decision);
+    if (decide_bit(decision) == (code == 0)) ok = 1'b0;
   end
   trim = 6'(code);
   search = 1'b0;

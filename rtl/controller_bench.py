@@ -7,9 +7,9 @@ import re
 import subprocess
 import sys
 
+from alcitrim import tools
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-IVERILOG = "/usr/local/bin/iverilog"
-VVP = "/usr/local/bin/vvp"
 # an Icarus run of the whole bench takes a few seconds
 TIMEOUT_S = 300
 
@@ -19,7 +19,11 @@ BENCHES = {
                     ["searches", "neighbour_codes", "checks", "failures"]),
     "tb_reset": (["rtl/tb_reset.sv", "rtl/trim_sar.sv"],
                  ["unknown_outputs_unreset", "unknown_outputs"]),
+    "tb_states": (["rtl/tb_states.sv", "rtl/trim_sar.sv"],
+                  ["flop_states", "states_slow", "states_stuck"]),
 }
+# every value of the 14 flops (state, result, test_bit), each with COMP at 0 and at 1
+FLOP_STATES = 2 ** 14 * 2
 
 
 class BenchError(Exception):
@@ -49,6 +53,9 @@ def judge(bench: str, found: dict) -> None:
     """Figures that show the bench itself could not work."""
     if bench == "tb_trim_sar" and found["checks"] == 0:
         raise BenchError("tb_trim_sar made no check")
+    if bench == "tb_states" and found["flop_states"] != FLOP_STATES:
+        raise BenchError(f"tb_states started from {found['flop_states']} states, "
+                         f"expected {FLOP_STATES}")
     if bench == "tb_reset" and found["unknown_outputs_unreset"] == 0:
         raise BenchError("tb_reset saw no unknown on a controller never reset: "
                          "its count cannot see one")
@@ -71,8 +78,12 @@ def run(command: list) -> str:
 def run_bench(bench: str, sources: list, names: list, folder: str) -> dict:
     program = os.path.join(folder, bench + ".vvp")
     # model/ holds the include files of the real-number model
-    run([IVERILOG, "-g2012", "-I", os.path.join(ROOT, "model"), "-o", program] + sources)
-    text = run([VVP, "-n", program])
+    try:
+        iverilog, vvp = tools.iverilog(), tools.vvp()
+    except tools.ToolError as err:
+        raise BenchError(str(err)) from None
+    run([iverilog, "-g2012", "-I", os.path.join(ROOT, "model"), "-o", program] + sources)
+    text = run([vvp, "-n", program])
     with open(os.path.join(folder, bench + ".log"), "w") as log:
         log.write(text)
     # the benches' own lines (failed checks, $finish) go to the log and stderr

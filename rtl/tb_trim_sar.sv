@@ -183,6 +183,41 @@ module tb_trim_sar;
                        search));
   endtask
 
+  // SEL low from 87 to 90 us of the frame of decision `decision` (1..6) of a search
+  task automatic run_aborted_search(input int decision, input int known);
+    int falls;
+    string tag;
+    tag = $sformatf("SEL dropped across decision %0d", decision);
+    @(negedge strobe);
+    set_channel(1.0, known + 0.5, 0.0);
+    set_offsets(1.65, 0.0, 0.0, 0.0, 0.0);
+    vrefc = 1.65 + ABOVE_TRIP_V;
+    i_in = I_REF_A;
+    check(expected_code() == known,
+          $sformatf("%s: expected code %0d from the model, set up for %0d", tag,
+                    expected_code(), known));
+    #9000 start = 1'b1;
+    // the fall that begins the search, then the decisions before the dropped one
+    repeat (decision) @(negedge strobe);
+    #98000 sel = 1'b0;
+    #3000 sel = 1'b1;
+    #1 check(done === 1'b0 && code === 6'd0 && search === 1'b0 && trim === 6'd0,
+             $sformatf("%s: DONE %b CODE %b SEARCH %b ladder %b after SEL returned", tag, done,
+                       code, search, trim));
+    falls = 0;
+    while (done !== 1'b1 && falls < 14) begin
+      @(negedge strobe);
+      #1 falls++;
+    end
+    check(falls == 7, $sformatf("%s: DONE %0d falls after SEL returned, expected 7", tag,
+                                falls));
+    check(done === 1'b1 && code === 6'(known),
+          $sformatf("%s: DONE %b CODE %0d, expected %0d", tag, done, code, known));
+    #8998 start = 1'b0;
+    @(negedge strobe);
+    #1 check(done === 1'b0, $sformatf("%s: DONE %b after START fell", tag, done));
+  endtask
+
   // ---- the run ----
 
   initial begin
@@ -225,7 +260,7 @@ module tb_trim_sar;
       run_search($sformatf("noisy draw %0d", n), -1);
     end
 
-    // SEL = 0 passes the pins through, also while a search runs
+    // SEL = 0 passes the pins through and holds the controller clear: no search, no DONE
     @(negedge strobe);
     watch_ladder = 1'b0;
     sel = 1'b0;
@@ -239,28 +274,21 @@ module tb_trim_sar;
     set_offsets(1.65, 0.0, 0.0, 0.0, 0.0);
     vrefc = 1.65 + ABOVE_TRIP_V;
     i_in = I_REF_A;
-    // pins at code 0 (OUT always under VREFC, search ends on 63), then at 63 (ends on 0)
-    for (int p = 0; p < 2; p++) begin
+    {search_pin, trim_pin} = {1'b1, 6'd0};
+    #9000 start = 1'b1;
+    for (int k = 0; k <= 8; k++) begin
       @(negedge strobe);
-      {search_pin, trim_pin} = {1'b1, p ? 6'd63 : 6'd0};
-      #9000 start = 1'b1;
-      for (int k = 0; k <= 6; k++) begin
-        @(negedge strobe);
-        #1 check(trim === trim_pin && search === search_pin && done === (k == 6),
-                 $sformatf("SEL 0, fall %0d of the search: ladder %b SEARCH %b DONE %b", k,
-                           trim, search, done));
-        if (k == 6) begin
-          check(code === (p ? 6'd0 : 6'd63), $sformatf("SEL 0: CODE %0d", code));
-          sel = 1'b1;
-          #1 check(trim === code && search === 1'b0,
-                   $sformatf("SEL back to 1: ladder %b SEARCH %b, CODE %b", trim, search,
-                             code));
-          sel = 1'b0;
-        end
-      end
-      #8998 start = 1'b0;
-      @(negedge strobe);
+      #1 check(trim === trim_pin && search === search_pin && done === 1'b0 && code === 6'd0,
+               $sformatf("SEL 0, fall %0d after START: ladder %b SEARCH %b DONE %b CODE %b", k,
+                         trim, search, done, code));
     end
+    #8998 start = 1'b0;
+    @(negedge strobe);
+    sel = 1'b1;
+
+    // SEL dropped across each decision of a search in turn: the search ends there, START
+    // (still high) begins a new one, and DONE comes only with that search's code
+    for (int k = 1; k <= 6; k++) run_aborted_search(k, 40);
     sel = 1'b1;
     #1 watch_ladder = 1'b1;
 

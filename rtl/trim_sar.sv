@@ -4,7 +4,9 @@
 // a search with SEARCH = 1; each later falling edge reads COMP for the bit under test (COMP = 1,
 // gain too high, clears it) and sets the next bit. After the sixth decision DONE = 1, SEARCH = 0
 // and CODE holds the result until START is seen low. SEL = 1 puts the controller's code on
-// the ladder, SEL = 0 the TRIM and SEARCH pins.
+// the ladder, SEL = 0 the TRIM and SEARCH pins; SEL low also clears the controller as
+// RESET_N does, so a search whose ladder went to the pins ends with DONE low. A state that no
+// search passes through (powered up without RESET_N) returns to IDLE at the next fall.
 `timescale 1ns / 1ps
 
 module trim_sar (
@@ -21,14 +23,22 @@ module trim_sar (
     output logic       search
 );
 
-  typedef enum logic [1:0] {IDLE, SEARCHING, FINISHED} state_t;
+  localparam logic [1:0] IDLE = 2'd0, SEARCHING = 2'd1, FINISHED = 2'd2;
 
-  state_t     state;
+  logic [1:0] state;
   logic [5:0] result;
   logic [5:0] test_bit;
 
-  always_ff @(negedge strobe or negedge rst_n) begin
-    if (!rst_n) begin
+  logic clear_n;
+  logic bit_valid;
+
+  assign clear_n = rst_n & sel;
+  // a search's own state: one bit under test, set in the result, nothing decided below it
+  assign bit_valid = (test_bit != 6'd0) && ((test_bit & (test_bit - 6'd1)) == 6'd0) &&
+                     ((result & test_bit) != 6'd0) && ((result & (test_bit - 6'd1)) == 6'd0);
+
+  always_ff @(negedge strobe or negedge clear_n) begin
+    if (!clear_n) begin
       state    <= IDLE;
       result   <= 6'd0;
       test_bit <= 6'd0;
@@ -43,11 +53,15 @@ module trim_sar (
         end
 
         SEARCHING: begin
-          // keep the bit under test unless the gain came out too high, then try the next one
-          if (comp) result <= (result & ~test_bit) | (test_bit >> 1);
-          else result <= result | (test_bit >> 1);
-          test_bit <= test_bit >> 1;
-          if (test_bit[0]) state <= FINISHED;
+          if (!bit_valid) begin
+            state <= IDLE;
+          end else begin
+            // keep the bit under test unless the gain came out too high, then try the next one
+            if (comp) result <= (result & ~test_bit) | (test_bit >> 1);
+            else result <= result | (test_bit >> 1);
+            test_bit <= test_bit >> 1;
+            if (test_bit[0]) state <= FINISHED;
+          end
         end
 
         FINISHED: begin

@@ -64,6 +64,8 @@ class SyntheticTester(trim.Tester):
         self.select, self.start = 0, 0
         self.state, self.result, self.bit = "idle", 0, 0
         self._comp = 0
+        self._reading = 0.0
+        self.resets = 0
 
     def gain(self, code, search):
         return (self.r_fixed + (code + 0.5 * (not search)) * UNIT) * 2.0
@@ -83,6 +85,13 @@ class SyntheticTester(trim.Tester):
     def set_start(self, level):
         self.start = level
 
+    def pulse_reset(self):
+        self.resets += 1
+        self.state, self.result, self.bit = "idle", 0, 0
+
+    def reading(self):
+        return self._reading
+
     def ladder(self):
         if self.select:
             return self.result, int(self.state == "search")
@@ -91,6 +100,7 @@ class SyntheticTester(trim.Tester):
     def frame(self):
         code, search = self.ladder()
         out = self.trip + self.gain(code, search) * self.current
+        self._reading = self.gain(code, search) * self.current
         self._comp = int(out > self.vrefc) if self.comp_stuck is None else self.comp_stuck
         # the controller at the frame's last STROBE fall
         if self.state == "idle" and self.start:
@@ -124,16 +134,72 @@ def test_tester_and_onchip_paths_program_the_searched_code(onchip, r_fixed):
     log = trim.run(tester, onchip=onchip)
     assert log.code == largest_code_at_or_below(tester)
     assert (tester.pins, tester.search, tester.select) == (log.code, 0, 0)
-    # nine trip frames, the reference frame, then six decisions, after START on-chip
-    assert log.frames == 9 + 1 + (7 if onchip else 6)
+    # nine trip frames, the reference frame, six decisions (after START on-chip), then two
+    # frames at 100 nA for the trimmed gain
+    assert log.frames == 9 + 1 + (7 if onchip else 6) + 2
+    assert log.gain_ohm == pytest.approx(tester.gain(log.code, 0))
+    assert tester.resets == (1 if onchip else 0)
 
 
 def test_comp_that_never_changes_fails():
     with pytest.raises(trim.TrimError, match="outside"):
         trim.run(SyntheticTester(comp_stuck=1))
     tester = SyntheticTester(r_fixed=2.0e6)
-    with pytest.raises(trim.TrimError, match="all 6 decisions"):
+    with pytest.raises(trim.TrimError, match="past the high end"):
         trim.run(tester)
+
+
+# a part whose right code is 0: R(0) x 2 = 2.3904 MOhm; past the high end; right code 63:
+# R(63) x 2 = 2.3904 MOhm; past the low end (design review DR34)
+R_CODE_0 = 1.1952e6
+R_PAST_HIGH = 1.4e6
+R_CODE_63 = 1.2e6 - 63.5 * UNIT
+R_PAST_LOW = 0.5e6
+
+
+@pytest.mark.parametrize("onchip", [False, True])
+@pytest.mark.parametrize("r_fixed, code", [(R_CODE_0, 0), (R_CODE_63, 63)])
+def test_parts_whose_right_code_is_an_end_code_pass(onchip, r_fixed, code):
+    tester = SyntheticTester(r_fixed=r_fixed)
+    assert largest_code_at_or_below(tester) == code
+    log = trim.run(tester, onchip=onchip)
+    assert log.code == code
+    assert log.end_step is not None and log.end_step[0] == code
+    # the end check is one more frame
+    assert log.frames == 9 + 1 + (7 if onchip else 6) + 1 + 2
+
+
+@pytest.mark.parametrize("onchip", [False, True])
+@pytest.mark.parametrize("r_fixed, end", [(R_PAST_HIGH, "high"), (R_PAST_LOW, "low")])
+def test_parts_past_either_end_of_the_span_fail(onchip, r_fixed, end):
+    with pytest.raises(trim.TrimError, match=f"past the {end} end"):
+        trim.run(SyntheticTester(r_fixed=r_fixed), onchip=onchip)
+
+
+def test_end_check_vrefc_and_verdicts():
+    trip = 1.65
+    assert trim.end_vrefc(0, trip) == pytest.approx(trip + 0.48)
+    assert trim.end_vrefc(63, trip) == pytest.approx(trip + 0.48 * 157.5 / 158.5)
+    assert trim.end_vrefc(31, trip) is None
+    trim.end_check(0, 0)
+    trim.end_check(63, 1)
+    with pytest.raises(trim.TrimError, match="high end"):
+        trim.end_check(0, 1)
+    with pytest.raises(trim.TrimError, match="low end"):
+        trim.end_check(63, 0)
+    with pytest.raises(trim.TrimError, match="neither 0 nor 1"):
+        trim.end_check(63, 0.5)
+
+
+@pytest.mark.parametrize("gain, ok", [(2.4e6, True), (2.4e6 * 1.0199, True),
+                                      (2.4e6 * 0.9801, True), (2.4e6 * 1.0201, False),
+                                      (2.4e6 * 0.9799, False), (float("nan"), False)])
+def test_trimmed_gain_is_judged_against_two_percent(gain, ok):
+    if ok:
+        trim.judge_gain(gain)
+    else:
+        with pytest.raises(trim.TrimError, match="outside"):
+            trim.judge_gain(gain)
 
 
 def test_missing_done_fails():
@@ -159,9 +225,6 @@ def test_model_channel_is_trimmed_to_its_expected_code(onchip, tmp_path):
     params.write_text("r_fixed_ohm 864000\nout_offset_int_v 0.0015\n")
     with model_tester.ModelTester(params=str(params), workdir=str(tmp_path)) as tester:
         log = trim.run(tester, onchip=onchip)
-        tester.set_reference(100.0)
-        tester.frame()
-        tester.frame()
         reading = tester.reading()
     expected = max(c for c in range(64) if (864e3 + c * UNIT) * 2 <= 2.4e6)
     assert expected == 35
@@ -178,3 +241,51 @@ def test_model_tester_rejects_a_garbled_parameter_file(tmp_path):
         model_tester.ModelTester(params=str(params), workdir=str(tmp_path))
     with pytest.raises(model_tester.TesterError, match="no parameter file"):
         model_tester.ModelTester(params=str(tmp_path / "missing.txt"))
+
+
+@pytest.mark.parametrize("onchip", [False, True])
+@pytest.mark.parametrize("r_fixed, code", [(R_PAST_HIGH, None), (R_CODE_0, 0),
+                                           (R_PAST_LOW, None), (R_CODE_63, 63)])
+def test_model_parts_at_and_past_the_span_ends(onchip, r_fixed, code, tmp_path, capsys):
+    params = tmp_path / "params.txt"
+    params.write_text(f"r_fixed_ohm {r_fixed!r}\n")
+    argv = ["--params", str(params)] + (["--onchip"] if onchip else [])
+    status = trim.main(argv)
+    out, err = capsys.readouterr()
+    if code is None:
+        assert status == 1 and "past the" in err
+    else:
+        assert status == 0 and f"trimmed code {code}," in out
+
+
+def test_trimmed_gain_outside_two_percent_exits_non_zero(tmp_path, capsys):
+    # the reset phase 50 mV high: the search is sound, the reading 21 % low
+    params = tmp_path / "params.txt"
+    params.write_text("out_offset_reset_v 0.05\n")
+    assert trim.main(["--params", str(params)]) == 1
+    assert "lies outside 2.4 MOhm +- 2 %" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", [b"", b"\n# nothing but a comment\n",
+                                  bytes(range(256)) * 8, b"r_fixed_ohm 9e5 extra\n"])
+def test_trim_script_rejects_an_empty_or_garbled_parameter_file(text, tmp_path, capsys):
+    params = tmp_path / "params.txt"
+    params.write_bytes(text)
+    assert trim.main(["--params", str(params)]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("trim failed:")
+
+
+def test_vcm_sets_the_model_vcm(capsys):
+    assert trim.main(["--vcm", "1.70"]) == 0
+    out = capsys.readouterr().out
+    trip = next(line for line in out.splitlines() if line.startswith("trip "))
+    # the model's trip sits at its own VCM: within the bisection's half interval of 1.70 V
+    assert abs(float(trip.split()[1])) <= 0.5
+
+
+def test_missing_icarus_fails_in_one_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("ALCITRIM_ICARUS", str(tmp_path))
+    assert trim.main([]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "iverilog" in err[0]
