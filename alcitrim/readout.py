@@ -107,6 +107,15 @@ def _column_name(field: str) -> str:
     return field
 
 
+def logic_level(value: float, vddl: float, what: str) -> int:
+    """A pin's voltage as a logic level: within 10 % of VDDL of either rail, else fails."""
+    if value > 0.9 * vddl:
+        return 1
+    if value < 0.1 * vddl:
+        return 0
+    raise ReadoutError(f"{what} at {value:.3f} V is no logic level (VDDL {vddl} V): undecided")
+
+
 def value_at(time: Sequence[float], values: Sequence[float], t: float) -> float:
     """Linear interpolation of a trace at time t, which must lie inside it."""
     if not time or t < time[0] or t > time[-1]:

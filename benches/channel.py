@@ -18,13 +18,15 @@ from dataclasses import dataclass
 from typing import Callable, Dict, List, Sequence, Tuple, TypeVar
 
 from alcitrim import readout, tools
+from alcitrim.readout import logic_level
 
 T = TypeVar("T")
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TIMEOUT_S = 1800
 OP_FAILED = "the operating point could not be simulated"
-# a comparator decision's transient (Channel.decide), and its retry
+# a comparator decision's transient (Channel.decide), and its retry; its RST falls 1 us in
+DECISION_TFALL = 1e-6
 DECISION_OPTIONS = ".option maxord=2 cshunt=1e-16"
 DECISION_RETRY_OPTIONS = ".option maxord=2 trtol=1"
 # with XSPICE devices in the deck ngspice lowers trtol to 1 unless xtrtol says otherwise: the
@@ -122,14 +124,16 @@ class Channel:
 
     def decide(self, name: str, vdd: float, vddl: float, code: int, srch: int, vrefc: float,
                isen_na: float) -> int:
-        """COMP after the STROBE of the first integrate phase (88 us), read at 89.5 us, where
-        the run ends: the converter's tracking window, which opens there, has no bearing on
-        the decision. The frame starts from the reset phase's operating point."""
+        """COMP after the STROBE of the first integrate phase, read 1.5 us after STROBE's rise,
+        where the run ends: the converter's tracking window, which opens there, has no
+        bearing on the decision. The run starts from the reset phase's operating point, its
+        steady state, with RST falling at DECISION_TFALL rather than 50 us into the frame."""
         params = dict(vdd=vdd, vddl=vddl, code=code, srch=srch, vrefc=vrefc, strobe=1,
-                      rstdc=1, ramp=0)
+                      rstdc=1, ramp=0, tfall=DECISION_TFALL)
+        end = DECISION_TFALL + 39.5e-6
         control = "\n".join([
-            "tran 0.2u 89.5u",
-            "meas tran compv find v(comp) at=89.5u",
+            f"tran 0.2u {end!r}",
+            f"meas tran compv find v(comp) at={end!r}",
             'echo "decision_comp $&compv"',
         ])
         # The operating point starts from the harness's nodesets (benches/nodesets.spice,
@@ -207,6 +211,32 @@ class Channel:
         return readout.frames(readout.read_wrdata(data))
 
 
+def bench_deck(path: str, header: str, netlist: str, includes: Sequence[str] = (),
+               control: Sequence[str] = ()) -> str:
+    """A plain bench deck (its title line first) as a command bench runs it: signoff's header
+    and cells in place of the deck's own cell includes, its other relative includes made
+    absolute (from benches/), more files after the cells, and lines that open its control
+    section (variables that the section reads)."""
+    with open(path, encoding="ascii") as handle:
+        lines = handle.read().splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    out += [f".include {include}" for include in includes]
+    local = {os.path.basename(include) for include in includes}
+    for line in lines[1:]:
+        low = line.strip().lower()
+        if low.startswith(".include cells/"):
+            continue
+        if low.startswith(".include ") and "/" not in low.split()[1]:
+            name = line.split()[1]
+            if name in local:
+                continue
+            line = f".include {os.path.join(ROOT, 'benches', name)}"
+        out.append(line)
+        if low == ".control":
+            out += list(control)
+    return "\n".join(out) + "\n"
+
+
 def with_sparse_retry(run_once: Callable[[str, str], str], name: str, extra: str = "") -> str:
     """run_once(name, extra) runs one deck and returns its log. Where KLU finds no operating
     point, the same deck runs once more as NAME_sparse with Sparse; a second failure fails."""
@@ -236,15 +266,6 @@ def with_decision_retry(run: Callable[[str, str], str], name: str,
     NAME_trtol1 with trtol = 1. Both logs are kept; a second stop fails."""
     return again_where_stopped(lambda: run(name, first),
                                lambda: run(name + "_trtol1", DECISION_RETRY_OPTIONS))
-
-
-def logic_level(value: float, vddl: float, what: str) -> int:
-    """A pin's voltage as a logic level: within 10 % of VDDL of either rail, else fails."""
-    if value > 0.9 * vddl:
-        return 1
-    if value < 0.1 * vddl:
-        return 0
-    raise ChannelError(f"{what} at {value:.3f} V is no logic level (VDDL {vddl} V): undecided")
 
 
 def decision_sigma(output_noise: float, gain: float) -> float:

@@ -17,7 +17,8 @@ import re
 import sys
 from typing import Dict, Tuple
 
-from .channel import ROOT, ChannelError, again_where_stopped, run_deck, write_spiceinit
+from .channel import (ROOT, ChannelError, again_where_stopped, bench_deck, run_deck,
+                      write_spiceinit)
 from .figures import FigureError, parse_figures
 
 DECK = os.path.join(ROOT, "benches", "comparator.sp")
@@ -34,24 +35,12 @@ RUN_FIGURES = ("resolution_mv", "comp_hold", "t_decide_ns", "i_cmp_ua")
 
 
 def deck_text(header: str, netlist: str, trtol: Tuple[int, int], trip_mv: str = "") -> str:
-    """The bench deck with signoff's header and cells in place of its own cell includes, and
-    the control variables that the deck's control section reads."""
-    with open(DECK, encoding="ascii") as handle:
-        lines = handle.read().splitlines()
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        low = line.strip().lower()
-        if low.startswith(".include cells/"):
-            continue
-        if low.startswith(".include ") and "/" not in low.split()[1]:
-            line = f".include {os.path.join(ROOT, 'benches', line.split()[1])}"
-        out.append(line)
-        if low == ".control":
-            out.append(f"set trip_trtol = {trtol[0]}")
-            out.append(f"set res_trtol = {trtol[1]}")
-            if trip_mv:
-                out.append(f"set trip_mv = {trip_mv}")
-    return "\n".join(out) + "\n"
+    """The bench deck with signoff's header and cells, and the control variables that the
+    deck's control section reads."""
+    control = [f"set trip_trtol = {trtol[0]}", f"set res_trtol = {trtol[1]}"]
+    if trip_mv:
+        control.append(f"set trip_mv = {trip_mv}")
+    return bench_deck(DECK, header, netlist, control=control)
 
 
 def figures(text: str) -> Dict[str, float]:

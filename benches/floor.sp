@@ -7,11 +7,11 @@ alcitrim floor bench: the reading at 220 nA against 100 nA, code 31, normal mode
 viset iset 0 PWL(0 100 99.99u 100 100u 220 200u 220)
 .control
 set num_threads=1
-save v(out) v(rst)
+save v(out) v(rst) v(outr) v(ovr) v(vddl)
 tran 0.2u 200u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata floor.dat v(out) v(rst)
+wrdata floor.dat v(out) v(rst) v(outr) v(ovr) v(vddl)
 .endc
 .end

@@ -8,11 +8,11 @@ viset iset 0 PWL(0 0.1 99.99u 0.1 100u 1 199.99u 1 200u 10 299.99u 10 300u 50 39
 + 400u 100 499.99u 100 500u 150 599.99u 150 600u 200 700u 200)
 .control
 set num_threads=1
-save v(out) v(rst)
+save v(out) v(rst) v(outr) v(ovr) v(vddl)
 tran 0.2u 700u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata lin.dat v(out) v(rst)
+wrdata lin.dat v(out) v(rst) v(outr) v(ovr) v(vddl)
 .endc
 .end

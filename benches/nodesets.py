@@ -44,7 +44,13 @@ from .channel import ROOT, ChannelError, run_deck, with_sparse_retry, write_spic
 LIMITS = os.path.join(ROOT, "signoff", "alcitrim.limits.toml")
 CHANNEL_OUT = os.path.join(ROOT, "benches", "nodesets.spice")
 COMPARATOR_OUT = os.path.join(ROOT, "benches", "nodesets_comparator.spice")
-LEAVES = ["level_up", "level_down", "bias", "integrator", "comparator", "alcitrim"]
+LEAVES = ["level_up", "level_down", "bias", "integrator", "comparator", "tia", "tia_gears",
+          "rbuf", "ovr", "alcitrim"]
+# the range register's latches, held at RANGE = 0 while the guesses are solved: a latch's
+# state is whatever the solve lands on, and every bench starts in the range-0 state (the
+# harness's first RST rise then loads the register from the pins in any case)
+REGISTER = "xdut.xgears.xreg"
+REGISTER_ZERO = [f".nodeset v({REGISTER}.x{k})=0 v({REGISTER}.y{k})={{vdd}}" for k in range(3)]
 # the view that every sign-off bench simulates: the drawn core's extraction (`make layout`)
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "diff_core_fingers.spice")
 NODESET_INCLUDE = re.compile(r"^\.include\s+\S*nodesets\S*\.spice\s*$", re.M | re.I)
@@ -91,10 +97,16 @@ def cells() -> str:
     return "\n".join(f".include {path}" for path in paths)
 
 
+HARNESS_INCLUDE = re.compile(r"^\.include\s+(frame_core\.spice)\s*$", re.M | re.I)
+
+
 def bench_text(name: str) -> str:
-    """A harness file without its include of the nodesets (never guess from a guess)."""
+    """A harness file without its include of the nodesets (never guess from a guess), with
+    the harness files that it includes written in."""
     with open(os.path.join(ROOT, "benches", name), encoding="ascii") as handle:
-        return NODESET_INCLUDE.sub("", handle.read())
+        text = handle.read()
+    text = HARNESS_INCLUDE.sub(lambda match: bench_text(match.group(1)), text)
+    return NODESET_INCLUDE.sub("", text)
 
 
 def operating_point(workdir: str, stem: str, corner: dict, body: str) -> Dict[str, float]:
@@ -126,7 +138,8 @@ DC_PATH = "rdcpath in xdut.v1 20g noisy=0"
 def channel_body(code: int, srch: int, rstdc: int) -> str:
     params = (f".param vcm=1.65 code={code} srch={srch} vrefc=1.65 strobe=0 rstdc={rstdc} "
               "ramp=0")
-    lines = [bench_text("sensor.spice"), bench_text("frame.spice"), params, "viset iset 0 0"]
+    lines = [bench_text("sensor.spice"), bench_text("frame.spice"), params, "viset iset 0 0",
+             *REGISTER_ZERO]
     if not rstdc:
         lines.append(DC_PATH)
     return "\n".join(lines)
@@ -152,7 +165,7 @@ def keep_channel(node: str) -> bool:
     if node.startswith("xdut."):
         return True
     return node in {"in", "vcm", "vrefc", "rst", "stb", "t0", "t1", "t2", "t3", "t4", "t5",
-                    "srch", "out", "comp"}
+                    "srch", "out", "comp", "rg0", "rg1", "rg2", "outr", "ovr"}
 
 
 def fmt(value: float) -> str:
@@ -170,6 +183,10 @@ def channel_block(workdir: str, corner: dict, rstdc: int) -> List[str]:
             workdir, f"{tag}_state{k}", corner, channel_body(*states[k], rstdc)),
             range(len(states))))
     base = ops[0]
+    for k, values in enumerate(ops):
+        if values.get("xdut.act", 1.0) > 0.1:
+            raise ChannelError(f"{tag}, state {k}: the range register solved to RANGE > 0 "
+                               f"(ACT {values.get('xdut.act')!r} V)")
     moves = []
     for k in range(7):
         was = (BASE_CODE >> k) & 1 if k < 6 else 0

@@ -15,10 +15,13 @@ from .netlist import logical_lines
 K_B = 1.380649e-23
 C1_OVER_CS = 10e-12 / 20e-12
 BAND_HZ = 1e4
-BLOCKS = ("int_amp", "switch", "diff_amp", "ladder", "bias", "comparator", "other")
+BLOCKS = ("int_amp", "switch", "diff_amp", "ladder", "bias", "comparator", "resistive",
+          "other")
 # the top cell's instances (cells/alcitrim.spice)
 DIFF_CORE = "xdut.xdiff"
-TOP = {"xbias": "bias", "xcmp": "comparator"}
+# the resistive range's cells sit on IN while RANGE = 0, powered down
+TOP = {"xbias": "bias", "xcmp": "comparator", "xgears": "resistive", "xtia": "resistive",
+       "xrbuf": "resistive", "xovr": "resistive"}
 
 MOS_MODEL = re.compile(r"sg13_(?:hv|lv)_[np]mos$")
 LINE = re.compile(r"^(onoise_total|inoise_total)(?:_(\S.*?))?\s*=\s*(\S+)\s*$")

@@ -9,14 +9,14 @@ alcitrim offset bench: zero-input offset of the reading, untrimmed, code 31, nor
 viset iset 0 dc 0
 .control
 set num_threads=1
-save v(out) v(rst) v(in) v(vcm)
+save v(out) v(rst) v(in) v(vcm) v(outr)
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
 * the zero frame, from the reset phase's operating point; 0.2 us steps settle its reading
 * to about 0.1 pA (0.1 us moved it by 0.08 pA, tt sample 1, 2026-12-21)
 tran 0.2u 100u
-wrdata off.dat v(out) v(rst) v(in) v(vcm)
+wrdata off.dat v(out) v(rst) v(in) v(vcm) v(outr)
 * the gain frame, a run of its own from the same operating point at 100 nA: the gain only
 * scales the offset, so 1 us steps and ngspice's default reltol serve (2.41257 against
 * 2.41205 MOhm at 0.2 us, tt sample 1, 2026-12-21: 0.02 %, 0.0003 pA of offset)

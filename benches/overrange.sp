@@ -11,11 +11,11 @@ viset iset 0 PWL(0 100 199.99u 100 200u 250 399.99u 250 400u 300 599.99u 300 600
 + 799.99u 1000 800u 100 900u 100)
 .control
 set num_threads=1
-save v(out) v(rst) v(in)
+save v(out) v(rst) v(in) v(outr) v(ovr) v(vddl)
 tran 0.2u 900u
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-wrdata over.dat v(out) v(rst) v(in)
+wrdata over.dat v(out) v(rst) v(in) v(outr) v(ovr) v(vddl)
 .endc
 .end

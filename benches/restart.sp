@@ -15,15 +15,16 @@ sclamp xdut.xbias.nb 0 clamp 0 clampsw
 .control
 set num_threads=1
 save @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]
-+ @n.xdut.xbias.xmo3.nsg13_hv_nmos[ids]
++ @n.xdut.xbias.xmo3.nsg13_hv_nmos[ids] @n.xdut.xbias.xmo6.nsg13_hv_nmos[ids]
 * to 40 us after the release: twice the restart row's bound
 tran 0.2u 61u
 let ib_int = @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids]
 let ib_diff = @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]
 let ib_cmp = @n.xdut.xbias.xmo3.nsg13_hv_nmos[ids]
+let ib_ovr = @n.xdut.xbias.xmo6.nsg13_hv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata restart.dat ib_int ib_diff ib_cmp
+wrdata restart.dat ib_int ib_diff ib_cmp ib_ovr
 .endc
 .end

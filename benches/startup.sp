@@ -1,5 +1,6 @@
 alcitrim startup bench: the bias and COMP after a 10 us supply ramp from zero
-* Every node starts at zero (uic); the bias outputs at 100 us and COMP at 100 and 160 us.
+* Every node starts at zero (uic); the bias outputs at 100 us and COMP at 100 and 160 us
+* (benches/startup_post.py judges both).
 .include cells/alcitrim.spice
 .include benches/sensor.spice
 .include benches/frame.spice
@@ -11,22 +12,17 @@ viset iset 0 0
 .control
 set num_threads=1
 save @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]
-+ @n.xdut.xbias.xmo3.nsg13_hv_nmos[ids] v(comp) v(vddl)
++ @n.xdut.xbias.xmo3.nsg13_hv_nmos[ids] @n.xdut.xbias.xmo6.nsg13_hv_nmos[ids] v(comp) v(vddl)
 tran 0.2u 160u uic
 let ib_int = @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids]
 let ib_diff = @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]
 let ib_cmp = @n.xdut.xbias.xmo3.nsg13_hv_nmos[ids]
+let ib_ovr = @n.xdut.xbias.xmo6.nsg13_hv_nmos[ids]
+let comp = v(comp)
+let vddl = v(vddl)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata startup.dat ib_int ib_diff ib_cmp
-meas tran comp_powerup_v find v(comp) at=100u
-meas tran comp_end find v(comp) at=160u
-let comp_defined = 0
-if abs(comp_powerup_v) < 0.1 * v(vddl)[length(time) - 1] and abs(comp_end) < 0.1 * v(vddl)[length(time) - 1]
-  let comp_defined = 1
-end
-echo "comp_powerup_v = $&comp_powerup_v"
-echo "comp_defined = $&comp_defined"
+wrdata startup.dat ib_int ib_diff ib_cmp ib_ovr comp vddl
 .endc
 .end

@@ -1,5 +1,5 @@
-"""Post script of the startup and restart benches: reads the three bias outputs' currents
-(time, ib_int, ib_diff, ib_cmp) in the run's folder.
+"""Post script of the startup and restart benches: reads the bias outputs that run with
+RANGE = 0 (time, ib_int, ib_diff, ib_cmp, ib_ovr) in the run's folder.
 
 `python3 -m benches.startup_post` reads startup.dat and prints
   t_start_us    from the ramp's start until every output has entered, for the last time, its
@@ -7,6 +7,8 @@
                 at 100 us lies outside 2 uA +- 30 %: a bias that never started has not started
                 (a dead bias must fail)
   ib_min_ua, ib_max_ua   the least and largest output at 100 us
+  comp_powerup_v, comp_defined   COMP at 100 us; 1 when COMP is at logic 0 (within 10 % of
+                VDDL of VSS) at 100 and at 160 us (design review DR20)
 `python3 -m benches.startup_post --restart` reads restart.dat and prints
   t_restart_us  from the clamp's release at 21 us until every output is back, for good by
                 61 us, in its 5 % band about its own value at 1 us, before the clamp; 40 (the
@@ -23,8 +25,9 @@ from typing import Dict, List
 from alcitrim import readout
 
 NOMINAL, SPREAD, BAND = 2e-6, 0.30, 0.05
-OUTPUTS = ("ib_int", "ib_diff", "ib_cmp")
+OUTPUTS = ("ib_int", "ib_diff", "ib_cmp", "ib_ovr")
 SETTLED = 100e-6                           # startup.sp: the ramp starts at 0
+COMP_READS = (100e-6, 160e-6)
 CLAMP, RELEASE, END = 1e-6, 21e-6, 61e-6   # restart.sp
 
 
@@ -59,12 +62,28 @@ def running(finals: Dict[str, float]) -> bool:
     return all(abs(f / NOMINAL - 1) <= SPREAD for f in finals.values())
 
 
+def comp_defined(trace: readout.Trace) -> int:
+    """1 when COMP reads logic 0 at each of COMP_READS, else 0 (a 1 or an undecided level)."""
+    time = trace.time
+    for at in COMP_READS:
+        level = readout.value_at(time, trace["comp"], at)
+        try:
+            if readout.logic_level(level, readout.value_at(time, trace["vddl"], at), "COMP"):
+                return 0
+        except readout.ReadoutError:
+            return 0
+    return 1
+
+
 def startup(path: str) -> List[str]:
-    time, columns, finals = read(path, SETTLED, SETTLED)
+    time, columns, finals = read(path, COMP_READS[-1], SETTLED)
     t_start = settle_time(time, columns, finals, 0.0, SETTLED) if running(finals) else SETTLED
+    trace = readout.read_wrdata(path)
     return [f"t_start_us = {t_start * 1e6:.3f}",
             f"ib_min_ua = {min(finals.values()) * 1e6:.4f}",
-            f"ib_max_ua = {max(finals.values()) * 1e6:.4f}"]
+            f"ib_max_ua = {max(finals.values()) * 1e6:.4f}",
+            f"comp_powerup_v = {readout.value_at(time, trace['comp'], SETTLED):.6g}",
+            f"comp_defined = {comp_defined(trace)}"]
 
 
 def restart(path: str) -> List[str]:

@@ -1,17 +1,31 @@
 * integrator: int_amp (folded cascode, PMOS pair) with C1 = 10 pF and a TG reset switch
-.subckt integrator VDD VSS VCM IN V1 RST RSTB IB
-XA  VDD VSS VCM IN V1 IB int_amp
-XF  VDD VSS IN V1 RST RSTB int_c1sw
+.subckt integrator VDD VSS VCM IN V1 RST RSTB PD PDB IB
+XA  VDD VSS VCM IN V1 PDB IB int_amp
+XF  VDD VSS IN V1 RSW RSWB int_c1sw
+* ---- reset switch closed in the reset phase and while powered down (PD, RANGE > 0)
+* RSWB = !(RST | PD); sized as level_up's output stage, so RST's edges keep their speed
+XPN1 RSWB RST PN VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1
+XPN2 PN PD VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1
+XNN1 RSWB RST VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XNN2 RSWB PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XPI RSW RSWB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+XNI RSW RSWB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * ---- estimated wire load, not a device: 60 um of Metal2 at 0.169 fF/um (the kit's
 * libs.tech/librelane/config.tcl, LAYERS_RC), pair gate to C1 and the switch
 CWIN IN VSS 10f
+* 10 um each: the gate pair to the switch
+CWRSW RSW VSS 1.7f
+CWRSWB RSWB VSS 1.7f
+CWPN PN VSS 1.7f
 .ends integrator
 
 * int_amp: folded cascode OTA; INP = VCM, INN = IN, single-ended OUT = V1
-.subckt int_amp VDD VSS INP INN OUT IB
+.subckt int_amp VDD VSS INP INN OUT PDB IB
 * ---- bias: every PMOS source a multiple of the 5u/2u unit
 * IB diode, moderate inversion at 2 uA
 XMPB0 IB   IB   VDD VDD sg13_hv_pmos w=5u l=2u ng=1 m=1
+* power-down: IB to VDD turns every mirror off (the bias has cut its sink)
+XMPD  IB   PDB  VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 * 2 uA into the sink unit diode
 XMPB1 VBN  IB   VDD VDD sg13_hv_pmos w=5u l=2u ng=1 m=1
 XMNB1 VBN  VBN  VSS VSS sg13_hv_nmos w=8u l=10u ng=1 m=1

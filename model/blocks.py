@@ -186,7 +186,7 @@ def deck(header: str, netlist: str, vdd: float, vcm: float, ladders: int, fronts
         ]
     for k in range(fronts):
         lines += [
-            f"xi{k} vdd 0 vcm ini{k} v1i{k} 0 vdd ibi{k} integrator",
+            f"xi{k} vdd 0 vcm ini{k} v1i{k} 0 vdd 0 vdd ibi{k} integrator",
             f"iini{k} 0 ini{k} dc 0 ac 1n",
             f"celi{k} ini{k} 0 100p",
             f"rdci{k} ini{k} v1i{k} {DC_PATH_OHM!r} noisy=0",
@@ -199,7 +199,7 @@ def deck(header: str, netlist: str, vdd: float, vcm: float, ladders: int, fronts
         ]
     if floor:
         lines += [
-            "xfl vdd 0 vcm infl v1fl 0 vdd ibfl integrator",
+            "xfl vdd 0 vcm infl v1fl 0 vdd 0 vdd ibfl integrator",
             f"rffl v1fl infl {FLOOR_FEEDBACK_OHM!r}",
             "bifl 0 infl i = " + _table([FLOOR_SWING_V / FLOOR_FEEDBACK_OHM * j / last
                                           for j in range(len(states))]),

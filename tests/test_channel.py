@@ -3,6 +3,7 @@ review DR11), logic levels and the rerun of a stopped decision."""
 
 import pytest
 
+from alcitrim.readout import ReadoutError
 from benches.channel import (DECISION_OPTIONS, DECISION_RETRY_OPTIONS, ChannelError,
                              decision_sigma, logic_level, with_decision_retry)
 
@@ -25,7 +26,7 @@ def test_decision_sigma_refuses_nonsense(noise, gain):
 def test_logic_level_takes_either_rail_and_refuses_the_middle():
     assert logic_level(1.19, 1.2, "COMP") == 1
     assert logic_level(0.05, 1.2, "COMP") == 0
-    with pytest.raises(ChannelError, match="undecided"):
+    with pytest.raises(ReadoutError, match="undecided"):
         logic_level(0.6, 1.2, "COMP")
 
 

@@ -32,6 +32,8 @@ def test_linearity_residual_and_gains(monkeypatch):
                                                     abs=1e-5)
     assert found["gain_0p1n_mohm"] == pytest.approx((0.24e-3 + 0.1e-3) / 0.1e-9 / 1e6,
                                                     abs=1e-5)
+    # OVR is set in frame 0 only, whose latch the bench does not judge
+    assert found["ovr_200n"] == 0
 
 
 def test_overrange_recovery_readings_and_excursions(monkeypatch):
@@ -43,10 +45,27 @@ def test_overrange_recovery_readings_and_excursions(monkeypatch):
     assert found["in_exc_300n_mv"] == pytest.approx(7.0, abs=1e-3)
     assert found["in_exc_1u_mv"] == pytest.approx(327.0, abs=1e-3)
     assert found["next_err_pct"] == pytest.approx(0.01, abs=1e-6)
+    # OVR clear in frame 5 (300 nA, reading 18 % low): one miss; set in frame 8 (100 nA)
+    assert found["ovr_missed"] == 1
+    assert found["ovr_in_range"] == 1
+
+
+def test_a_run_that_left_range_0_fails(monkeypatch, tmp_path, capsys):
+    text = open(os.path.join(FRAMES, "off.dat")).read().splitlines()
+    # OUTR is the last column: 1.2 V from one row on, as with rbuf running
+    lines = text[:60] + [" ".join(line.split()[:-1] + ["1.2e+00"]) for line in text[60:]]
+    (tmp_path / "off.dat").write_text("\n".join(lines) + "\n")
+    (tmp_path / "gain.dat").write_text(open(os.path.join(FRAMES, "gain.dat")).read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert frame_post.main(["offset"]) == 1
+    assert "left RANGE = 0" in capsys.readouterr().err
 
 
 def test_floor_and_strobe_kick(monkeypatch):
-    assert run(monkeypatch, "floor")["floor_dev_pct"] == pytest.approx(-0.5, abs=1e-5)
+    floor = run(monkeypatch, "floor")
+    assert floor["floor_dev_pct"] == pytest.approx(-0.5, abs=1e-5)
+    # 0.5 % low with OVR set: no miss
+    assert floor["ovr_missed"] == 0
     assert run(monkeypatch, "strobe_kick")["strobe_kick_uv"] == pytest.approx(3.0, abs=1e-5)
 
 

@@ -23,7 +23,15 @@ def test_start_is_the_slowest_output(monkeypatch, capsys):
     assert found["t_start_us"] == pytest.approx(4 + 1.5 * math.log(20), abs=0.015)
     assert found["ib_min_ua"] == pytest.approx(1.8, abs=1e-4)
     assert found["ib_max_ua"] == pytest.approx(2.3, abs=1e-4)
+    assert found["comp_defined"] == 1
+    assert found["comp_powerup_v"] == pytest.approx(1e-3)
     assert "t_restart_us" not in found
+
+
+def test_comp_at_one_or_undecided_is_not_defined(monkeypatch, capsys):
+    # COMP rises to 1 only at 150 us: the read at 160 us sees it
+    assert figures(monkeypatch, "startup_comp", capsys)["comp_defined"] == 0
+    assert figures(monkeypatch, "startup_undecided", capsys)["comp_defined"] == 0
 
 
 def test_a_dead_output_reads_the_whole_window(monkeypatch, capsys):
@@ -59,13 +67,14 @@ def test_settle_time_takes_the_last_entry_in_either_order():
 
 def test_a_short_or_garbled_trace_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "startup.dat").write_text("time ib_int ib_diff ib_cmp\n0 0 0 0\n"
-                                          "9e-5 2e-6 2e-6 2e-6\n")
+    (tmp_path / "startup.dat").write_text("time ib_int ib_diff ib_cmp ib_ovr comp vddl\n"
+                                          "0 0 0 0 0 0 0\n9e-5 2e-6 2e-6 2e-6 2e-6 0 1.2\n")
     assert startup_post.main([]) == 1
     assert "ends at" in capsys.readouterr().err
-    (tmp_path / "restart.dat").write_text("time ib_int ib_diff\n0 0 0\n2e-4 2e-6 2e-6\n")
+    (tmp_path / "restart.dat").write_text("time ib_int ib_diff ib_cmp\n0 0 0 0\n"
+                                          "2e-4 2e-6 2e-6 2e-6\n")
     assert startup_post.main(["--restart"]) == 1
-    assert "no column 'ib_cmp'" in capsys.readouterr().err
+    assert "no column 'ib_ovr'" in capsys.readouterr().err
     (tmp_path / "startup.dat").unlink()
     assert startup_post.main([]) == 1
     assert "startup.dat" in capsys.readouterr().err

@@ -15,11 +15,21 @@ comment line first saying that it was generated here. The answers are known by c
   the first reads otherwise, so that a script that reads the wrong frame fails; offset,
   linearity and floor read one frame a current, each frame with its own reading.
   frames/extra/off.dat has one frame too many.
-- startup/ and startup_dead/: the three bias outputs after power-up, each an exponential
-  approach to its final value; startup_dead has one output at 0.5 uA.
-- restart/, restart_stuck/ and restart_idle/: the three bias outputs at their values, clamped
+- startup/ and startup_dead/: the four bias outputs after power-up, each an exponential
+  approach to its final value, with COMP at 1 mV and VDDL at 1.2 V; startup_dead has one
+  output at 0.5 uA; startup_comp has COMP at 1.2 V from 150 us, startup_undecided at 0.6 V.
+- restart/, restart_stuck/ and restart_idle/: the four bias outputs at their values, clamped
   to zero from 1.01 us and each coming back from its own start after 21 us; in restart_stuck
   one output comes back only after the run, in restart_idle one sits at 0.5 uA throughout.
+- rrange/: the rrange bench's frames (gear 1 at 0, 200 nA, full scale and twice it; gears 2
+  to 7 at 0, full scale and twice it), OUTR at VCM less the reading in reset and at VCM in
+  integrate, each gear's transimpedance off nominal by RRANGE_GAIN_ERR and its zero reading
+  RRANGE_ZERO_V, twice full scale reading RRANGE_OVER_ERR low with OVR set, RANGE pins at
+  VDD moving 30 us into the frame before. rrange_missed/ has gear 3's over-range frame with
+  OVR clear; rrange_fsovr/ has OVR set in gear 5's full-scale frame.
+- switch/: the switchover bench's ten frames with first readings off by SWITCH_FIRST_ERR
+  against the steady ones, IN moved by SWITCH_EXC_V for 1 us after each change, OVR set in
+  frame 0 only; switch_stuck/ keeps RANGE at 1 where it should return to 0.
 - noise_schematic/ and noise_extracted/: ngspice noise summaries over a small channel whose
   diff_core (beside them, cells.spice, written by hand) is hierarchical or flat; the
   generators carry the same values in both, so the block shares agree.
@@ -139,7 +149,18 @@ def frame_cases():
         k, phase = split(t)
         return vcm(t) + (150e-6 if k == 0 and phase >= HALF + EDGE else 40e-6)
 
-    frame_trace("frames/off.dat", [12e-6], {"in": vin, "vcm": vcm})
+    def zero(t):
+        return 0.0
+
+    def vddl(t):
+        return VDDL
+
+    def ovr_in(frames_set):
+        def level(t):
+            return VDDL if split(t)[0] in frames_set else 0.0
+        return level
+
+    frame_trace("frames/off.dat", [12e-6], {"in": vin, "vcm": vcm, "outr": zero})
     frame_trace("frames/gain.dat", [gain * 100e-9 + 12e-6])
     frame_trace("frames/extra/off.dat", [12e-6, 12e-6], {"in": vin, "vcm": vcm})
     frame_trace("frames/extra/gain.dat", [gain * 100e-9 + 12e-6])
@@ -149,7 +170,8 @@ def frame_cases():
     # product with I)
     readings = [gain * current * 1e-9 + 1e-4 + bump * 1e-4
                 for current, bump in zip([0.1, 1, 10, 50, 100, 150, 200], [0, 0, 0, -1, 2, -1, 0])]
-    frame_trace("frames/lin.dat", readings)
+    frame_trace("frames/lin.dat", readings,
+                {"outr": zero, "ovr": ovr_in({0}), "vddl": vddl})
 
     # overrange: 100, 250, 300 nA, 1 uA, two frames each, then one of 100 nA. After the reset
     # edge that ends the first 250 nA frame (299.995 us) OUT falls back to its level with 0.6 V x
@@ -168,16 +190,104 @@ def frame_cases():
         bumps = {3: 9e-3, 4: 5e-3, 5: 7e-3, 6: 0.2, 7: 0.327, 8: 0.05}
         return VCM + (bumps.get(k, 0.0) if abs(phase - 75e-6) < 0.6e-6 else 0.0)
 
-    frame_trace("frames/over.dat", over, {"in": vin_over},
+    # OVR: set in frame 0 (the operating point's latch, not judged), in the over-range frames
+    # 3, 4, 6 and 7 but not in 5 (a miss), and in the 100 nA frame 8 (in range)
+    frame_trace("frames/over.dat", over,
+                {"in": vin_over, "outr": zero, "ovr": ovr_in({0, 3, 4, 6, 7, 8}), "vddl": vddl},
                 dense=[(edge + 25.5e-6, edge + 26.7e-6, 0.01e-6), (edge + 35e-6, edge + 35e-6, 1)],
                 reset_out=recovering)
 
     # floor: one frame at 100 nA, then one at 220 nA reading 0.5 % under 2.4 MOhm x 220 nA
-    frame_trace("frames/floor.dat", [0.24, 0.528 * 0.995])
+    frame_trace("frames/floor.dat", [0.24, 0.528 * 0.995],
+                {"outr": zero, "ovr": ovr_in({1}), "vddl": vddl})
 
     # strobe_kick: 3 uV between the second frames; the first differ by 50 uV
     frame_trace("frames/quiet.dat", [0.24, 0.24])
     frame_trace("frames/strobed.dat", [0.24 + 50e-6, 0.24 + 3e-6])
+
+
+# rrange: gear, share of full scale, a frame each (benches/rrange.sp)
+RRANGE_FRAMES = [(1, 0), (1, 0.2), (1, 1), (1, 2)] + [(g, x) for g in range(2, 8)
+                                                      for x in (0, 1, 2)]
+RRANGE_GAIN_ERR = [0.0, 0.002, -0.003, 0.0, 0.005, 0.0, -0.001]
+RRANGE_ZERO_V = [10e-6, 0.0, -20e-6, 0.0, 0.0, 30e-6, -85e-6]
+RRANGE_OVER_ERR = [-0.05, -0.05, -0.04, -0.03, -0.02, -0.01, 0.0]
+VDD = 3.3
+
+
+def pins(code, t, changes):
+    """RANGE bit levels at VDD: `changes` is [(time, code)] in order, code before the first."""
+    for when, new in changes:
+        if t >= when:
+            code = new
+    return [VDD * ((code >> bit) & 1) for bit in range(3)]
+
+
+def rrange_rows(missed_gear=None, fs_ovr_gear=None):
+    changes = [(k * FRAME - FRAME + 30e-6, g) for k, (g, _) in enumerate(RRANGE_FRAMES)
+               if k and g != RRANGE_FRAMES[k - 1][0]]
+    rows = []
+    for t in frame_grid(len(RRANGE_FRAMES)):
+        k, phase = split(t)
+        k = min(k, len(RRANGE_FRAMES) - 1)
+        gear, share = RRANGE_FRAMES[k]
+        fs = 1e-6 * math.sqrt(10) ** (gear - 1)
+        rf = 850e3 / math.sqrt(10) ** (gear - 1) * (1 + RRANGE_GAIN_ERR[gear - 1])
+        current = share * fs
+        reading = rf * current * (1 + (RRANGE_OVER_ERR[gear - 1] if share > 1 else 0.0))
+        reading += RRANGE_ZERO_V[gear - 1]
+        outr = VCM if phase >= HALF + EDGE else VCM - reading
+        ovr = VDDL if share > 1 else 0.0
+        if share > 1 and gear == missed_gear or share == 1 and gear == fs_ovr_gear:
+            ovr = VDDL - ovr
+        rows.append([t, outr, rst_level(t), ovr, VCM + 1e-3, VCM, VDDL,
+                     *pins(1, t, changes), current])
+    return rows
+
+
+# switchover: range and current (A) a frame (benches/switchover.sp)
+SWITCH_FRAMES = [(0, 300e-9), (1, 300e-9), (1, 300e-9), (1, 150e-9), (0, 150e-9), (0, 150e-9),
+                 (6, 284.605e-6), (6, 284.605e-6), (7, 284.605e-6), (7, 284.605e-6)]
+SWITCH_FIRST_ERR = {1: 0.001, 4: -0.002, 8: 0.003}
+SWITCH_EXC_V = {1: 4e-3, 4: -6e-3, 8: 9e-3}
+
+
+def switch_rows(stuck=False):
+    frames = list(SWITCH_FRAMES)
+    if stuck:
+        frames[4] = (1, frames[4][1])
+    changes = [(k * FRAME - FRAME + 30e-6, r) for k, (r, _) in enumerate(frames)
+               if k and r != frames[k - 1][0]]
+    rows = []
+    for t in frame_grid(len(frames), dense=[(k * FRAME, k * FRAME + 1e-6, 0.1e-6)
+                                            for k in SWITCH_EXC_V]):
+        k, phase = split(t)
+        k = min(k, len(frames) - 1)
+        rng, current = frames[k]
+        gain = 2.4e6 if rng == 0 else 850e3 / math.sqrt(10) ** (rng - 1)
+        reading = gain * current * (1 + SWITCH_FIRST_ERR.get(k, 0.0))
+        integrate = phase >= HALF + EDGE
+        out = VCM + (reading if integrate and rng == 0 else 0.0)
+        outr = 0.0 if rng == 0 else (VCM if integrate else VCM - reading)
+        ovr = VDDL if k == 0 else 0.0
+        vin = VCM + (SWITCH_EXC_V[k] if k in SWITCH_EXC_V and phase < 1e-6 else 0.0)
+        rows.append([t, out, outr, rst_level(t), ovr, vin, VCM, VDDL,
+                     *[v * VDDL / VDD for v in pins(0, t, changes)], current * 1e9])
+    return rows
+
+
+def resistive_cases():
+    for folder in ("rrange", "rrange_missed", "rrange_fsovr", "switch", "switch_stuck"):
+        os.makedirs(os.path.join(HERE, folder), exist_ok=True)
+    header = ["time", "v(outr)", "v(rst)", "v(ovr)", "v(in)", "v(vcm)", "v(vddl)", "v(r0)",
+              "v(r1)", "v(r2)", "iin"]
+    write("rrange/rrange.dat", header, rrange_rows())
+    write("rrange_missed/rrange.dat", header, rrange_rows(missed_gear=3))
+    write("rrange_fsovr/rrange.dat", header, rrange_rows(fs_ovr_gear=5))
+    header = ["time", "v(out)", "v(outr)", "v(rst)", "v(ovr)", "v(in)", "v(vcm)", "v(vddl)",
+              "v(rg0)", "v(rg1)", "v(rg2)", "v(iset)"]
+    write("switch/switch.dat", header, switch_rows())
+    write("switch_stuck/switch.dat", header, switch_rows(stuck=True))
 
 
 def approach_rows(finals, starts, taus, stop, running_until=None):
@@ -203,28 +313,42 @@ def approach_rows(finals, starts, taus, stop, running_until=None):
     return rows
 
 
+def with_comp(rows, comp_at):
+    """Rows with COMP's level (comp_at(t)) and VDDL (1.2 V) added."""
+    return [row + [comp_at(row[0]), 1.2] for row in rows]
+
+
 def startup_cases():
-    for folder in ("startup", "startup_dead", "restart", "restart_stuck", "restart_idle"):
+    for folder in ("startup", "startup_dead", "startup_comp", "startup_undecided", "restart",
+                   "restart_stuck", "restart_idle"):
         os.makedirs(os.path.join(HERE, folder), exist_ok=True)
-    header = ["time", "ib_int", "ib_diff", "ib_cmp"]
-    starts, taus = [3e-6, 4e-6, 2e-6], [1e-6, 1.5e-6, 1e-6]
+    header = ["time", "ib_int", "ib_diff", "ib_cmp", "ib_ovr", "comp", "vddl"]
+    starts, taus = [3e-6, 4e-6, 2e-6, 3e-6], [1e-6, 1.5e-6, 1e-6, 1.2e-6]
+    finals = [2.0e-6, 1.8e-6, 2.3e-6, 2.1e-6]
     # ib_diff enters its 5 % band last: 4 us + 1.5 us x ln 20 = 8.4936 us
-    write("startup/startup.dat", header,
-          approach_rows([2.0e-6, 1.8e-6, 2.3e-6], starts, taus, 160e-6))
+    rows = approach_rows(finals, starts, taus, 160e-6)
+    write("startup/startup.dat", header, with_comp(rows, lambda t: 1e-3))
+    write("startup_comp/startup.dat", header,
+          with_comp(rows, lambda t: 1.2 if t >= 150e-6 else 1e-3))
+    write("startup_undecided/startup.dat", header, with_comp(rows, lambda t: 0.6))
     write("startup_dead/startup.dat", header,
-          approach_rows([2.0e-6, 0.5e-6, 2.3e-6], starts, taus, 160e-6))
+          with_comp(approach_rows([2.0e-6, 0.5e-6, 2.3e-6, 2.1e-6], starts, taus, 160e-6),
+                    lambda t: 1e-3))
     # clamped from 1.01 us; after the release at 21 us ib_diff is back last:
     # 21.1 us + 0.1 us x ln 20, 0.3996 us after 21 us
-    restarts, restart_taus = [21.05e-6, 21.1e-6, 21.05e-6], [0.05e-6, 0.1e-6, 0.08e-6]
+    header = header[:5]
+    restarts = [21.05e-6, 21.1e-6, 21.05e-6, 21.05e-6]
+    restart_taus = [0.05e-6, 0.1e-6, 0.08e-6, 0.06e-6]
     write("restart/restart.dat", header,
-          approach_rows([2.0e-6, 1.8e-6, 2.3e-6], restarts, restart_taus, 61e-6, 1.01e-6))
+          approach_rows(finals, restarts, restart_taus, 61e-6, 1.01e-6))
     # ib_cmp never comes back
     write("restart_stuck/restart.dat", header,
-          approach_rows([2.0e-6, 1.8e-6, 2.3e-6], restarts[:2] + [70e-6], restart_taus, 61e-6,
+          approach_rows(finals, restarts[:2] + [70e-6] + restarts[3:], restart_taus, 61e-6,
                         1.01e-6))
     # ib_diff at 0.5 uA before the clamp: not running, so it has nothing to restart to
     write("restart_idle/restart.dat", header,
-          approach_rows([2.0e-6, 0.5e-6, 2.3e-6], restarts, restart_taus, 61e-6, 1.01e-6))
+          approach_rows([2.0e-6, 0.5e-6, 2.3e-6, 2.1e-6], restarts, restart_taus, 61e-6,
+                        1.01e-6))
 
 
 # Noise generators: (name, [part values in V rms]); each part line is ngspice's
@@ -272,6 +396,7 @@ def noise_summary(name, flat):
 def main():
     frame_cases()
     startup_cases()
+    resistive_cases()
     noise_summary("noise_schematic/noise_totals.txt", flat=False)
     noise_summary("noise_extracted/noise_totals.txt", flat=True)
     header = ["time", "v(out)", "v(rst)"]
