@@ -25,13 +25,18 @@ T = TypeVar("T")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TIMEOUT_S = 1800
 OP_FAILED = "the operating point could not be simulated"
-# a comparator decision's transient (Channel.decide), and its retry; its RST falls 1 us in
-DECISION_TFALL = 1e-6
-DECISION_OPTIONS = ".option maxord=2 cshunt=1e-16"
+# a comparator decision's transient (Channel.decide), and its retry. ngspice's default reltol
+# (1e-3) in the first try: OUT at STROBE within 10 uV of reltol 1e-4's, where the bisection's
+# steps are 0.39 mV, in 25 % less time (tt, 200 nA, 2026-12-21)
+DECISION_OPTIONS = ".option maxord=2 cshunt=1e-16 reltol=1e-3"
 DECISION_RETRY_OPTIONS = ".option maxord=2 trtol=1"
 # with XSPICE devices in the deck ngspice lowers trtol to 1 unless xtrtol says otherwise: the
 # decision options' default bound there too
 XSPICE_DECISION_OPTIONS = DECISION_OPTIONS + " xtrtol=7"
+# readings (Channel.readings) at ngspice's default reltol: the linearity deck's nonlinearity
+# moved from 0.00453 to 0.00454 % FS and its gains by 0.01 %, in 37 % less time (tt,
+# 2026-12-21); a reading of microvolts asks for more (the model bench's zero-input frames)
+READING_OPTIONS = ".option reltol=1e-3"
 
 
 class ChannelError(RuntimeError):
@@ -124,16 +129,14 @@ class Channel:
 
     def decide(self, name: str, vdd: float, vddl: float, code: int, srch: int, vrefc: float,
                isen_na: float) -> int:
-        """COMP after the STROBE of the first integrate phase, read 1.5 us after STROBE's rise,
-        where the run ends: the converter's tracking window, which opens there, has no
-        bearing on the decision. The run starts from the reset phase's operating point, its
-        steady state, with RST falling at DECISION_TFALL rather than 50 us into the frame."""
+        """COMP after the STROBE of the first integrate phase (88 us), read at 89.5 us, where
+        the run ends: the converter's tracking window, which opens there, has no bearing on
+        the decision. The frame starts from the reset phase's operating point."""
         params = dict(vdd=vdd, vddl=vddl, code=code, srch=srch, vrefc=vrefc, strobe=1,
-                      rstdc=1, ramp=0, tfall=DECISION_TFALL)
-        end = DECISION_TFALL + 39.5e-6
+                      rstdc=1, ramp=0)
         control = "\n".join([
-            f"tran 0.2u {end!r}",
-            f"meas tran compv find v(comp) at={end!r}",
+            "tran 0.2u 89.5u",
+            "meas tran compv find v(comp) at=89.5u",
             'echo "decision_comp $&compv"',
         ])
         # The operating point starts from the harness's nodesets (benches/nodesets.spice,
@@ -183,7 +186,7 @@ class Channel:
 
     def readings(self, name: str, vdd: float, vddl: float, code: int, srch: int,
                  steps_na: List[float], frames_each: int = 1,
-                 extra: str = "") -> List[readout.Frame]:
+                 extra: str = READING_OPTIONS) -> List[readout.Frame]:
         """Normal mode (STROBE low): each current of steps_na for frames_each frames,
         changing at a frame's start. Returns every whole frame, read by alcitrim.readout.
         A frame's reading does not depend on the frame before it (the reset phase clears C1
@@ -210,6 +213,31 @@ class Channel:
         self.run(name, params, pwl, control, extra=extra)
         return readout.frames(readout.read_wrdata(data))
 
+    def range_frame(self, name: str, vdd: float, vddl: float, code: int, rangecode: int,
+                    current_na: float) -> Tuple[float, int]:
+        """One frame from the operating point in range `rangecode` at a steady current: its
+        reading (OUT's in range 0, OUTR's in a gear) and OVR at the integrate sample. The
+        register is held at the code and OVR's latch cleared while the operating point is
+        solved (held_state)."""
+        params = dict(vdd=vdd, vddl=vddl, code=code, srch=0, vrefc=1.65, strobe=0, rstdc=1,
+                      ramp=0, rangecode=rangecode)
+        data = os.path.join(self.workdir, f"{self.runs + 1:03d}_{name}.dat")
+        control = "\n".join([
+            "save v(out) v(outr) v(rst) v(ovr) v(vddl)",
+            "tran 0.2u 100u",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            f"wrdata {data} v(out) v(outr) v(rst) v(ovr) v(vddl)",
+        ])
+        self.run(name, params, f"{current_na!r}", control, extra=held_state(rangecode))
+        trace = readout.read_wrdata(data)
+        frame = readout.frames(trace, out="outr" if rangecode else "out")[0]
+        at = frame.t_integrate_end - readout.AHEAD
+        ovr = logic_level(readout.value_at(trace.time, trace["ovr"], at),
+                          readout.value_at(trace.time, trace["vddl"], at), f"{name}: OVR")
+        return frame.reading, ovr
+
 
 def bench_deck(path: str, header: str, netlist: str, includes: Sequence[str] = (),
                control: Sequence[str] = ()) -> str:
@@ -235,6 +263,18 @@ def bench_deck(path: str, header: str, netlist: str, includes: Sequence[str] = (
         if low == ".control":
             out += list(control)
     return "\n".join(out) + "\n"
+
+
+def held_state(rangecode: int) -> str:
+    """.ic lines that hold the range register at `rangecode` and OVR's latch cleared while the
+    operating point is solved; the transient starts from that state, which the latches keep."""
+    lines = []
+    for bit in range(3):
+        on = (rangecode >> bit) & 1
+        lines.append(f".ic v(xdut.xgears.xreg.x{bit})={{{on}*vdd}} "
+                     f"v(xdut.xgears.xreg.y{bit})={{{1 - on}*vdd}}")
+    lines.append(".ic v(xdut.ovr_h)=0 v(xdut.xovr.qb)={vdd}")
+    return "\n".join(lines)
 
 
 def with_sparse_retry(run_once: Callable[[str, str], str], name: str, extra: str = "") -> str:

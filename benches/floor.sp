@@ -4,6 +4,8 @@ alcitrim floor bench: the reading at 220 nA against 100 nA, code 31, normal mode
 .include benches/sensor.spice
 .include benches/frame.spice
 .param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
+* ngspice's default reltol: readings of millivolts (benches/channel.py, READING_OPTIONS)
+.option reltol=1e-3
 viset iset 0 PWL(0 100 99.99u 100 100u 220 200u 220)
 .control
 set num_threads=1

@@ -7,9 +7,7 @@
 * drivers with VDDL; ramp=0 holds them.
 * Frame (architecture, section 2): RST high 0..50 us, low 50..100 us; with strobe=1 STROBE
 * high 88..89 us, with strobe=0 held low (design review DR1); the converter samples OUT and
-* OUTR at 49.5 and 99.5 us. A deck may set tfall, the first frame's RST fall (50 us unless
-* set), to start from the end of a reset phase: the operating point is that phase's steady
-* state, and every later edge moves with it. Pin nodes keep their names (in vcm rst stb t0..t5 srch vrefc out
+* OUTR at 49.5 and 99.5 us. Pin nodes keep their names (in vcm rst stb t0..t5 srch vrefc out
 * comp rg0..rg2 outr ovr); the ideal sources sit behind them on *_drive nodes.
 vvdd  vdd  0 dc {vdd} PWL(0 {vdd*(1-ramp)} 10u {vdd})
 vvddl vddl 0 dc {vddl} PWL(0 {vddl*(1-ramp)} 10u {vddl})
@@ -34,13 +32,12 @@ cvrefc vrefc 0 100p
 * Under a supply ramp (ramp=1) the drivers sit on VDDL and rise with it from zero: 1 V
 * patterns scaled by V(VDDL). Held supplies keep plain sources, since the behavioural ones
 * moved the time steps, and with them sample_kick and strobe_kick by a few nanovolts.
-.param tfall=50u
 .if (ramp == 0)
-vrst  rst_drive  0 dc {vddl*rstdc} PULSE({vddl} 0 {tfall} 10n 10n 49.98u 100u)
-vstb  stb_drive  0 dc 0 PULSE(0 {vddl*strobe} {tfall+38u} 10n 10n 0.98u 100u)
+vrst  rst_drive  0 dc {vddl*rstdc} PULSE({vddl} 0 50u 10n 10n 49.98u 100u)
+vstb  stb_drive  0 dc 0 PULSE(0 {vddl*strobe} 88u 10n 10n 0.98u 100u)
 .else
-vrst  rst_unit   0 dc {rstdc} PULSE(1 0 {tfall} 10n 10n 49.98u 100u)
-vstb  stb_unit   0 dc 0 PULSE(0 {strobe} {tfall+38u} 10n 10n 0.98u 100u)
+vrst  rst_unit   0 dc {rstdc} PULSE(1 0 50u 10n 10n 49.98u 100u)
+vstb  stb_unit   0 dc 0 PULSE(0 {strobe} 88u 10n 10n 0.98u 100u)
 brst  rst_drive  0 v = v(vddl) * v(rst_unit)
 bstb  stb_drive  0 v = v(vddl) * v(stb_unit)
 .endif
@@ -88,7 +85,7 @@ coutr outr 0 5p
 * sampling capacitor: on OUT for a 10 us tracking window that ends at each sample
 * (39.5..49.5 and 89.5..99.5 us, after the 35 us recovery point and STROBE's fall);
 * discharged to VSS between windows, the largest kick. sample_kick alters vsmp by name
-vsmp  smp 0 PULSE(0 1 {tfall >= 10.5u ? tfall-10.5u : tfall+39.5u} 1n 1n 9.998u 50u)
+vsmp  smp 0 PULSE(0 1 39.5u 1n 1n 9.998u 50u)
 ssmp  out smp_cap smp 0 smpswitch
 sdump smp_cap 0 0 smp dumpswitch
 csmp  smp_cap 0 2p

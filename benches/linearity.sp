@@ -4,6 +4,8 @@ alcitrim linearity bench: readings from 100 pA to 200 nA, code 31, normal mode
 .include benches/sensor.spice
 .include benches/frame.spice
 .param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
+* ngspice's default reltol: readings of millivolts (benches/channel.py, READING_OPTIONS)
+.option reltol=1e-3
 viset iset 0 PWL(0 0.1 99.99u 0.1 100u 1 199.99u 1 200u 10 299.99u 10 300u 50 399.99u 50
 + 400u 100 499.99u 100 500u 150 599.99u 150 600u 200 700u 200)
 .control

@@ -50,9 +50,15 @@ LEAVES = ["level_up", "level_down", "bias", "integrator", "comparator", "tia", "
 # state is whatever the solve lands on, and every bench starts in the range-0 state (the
 # harness's first RST rise then loads the register from the pins in any case)
 REGISTER = "xdut.xgears.xreg"
-REGISTER_ZERO = [f".nodeset v({REGISTER}.x{k})=0 v({REGISTER}.y{k})={{vdd}}" for k in range(3)]
+REGISTER_ZERO = [f".nodeset v({REGISTER}.x{k})=0 v({REGISTER}.y{k})={{vdd}}" for k in range(3)] + [
+    # its decode, and the resistive range's lines as RANGE = 0 leaves them (the sense line has
+    # no DC path but through switches that these gates close)
+    ".nodeset v(xdut.act)=0 v(xdut.actb)={vdd} v(xdut.hs)=0 v(xdut.hsb)={vdd}",
+    ".nodeset v(xdut.s)={vcm} v(xdut.f)={vcm} v(xdut.gs)={vcm}"]
 # the view that every sign-off bench simulates: the drawn core's extraction (`make layout`)
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "diff_core_fingers.spice")
+# a node of this name (no OSDI inner node) takes a starting guess
+GUESSABLE = re.compile(r"^[a-z0-9_.]+$")
 NODESET_INCLUDE = re.compile(r"^\.include\s+\S*nodesets\S*\.spice\s*$", re.M | re.I)
 
 # supply thresholds between the corners' VDD (3.0, 3.3, 3.6 V): the .if that picks a block
@@ -109,14 +115,19 @@ def bench_text(name: str) -> str:
     return NODESET_INCLUDE.sub("", text)
 
 
-def operating_point(workdir: str, stem: str, corner: dict, body: str) -> Dict[str, float]:
+def operating_point(workdir: str, stem: str, corner: dict, body: str,
+                    start: Dict[str, float] | None = None) -> Dict[str, float]:
     """Node voltages of one operating point, from ngspice's wrnodev. Where KLU finds no
-    operating point, Sparse is tried (as Channel.run does)."""
+    operating point, Sparse is tried (as Channel.run does). `start`, the same circuit's
+    operating point in the other phase, seeds the solve (the integrate phase's direct solve
+    otherwise fell back to gmin stepping for minutes)."""
     out = os.path.join(workdir, stem + ".ic")
+    seeds = [f".nodeset v({node})={fmt(value)}" for node, value in sorted((start or {}).items())
+             if GUESSABLE.match(node) and keep_channel(node)]
 
     def run_once(name: str, extra: str) -> str:
         return run_deck(workdir, name, "\n".join([
-            f"nodesets {name}", header(corner), cells(), body, extra, ".control",
+            f"nodesets {name}", header(corner), cells(), body, *seeds, extra, ".control",
             "set num_threads=1", "op", f"wrnodev {out}", ".endc", ".end", ""]))
     with_sparse_retry(run_once, stem)
     values = {}
@@ -172,16 +183,24 @@ def fmt(value: float) -> str:
     return f"{value:.6g}"
 
 
-def channel_block(workdir: str, corner: dict, rstdc: int) -> List[str]:
+STATES = [(BASE_CODE, 0)] + [(BASE_CODE ^ (1 << k), 0) for k in range(6)] + [(BASE_CODE, 1)]
+
+
+def channel_ops(workdir: str, corner: dict, rstdc: int,
+                starts: List[Dict[str, float]] | None = None) -> List[Dict[str, float]]:
+    """The channel's operating point in each of STATES, in phase rstdc, each seeded by the
+    same state's entry of `starts` where given."""
+    tag = f"{corner['name']}_rst{rstdc}"
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda k: operating_point(
+            workdir, f"{tag}_state{k}", corner, channel_body(*STATES[k], rstdc),
+            starts[k] if starts else None), range(len(STATES))))
+
+
+def channel_block(tag: str, ops: List[Dict[str, float]]) -> List[str]:
     """Each node as its value at code 31 (SEARCH 0) plus, for every TRIM or SEARCH bit that
     moves it by more than 1 mV, that move times the bit's change from code 31: exact for
     the level shifters and for one bit changed, a first-order guess otherwise."""
-    tag = f"{corner['name']}_rst{rstdc}"
-    states = [(BASE_CODE, 0)] + [(BASE_CODE ^ (1 << k), 0) for k in range(6)] + [(BASE_CODE, 1)]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        ops = list(pool.map(lambda k: operating_point(
-            workdir, f"{tag}_state{k}", corner, channel_body(*states[k], rstdc)),
-            range(len(states))))
     base = ops[0]
     for k, values in enumerate(ops):
         if values.get("xdut.act", 1.0) > 0.1:
@@ -272,11 +291,17 @@ def main(argv: List[str]) -> int:
     chosen = corners()
     with tempfile.TemporaryDirectory(prefix="nodesets") as workdir:
         write_spiceinit(workdir)
-        channel: List[Block] = []
-        for rstdc, words in ((1, ", reset phase"),
-                             (0, ", integrate phase with the 20 GOhm DC path across C1")):
-            channel += [(c, f"ramp == 0 && rstdc == {rstdc} && ", words,
-                         channel_block(workdir, c, rstdc)) for c in chosen]
+        reset: List[Block] = []
+        integrate: List[Block] = []
+        for c in chosen:
+            ops = channel_ops(workdir, c, 1)
+            reset.append((c, "ramp == 0 && rstdc == 1 && ", ", reset phase",
+                          channel_block(f"{c['name']}_rst1", ops)))
+            ops = channel_ops(workdir, c, 0, ops)
+            integrate.append((c, "ramp == 0 && rstdc == 0 && ",
+                              ", integrate phase with the 20 GOhm DC path across C1",
+                              channel_block(f"{c['name']}_rst0", ops)))
+        channel = reset + integrate
         comparator: List[Block] = [(c, "", "", comparator_block(workdir, c)) for c in chosen]
     write(CHANNEL_OUT, "nodesets: the channel in the frame harness, STROBE low, no input "
           "current", channel)

@@ -27,8 +27,9 @@ DRAWS = 200
 READ_NA = 100.0
 # the code of the zero-input frame that gives the model its phase offsets (the offset bench's)
 OFFSET_CODE = 31
-# node tolerance well below the microvolts of a zero-input reading, as in the offset bench
-ZERO_OPTIONS = ".option vntol=1e-9"
+# node tolerance well below the microvolts of a zero-input reading, as in the offset bench,
+# and the configuration's reltol (1e-4) rather than the readings' default
+ZERO_OPTIONS = ".option vntol=1e-9 reltol=1e-4"
 MODEL_TIMEOUT_S = 600
 # the model bench's figures from tb_model.sv, all of which must be there
 TB_FIGURES = ["trim_failures", "nominal_code", "nominal_trip_mv", "nominal_gain_ohm",

@@ -5,7 +5,7 @@ import os
 
 import pytest
 
-from benches import rrange_post, switchover_post
+from benches import rrange_post, steps_post, switchover_post
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 # tests/cases/make_cases.py: RRANGE_GAIN_ERR, RRANGE_ZERO_V, SWITCH_FIRST_ERR, SWITCH_EXC_V
@@ -89,3 +89,23 @@ def test_switchover_first_readings_and_excursions(monkeypatch, capsys):
 def test_switchover_in_the_wrong_range_fails(monkeypatch, capsys):
     status, err = run(switchover_post, monkeypatch, capsys, "switch_stuck")
     assert status == 1 and "expected 0" in err
+
+
+def test_steps_pick_the_gear_through_gear_7(monkeypatch, capsys):
+    status, found = run(steps_post, monkeypatch, capsys, "steps")
+    assert status == 0
+    # 10 uA: gear 7 reads 8.5 mV and picks gear 4 (full scale 31.6 uA): four frames
+    assert (found["ovr_10u"], found["gear_10u"], found["frames_10u"], found["right_10u"]) == \
+        (1, 4, 4, 1)
+    # 1 mA: gear 7 holds it: two frames
+    assert (found["ovr_1m"], found["gear_1m"], found["frames_1m"], found["right_1m"]) == \
+        (1, 7, 2, 1)
+    assert found["in_exc_10u_mv"] == pytest.approx(300.0, abs=1e-6)
+    assert found["in_exc_1m_mv"] == pytest.approx(1100.0, abs=1e-6)
+
+
+def test_steps_with_a_missing_run_fail(monkeypatch, capsys, tmp_path):
+    (tmp_path / "steps_10u.dat").write_text(open(os.path.join(CASES, "steps", "steps_10u.dat")).read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert steps_post.main([]) == 1
+    assert "steps_1m.dat" in capsys.readouterr().err

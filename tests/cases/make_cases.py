@@ -30,6 +30,9 @@ comment line first saying that it was generated here. The answers are known by c
 - switch/: the switchover bench's ten frames with first readings off by SWITCH_FIRST_ERR
   against the steady ones, IN moved by SWITCH_EXC_V for 1 us after each change, OVR set in
   frame 0 only; switch_stuck/ keeps RANGE at 1 where it should return to 0.
+- steps/: the steps bench's two runs of three frames (10 uA and 1 mA stepped into range 0,
+  OVR set in frame 0, RANGE to 7 30 us into frame 1, gear 7 reading 850 Ohm x I in frame 2),
+  IN off VCM by STEPS_EXC_V in frame 1.
 - noise_schematic/ and noise_extracted/: ngspice noise summaries over a small channel whose
   diff_core (beside them, cells.spice, written by hand) is hierarchical or flat; the
   generators carry the same values in both, so the block shares agree.
@@ -276,6 +279,25 @@ def switch_rows(stuck=False):
     return rows
 
 
+STEPS_EXC_V = {"10u": 0.3, "1m": 1.1}
+
+
+def range_steps_rows(current, excursion):
+    changes = [(130e-6, 7)]
+    rows = []
+    for t in frame_grid(3):
+        k, phase = split(t)
+        k = min(k, 2)
+        integrate = phase >= HALF + EDGE
+        out = VCM + (0.01 if integrate and k < 2 else 0.0)
+        outr = 0.0 if k < 2 else (VCM if integrate else VCM - 850.0 * current)
+        ovr = VDDL if k == 0 else 0.0
+        vin = VCM + (excursion if k == 1 and 20e-6 < phase < 30e-6 else 0.0)
+        rows.append([t, out, outr, rst_level(t), ovr, vin, VCM, VDDL,
+                     *[v * VDDL / VDD for v in pins(0, t, changes)], current * 1e9])
+    return rows
+
+
 def resistive_cases():
     for folder in ("rrange", "rrange_missed", "rrange_fsovr", "switch", "switch_stuck"):
         os.makedirs(os.path.join(HERE, folder), exist_ok=True)
@@ -287,6 +309,9 @@ def resistive_cases():
     header = ["time", "v(out)", "v(outr)", "v(rst)", "v(ovr)", "v(in)", "v(vcm)", "v(vddl)",
               "v(rg0)", "v(rg1)", "v(rg2)", "v(iset)"]
     write("switch/switch.dat", header, switch_rows())
+    os.makedirs(os.path.join(HERE, "steps"), exist_ok=True)
+    write("steps/steps_10u.dat", header, range_steps_rows(10e-6, STEPS_EXC_V["10u"]))
+    write("steps/steps_1m.dat", header, range_steps_rows(1e-3, STEPS_EXC_V["1m"]))
     write("switch_stuck/switch.dat", header, switch_rows(stuck=True))
 
 

@@ -22,6 +22,13 @@ Ron's pole far above the reset-phase crossover, and a 1 um PMOS: the PMOS's gate
 leakage into IN grows with its width at 70 C and ff. int_amp and the switch (int_c1sw) are
 separate subcircuits so that the loop bench can break the loop at int_amp's output.
 
+In RANGE > 0 the integrator steps aside for the resistive range: a NOR of RST and PD (ACT)
+keeps the reset switch closed, so that IN, V1 and C1 sit at one node that the tia holds, and a
+PMOS pulls int_amp's IB diode to VDD while the bias cuts its sink, so that int_amp draws
+nothing and puts no current into IN (two loops holding one node through the switch's
+resistance would split the electrode's current). The NOR and its inverter are sized as
+level_up's outputs were, so RST's edges reach the switch as fast as before.
+
 IN sits at VCM plus int_amp's input offset. A resistive path across the electrode therefore
 draws Vos/R as signal, and no two-sample difference removes it. The offset bench prints
 V(IN) - VCM under mismatch (row integrator_input_offset); an auto-zeroed integrator is the way
@@ -145,13 +152,25 @@ cannot hold. The startup bench shows it from a supply ramp; the restart bench cl
 for 20 us from the running operating point and releases it. The planted fault
 tests/faults/bias_no_kick.patch removes the kick device and must fail the restart row.
 
+Six outputs now: the integrator's, the differentiator's, the comparator's and ovr's run
+always, apart from the integrator's, which an NMOS in series cuts while ACT is high (RANGE > 0);
+tia's and rbuf's are cut the same way while ACT is low. Each receiving block also pulls its own
+diode node to VDD when its sink is cut, so that a switched-off block draws nothing rather than
+a leakage-set current. The core still carries only its own 2 uA; the startup and restart
+benches watch the four outputs that run in RANGE = 0.
+
 ## level_up and level_down (cells/level_up.spice, cells/level_down.spice)
 
 level_up is an HV inverter on VDDL, two wide HV pull-downs (w/l = 20, for 1.08 V of drive at
-ss and 0 C) and a weak cross-coupled PMOS pair at VDD. It is skewed (one PMOS twice the other,
-small cap_cmim loads to VDD and VSS on the two sides) so that its output is 0 while VDDL is
-absent or still low; without the skew the STROBE shifter fired during the supply ramp and set
-COMP at random. level_down is two HV inverters on VDDL; the first takes COMP's VDD-level gate,
+ss and 0 C) and a weak cross-coupled PMOS pair at VDD, whose two nodes are the outputs. It is
+skewed (one PMOS twice the other, small cap_cmim loads to VDD and VSS on the two sides) so that
+its output is 0 while VDDL is absent or still low; without the skew the STROBE shifter fired
+during the supply ramp and set COMP at random. Every load on a shifter is a gate, so the latch
+drives it directly: the output buffers of the first cut cost four MOS a shifter, and with
+thirteen shifters the channel's transients paid for them at every time point (the channel's
+CPU time goes with its MOS count). Without them a shifter switches 60 fF in 6 to 10 ns
+(a deck of one shifter and an inverter on each output, tt, slow and fast, 2026-12-21), against
+the 100 ns it may take. level_down is two HV inverters on VDDL; the first takes COMP's VDD-level gate,
 which the HV oxide stands. Neither draws static current.
 
 ## trim_sar (rtl/trim_sar.sv)
@@ -178,14 +197,106 @@ of it for the inputs and outputs. The real window is 99 us for the code and 0.5 
 every path settles within a tenth of its shortest real window. The flow runs on one thread:
 with eight, global placement's threads spun on the 78 cells for 150 CPU-seconds.
 
+## tia (cells/tia.spice)
+
+The transimpedance amplifier holds IN, through the gears' summing node S, at VCM and sinks the
+electrode's current through the gear in use. It is a two-stage amplifier: a PMOS pair (40u/1u,
+4 uA a side, each side with its own source and its bulk on it, so that S sees a gate and no
+junction) over an NMOS mirror, and a class-AB output whose floating control devices MPF and MNF
+sit between the output gates A and B (Monticelli). Their references cost no extra devices: a
+second PMOS diode stacked on IB for the PMOS side, an NMOS diode in M1's drain for the NMOS
+side, and M4 twice M3 so that B balances at zero input. The output pair idles at about 35 uA
+and sinks or sources 1.3 mA with F 0.4 V from either rail at 3.0 V.
+
+The compensation follows the gear (design review DR41). With HS = 1 (gears 1 to 4) a PMOS
+shorts a 165 kOhm rppd between the pair's sources and a 2.65 pF Miller capacitor from B to F
+sets about 6 MHz; the loop then crosses at 150 to 820 kHz on Cf(k) across each gear. With
+HS = 0 (gears 5 to 7) the degeneration divides the pair's gm by about 6.5 and a second,
+38.4 pF capacitor comes in, for 50 to 70 kHz: those gears' input poles (136 kHz, 370 kHz and
+about 1 MHz with C_IN = 127 pF) lie above the crossover and need no Cf. Gear 4's pole (45 kHz)
+lies under the slow compensation, so HS covers gear 4 too; on the slow one its reading settled
+with a 6.6 us time constant. The degenerated pair still switches its whole 8 uA, so the slow
+mode slews at 0.2 V/us; the price is the first stage's gain, 83 to 84 dB with HS = 0 against
+95 to 98 dB with HS = 1. Kelvin sensing keeps that gain out of the reading: S moves 3 mV at
+1 mA, which moves the electrode's potential only.
+
+Powered down (ACT = 0) the tia draws nothing: X goes to VDD (every source off), A to VDD and B
+to VSS (both output devices off), F is held at VCM, so that each open force switch has no
+voltage across it, and the pair's sources are tied to VCM, so that no node floats in the
+operating point (the first cut left T1 and T2 with no DC path, and the solve of the channel's
+integrate phase found its matrix singular there).
+
+## tia_gears (cells/tia_gears.spice)
+
+Seven gears, Rf(k) = 850 kOhm / sqrt(10)^(k-1), each built of one unit rppd strip (1 x 20.665
+um, 5.38 kOhm with its heads) in series and parallel, so that heads and contacts scale alike and
+the gears' ratios hold to their counts: 158, 100 x 2, 79 x 5, 20 x 4, 30 x 19, 6 x 12 and
+3 x 19 strips. The even gears need a rational stand-in for sqrt(10), and 50/158 is the smallest
+family within 0.1 %: gears 2, 4 and 6 sit 0.072 % high and 5 and 7 0.067 % low by their
+counts, which the two-point calibration of gear 1 does not take out. The channel's netlist
+writes a gear as one rppd a series string with m for the parallel strings, each lengthened by
+0.2725 um a joint for the heads that it merges (exact at tt and 27 C, within 0.09 % at the
+corners); the gears bench keeps every strip an instance of its own, because mismatch is drawn
+per instance (benches/gear_strips.py writes that form and checks it against the cell).
+
+Cf(k) sits across each Rf(k) with its top plate on S: 3.3, 5.6, 10 and 22 pF on gears 1 to 4,
+sized from the tia's loop with C_IN, Ron and the output resistance, and 0.5 pF on gears 5 to 7.
+The force switches (F to G(k)) are NMOS scaled to 1.3 times each gear's full scale, 32 um on
+gear 7 (86 mV at 1.3 mA at ss, 3.0 V and 70 C); gears 2 to 4 are wider than their drop asks,
+because their Ron sits in the loop with Cf (a 1.2 um switch on gear 4 cost 19 degrees). The
+sense switches (G(k) to GS) carry no current. Drains, the smaller junctions, sit on G(k), whose
+leakage with RANGE = 0 reaches IN through Rf(k).
+
+The range register (design review DR43) takes RANGE at RST's rise into three static latches:
+a write pulse, NOR(CLKB, CLK delayed 100 ns by an rppd and a cap_cmim), opens them for 60 to
+80 ns. They come up at 0 by sizing and cap_cmim skew, as level_up does. A PMOS tree from VDD
+through a 1 MOhm rppd decodes the code onto EN1..EN7, so the chosen enable rises over about
+1 us into 0.45 pF; the others are held low by long NMOS pull-downs, mirrored to about 55 nA
+each while ACT = 1, so an old enable falls over several us: the new force switch conducts
+before the old one stops (make before break), and the tia's loop never opens. While ACT = 0 the
+mirror's diode is cut, the pull-downs are fully on, and the register draws nothing. ACT is
+RANGE > 0 and HS is RANGE in 1..4. The register's 65 MOS are the cheapest decode found; a
+static CMOS decode needed about 72.
+
+## rbuf (cells/rbuf.spice)
+
+A unity-gain two-stage Miller buffer from the resistive range's sense points to OUTR. In
+reset its input is G(k), through the sense line GS, in integrate S, so the converter's two
+samples give V(S) - V(G(k)) = Rf(k) x I, free of the tia's offset and rbuf's own. Each input
+path is an ACT switch in series with a phase switch, the ACT switch on the pin: in RANGE = 0
+nothing toggles on S, which is IN (charge there would be integrator offset), and two small PMOS
+hold the inner nodes at VDD so that the S-side switch leaks about 1 fA. A PMOS pair (bulk on its
+own source, 4 uA tail) over an NMOS mirror and a 10 uA class-A stage drive 5 pF and the
+converter's 2 pF, which arrives discharged, and settle to 0.01 % in 2.6 to 3.1 us; A0 is
+97 dB, the gain error about 9 ppm, the reading's nonlinearity under 1 uV. Powered down, OUTR is
+held at VSS, which the frame benches use to see that a run stayed in RANGE = 0.
+
+## ovr (cells/ovr.spice)
+
+A continuous-time comparator, SIG against a tap T, and a NOR SR latch with a timed clear.
+T comes from an rppd divider on VCM (0.42 to 0.57 uA): 15/51 of VCM with ACT = 0, where SIG is
+V1 and the threshold lies 1.165 V below VCM, the middle of the window between 200 nA with C1
+at -10 % (1.111 V) and the integrator's floor (1.22 V); 15/38 of VCM with ACT = 1, where SIG is
+GS and the threshold lies 1.00 V below VCM, between full scale (0.77 to 0.93 V over the
+corners) and the tia's headroom (design review DR42). The clear is RST AND D, D being RSTB
+through 2.19 MOhm into 6 pF, so the latch is held clear for 10.7 to 14.3 us after RST rises and
+armed until the next rise (design review DR45): a V1 still at its floor, or a gear still
+settling, cannot set it then. The capacitor hangs from VDD, so D rides up with the supply and
+clears the latch after power-up. A switch holds the idle sense line at VCM in RANGE = 0, where
+every sense switch is open and GS would have no DC path.
+
 ## alcitrim (cells/alcitrim.spice)
 
 The top cell wires the leaf cells. Its capacitors are estimated route loads, not devices:
 route length times 0.183 fF/um on Metal3 (0.169 fF/um on Metal2 inside blocks), from the kit's
 libs.tech/librelane/config.tcl (LAYERS_RC, OpenROAD's RC fit). The floorplan assumed is about
-700 x 450 um: the integrator at the left edge with IN and VCM, diff_core beside it, the
-comparator at the right edge with OUT and COMP, the bias under the integrator and the ten
-shifters in a row under diff_core, with the logic pins on the bottom edge. Route lengths: IN
+700 x 650 um: the integrator at the left edge with IN and VCM, diff_core beside it, the
+comparator at the right edge with OUT and COMP, the bias under the integrator and the thirteen
+shifters in a row under diff_core, with the logic pins on the bottom edge, and the resistive
+range in a strip along the top: tia_gears above IN, the tia beside it, rbuf and ovr at the right
+with OUTR and OVR. S, the gears' summing node, joins IN through a 2 Ohm route (100 um of
+Metal3), and the tia and rbuf sense S itself, so that the route moves only the electrode's
+potential (design review DR44). Route lengths: IN
 50 um, V1 150, OUT 250, VCM 350, bias lines 150, 300 and 550, RST and RSTB 300, STROBE 300,
 TRIM and SEARCH 150, COMP 300 to level_down and 30 to the pin. The drawn diff_core carries no
 such loads: its extraction gives its own.
@@ -226,7 +337,10 @@ from an on-chip buffer's 1 kOhm (an estimate, noiseless: VCM noise is booked at 
 with 100 pF of probe card and pad. COMP drives a sg13g2_inv_1 at VDDL and 100 um of Metal2. OUT
 drives the converter's 5 pF and its 2 pF sampling capacitor, which is discharged to VSS between
 10 us tracking windows (39.5 to 49.5 us and 89.5 to 99.5 us). The windows start after the 35 us
-recovery point and after STROBE's fall. The converter must track for that long: with a 2 us
+recovery point and after STROBE's fall. OUTR has its own 5 pF and sampling capacitor, switched
+alike, and OVR drives a sg13g2_inv_1 as COMP does. RANGE0..2 come from the same drivers, set
+to the deck's rangecode (0 unless a deck sets it); a deck that changes RANGE during a run
+alters their PWL. The converter must track for that long: with a 2 us
 window the kick left 2.78 mV in a zero-input reading, with 10 us it leaves 3.3 uV
 (1.4 pA) at tt (sample_kick bench in `make test`, 2026-12-20), which every reading carries as
 offset.
@@ -251,8 +365,17 @@ on one quiet machine the offset deck's operating point at fast took 0.17 s with 
 The guesses are one block for each corner and for the reset and integrate phases, picked by
 `.if` on the deck's vdd and rstdc; the TRIM and SEARCH level shifters and the ladder's
 switches follow the deck's code. A deck whose state lies far from every block (a crossed
-corner, a case at signal) falls back to gmin stepping as before. After a change of a cell,
-the harness or the layout, run `make nodesets` again: stale guesses cost time, never a result.
+corner, a case at signal) falls back to gmin stepping as before. The integrate phase's points
+are solved from the reset phase's: from nothing, the channel with the resistive range solved
+its integrate phase only by gmin stepping, for minutes a state.
+
+The range register is a latch, and a latch's state at the operating point is whatever the
+solve lands on (design review DR31). The guesses are solved with the register held at 0, and
+the benches that need another range hold it there with .ic on its latches (rrange,
+Channel.range_frame); the frame benches of range 0 save OUTR, which rbuf holds at VSS only
+while powered down, and their post script fails a run whose OUTR left VSS. After a change of a
+cell, the harness or the layout, run `make nodesets` again: stale guesses cost time, and a
+guess that names a node which no longer exists stops the run, never a wrong result.
 
 ## The on-chip trim bench (benches/trim_onchip.py, benches/frame_onchip.spice)
 
