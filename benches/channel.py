@@ -43,6 +43,16 @@ class ChannelError(RuntimeError):
     """A simulation that failed or printed nothing usable."""
 
 
+def command_environment() -> Tuple[str, str, str]:
+    """A signoff command bench's header, netlist and run folder ($SIGNOFF_HEADER,
+    $SIGNOFF_NETLIST, $SIGNOFF_DIR); ChannelError where one is not set."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise ChannelError(f"{missing} is not set: run this as a signoff command bench") from None
+
+
 def write_spiceinit(folder: str) -> None:
     """ngspice reads .spiceinit from its working folder: load the kit's compiled models."""
     try:
@@ -72,12 +82,7 @@ class Channel:
 
     @classmethod
     def from_environment(cls) -> "Channel":
-        try:
-            header = os.environ["SIGNOFF_HEADER"]
-            netlist = os.environ["SIGNOFF_NETLIST"]
-            workdir = os.environ["SIGNOFF_DIR"]
-        except KeyError as missing:
-            raise ChannelError(f"{missing} is not set: run this as a signoff command bench")
+        header, netlist, workdir = command_environment()
         for path in (header, netlist):
             if not os.path.isfile(path):
                 raise ChannelError(f"{path} does not exist")

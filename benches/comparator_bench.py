@@ -17,8 +17,8 @@ import re
 import sys
 from typing import Dict, Tuple
 
-from .channel import (ROOT, ChannelError, again_where_stopped, bench_deck, run_deck,
-                      write_spiceinit)
+from .channel import (ROOT, ChannelError, again_where_stopped, bench_deck,
+                      command_environment, run_deck, write_spiceinit)
 from .figures import FigureError, parse_figures
 
 DECK = os.path.join(ROOT, "benches", "comparator.sp")
@@ -104,14 +104,7 @@ def pick(found: Dict[str, float], names: Tuple[str, ...], stem: str) -> Dict[str
 
 def main() -> int:
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"error: {missing} is not set: run this as a signoff command bench",
-              file=sys.stderr)
-        return 1
-    try:
+        header, netlist, workdir = command_environment()
         write_spiceinit(workdir)
         values = run(header, netlist, workdir)
     except (ChannelError, OSError) as err:

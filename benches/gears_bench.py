@@ -12,7 +12,8 @@ import os
 import sys
 
 from . import gear_strips
-from .channel import ROOT, ChannelError, bench_deck, run_deck, write_spiceinit
+from .channel import (ROOT, ChannelError, bench_deck, command_environment, run_deck,
+                      write_spiceinit)
 from .figures import FigureError, parse_figures
 
 DECK = os.path.join(ROOT, "benches", "gears.sp")
@@ -25,14 +26,7 @@ def main(argv: list) -> int:
         print("usage: python3 -m benches.gears_bench", file=sys.stderr)
         return 2
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"error: {missing} is not set: run this as a signoff command bench",
-              file=sys.stderr)
-        return 1
-    try:
+        header, netlist, workdir = command_environment()
         write_spiceinit(workdir)
         gear_strips.check_channel_form(gear_strips.CELL.read_text())
         strips = os.path.join(workdir, "gear_strips.spice")

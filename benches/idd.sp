@@ -6,6 +6,8 @@ alcitrim idd bench: supply current over a whole frame, from a transient after po
 .include benches/frame.spice
 .param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=1
 viset iset 0 200
+* ngspice's default reltol: a mean of microamps over a frame
+.option reltol=1e-3
 .control
 set num_threads=1
 save i(vvdd) i(vvddl) v(out)

@@ -120,7 +120,7 @@ def operating_point(workdir: str, stem: str, corner: dict, body: str,
     """Node voltages of one operating point, from ngspice's wrnodev. Where KLU finds no
     operating point, Sparse is tried (as Channel.run does). `start`, the same circuit's
     operating point in the other phase, seeds the solve (the integrate phase's direct solve
-    otherwise fell back to gmin stepping for minutes)."""
+    otherwise fell back to gmin stepping for minutes); a seeded solve runs on KLU alone."""
     out = os.path.join(workdir, stem + ".ic")
     seeds = [f".nodeset v({node})={fmt(value)}" for node, value in sorted((start or {}).items())
              if GUESSABLE.match(node) and keep_channel(node)]
@@ -129,7 +129,12 @@ def operating_point(workdir: str, stem: str, corner: dict, body: str,
         return run_deck(workdir, name, "\n".join([
             f"nodesets {name}", header(corner), cells(), body, *seeds, extra, ".control",
             "set num_threads=1", "op", f"wrnodev {out}", ".endc", ".end", ""]))
-    with_sparse_retry(run_once, stem)
+    if start:
+        # a seeded solve that KLU cannot finish is not handed to Sparse: from the seed, Sparse's
+        # gmin stepping ran for over 13 minutes at slow without an answer
+        run_once(stem, "")
+    else:
+        with_sparse_retry(run_once, stem)
     values = {}
     with open(out, encoding="ascii") as handle:
         for line in handle:
@@ -189,12 +194,22 @@ STATES = [(BASE_CODE, 0)] + [(BASE_CODE ^ (1 << k), 0) for k in range(6)] + [(BA
 def channel_ops(workdir: str, corner: dict, rstdc: int,
                 starts: List[Dict[str, float]] | None = None) -> List[Dict[str, float]]:
     """The channel's operating point in each of STATES, in phase rstdc, each seeded by the
-    same state's entry of `starts` where given."""
+    same state's entry of `starts` where given. Where a seeded state does not solve (KLU and
+    Sparse alike), its seed stands in as its guess, and the generator says so."""
     tag = f"{corner['name']}_rst{rstdc}"
+
+    def one(k: int) -> Dict[str, float]:
+        try:
+            return operating_point(workdir, f"{tag}_state{k}", corner,
+                                   channel_body(*STATES[k], rstdc), starts[k] if starts else None)
+        except ChannelError as err:
+            if not starts:
+                raise
+            print(f"note: {tag} state {k} did not solve ({err}); the other phase's point "
+                  "stands in as its guess", file=sys.stderr)
+            return starts[k]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(lambda k: operating_point(
-            workdir, f"{tag}_state{k}", corner, channel_body(*STATES[k], rstdc),
-            starts[k] if starts else None), range(len(STATES))))
+        return list(pool.map(one, range(len(STATES))))
 
 
 def channel_block(tag: str, ops: List[Dict[str, float]]) -> List[str]:

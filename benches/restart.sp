@@ -11,7 +11,7 @@ vclamp clamp 0 PWL(0 0 1u 0 1.01u 1 21u 1 21.01u 0)
 sclamp xdut.xbias.nb 0 clamp 0 clampsw
 .model clampsw sw vt=0.5 vh=0 ron=1 roff=1e15
 * second-order gear and trtol = 1, as the startup bench
-.option maxord=2 trtol=1
+.option maxord=2 trtol=1 reltol=1e-3
 .control
 set num_threads=1
 save @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]

@@ -11,8 +11,11 @@ current at its reset sample. Readings are OUTR's integrate sample less its reset
                        against the two-point calibration of gear 1 (zero and 200 nA) scaled
                        by the nominal ratio sqrt(10)^-(k-1)
   zero_max_pct_fs, gain_err_max_pct   the worst of the seven, by magnitude
-  ovr_full_scale       frames at full scale (or under it) with OVR set: must be 0; the first
-                       frame, whose latch no RST rise has cleared, is not judged
+  ovr_full_scale       frames at full scale with OVR set: must be 0
+  ovr_in_range         frames under full scale with OVR set, but the one after an over-range
+                       frame: must be 0
+  ovr_after_over       frames under full scale right after an over-range frame with OVR set
+                       (the first frame, whose latch no RST rise has cleared, is not judged)
   ovr_missed           frames whose reading errs by more than 0.5 % from over-range with
                        OVR clear: must be 0
   ovr_over             frames past full scale with OVR set (twice full scale here)
@@ -106,8 +109,10 @@ def figures(found: List[Reading]) -> List[str]:
     if not cal_gain > 0:
         raise PostError(f"gear 1's calibration gives a gain of {cal_gain!r} Ohm")
     lines, zeros, errors = [], [], []
-    ovr_fs = missed = ovr_over = 0
+    ovr_fs = ovr_in = ovr_after = missed = ovr_over = 0
     in_exc = 0.0
+    after_over = {id(b) for a, b in zip(found, found[1:])
+                  if a.current > ranging.full_scale_a(a.gear) * (1 + 1e-6)}
     for gear in range(1, 8):
         fs = ranging.full_scale_a(gear)
         zero = at(gear, 0.0).reading
@@ -127,8 +132,13 @@ def figures(found: List[Reading]) -> List[str]:
                              f"{(item.reading / line - 1) * 100:.4f}")
             if item.ovr is None:
                 continue
-            if item.current <= fs * (1 + 1e-6):
+            if math.isclose(item.current, fs, rel_tol=1e-6):
                 ovr_fs += item.ovr
+            elif item.current < fs:
+                if id(item) in after_over:
+                    ovr_after += item.ovr
+                else:
+                    ovr_in += item.ovr
             else:
                 ovr_over += item.ovr
             if abs(err) > OVR_ERR and not item.ovr:
@@ -136,6 +146,8 @@ def figures(found: List[Reading]) -> List[str]:
     lines += [f"zero_max_pct_fs = {max(zeros, key=abs):.5f}",
               f"gain_err_max_pct = {max(errors, key=abs):.5f}",
               f"ovr_full_scale = {ovr_fs}",
+              f"ovr_in_range = {ovr_in}",
+              f"ovr_after_over = {ovr_after}",
               f"ovr_missed = {missed}",
               f"ovr_over = {ovr_over}",
               f"in_exc_mv = {in_exc * 1e3:.3f}"]

@@ -6,9 +6,10 @@ alcitrim startup bench: the bias and COMP after a 10 us supply ramp from zero
 .include benches/frame.spice
 .param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=1
 viset iset 0 0
-* second-order gear and trtol = 1, as the other latch benches: the first cut stopped with
+* second-order gear and trtol = 1, as the other latch benches; ngspice's default reltol for
+* figures of microseconds and microamps: the first cut stopped with
 * 'timestep too small' at fs, 3.0 V, 0 C (numerical)
-.option maxord=2 trtol=1
+.option maxord=2 trtol=1 reltol=1e-3
 .control
 set num_threads=1
 save @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]

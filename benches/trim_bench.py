@@ -13,8 +13,10 @@ from alcitrim.readout import ReadoutError
 
 TRIM_VDD, TRIM_VDDL = 3.3, 1.2
 TARGET = 2.4e6
-# the trimmed channel at zero input (its offset), across the range, and at 100 nA (the row)
+# the trimmed channel at zero input (its offset), across the range, and at 100 nA (the row);
+# the runs at VCM 1.60 and 1.70 V and with decision noise feed rows of the 100 nA gain alone
 READ_NA = [0.0, 0.01, 1.0, 100.0, 200.0]
+READ_NA_GAIN = [100.0]
 
 
 def say(line: str) -> None:
@@ -27,10 +29,10 @@ def say(line: str) -> None:
             handle.write(line + "\n")
 
 
-def read_currents() -> list:
+def read_currents(gain_only: bool = False) -> list:
     text = os.environ.get("ALCITRIM_READ_NA")
     if not text:
-        return READ_NA
+        return READ_NA_GAIN if gain_only else READ_NA
     try:
         currents = [float(word) for word in text.split()]
     except ValueError:
@@ -72,7 +74,7 @@ def main(argv: list) -> int:
             print(f"decision_noise_uv = {sigma * 1e6:.3f}")
             print(f"preamp_noise_uv = {noise * 1e6:.3f}")
             print(f"preamp_gain = {gain:.3f}")
-        currents = read_currents()
+        currents = read_currents(gain_only=bool(argv) or "SIGNOFF_VCM" in os.environ)
         trim.trim(decide_trip, decide_code, log, centre=channel.vcm)
         say(f"code {log.code}; reading {len(currents)} frames at "
             + ", ".join(f"{c:g}" for c in currents) + " nA")

@@ -5,7 +5,8 @@ alcitrim is an integrator cascaded with a differentiator, read as the difference
 a frame and trimmed by a six-step search of its ladder; every fault below was found in that
 design by reviews that worked concrete cases through it, first by reading the architecture
 (DR1 to DR10), then on the first cut on transistors (DR11 to DR24), on the revised architecture
-for the layout and the locks (DR25 to DR29, S1 to S3) and on the drawn core (DR30 to DR33).
+for the layout and the locks (DR25 to DR29, S1 to S3), on the drawn core (DR30 to DR33), on the
+last release (DR34 to DR40) and on the plan of the resistive range (DR41 to DR45).
 Each finding is listed with its failing case, its severity, the fix (or the reason for none)
 and the bench, row or planted fault that covers it.
 
@@ -251,3 +252,112 @@ them.
        CPU-minutes (about 174 at the speed of the run of 01:36 UTC, an estimate)
      - CI's CPU time (158, 165, 179, 197.5, 195.1 and 128.2 CPU-minutes in the six release
        runs) and each bench's share in doc/design-failures.md, with the figures that moved
+   * - DR34
+     - the on-chip path passed a part past the top of the span (2.81 MOhm, +17 %); the
+       tester's path failed a good part whose right code is 0
+     - high
+     - both paths take one more decision where the search ends on code 0 or 63 (code 0 at
+       the search's VREFC, code 63 at a VREFC scaled to one step more), fail a part only
+       when its gain lies outside the span, and measure the trimmed gain at 100 nA
+       afterwards, failing outside +- 2 %; the model's search does the same
+     - tests/test_trim.py: both paths on synthetic parts and on the model with the fixed
+       part past each end (must fail) and with the right code 0 or 63 (must pass), the end
+       check's VREFC and verdicts, the +- 2 % judge in both directions
+   * - DR35
+     - flops powered up as SEARCHING with no bit under test never reached DONE; SEL taken
+       low across a decision ended the search on a wrong code
+     - high
+     - a SEARCHING state that no search passes through returns to IDLE at the next fall;
+       SEL low clears the controller as RESET_N does; the procedure pulses RESET_N first
+       (the datasheet's trim steps say so)
+     - Icarus bench rtl/tb_states.sv (all 16,384 flop states, COMP at 0 and 1) with own rows
+       ``controller_states_settle`` and ``controller_states_done``; tb_trim_sar.sv drops SEL
+       across each of the six decisions (locked row ``controller_bench``); the planted
+       fault tests/faults/controller_rising_edge.patch; the flow run again
+   * - DR36
+     - the model's zero-input reading was a hundredth of the transistors' (-0.04 against
+       +4.77 uV at tt)
+     - medium
+     - the model's phase offsets come from the transistor channel's zero-input frame at the
+       corner (code 31); its zero-input reading is compared with the transistors' at the
+       trimmed code
+     - bench ``model``, own row ``model_zero_agreement`` (pA)
+   * - DR37
+     - the model's noise was taken at 27 C for every temperature; its mismatch draws sat
+       around the nominal ladder, not the kit's mismatch instances' mean
+     - medium
+     - .noise at the corner's temperature for the readings and records, 27 C kept for the
+       trim's decision noise; the draws centred on the mismatch instances' mean (fixed part,
+       segments, half unit, Cs/C1)
+     - bench ``model`` (prints both shifts), locked row ``gain_trimmed_mismatch``
+   * - DR38
+     - an empty or garbled parameter file trimmed the default model; missing tools gave
+       tracebacks; ``benches.demo --help`` started a run; ``--vcm`` left the model's VCM;
+       iverilog and vvp came from two places
+     - medium
+     - the parameter loader stops on a line that is not a name and a number and on a file
+       without a parameter; alcitrim/tools.py finds Icarus (both from one folder), ngspice,
+       signoff and the kit, each with a one-line message; ``--vcm`` sets the model's VCM;
+       the demo takes ``--help``
+     - tests/test_trim.py (empty, comment-only, binary and three-field files, a missing
+       iverilog, ``--vcm``), tests/test_demo.py (``--help``, PDK_ROOT unset or wrong,
+       signoff missing)
+   * - DR39
+     - the datasheet disagreed with itself and with its run (START's time, frame counts,
+       offset typ and min, nonlinearity over the VCM runs, flow slack labels, plots, OUT's
+       drop after RST rises, missing ratings and conditions); the trim bench's fast
+       zero-input reading (-2.62 pA) stood unexplained against the offset bench's
+     - low
+     - one figure, one run, one place: the datasheet's text follows the trim script and the
+       run it names; the zero-input reading at fast is explained in
+       doc/design-failures.md (it moves with the trim code: -2.63 pA at code 44 and 27 C,
+       +0.15 pA at code 31)
+     - reports/datasheet.py and its template from the final run; tests/test_datasheet.py
+   * - DR40
+     - comp_hold lost its 1 mV pair in a CPU cut, and the row's text was rewritten to match
+     - medium
+     - the 1 mV pair is back and the row's text is as before
+     - own rows ``comp_hold`` and ``comp_hold_mismatch`` (30 samples at every corner); the
+       comparator bench's time in CI, against its budget of 20 CPU-minutes
+   * - DR41
+     - one fixed amplifier gives gear 7 38 degrees with the class-AB stage's output
+       resistance
+     - high
+     - compensation switched with the gear: HS on gears 1 to 4 (about 6 MHz, Cf 3.3, 5.6, 10,
+       22 pF), gears 5 to 7 at 50 to 70 kHz under their input poles; gear 4 on the fast side,
+       because its input pole (45 kHz) lies under the slow crossover
+     - bench ``tia_loop`` (each gear, C_IN of RANGE > 0), own row ``resistive_phase_margin``
+       at tt; the row at every corner with the next issue's corners
+   * - DR42
+     - 1 mA did not fit at slow with gears of 1 V full scale
+     - high
+     - Rf(k) = 850 kOhm / sqrt(10)^(k-1) (0.85 V full scale), OVR at 1.00 V under VCM, force
+       switch drop at most 0.1 V at 1.3 mA
+     - benches ``gears`` (own row ``gears_force_drop``), ``rrange`` (own rows
+       ``rrange_ovr_full_scale``, ``rrange_ovr_missed``) and ``tia_drive`` at tt; at every
+       corner and VCM 1.60 V with the next issue's corners
+   * - DR43
+     - RANGE taken at the edge where it may change could be read as 000 for a frame
+     - high
+     - RANGE changes only between 10 and 90 us of a frame; a register at VDD takes it at
+       RST's rise and comes up at 0; decode and enables see only the register
+     - bench ``range_reg`` (power-up with RANGE = 7, changes at 10 and 90 us of a frame),
+       own rows ``range_register_decode`` and ``range_register_overlap``; ``switchover``
+   * - DR44
+     - gear ratios meet the wiring: 1 Ohm is 0.1 % of gear 7
+     - medium
+     - Kelvin at both ends: tia and rbuf sense S, the gears' summing node, and rbuf reads
+       G(k) through a sense switch that carries no current; gears of one unit strip
+     - bench ``gears`` (ratios and nonlinearity at strip level), own rows
+       ``gears_nonlinearity`` and ``rrange_gain``; mismatch of the ratios with the next
+       issue; the layout, when drawn
+   * - DR45
+     - OVR set from a slow detector or a settling gear; the resistive range's benches cost
+       more CPU than CI has
+     - medium
+     - the latch held clear for 10 us after RST rises; rrange and tia_loop on a deck of the
+       new cells, the whole channel only for three changes; gears as one rppd a string in
+       the channel
+     - benches ``ovr`` (own row ``ovr_clear``), ``rrange``, ``switchover``; CI's CPU time in
+       doc/design-failures.md
+

@@ -105,19 +105,28 @@ def characteristics(run: Run) -> List[str]:
         ["", "", number(max(run.corners("model", "gain_err_pct")))], "%", MODEL)
     add("Nonlinearity", "100 pA to 200 nA, code 31", over_corners("linearity", "inl_pct_fs"),
         "% FS", EXTRACTED)
+    vcm_runs = {name: values[0] for name, values in
+                run.bench("linearity").get("inl_pct_fs", {}).items()
+                if "vcm" in name and values}
+    if len(vcm_runs) < 2:
+        raise DatasheetError("the linearity bench printed no runs at VCM 1.60 and 1.70 V")
+    add("Nonlinearity at VCM 1.60 and 1.70 V", ", ".join(sorted(vcm_runs)),
+        ["", "", number(max(vcm_runs.values()))], "% FS", EXTRACTED)
     add("Input-referred noise", "1 Hz to 10 kHz, 100 pF electrode, .noise",
         over_corners("noise", "in_rms_pa"), "pA rms", EXTRACTED)
     add("Noise of one reading", "whole band, one sample a phase (estimate)",
         over_corners("noise", "reading_pa", scale=1e-3), "nA rms", EXTRACTED)
     add("Noise from a 10 nV/rtHz VCM source", "1 Hz to 10 kHz",
         over_corners("noise", "in_vcm10_pa"), "pA rms", EXTRACTED)
-    offsets = []
+    means, threes = [], []
     for corner in CORNERS:
         mean, three = mean_3sigma(run.samples("offset", "offset_pa", corner))
-        offsets += [mean - three, mean + three]
-    add("Zero-input offset, untrimmed", "mean +- 3 sigma of 30 mismatch samples a corner",
-        [number(min(offsets)), number(statistics.fmean(run.samples("offset", "offset_pa", "tt"))),
-         number(max(offsets))], "pA", EXTRACTED)
+        means.append(mean)
+        threes.append(three)
+    add("Zero-input offset, untrimmed, mean", "30 mismatch samples a corner, code 31",
+        spread(means, means[0]), "pA", EXTRACTED)
+    add("Zero-input offset, untrimmed, 3 sigma", "about each corner's mean (the offset row)",
+        spread(threes, threes[0]), "pA", EXTRACTED)
     vin = []
     for corner in CORNERS:
         mean, three = mean_3sigma(run.samples("offset", "vin_os_uv", corner))
@@ -130,8 +139,12 @@ def characteristics(run: Run) -> List[str]:
         over_corners("loop", "pm_diff_deg"), "deg", EXTRACTED)
     add("Bias start-up", "after a 10 us supply ramp", over_corners("startup", "t_start_us"),
         "us", EXTRACTED)
-    add("Supply current, VDD + VDDL", "mean over a frame, 200 nA",
+    add("Supply current, VDD + VDDL, RANGE = 0", "mean over a frame, 200 nA, from power-up",
         ["", number(run.nominal("idd", "idd_ua", "tt")), ""], "uA", EXTRACTED)
+    add("Supply current, VDD + VDDL, RANGE > 0", "mean over a frame in gear 1, 300 nA",
+        ["", number(run.nominal("switchover", "idd_gear_ua", "tt")), ""], "uA", EXTRACTED)
+    add("Leakage of the gears into IN", "RANGE = 0, every gear switch open, 70 C",
+        ["", "", number(run.nominal("gears", "leak_s_pa", "fast"))], "pA", SCHEMATIC)
     for frequency in ("1k", "10k", "100k"):
         add(f"Supply rejection, {frequency}Hz VDD ripple", "referred to input current",
             over_corners("psrr", f"psr_{frequency}_pa_per_mv"), "pA/mV", EXTRACTED)

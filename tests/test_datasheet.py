@@ -19,6 +19,7 @@ NOMINAL = {
     "loop": {"pm_int_deg": (92.1, 92.4, 91.5), "pm_diff_deg": (74.1, 75.5, 72.4)},
     "startup": {"t_start_us": (7.4, 8.0, 6.9)},
     "idd": {"idd_ua": (121.0,)},
+    "switchover": {"idd_gear_ua": (150.0,)},
     "psrr": {"psr_1k_pa_per_mv": (0.6, 0.5, 0.7), "psr_10k_pa_per_mv": (6, 5, 7),
              "psr_100k_pa_per_mv": (60, 50, 70)},
     "overrange": {"reading_300n_mv": (500, 490, 510), "reading_1u_mv": (5, 4, 6),
@@ -55,6 +56,10 @@ def run(tmp_path):
             for n, _ in enumerate(next(iter(figures.values()))):
                 write(folder, bench, f"{corner}_sample_{n + 1}",
                       {name: v[n] for name, v in figures.items()})
+    # the linearity bench's VCM rows, each at its own corner; the gears' leakage at fast
+    write(folder, "linearity", "fast_vcm_1.6", {"inl_pct_fs": 0.0197})
+    write(folder, "linearity", "slow_vcm_1.7", {"inl_pct_fs": 0.004})
+    write(folder, "gears", "fast", {"leak_s_pa": 0.116})
     core = tmp_path / "diff_core"
     core.mkdir()
     (core / "report.json").write_text(json.dumps({"figures": {"diff_core.area_um2": 51059.2}}))
@@ -76,6 +81,14 @@ def test_datasheet_gives_known_figures(run, tmp_path):
     # V(IN) - VCM samples of -500 and +500 uV: mean 0, 3 sigma 2121 uV, over 1 GOhm 2.12 pA
     assert "| 1 GOhm | 2.12 pA |" in text
     assert "244.9 x 208.5 um (51,059 um^2)" in text
+    # the VCM runs' worst, apart from the three corners' nonlinearity
+    assert "| Nonlinearity at VCM 1.60 and 1.70 V | fast_vcm_1.6, slow_vcm_1.7 |  |  | 0.0197 |" \
+        in text
+    # offsets of -1 and +1 pA at each corner: mean 0, 3 sigma 4.24 pA
+    assert "| Zero-input offset, untrimmed, 3 sigma | about each corner's mean (the offset row) " \
+        "| 4.24 | 4.24 | 4.24 | pA |" in text
+    assert "| Supply current, VDD + VDDL, RANGE > 0 | mean over a frame in gear 1, 300 nA |  | 150 |" \
+        in text
     assert "{" not in text
 
 

@@ -36,6 +36,7 @@ def test_gains_against_gear_1_calibration_and_zero_readings(monkeypatch, capsys)
     assert found["err_2fs_g1_pct"] == pytest.approx(-5.0, abs=1e-3)
     assert found["err_2fs_g7_pct"] == pytest.approx(0.0, abs=1e-3)
     assert (found["ovr_full_scale"], found["ovr_missed"], found["ovr_over"]) == (0, 0, 7)
+    assert (found["ovr_in_range"], found["ovr_after_over"]) == (0, 0)
     assert found["in_exc_mv"] == pytest.approx(1.0, abs=1e-6)
 
 
@@ -109,3 +110,17 @@ def test_steps_with_a_missing_run_fail(monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert steps_post.main([]) == 1
     assert "steps_1m.dat" in capsys.readouterr().err
+
+
+def test_ovr_after_an_over_range_frame_is_counted_apart():
+    def item(gear, share, ovr):
+        fs = 1e-6 * math.sqrt(10) ** (gear - 1)
+        return rrange_post.Reading(gear, share * fs, 0.85 * share, ovr, 0.0)
+    items = [item(1, 0, 0), rrange_post.Reading(1, 200e-9, 0.17, 0, 0.0), item(1, 1, 0),
+             item(1, 2, 1)]
+    # gear 2's zero frame follows gear 1's over-range frame; gear 3's follows a full scale
+    items += [item(2, 0, 1), item(2, 1, 0), item(3, 0, 1), item(3, 1, 0)]
+    items += [x for g in range(4, 8) for x in (item(g, 0, 0), item(g, 1, 0))]
+    found = dict(line.split(" = ") for line in rrange_post.figures(items))
+    assert (found["ovr_after_over"], found["ovr_in_range"], found["ovr_full_scale"]) == \
+        ("1", "1", "0")

@@ -162,16 +162,15 @@ benches watch the four outputs that run in RANGE = 0.
 ## level_up and level_down (cells/level_up.spice, cells/level_down.spice)
 
 level_up is an HV inverter on VDDL, two wide HV pull-downs (w/l = 20, for 1.08 V of drive at
-ss and 0 C) and a weak cross-coupled PMOS pair at VDD, whose two nodes are the outputs. It is
-skewed (one PMOS twice the other, small cap_cmim loads to VDD and VSS on the two sides) so that
-its output is 0 while VDDL is absent or still low; without the skew the STROBE shifter fired
-during the supply ramp and set COMP at random. Every load on a shifter is a gate, so the latch
-drives it directly: the output buffers of the first cut cost four MOS a shifter, and with
-thirteen shifters the channel's transients paid for them at every time point (the channel's
-CPU time goes with its MOS count). Without them a shifter switches 60 fF in 6 to 10 ns
-(a deck of one shifter and an inverter on each output, tt, slow and fast, 2026-12-21), against
-the 100 ns it may take. level_down is two HV inverters on VDDL; the first takes COMP's VDD-level gate,
-which the HV oxide stands. Neither draws static current.
+ss and 0 C) and a weak cross-coupled PMOS pair at VDD. It is skewed (one PMOS twice the other,
+small cap_cmim loads to VDD and VSS on the two sides) so that its output is 0 while VDDL is
+absent or still low; without the skew the STROBE shifter fired during the supply ramp and set
+COMP at random. level_down is two HV inverters on VDDL; the first takes COMP's VDD-level gate,
+which the HV oxide stands. Neither draws static current. Thirteen level_up cells now carry
+RST, STROBE, TRIM0..5, SEARCH and RANGE0..2, and two level_down cells COMP and OVR. A cut of
+level_up without its output buffers saved 15 % of a channel run, but the channel's operating
+point at code 63 in the integrate phase at signal then failed through gmin and source
+stepping (the loop bench's case), so the buffers stay (doc/design-failures.md).
 
 ## trim_sar (rtl/trim_sar.sv)
 
@@ -183,14 +182,25 @@ code only at that edge, 0.5 us after the comparator has settled (design review D
 holds the result until START is seen low; CODE is 0 while DONE is 0. SEL = 1 puts the
 controller's code on the ladder, SEL = 0 the TRIM and SEARCH pins, so the controller sits
 between the pins and the ladder's level shifters, and its outputs are the 2 kOhm drivers that
-the harness models. RESET_N is asynchronous, active low.
+the harness models. RESET_N is asynchronous, active low, and SEL low clears the controller the
+same way: a search whose ladder went to the pins, even for one decision between two falls,
+ends with DONE low, and START (still high) begins a new one once SEL returns (design review
+DR35). A SEARCHING state that no search passes through (no single bit under test, a bit under
+test not set in the result, or a bit decided below it), which flops can power up in, returns
+to IDLE at the next fall, so every state reaches IDLE or FINISHED within seven falls and DONE
+comes within fourteen with START high; the procedure pulses RESET_N before an on-chip search
+all the same.
 
 rtl/tb_trim_sar.sv checks it around the real-number model in real 100 us frames: gains over the
 whole span and past both ends, mismatch draws, decision noise (where a neighbouring code is
 accepted only if the boundary lies within 4 sigma of the noise), SEL = 0 passing every pin
 value, a second search, and a monitor that fails any change of the ladder's code away from
-STROBE's fall. rtl/tb_reset.sv checks that no output is x or z after reset in 64 combinations
-of the inputs, and that an unreset controller does show unknowns, so that the count can fail.
+STROBE's fall, and SEL dropped across each of the six decisions in turn. rtl/tb_states.sv
+starts the controller from every value of its 14 flops, with COMP at 0 and at 1, and counts
+the states that miss IDLE or FINISHED after seven falls or DONE after fourteen (the
+controller of the last release left 128 of them searching for ever). rtl/tb_reset.sv checks
+that no output is x or z after reset in 64 combinations of the inputs, and that an unreset
+controller does show unknowns, so that the count can fail.
 flow/run_flow.py takes it through the kit's stock OpenROAD flow and times it with OpenSTA at
 the slow and fast Liberty corners with a 5 % derate, to a 100 ns period on STROBE with 30 ns
 of it for the inputs and outputs. The real window is 99 us for the code and 0.5 us for COMP, so

@@ -219,3 +219,38 @@ by at most 0.0017 pA and gain_100n_mohm by up to 0.04 % (the gain frame's looser
 t_restart at slow from 0.229 to 0.234 us (from the running point rather than after the
 power-up); t_start at fast from 6.948 to 6.951 us (the startup deck without the clamp's switch
 and source). Every other figure in doc/results.md is as before, but the model's own CPU time.
+
+## The resistive range, first cut (2026-12-21)
+
+Block decks of each new cell were run in ngspice-45 on the cell alone at tt, slow and fast
+(the runner writes the corner's model sections as signoff does; those decks became the benches
+tia_loop, tia_drive, gears, range_reg, rbuf and ovr where they were kept), then the channel with
+`signoff sim signoff/alcitrim.toml BENCH --corner tt`.
+
+| what failed | cause | fix |
+|---|---|---|
+| tia: 169 uA of quiescent current in the first cut | the class-AB stage's translinear replicas (MPB2, MD2) were as wide as the floating devices | replicas 2 to 2.5 times wider, MPF 1.7u, MNF 0.7u: 48 to 49 uA |
+| tia: A0 of 87 dB | the output NMOS at l = 0.5u and a short mirror loading B | MNO at l = 1u, M3 and M4 at l = 10u: 97 to 100 dB with HS = 1 |
+| tia: S moved 7 mV at 1.3 mA on gear 7 | the slow compensation's degeneration divides the first stage's gain by 6.5, and M4's output conductance set B | the longer mirror and a 60 um MNO: 3.0 to 3.7 mV |
+| tia: gear 4 on the slow compensation settled with a 6.6 us time constant, 47 us to 0.01 % of full scale at slow | its input pole (45 kHz with C_IN = 127 pF) lies under the slow mode's crossover | HS covers gears 1 to 4 (the register decodes RANGE 1..4), Cf(4) = 22 pF: 0.45 us, 3.5 us to 0.01 % |
+| tia: 40 degrees on gears 1 to 3 and 8 on gear 4 with the first Cf values (1.5, 2.7, 4.9, 0.5 pF) | those came from an ideal amplifier's formula; the loop has the class-AB stage's output resistance, the force switch's Ron and the route | Cf sized from the loop: 3.3, 5.6, 10 and 22 pF; 65.7 to 92.3 degrees over the gears at tt |
+| tia: 49.7 degrees on gear 4 at slow | force switches sized for their drop alone: about 10 kOhm on gear 4 at ss, a pole near 3 MHz with Cf(4) and C_IN | force switches of gears 2, 3 and 4 widened to 2, 3 and 8 um: 68.8 degrees |
+| the channel's operating point in the integrate phase had a singular matrix at the tia's pair sources | powered down, the tia left T1 and T2 with no DC path but off devices | an NMOS ties T1 to VCM while ACT is low (RD joins T2); both pair devices stay off |
+| the same at the sense line GS in RANGE = 0 | every sense switch open, and rbuf's and ovr's inputs are gates and off switches | ovr holds GS at VCM while ACT is low |
+| gears bench: 87 CPU-seconds | a bench amplifier gain of 1e6 sent each sweep's first point through gmin stepping | gain 1e4 (the Kelvin reading does not depend on it): 9.6 s, the same figures |
+| range_reg bench: 243 CPU-seconds | ngspice's default maximum step equals tstep (10 ns) | an explicit 0.2 us maximum step |
+| range_reg bench stopped with 'timestep too small' at a CLK rise | not isolated: ideal capacitors in place of the enables' cap_cmim ran through | second-order gear, trtol = 1 and a 0.2 us maximum step, as the other latch benches; the rrange bench takes the same |
+| range_reg: without the latches' skew caps the stop moved into the supply ramp | the latches sit near balance at VDD of about 0.76 V | the skew caps stay |
+| rbuf: 73 nA into S after ACT fell, 13 pA still 100 us later at tt | the pair's gate node and the switch node floated and were pulled to -0.42 V, so the S-side switch conducted with its gate at 0 | two PMOS hold them at VDD while ACT is low: 0.16 fA into S at fast, no charge a frame |
+| rbuf: 54.5 degrees at fast | the zero resistor was 15.6 kOhm | 31 kOhm: 62.8 degrees |
+| ovr: about 7 mV rms of offset | a 6 um^2 mirror under a 20 um^2 pair | a 48 um^2 mirror and an 80 um^2 pair: about 1 mV rms |
+| ovr: OVR up for the first frame after power-up | the timer's capacitor hung from VSS, so D started at 0 and never cleared the latch that the detector set while the bias was starting | the capacitor hangs from VDD: D rises with the supply and clears the latch |
+| ovr bench: a transient stopped with 'timestep too small' in one of 18 mismatch samples | not found; any tiny change (0.1 fF, trtol, rshunt) avoids it | the bench runs a stopped transient once more at trtol = 1, and every 0/1 figure needs a finished transient |
+| the channel's transients took about twice as long with the new cells (idd 96 against 42 CPU-seconds at tt) | the channel's CPU time goes with its MOS count (250 idle MOS added to the old channel doubled a frame's time: model evaluation is most of each iteration), and the new cells add 180 MOS and switching at each RST edge | readings and decisions at ngspice's default reltol (below); every new cell held to a MOS budget; a cut of the level shifters' output buffers was tried and dropped (next row) |
+| level shifters without their output buffers (four MOS each, thirteen shifters: 15 % less time in a 60 us run at tt) | the loop bench's case at signal at code 63, in the integrate phase, then failed through dynamic and true gmin stepping and source stepping with KLU, from the new starting guesses and from guesses without the shifters' nodes alike; the bench then ran on through NaN for its 30 minutes. The buffered shifter converged on the same case (69 s) | the buffers stay |
+| every run of the channel failed at parse ('.nodeset syntax error') after the cells changed | the committed starting guesses named the old level shifters' nodes in expressions of the code | `make nodesets` again; the guesses' generator had itself broken when the harness was split (a relative include of frame_core.spice), and its integrate-phase solves took minutes a state by gmin stepping with the new cells: it now writes the included harness in and seeds each integrate-phase solve with the same state's reset-phase point (2.7 s for one at tt) |
+| decisions that start 1 us before RST falls, or 12 us with the converter's kick kept 10.5 us before it, saved nothing | a frame's time goes to its edges (the kick, RST, STROBE), not to the quiet stretch of the reset phase: 19.2 against 21.2 CPU-seconds, OUT at STROBE the same to 10 uV | dropped; decisions run the whole frame to 89.5 us as before |
+| the offset's gain from one AC point in the integrate phase, to save its 100 nA frame (27 % of the run) | the integrate phase's operating point after `reset` failed through gmin and source stepping | dropped; the gain frame stays |
+| the trim bench's zero-input reading at fast (-2.62 pA) lay outside the offset bench's (0.25 to 0.43 pA) | the two read different codes and temperatures: the trim reads at the trimmed code (44 at fast) and 27 C, the offset bench at code 31 and 70 C. The offset deck at ff, 3.6 V: code 31 gives +0.15 pA at 27 C and +0.32 pA at 70 C, code 44 -2.63 pA at 27 C and -1.23 pA at 70 C, codes 0, 16 and 63 at 27 C +0.07, -0.06 and +0.59 pA (old channel, 2026-12-21). Code 44 alone stands out; with 0.05 us steps and reltol 1e-5 it reads -1.91 pA, so part of it is numerical, and the rest is not traced to its mechanism | explained here; the offset row stays the specification's untrimmed offset at code 31, and the datasheet gives the trimmed part's zero-input reading from the trim bench apart |
+| rrange: the first frame read 1.4 V off at IN | its operating point, solved by gmin stepping, put the register at 0 whatever the guesses said: nothing held IN | .ic on the register's latches holds it at gear 1 while the point is solved; the latches keep it. Channel.range_frame does the same for the demo |
+| rrange: OVR set in the zero-current frame after an over-range frame on gears 6 and 7 | after twice full scale the tia slews out of saturation on the slow compensation, and GS lies past the threshold when the 10 us clear ends | not fixed in this cut: the frame's reading is right, and the switching rule would step to gear 7 once more; listed in signoff/pending |

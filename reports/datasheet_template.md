@@ -56,7 +56,7 @@ SystemVerilog model with parameters from block runs at the same corner.
 | START | input | VDDL logic | seen high at a STROBE fall, starts the on-chip search |
 | RESET_N | input | VDDL logic | the controller's asynchronous reset, active low |
 | VREFC | input | VCM - 0.1 to VCM + 0.7 V | the tester's reference for the comparator |
-| OUT | output | VCM to VCM + 0.6 V in range | level to the converter, VCM + 2.4 MOhm x I in integrate |
+| OUT | output | VCM to VCM + 0.6 V in range | level to the converter, VCM + 2.4 MOhm x I in integrate; for about 5 us after RST rises it drops toward VSS (the reset edge throws V1 up and the differentiator's amplifier rails low), then settles to VCM before the reset sample |
 | COMP | output | VDDL logic | 1 when OUT was above VREFC at the last STROBE; 0 from power-up |
 | DONE | output | VDDL logic | 1 once the on-chip search has ended, until START is seen low |
 | CODE0 to CODE5 | output | VDDL logic | the searched code while DONE is 1, else 0 |
@@ -71,12 +71,20 @@ SystemVerilog model with parameters from block runs at the same corner.
 | Input current | 10 pA | | 200 nA | |
 | Electrode capacitance | | 100 | | pF |
 | VCM noise density | | | 10 | nV/rtHz |
+| VCM source | | 1 kOhm, 20 pF at the pin | | |
 | OUT load | | 5 pF and the converter's 2 pF sampling capacitor | | |
 | Frame | | 100 (50 reset, 50 integrate) | | us |
 
 The converter must track OUT for 10 us before each sample (39.5 to 49.5 us and 89.5 to
 99.5 us of the frame). STROBE rises at 88 us and falls at 89 us of a frame, in trim only; the
-code, VREFC, START and the reference current change only at its fall.
+code, VREFC and the reference current change only at its fall. START may change at any time:
+the controller reads it at STROBE's falls (the trim script raises it 9 us after one).
+
+## Absolute maximum ratings
+
+Not characterised: no bench drives the macro past its operating conditions. The benches ran
+VDD up to 3.6 V and VDDL up to 1.32 V, inputs within the supplies, and input currents up to
+1 uA into IN in this range (the over-range rows below).
 
 ## Electrical characteristics
 
@@ -98,9 +106,12 @@ below that density.
 ## Over range
 
 Above about 230 nA the integrator's output reaches its floor before the integrate sample; OUT
-then decays toward VCM and the reading falls, at 1 uA close to zero. No flag marks it; the
-flag comes with the resistive range. IN leaves VCM by the excursion in the table, and the first
-in-range frame after over-range reads as before it.
+then decays toward VCM and the reading falls, at 1 uA close to zero. OVR marks it: the
+detector watches V1 and sets OVR once V1 passes 1.165 V under VCM, held clear for 10 us after
+RST rises; OVR is read with the integrate sample. IN leaves VCM by the excursion in the table,
+and the first in-range frame after over-range reads as before it. The resistive range (RANGE
+1 to 7, 1 uA to 1 mA at OUTR) is built on transistors at typical; its section of this
+datasheet follows with its corners.
 
 ## Offset and electrode leakage
 
@@ -121,15 +132,25 @@ a decision:
 
 1. SEL = 0, code 31 on the pins with SEARCH = 1, zero input: VREFC is bisected over
    VCM +- 0.1 V to 0.5 mV for COMP's trip (nine frames).
-2. VREFC = trip + 0.48 V; the 200 nA reference steps at a STROBE fall, one frame ahead.
+2. VREFC = trip + 0.48 V; the 200 nA reference steps at a STROBE fall, one frame ahead. For
+   the on-chip search RESET_N is pulsed low for 1 us just after that fall and SEL = 1.
 3. The tester's search: six frames from the MSB with SEARCH = 1; COMP = 1 (gain too high)
-   clears the bit under test. Or the on-chip search: SEL = 1, START high at 98 us of a frame;
-   the controller starts at the next STROBE fall and decides in the six frames after it;
-   DONE = 1 and CODE valid after the sixth, SEARCH released.
-4. The code is programmed on the pins with SEARCH = 0 (SEL = 0), which switches the half unit
+   clears the bit under test. Or the on-chip search: START rises 9 us after a STROBE fall;
+   the controller starts at the next fall and decides in the six frames after it; DONE = 1
+   and CODE valid after the sixth, SEARCH released. SEL low at any time clears the
+   controller, so DONE never comes with a code decided on the pins' ladder.
+4. Where the search ends on code 0 or 63, one frame more on the pins with SEARCH = 1 checks
+   that the part lies inside the span: at code 0 COMP must be 0 at the search's VREFC; at
+   code 63 COMP must be 1 with VREFC at trip + 0.48 V x 157.5 / 158.5, one step more. A
+   part outside the span fails.
+5. The code is programmed on the pins with SEARCH = 0 (SEL = 0), which switches the half unit
    in and centres the error to half a step.
+6. 100 nA for two frames; the second's reading over 100 nA is the trimmed gain, and a part
+   outside 2.4 MOhm +- 2 % fails.
 
-The tester's path takes 16 frames (1.6 ms), the on-chip path 17 (1.7 ms). At tt the tester's
+The tester's path takes 18 frames (1.8 ms), the on-chip path 19 (1.9 ms), each one more
+where the search ends on an end code (the trim script on the real-number model prints its
+frames). At tt the tester's
 search ended on code {code_tt} and the on-chip search on code {onchip_code}.
 
 The controller (rtl/trim_sar.sv) passes the kit's stock OpenROAD flow with these figures:
