@@ -25,10 +25,15 @@ T = TypeVar("T")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TIMEOUT_S = 1800
 OP_FAILED = "the operating point could not be simulated"
-# a comparator decision's transient (Channel.decide), and its retry. ngspice's default reltol
-# (1e-3) in the first try: OUT at STROBE within 10 uV of reltol 1e-4's, where the bisection's
-# steps are 0.39 mV, in 25 % less time (tt, 200 nA, 2026-12-21)
-DECISION_OPTIONS = ".option maxord=2 cshunt=1e-16 reltol=1e-3"
+# a comparator decision's transient (Channel.decide), and its retry, at the configuration's
+# reltol (1e-4). ngspice's default (1e-3) kept OUT at STROBE within 10 uV but not the latch:
+# it decided 0 with OUT 25 mV above VREFC (fast, trip search, 2026-12-21); its trips moved by
+# up to 26 mV and the fast trim ended 11 % low. The quiet stretches take 1 us steps at most
+DECISION_OPTIONS = ".option maxord=2 cshunt=1e-16"
+# a decision's transient: up to 1 us steps where nothing moves (0.2 us before): OUT at STROBE
+# the same to the microvolt, the fast trip decisions the same at 0.1 mV spacing and tt's
+# decisions at codes 30 and 31 the same, in 17 % fewer iterations (2026-12-21)
+DECISION_TRAN = "tran 0.2u 89.5u 0 1u"
 DECISION_RETRY_OPTIONS = ".option maxord=2 trtol=1"
 # with XSPICE devices in the deck ngspice lowers trtol to 1 unless xtrtol says otherwise: the
 # decision options' default bound there too
@@ -140,7 +145,7 @@ class Channel:
         params = dict(vdd=vdd, vddl=vddl, code=code, srch=srch, vrefc=vrefc, strobe=1,
                       rstdc=1, ramp=0)
         control = "\n".join([
-            "tran 0.2u 89.5u",
+            DECISION_TRAN,
             "meas tran compv find v(comp) at=89.5u",
             'echo "decision_comp $&compv"',
         ])
@@ -215,7 +220,14 @@ class Channel:
             "option numdgt=12",
             f"wrdata {data} v(out) v(rst)",
         ])
-        self.run(name, params, pwl, control, extra=extra)
+        # a run at the readings' looser reltol that stops ('timestep too small', as some long
+        # deck runs at 1e-3 did) goes once more at the configuration's 1e-4, to the same file
+        if extra == READING_OPTIONS:
+            again_where_stopped(
+                lambda: self.run(name, params, pwl, control, extra=extra),
+                lambda: self.run(name + "_reltol", params, pwl, control))
+        else:
+            self.run(name, params, pwl, control, extra=extra)
         return readout.frames(readout.read_wrdata(data))
 
     def range_frame(self, name: str, vdd: float, vddl: float, code: int, rangecode: int,

@@ -59,6 +59,14 @@ vrg2  rg2_drive  0 dc {vddl*(floor(rangecode/4)-2*floor(rangecode/8))}
 rrg0  rg0_drive  rg0  2k
 rrg1  rg1_drive  rg1  2k
 rrg2  rg2_drive  rg2  2k
+* the routes from the driving gates to the pins: 100 um of Metal2 at 0.169 fF/um each (estimate;
+* the kit's libs.tech/librelane/config.tcl, LAYERS_RC). Without them a pin node held only its
+* shifter's gate, and long runs at ngspice's default reltol stopped there ('timestep too small')
+cwrst  rst   0 17f
+cwstb  stb   0 17f
+cwrg0  rg0   0 17f
+cwrg1  rg1   0 17f
+cwrg2  rg2   0 17f
 xdut vdd vddl 0 in vcm rst stb t0 t1 t2 t3 t4 t5 srch vrefc out comp rg0 rg1 rg2 outr ovr
 + alcitrim
 xsen in 0 iset sensor

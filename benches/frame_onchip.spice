@@ -58,6 +58,16 @@ rt3   t3_drive   t3   2k
 rt4   t4_drive   t4   2k
 rt5   t5_drive   t5   2k
 rsrch srch_drive srch 2k
+* the routes from the driving gates to the pins: 100 um of Metal2 at 0.169 fF/um each (estimate;
+* the kit's libs.tech/librelane/config.tcl, LAYERS_RC). Without them a pin node held only its
+* shifter's gate, and long runs at ngspice's default reltol stopped there ('timestep too small')
+cwt0   t0    0 17f
+cwt1   t1    0 17f
+cwt2   t2    0 17f
+cwt3   t3    0 17f
+cwt4   t4    0 17f
+cwt5   t5    0 17f
+cwsrch srch  0 17f
 rc0   c0_drive   code0 2k
 rc1   c1_drive   code1 2k
 rc2   c2_drive   code2 2k

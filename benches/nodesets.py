@@ -152,8 +152,8 @@ DC_PATH = "rdcpath in xdut.v1 20g noisy=0"
 
 
 def channel_body(code: int, srch: int, rstdc: int) -> str:
-    params = (f".param vcm=1.65 code={code} srch={srch} vrefc=1.65 strobe=0 rstdc={rstdc} "
-              "ramp=0")
+    params = (f".param vcm={NOMINAL['vcm']} code={code} srch={srch} vrefc={NOMINAL['vrefc']} "
+              f"strobe=0 rstdc={rstdc} ramp=0")
     lines = [bench_text("sensor.spice"), bench_text("frame.spice"), params, "viset iset 0 0",
              *REGISTER_ZERO]
     if not rstdc:
@@ -187,6 +187,11 @@ def keep_channel(node: str) -> bool:
 def fmt(value: float) -> str:
     return f"{value:.6g}"
 
+
+# pins that the harness drives from a deck parameter through a resistor, and the level that
+# channel_body solves them at
+PARAMETER_PINS = {"vrefc": "vrefc", "vcm": "vcm"}
+NOMINAL = {"vrefc": 1.65, "vcm": 1.65}
 
 STATES = [(BASE_CODE, 0)] + [(BASE_CODE ^ (1 << k), 0) for k in range(6)] + [(BASE_CODE, 1)]
 
@@ -228,6 +233,13 @@ def channel_block(tag: str, ops: List[Dict[str, float]]) -> List[str]:
     lines = []
     for node in sorted(base):
         if not keep_channel(node):
+            continue
+        if node in PARAMETER_PINS:
+            # a pin behind its source's resistor, at the deck's own level: a trim decision's
+            # VREFC lies 0.48 V above the 1.65 V of the solve, and the fixed guess sent its
+            # operating point into gmin stepping (14 of 35 s, fast, 2026-12-21)
+            name = PARAMETER_PINS[node]
+            lines.append(f".nodeset v({node})={{{name}+({fmt(base[node] - NOMINAL[name])})}}")
             continue
         terms = []
         for k, was, toggled in moves if follows_code(node) else []:

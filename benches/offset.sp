@@ -4,10 +4,10 @@ alcitrim offset bench: zero-input offset of the reading, untrimmed, code 31, nor
 .include benches/sensor.spice
 .include benches/frame.spice
 .param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
-* node tolerance well below the microvolts of the reading (20 pA is 48 uV); ngspice's default
-* reltol moved two tt samples' offsets by 0.022 and 0.025 pA, in 6 and 27 % less time
-* (2026-12-21)
-.option vntol=1e-9 reltol=1e-3
+* node tolerance well below the microvolts of the reading (20 pA is 48 uV), at the
+* configuration's reltol (1e-4): ngspice's default stopped 4 of 90 mismatch runs ('timestep too
+* small', 2026-12-21), and with the pins' route caps still 1 of 30 at fast
+.option vntol=1e-9
 viset iset 0 dc 0
 .control
 set num_threads=1
@@ -20,9 +20,10 @@ option numdgt=15
 tran 0.2u 100u
 wrdata off.dat v(out) v(rst) v(in) v(vcm) v(outr)
 * the gain frame, a run of its own from the same operating point at 100 nA: the gain only
-* scales the offset, so 1 us steps serve (2.41257 against 2.41205 MOhm at 0.2 us, tt sample 1,
-* 2026-12-21: 0.02 %, 0.0003 pA of offset)
+* scales the offset, so 1 us steps and ngspice's default reltol serve (2.41257 against
+* 2.41205 MOhm at 0.2 us, tt sample 1, 2026-12-21: 0.02 %, 0.0003 pA of offset)
 alter viset dc = 100
+option reltol=1e-3
 tran 1u 100u
 wrdata gain.dat v(out) v(rst)
 .endc

@@ -151,7 +151,8 @@ while n <= 11
       let hwant = 0
       if c > 0
         let awant = 1
-        if c < 4
+        * HS: the fast compensation, gears 1 to 4
+        if c < 5
           let hwant = 1
         end
       end

@@ -55,7 +55,7 @@ CSMP smp_cap 0 2p
 .model dumpswitch sw vt=-0.5 vh=0 ron=500 roff=1e12
 .control
 set num_threads=1
-save v(out) v(s) v(gs) i(vvdd) i(vsp)
+save v(out) v(s) v(gs) v(vdd) i(vvdd) i(vsp)
 tran 0.05u 700u 0 0.2u
 * a run stopped at an edge ('timestep too small') goes once more at trtol = 1
 let tend = time[length(time) - 1]

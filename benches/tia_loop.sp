@@ -106,6 +106,8 @@ foreach g 1 2 3 4 5 6 7
   set vplot = $curplot
   let vx_v = v(fx)
   let ix_v = i(vlp)
+  let nvx = length(vx_v)
+  set nvx = "$&nvx"
   alter vlp acmag=0
   alter ilp acmag=1
   ac dec 10 1 1g
@@ -122,7 +124,7 @@ foreach g 1 2 3 4 5 6 7
   if $same = 0
     let n = 0
   end
-  if length({$vplot}.vx_v) <> n
+  if $nvx <> n
     let n = 0
   end
   if fq[length(fq)-1] < 0.99e9

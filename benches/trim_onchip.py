@@ -85,7 +85,8 @@ class OnChip:
         names += [f"code{b}" for b in range(6)] + ["donev", "srchv"]
         control = "\n".join([
             "save v(comp) v(done) v(srch) " + " ".join(f"v(t{b}) v(code{b})" for b in range(6)),
-            f"tran 0.2u {SEARCH_FRAMES * PERIOD!r}",
+            # steps of 1 us at most where nothing moves, as in a decision (DECISION_TRAN)
+            f"tran 0.2u {SEARCH_FRAMES * PERIOD!r} 0 1u",
             *lines,
             *[f'echo "onchip_{n} $&{n}"' for n in names],
         ])

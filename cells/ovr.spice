@@ -1,4 +1,4 @@
-* ovr: over-range detector on V1 or GS, thresholds ratioed to VCM, latch held clear after RST rises
+* ovr: over-range detector on V1 or GS, latch held clear after RST rises
 .subckt ovr VDD VSS VCM V1 GS RST RSTB ACT ACTB OVR IB
 * ---- thresholds: T = 15/51 VCM (ACT = 0: V1 at VCM - 1.165 V, the middle of its window over
 * VCM 1.60..1.70 V) or 15/38 VCM (ACT = 1: GS at VCM - 0.999 V); one strip (w 0.5u, l 150u,
@@ -21,6 +21,12 @@ XM3 N3 N3 VSS VSS sg13_hv_nmos w=6u l=8u ng=1 m=1           $ mirror, 48 um^2: a
 XM4 N1 N3 VSS VSS sg13_hv_nmos w=6u l=8u ng=1 m=1
 XM5 DET N1 VSS VSS sg13_hv_nmos w=4u l=8u ng=1 m=1          $ 2/3 of XM4: 0.5 uA at balance
 XMP6 DET IB VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 m=1       $ 0.5 uA
+* ---- high side: a current past the integrator's reach (about 1 mA in range 0) lifts IN, and
+* V1 with it through the reset switch, so V1 never reaches the floor; V1 more than an NMOS
+* threshold above VCM (about VCM + 1 V, body effect included) sets the latch as well
+XMH H V1 VCM VSS sg13_hv_nmos w=1u l=1u ng=1 m=1            $ 5 fF on V1; off at VCM
+XMPH H IB VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 m=1         $ 0.5 uA, only while XMH conducts
+XMPD N3 H VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1           $ H low: 5..20 uA into XM3, so XM4 pulls N1 down: DET = 1
 * ---- clear timer: D follows RSTB through 2.2 MOhm and 6 pF, so D stays high for about
 * 12 us after RST rises (design review DR45); the capacitor hangs from VDD, so D also rides up
 * with the supply and clears the latch after power-up
@@ -52,6 +58,8 @@ CWN1 N1 VSS 5f
 CWN3 N3 VSS 5f
 * 60 um: the timer's node from its capacitor to the latch
 CWD D VSS 10f
+* 20 um: the high side's node to its PMOS at the mirror
+CWH H VSS 3.4f
 * 30 um each: latch nodes
 CWDET DET VSS 5f
 CWQB QB VSS 5f

@@ -235,10 +235,8 @@ def run_model(workdir: str, files: Dict[str, str], draws: int, seed: int,
         handle.write(text)
     if proc.returncode != 0 or "FATAL" in text or "ERROR" in text:
         raise ModelError(f"vvp exited {proc.returncode}:\n{text[-2000:]}")
-    found = figures(text, ["trim_failures"])
-    if found["trim_failures"] != 0:
-        raise ModelError(f"{int(found['trim_failures'])} of {draws + 1} trim searches could not "
-                         f"finish:\n{text[-2000:]}")
+    # a failed trim is a figure (trim_failures), not a failed run: its part's gain is in the
+    # worst trimmed gain as well
     return figures(text, TB_FIGURES)
 
 
@@ -356,6 +354,7 @@ def main(argv: List[str]) -> int:
         ("transistor_zero_pa", transistor_zero / transistor_gain * 1e12),
         ("model_zero_pa", model["read_zero_v"] / transistor_gain * 1e12),
         ("mc_gain_dev_pct", model["mc_gain_dev_pct"]),
+        ("trim_failures", model["trim_failures"]),
         ("drift_pct", model["drift_pct"]),
         ("code", code),
         ("transistor_gain_mohm", transistor_gain / 1e6),

@@ -141,10 +141,13 @@ module tb_model;
       set_model(trim_file, draw != 0);
       dut.seed = seed + draw;
       trim_search(code, trip, ok);
+      // a part that the procedure fails (its trip outside VCM +- TRIP_SPAN_V, or its gain past
+      // an end of the trim span) is counted, and its gain at the code it ended on still enters
+      // the figures: the worst trimmed gain is that of every part, failed or not
       if (!ok) begin
         failures++;
-        $display("draw %0d: comparator trip outside VCM +- %0g V", draw, TRIP_SPAN_V);
-        continue;
+        $display("draw %0d: the trim fails (trip outside VCM +- %0g V or gain past the span)",
+                 draw, TRIP_SPAN_V);
       end
       read_gain(code, gain_trim);
       set_model(cold_file, 1'b0);
@@ -180,7 +183,7 @@ module tb_model;
     if (records != 0) $fclose(records);
 
     $display("trim_failures = %0d", failures);
-    if (failures == 0) begin
+    begin
       $display("nominal_code = %0d", nominal_code);
       $display("nominal_trip_mv = %.9e", (nominal_trip - dut.vcm) * 1.0e3);
       $display("nominal_gain_ohm = %.9e", nominal_gain);

@@ -49,3 +49,15 @@ def test_committed_files_say_they_are_generated_and_close_every_block():
         assert len(re.findall(r"^\.elseif ", text, re.M)) >= 2
         for line in text.splitlines():
             assert line.startswith(("*", ".if ", ".elseif ", ".endif", ".nodeset v(")), line
+
+
+def test_pins_at_a_deck_parameter_follow_it():
+    base = {"vrefc": 1.65, "vcm": 1.64958, "xdut.xbias.pb": 2.3}
+    ops = [dict(base, **{"xdut.act": 0.0}) for _ in range(8)]
+    lines = nodesets.channel_block("tt_rst1", ops)
+    assert ".nodeset v(vrefc)={vrefc+(0)}" in lines
+    vcm = [line for line in lines if line.startswith(".nodeset v(vcm)=")]
+    assert len(vcm) == 1
+    value = eval(vcm[0].split("=", 1)[1].strip("{}").replace("vcm", "1.70"))  # noqa: S307
+    assert abs(value - (1.70 - 0.00042)) < 1e-9
+    assert ".nodeset v(xdut.xbias.pb)=2.3" in lines

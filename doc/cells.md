@@ -291,7 +291,15 @@ GS and the threshold lies 1.00 V below VCM, between full scale (0.77 to 0.93 V o
 corners) and the tia's headroom (design review DR42). The clear is RST AND D, D being RSTB
 through 2.19 MOhm into 6 pF, so the latch is held clear for 10.7 to 14.3 us after RST rises and
 armed until the next rise (design review DR45): a V1 still at its floor, or a gear still
-settling, cannot set it then. The capacitor hangs from VDD, so D rides up with the supply and
+settling, cannot set it then.
+
+A current far past range 0 (about 1 mA) is more than int_amp can sink even in the reset phase:
+IN then rises above VDD and drags V1 up through the reset switch, and V1 never reaches the floor
+that the comparator watches. A high side catches it: an NMOS from VCM with its gate on V1
+conducts once V1 lies about an NMOS threshold above VCM (about 1 V with the body effect), pulls a
+0.5 uA node H toward VCM, and a PMOS on H then drives 5 to 20 uA into the comparator's mirror
+diode, so the mirror pulls N1 down and DET goes high as for a low V1. Nothing in range 0's normal
+frames lifts V1 that far outside the clear window, and in a gear V1 sits at IN, at VCM. The capacitor hangs from VDD, so D rides up with the supply and
 clears the latch after power-up. A switch holds the idle sense line at VCM in RANGE = 0, where
 every sense switch is open and GS would have no DC path.
 

@@ -254,3 +254,20 @@ tia_loop, tia_drive, gears, range_reg, rbuf and ovr where they were kept), then 
 | the trim bench's zero-input reading at fast (-2.62 pA) lay outside the offset bench's (0.25 to 0.43 pA) | the two read different codes and temperatures: the trim reads at the trimmed code (44 at fast) and 27 C, the offset bench at code 31 and 70 C. The offset deck at ff, 3.6 V: code 31 gives +0.15 pA at 27 C and +0.32 pA at 70 C, code 44 -2.63 pA at 27 C and -1.23 pA at 70 C, codes 0, 16 and 63 at 27 C +0.07, -0.06 and +0.59 pA (old channel, 2026-12-21). Code 44 alone stands out; with 0.05 us steps and reltol 1e-5 it reads -1.91 pA, so part of it is numerical, and the rest is not traced to its mechanism | explained here; the offset row stays the specification's untrimmed offset at code 31, and the datasheet gives the trimmed part's zero-input reading from the trim bench apart |
 | rrange: the first frame read 1.4 V off at IN | its operating point, solved by gmin stepping, put the register at 0 whatever the guesses said: nothing held IN | .ic on the register's latches holds it at gear 1 while the point is solved; the latches keep it. Channel.range_frame does the same for the demo |
 | rrange: OVR set in the zero-current frame after an over-range frame on gears 6 and 7 | after twice full scale the tia slews out of saturation on the slow compensation, and GS lies past the threshold when the 10 us clear ends | not fixed in this cut: the frame's reading is right, and the switching rule would step to gear 7 once more; listed in signoff/pending |
+
+## The first clean-clone CI with the resistive range (2026-12-21, 09:18 UTC)
+
+`bash .ci/run` on a clean clone of 3d2331a (CI=true, empty HOME, 8 cores) took 27.8 min wall and
+171.0 CPU-minutes (user 169:02, sys 2:01) and failed: alcitrim's spec and faults checks.
+
+| what failed | cause | fix |
+|---|---|---|
+| gain_trimmed at fast: 2.13693 MOhm, code 29 (code 44 and 2.3941 MOhm in the release); the trips moved to +6.1 mV at tt and -26.4 mV at fast | the decisions ran at ngspice's default reltol (1e-3), checked only on OUT at STROBE (within 10 uV); the latch then decided 0 with OUT 25 mV above VREFC (fast trip decision 8, VREFC 1.62422 V). At reltol 1e-4 the same deck decides 1 | decisions at the configuration's reltol (1e-4) again, with 1 us steps at most where nothing moves instead of 0.2 us: OUT at STROBE the same to the microvolt, the fast trip between 1.6493 and 1.6494 V on both settings (0.1 mV spacing), tt's decisions at codes 30 and 31 the same, 2,824 against 3,418 iterations (`ngspice -b` on the CI's decks, 2026-12-21) |
+| offset: 4 of 30 fast samples stopped ('timestep too small' at 99.993 us, node t1); overrange stopped at tt and one more corner (762.6 us, node t5) | the harness drove the TRIM, SEARCH, RST, STROBE and RANGE pins through 2 kOhm into nothing but the shifters' gates: no route capacitance on the pin nodes; at reltol 1e-3 (the gain frame, and overrange's whole run) the solver stopped there | each of those pins carries its route, 17 fF (100 um of Metal2): fast samples 3, 9, 10 and 23 of the CI's offset decks then ran through. The offset's zero frame and the overrange run keep the configuration's reltol (1e-4) as in the release: at 1e-3 with the route caps, fast sample 12 still stopped (node t0) and so did overrange at tt (node t5) (`signoff sim`, 2026-12-21, 11:35 UTC), while 1e-3 would have saved about a quarter of the zero frame's time (16.4 against 22.1 s, fast sample 1). A reading run of Channel.readings that stops at 1e-3 goes once more at 1e-4 |
+| tia_loop, rbuf: no value ('vector {ac1}.vx_v is not available'; 'RHS v(vdd) invalid') | the first cut of these decks was run by its own runner, not by signoff, which counts every ngspice error: tia_loop read the first AC plot's vector by its plot name inside an `if`, rbuf read v(vdd) after a `save` that left it out | tia_loop keeps the first plot's length in a variable; rbuf saves v(vdd). At tt: 65.7 degrees and -6.81 uV, as in the cells' first runs |
+| range_register_decode: 0 | the bench still wanted HS for gears 1 to 3; the register decodes HS for gears 1 to 4 since gear 4 moved to the fast compensation (above) | the bench wants HS for gears 1 to 4: onehot_ok 1 at tt |
+| steps: no OVR at 1 mA in range 0 (10 uA was flagged) | 1 mA is past int_amp's reach already in the reset phase: IN rose to 6.2 V and pulled V1 up to 4.2 V through the reset switch, so V1 never reached the floor that ovr watches | ovr watches V1's high side too: an NMOS from VCM with its gate on V1 pulls a 0.5 uA node low once V1 lies about an NMOS threshold above VCM, and a PMOS then drives XM3, so that the comparator's mirror pulls DET high. OVR is set 1 us into the 1 mA frame |
+| the planted C1 fault gave no value (model bench: 201 of 201 trim searches failed, exit 1) | since the end-code repair a part past the trim span fails its search, and the bench stopped on any failed search instead of printing a figure | a failed part is counted (trim_failures, own row trim_failures_mismatch at most 0) and its gain at the code it ended on enters gain_trimmed_mismatch: with one unit of C1 every draw fails and the gain row fails with a value |
+| `make nodesets` ran for 40 minutes; one seeded integrate-phase solve at slow ran 13 minutes in Sparse's gmin stepping before it was stopped | from the reset phase's point, KLU's direct solve failed for some slow states, and the fallback to Sparse then stepped gmin for minutes | a seeded solve runs on KLU alone; where it fails, the seed stands in as that state's guess (the generator prints a note). Guesses only cost time |
+| every SAR decision of the trim (6 a search) solved its operating point by gmin stepping: 14 of a decision's 35 s (fast, code 44, 1,954 of 4,535 iterations) | the starting guesses held VREFC at the 1.65 V they were solved at, while a SAR decision sets it 0.48 V above the trip; with the guess at the deck's VREFC the same deck solves directly, 96 iterations and 19.9 s, and decides the same | benches/nodesets.py writes the guesses of VREFC and VCM as the deck's parameter plus the solved offset from it. Not a full cure: tt's SAR decision at code 24 (VREFC 2.13 V, 200 nA) still steps gmin, though the same deck solves directly at code 31 or at VREFC 1.65 V, and without the comparator's guesses it steps gmin too; not traced further. A full regeneration at 12:40 UTC left the slow integrate phase's states 0, 3 and 7 on the reset phase's point (their seeded KLU solves gave NaN, where the 10:30 run had solved 0 and 7), and the noise deck at slow then fell through gmin and source stepping to the transient op; the committed guesses keep the 10:30 run's solves with VREFC and VCM in the new form (noise at slow 56 s with no gmin stepping, loop at slow as in CI, `signoff sim`, 2026-12-21). Why a seeded solve succeeds in one run and not the next is not known |
+| the loop bench's cases at signal: each of their three operating points fell back to gmin stepping (about 40 s a case at tt) | their V1 and OUT lie far from the rest state's guesses | tried: one deck solved each case's point once and wrote it (wrnodev), and each case's AC runs took it as guesses; the differentiator's cases then failed to solve at all (singular matrix in the ladder, NaN). Not kept: the bench runs as before |
