@@ -12,6 +12,7 @@ from typing import Callable, Dict, List, Optional, Sequence, Tuple
 from alcitrim import readout
 from .channel import Channel, ChannelError
 from .netlist import logical_lines
+from .nodesets import GUESSABLE, keep_channel
 
 MOS_MODEL = re.compile(r"sg13_(?:hv|lv)_[np]mos$", re.I)
 
@@ -213,31 +214,29 @@ def read_margins(files: Dict[str, str]) -> Dict[str, Tuple[float, float]]:
     return results
 
 
-def operating_points(text: str, names: Sequence[str]) -> List[str]:
-    """The echoed v1_<case>_v and out_<case>_v lines of each case, checked for a number."""
+def operating_points(points: Dict[str, str]) -> List[str]:
+    """V1 and OUT of each case at signal, from the operating point that wrnodev wrote for it
+    (the log's echo of them can be split by a note that ngspice writes to stderr)."""
     found = []
-    for name in names:
-        for node in ("v1", "out"):
-            match = re.search(rf"^({node}_{name}_v) = (\S+)\s*$", text, re.M)
-            try:
-                value = float(match.group(2)) if match else math.nan
-            except ValueError:
-                value = math.nan
+    for name, path in points.items():
+        values = node_values(path)
+        for node, key in (("v1", "xdut.v1"), ("out", "out")):
+            value = values.get(key, math.nan)
             if not math.isfinite(value):
-                raise ChannelError(f"no operating point {node}_{name}_v in the log")
+                raise ChannelError(f"no operating point {node}_{name}_v in {path}")
             found.append(f"{node}_{name}_v = {value:.4f}")
     return found
 
 
 def measure(label: str, run: Callable[[], str], files: Dict[str, str],
-            signal_cases: Sequence[str]) -> Optional[Dict[str, Tuple[float, float]]]:
+            signal_points: Dict[str, str]) -> Optional[Dict[str, Tuple[float, float]]]:
     """Runs the deck, reads each case's margins from its file and prints them with the
     operating points that the cases at signal reached; None (and a line on stderr) when the
     run or a file fails."""
     try:
-        text = run()
+        run()
         results = read_margins(files)
-        points = operating_points(text, signal_cases)
+        points = operating_points(signal_points)
     except (ChannelError, readout.ReadoutError) as err:
         print(f"{label} failed: {err}", file=sys.stderr)
         return None
@@ -274,44 +273,108 @@ def main() -> int:
 
     params = dict(vdd=float(os.environ["SIGNOFF_VDD"]), vddl=float(os.environ["SIGNOFF_VDDL"]),
                   code=31, srch=0, vrefc=1.65, strobe=0, rstdc=1, ramp=0)
-    control = []
+    head = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    dc_path = f"rdcpath in xdut.v1 {R_DCPATH:g} noisy=0"
     files: Dict[str, str] = {}
-    built = (params["rstdc"], params["code"])
-    for case in CASES:
-        path = PATHS[case.amp]
+
+    def setup_of(case: Case) -> List[str]:
         iin = V1_SWING / R_DCPATH * 1e9 if case.signal else 0.0
         xsink = OUT_SWING / ladder_r(case.code) if case.signal else 0.0
+        # an alterparam does not reach a source inside a subcircuit after `reset`: alter it
+        return [f"alter viset dc={iin!r}", f"alter i.xdut.xdiff.isig_dif dc={xsink!r}"]
+
+    def rebuild(case: Case, built: Tuple[int, int]) -> List[str]:
         # the circuit is built again (alterparam, reset: 0.9 s each) only where RST's level
         # or the code changes; the margins and every trace were the same to the last digit
         # with a reset before each analysis (tt, 2026-12-21). One parameter a command:
         # ngspice's alterparam takes only the first of several
-        if (case.rst, case.code) != built:
-            control += [f"alterparam rstdc={case.rst}", f"alterparam code={case.code}", "reset"]
-            built = (case.rst, case.code)
-        # an alterparam does not reach a source inside a subcircuit after `reset`: alter it
-        setup = [f"alter viset dc={iin!r}", f"alter i.xdut.xdiff.isig_dif dc={xsink!r}"]
-        if case.signal:
-            control += setup + ["op", "let v1op = v(xdut.v1)", "let outop = v(out)",
-                                f'echo "v1_{case.name}_v = $&v1op"',
-                                f'echo "out_{case.name}_v = $&outop"']
-        data = os.path.join(channel.workdir, f"loop_{case.name}.dat")
-        files[case.name] = data
-        control += tian_control(path, case.amp, data, setup)
-    head = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    results = measure("loop", lambda: channel.run(
-        "loop", params, "dc 0", "\n".join(head + control),
-        # The deck's operating points start from the harness's nodesets (through
-        # frame.spice) and converge directly, but for the cases at signal, whose V1 and OUT
-        # lie far from the guesses. So the configuration's KLU serves: 82 s at tt against
-        # Sparse's 122 s, the same margins in every case (`signoff sim`, 2026-12-20).
-        extra=f"rdcpath in xdut.v1 {R_DCPATH:g} noisy=0"),
-        files, [c.name for c in CASES if c.signal])
+        if (case.rst, case.code) == built:
+            return []
+        return [f"alterparam rstdc={case.rst}", f"alterparam code={case.code}", "reset"]
+
+    # The cases at rest, in one deck: their operating points start from the harness's
+    # nodesets (through frame.spice) and converge directly, so the configuration's KLU serves
+    # (82 s at tt against Sparse's 122 s, the same margins in every case, `signoff sim`,
+    # 2026-12-20).
+    control: List[str] = []
+    built = (params["rstdc"], params["code"])
+    for case in [c for c in CASES if not c.signal]:
+        control += rebuild(case, built)
+        built = (case.rst, case.code)
+        files[case.name] = os.path.join(channel.workdir, f"loop_{case.name}.dat")
+        control += tian_control(PATHS[case.amp], case.amp, files[case.name], setup_of(case))
+    # The cases at signal lie far from those guesses (V1 1.1 V under VCM, OUT 0.5 V over
+    # it), and each of their three operating points (one printed, one for each AC run) fell
+    # back to gmin stepping: about 40 s a case at tt. So one deck solves each case's point
+    # once and writes it (wrnodev), and each case's AC runs start from its own point: every
+    # node that the harness guesses gets the case's value instead, so that no guess of the
+    # rest state is left beside them (with the pins left at the rest state's guesses the
+    # differentiator's cases found no operating point at all, and the integrator case's point
+    # served the differentiator's cases no better). The margins were the same to the last
+    # digit, in 115 s at tt against 148 s (`signoff sim`, 2026-12-21).
+    signal = [c for c in CASES if c.signal]
+    points = {c.name: os.path.join(channel.workdir, f"loop_{c.name}.ic") for c in signal}
+    ops: List[str] = []
+    built = (params["rstdc"], params["code"])
+    for case in signal:
+        ops += rebuild(case, built)
+        built = (case.rst, case.code)
+        ops += setup_of(case) + ["op", "let v1op = v(xdut.v1)", "let outop = v(out)",
+                                 f'echo "v1_{case.name}_v = $&v1op"',
+                                 f'echo "out_{case.name}_v = $&outop"',
+                                 f"wrnodev {points[case.name]}"]
+
+    def run_all() -> str:
+        text = channel.run("loop", params, "dc 0", "\n".join(head + control), extra=dc_path)
+        text += channel.run("loop_signal_ops", params, "dc 0", "\n".join(head + ops),
+                            extra=dc_path)
+        for case in signal:
+            files[case.name] = os.path.join(channel.workdir, f"loop_{case.name}.dat")
+            own = dict(params, rstdc=case.rst, code=case.code)
+            lines = tian_control(PATHS[case.amp], case.amp, files[case.name], setup_of(case))
+            text += channel.run(f"loop_{case.name}", own, "dc 0", "\n".join(head + lines),
+                                extra="\n".join([dc_path, *guesses(points[case.name])]))
+        return text
+
+    results = measure("loop", run_all, files, points)
     if results is None:
         return 1
     print(f"pm_int_deg = {worst(results, 'int'):.2f}")
     print(f"pm_diff_deg = {worst(results, 'dif'):.2f}")
     return 0
 
+
+def node_values(path: str) -> Dict[str, float]:
+    """Node voltages from a file that wrnodev wrote (.ic v(node) = value lines), by lower-case
+    node name."""
+    values: Dict[str, float] = {}
+    try:
+        with open(path, encoding="ascii") as handle:
+            for line in handle:
+                match = re.match(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", line.strip(), re.I)
+                if match:
+                    values[match.group(1).lower()] = float(match.group(2))
+    except (OSError, ValueError) as err:
+        raise ChannelError(f"{path}: {err}") from None
+    if not values:
+        raise ChannelError(f"{path}: no node voltages")
+    return values
+
+
+def guesses(path: str) -> List[str]:
+    """.nodeset lines from an operating point that wrnodev wrote, for every node that the
+    harness's nodesets guess (benches/nodesets.py, keep_channel) and no OSDI inner node.
+    They follow the harness's nodesets in the deck, and ngspice takes the later guess."""
+    lines = []
+    for node, value in node_values(path).items():
+        if not (GUESSABLE.match(node) and keep_channel(node)):
+            continue
+        if not math.isfinite(value):
+            raise ChannelError(f"{path}: {node} is {value}")
+        lines.append(f".nodeset v({node})={value:.6g}")
+    if not lines:
+        raise ChannelError(f"{path}: no node voltages to guess from")
+    return lines
 
 if __name__ == "__main__":
     sys.exit(main())

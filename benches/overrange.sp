@@ -4,8 +4,8 @@ alcitrim overrange bench: recovery at 250 nA and over-range at 300 nA and 1 uA
 .include benches/sensor.spice
 .include benches/frame.spice
 .param vcm=1.65 code=31 srch=0 vrefc=1.65 strobe=0 rstdc=1 ramp=0
-* ngspice's default reltol: readings of millivolts (benches/channel.py, READING_OPTIONS)
-.option reltol=1e-3
+* the configuration's reltol (1e-4): ngspice's default stopped this run at tt and one other
+* corner ('timestep too small', 2026-12-21), and with the pins' route caps still at tt
 * node tolerance well below the 0.1 mV of the recovery row
 .option vntol=1e-9
 * two frames each at 100 nA, 250 nA, 300 nA and 1 uA, then the frame that reads the recovery

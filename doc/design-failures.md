@@ -270,4 +270,4 @@ tia_loop, tia_drive, gears, range_reg, rbuf and ovr where they were kept), then 
 | the planted C1 fault gave no value (model bench: 201 of 201 trim searches failed, exit 1) | since the end-code repair a part past the trim span fails its search, and the bench stopped on any failed search instead of printing a figure | a failed part is counted (trim_failures, own row trim_failures_mismatch at most 0) and its gain at the code it ended on enters gain_trimmed_mismatch: with one unit of C1 every draw fails and the gain row fails with a value |
 | `make nodesets` ran for 40 minutes; one seeded integrate-phase solve at slow ran 13 minutes in Sparse's gmin stepping before it was stopped | from the reset phase's point, KLU's direct solve failed for some slow states, and the fallback to Sparse then stepped gmin for minutes | a seeded solve runs on KLU alone; where it fails, the seed stands in as that state's guess (the generator prints a note). Guesses only cost time |
 | every SAR decision of the trim (6 a search) solved its operating point by gmin stepping: 14 of a decision's 35 s (fast, code 44, 1,954 of 4,535 iterations) | the starting guesses held VREFC at the 1.65 V they were solved at, while a SAR decision sets it 0.48 V above the trip; with the guess at the deck's VREFC the same deck solves directly, 96 iterations and 19.9 s, and decides the same | benches/nodesets.py writes the guesses of VREFC and VCM as the deck's parameter plus the solved offset from it. Not a full cure: tt's SAR decision at code 24 (VREFC 2.13 V, 200 nA) still steps gmin, though the same deck solves directly at code 31 or at VREFC 1.65 V, and without the comparator's guesses it steps gmin too; not traced further. A full regeneration at 12:40 UTC left the slow integrate phase's states 0, 3 and 7 on the reset phase's point (their seeded KLU solves gave NaN, where the 10:30 run had solved 0 and 7), and the noise deck at slow then fell through gmin and source stepping to the transient op; the committed guesses keep the 10:30 run's solves with VREFC and VCM in the new form (noise at slow 56 s with no gmin stepping, loop at slow as in CI, `signoff sim`, 2026-12-21). Why a seeded solve succeeds in one run and not the next is not known |
-| the loop bench's cases at signal: each of their three operating points fell back to gmin stepping (about 40 s a case at tt) | their V1 and OUT lie far from the rest state's guesses | tried: one deck solved each case's point once and wrote it (wrnodev), and each case's AC runs took it as guesses; the differentiator's cases then failed to solve at all (singular matrix in the ladder, NaN). Not kept: the bench runs as before |
+| the loop bench's cases at signal: each of their three operating points fell back to gmin stepping (about 40 s a case at tt; the loop bench took 16.8 CPU-minutes in the CI of 11:42 UTC) | their V1 and OUT lie far from the rest state's guesses | one deck solves each case's point once and writes it (wrnodev); each case's AC runs then run in a deck of their own that takes that point as its guesses for every node that the harness guesses. A first try guessed only the macro's inner nodes and left the pins at the rest state's guesses: the differentiator's cases then found no operating point at all (NaN); the integrator case's point as the guess for the others stepped gmin again. The margins are the same to the last digit, in 115 s at tt against 148 s, and 286 s over fast and its two VCM runs against 735 s in that CI (`signoff sim`, 2026-12-21). The cases' V1 and OUT are read from the written points: the log's echo of one was split by a note on stderr (fast, VCM 1.70 V) |

@@ -28,14 +28,25 @@ SystemVerilog model with parameters from block runs at the same corner.
              |         |                           | R: trim_ladder     |
              +---||----+  C1 10 pF                 | 0.9..1.5 MOhm      |
              |         |                           +---||---------------+  Cf 1 pF
- IN o--------+--(-)\   |   V1        Cs 20 pF      |                    |
- sensor:        |   >--+---------------||---------X+--(-)\               |
- I + 100 pF VCM-(+)/ int_amp                          |   >-------------+---o OUT
-                                              VCM----(+)/ diff_amp      |
-                                                                       +--(+)\
-                                                        VREFC o-------(-)/ comparator --o COMP
-                                                                       STROBE o     |
- bias: beta multiplier + start-up, 2 uA to each amplifier and the comparator       |
+ IN o--+-----+--(-)\   |   V1        Cs 20 pF      |                    |
+ sensor:  |     |   >--+---------------||---------X+--(-)\               |
+ I + 100 pF VCM-(+)/ int_amp  |                       |   >-------------+---o OUT
+          |                   |               VCM----(+)/ diff_amp      |
+          |                   |                                        +--(+)\
+          |                   |                         VREFC o-------(-)/ comparator --o COMP
+          |                   |                                        STROBE o
+          |                   +--> ovr: V1 (RANGE 0) or GS (RANGE > 0) past its threshold
+          |                           sets a latch, held clear 10 us after RST rises ----o OVR
+          | S (2 Ohm route)
+          +--[ tia_gears: Rf(k) || Cf(k), k = 1..7, 850 kOhm / sqrt(10)^(k-1) ]
+          |     force switches G(k) to F, sense switches G(k) to GS
+          |     RANGE[2:0] --> range register (taken at RST's rise) --> EN1..EN7, HS
+          +--(-)\
+      VCM----(+)/ tia --o F   (compensation set by HS: gears 1-4 fast, 5-7 slow)
+          S, GS --> rbuf (GS in reset, S in integrate) ---------------------------------o OUTR
+ bias: beta multiplier + start-up, 2 uA to each amplifier and the comparator; ACT (RANGE > 0)
+       powers the integrator down and the tia and rbuf up
+ level_up on RST, STROBE, TRIM, SEARCH, RANGE (VDDL to VDD); level_down on COMP and OVR
  trim_sar (sg13g2 cells at VDDL): STROBE, COMP, START, SEL, RESET_N -> TRIM, SEARCH, CODE, DONE
 ```
 
@@ -60,6 +71,9 @@ SystemVerilog model with parameters from block runs at the same corner.
 | COMP | output | VDDL logic | 1 when OUT was above VREFC at the last STROBE; 0 from power-up |
 | DONE | output | VDDL logic | 1 once the on-chip search has ended, until START is seen low |
 | CODE0 to CODE5 | output | VDDL logic | the searched code while DONE is 1, else 0 |
+| RANGE0 to RANGE2 | input | VDDL logic | 0: the integrator-differentiator range at OUT; 1 to 7: gear k of the resistive range at OUTR; taken at RST's rise, changed only between 10 and 90 us of a frame |
+| OUTR | output | VCM - 1.0 V to VCM | the resistive range's level: integrate sample minus reset sample = Rf(k) x I, Rf(k) = 850 kOhm / sqrt(10)^(k-1); at VSS while RANGE = 0 |
+| OVR | output | VDDL logic | 1 when the frame's reading is void from over-range (V1 at its floor or high side in RANGE = 0, the gear's sense point past 1.0 V under VCM in RANGE > 0); held clear for 10 us after RST rises, read with the integrate sample |
 
 ## Operating conditions
 
