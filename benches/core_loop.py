@@ -103,6 +103,9 @@ def main() -> int:
     cases += [(f"integrate_signal_c{code}", "integrate", code, True) for code in CODES]
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     files: Dict[str, str] = {}
+    # the operating points at signal, whose V1 and OUT the bench prints (from the written
+    # points: an echo in the log can be split by a note on stderr)
+    points: Dict[str, str] = {}
     for name, phase, code, signal in cases:
         v1dc = vcm - V1_SWING if signal else vcm
         xsink = OUT_SWING / ladder_r(code) if signal else 0.0
@@ -111,9 +114,8 @@ def main() -> int:
         # an alterparam does not reach a source inside a subcircuit after `reset`: alter it
         setup += ["reset", f"alter i.xdiff.isig_dif dc={xsink!r}"]
         if signal:
-            control += setup + ["op", "let v1op = v(v1)", "let outop = v(out)",
-                                f'echo "v1_{name}_v = $&v1op"',
-                                f'echo "out_{name}_v = $&outop"']
+            points[name] = os.path.join(workdir, f"core_{name}.ic")
+            control += setup + ["op", f"wrnodev {points[name]}"]
         files[name] = os.path.join(workdir, f"core_{name}.dat")
         control += tian_control("xdiff", "dif", files[name], setup)
     deck = "\n".join([
@@ -133,7 +135,7 @@ def main() -> int:
         "",
     ])
     results = measure("core_loop", lambda: run_deck(workdir, "core_loop", deck), files,
-                      [name for name, _, _, signal in cases if signal])
+                      points, v1_node="v1")
     if results is None:
         return 1
     print(f"pm_deg = {worst(results, ''):.2f}")

@@ -214,13 +214,13 @@ def read_margins(files: Dict[str, str]) -> Dict[str, Tuple[float, float]]:
     return results
 
 
-def operating_points(points: Dict[str, str]) -> List[str]:
+def operating_points(points: Dict[str, str], v1_node: str = "xdut.v1") -> List[str]:
     """V1 and OUT of each case at signal, from the operating point that wrnodev wrote for it
     (the log's echo of them can be split by a note that ngspice writes to stderr)."""
     found = []
     for name, path in points.items():
         values = node_values(path)
-        for node, key in (("v1", "xdut.v1"), ("out", "out")):
+        for node, key in (("v1", v1_node), ("out", "out")):
             value = values.get(key, math.nan)
             if not math.isfinite(value):
                 raise ChannelError(f"no operating point {node}_{name}_v in {path}")
@@ -229,14 +229,15 @@ def operating_points(points: Dict[str, str]) -> List[str]:
 
 
 def measure(label: str, run: Callable[[], str], files: Dict[str, str],
-            signal_points: Dict[str, str]) -> Optional[Dict[str, Tuple[float, float]]]:
+            signal_points: Dict[str, str],
+            v1_node: str = "xdut.v1") -> Optional[Dict[str, Tuple[float, float]]]:
     """Runs the deck, reads each case's margins from its file and prints them with the
     operating points that the cases at signal reached; None (and a line on stderr) when the
     run or a file fails."""
     try:
         run()
         results = read_margins(files)
-        points = operating_points(signal_points)
+        points = operating_points(signal_points, v1_node)
     except (ChannelError, readout.ReadoutError) as err:
         print(f"{label} failed: {err}", file=sys.stderr)
         return None
@@ -319,10 +320,7 @@ def main() -> int:
     for case in signal:
         ops += rebuild(case, built)
         built = (case.rst, case.code)
-        ops += setup_of(case) + ["op", "let v1op = v(xdut.v1)", "let outop = v(out)",
-                                 f'echo "v1_{case.name}_v = $&v1op"',
-                                 f'echo "out_{case.name}_v = $&outop"',
-                                 f"wrnodev {points[case.name]}"]
+        ops += setup_of(case) + ["op", f"wrnodev {points[case.name]}"]
 
     def run_all() -> str:
         text = channel.run("loop", params, "dc 0", "\n".join(head + control), extra=dc_path)

@@ -271,3 +271,29 @@ tia_loop, tia_drive, gears, range_reg, rbuf and ovr where they were kept), then 
 | `make nodesets` ran for 40 minutes; one seeded integrate-phase solve at slow ran 13 minutes in Sparse's gmin stepping before it was stopped | from the reset phase's point, KLU's direct solve failed for some slow states, and the fallback to Sparse then stepped gmin for minutes | a seeded solve runs on KLU alone; where it fails, the seed stands in as that state's guess (the generator prints a note). Guesses only cost time |
 | every SAR decision of the trim (6 a search) solved its operating point by gmin stepping: 14 of a decision's 35 s (fast, code 44, 1,954 of 4,535 iterations) | the starting guesses held VREFC at the 1.65 V they were solved at, while a SAR decision sets it 0.48 V above the trip; with the guess at the deck's VREFC the same deck solves directly, 96 iterations and 19.9 s, and decides the same | benches/nodesets.py writes the guesses of VREFC and VCM as the deck's parameter plus the solved offset from it. Not a full cure: tt's SAR decision at code 24 (VREFC 2.13 V, 200 nA) still steps gmin, though the same deck solves directly at code 31 or at VREFC 1.65 V, and without the comparator's guesses it steps gmin too; not traced further. A full regeneration at 12:40 UTC left the slow integrate phase's states 0, 3 and 7 on the reset phase's point (their seeded KLU solves gave NaN, where the 10:30 run had solved 0 and 7), and the noise deck at slow then fell through gmin and source stepping to the transient op; the committed guesses keep the 10:30 run's solves with VREFC and VCM in the new form (noise at slow 56 s with no gmin stepping, loop at slow as in CI, `signoff sim`, 2026-12-21). Why a seeded solve succeeds in one run and not the next is not known |
 | the loop bench's cases at signal: each of their three operating points fell back to gmin stepping (about 40 s a case at tt; the loop bench took 16.8 CPU-minutes in the CI of 11:42 UTC) | their V1 and OUT lie far from the rest state's guesses | one deck solves each case's point once and writes it (wrnodev); each case's AC runs then run in a deck of their own that takes that point as its guesses for every node that the harness guesses. A first try guessed only the macro's inner nodes and left the pins at the rest state's guesses: the differentiator's cases then found no operating point at all (NaN); the integrator case's point as the guess for the others stepped gmin again. The margins are the same to the last digit, in 115 s at tt against 148 s, and 286 s over fast and its two VCM runs against 735 s in that CI (`signoff sim`, 2026-12-21). The cases' V1 and OUT are read from the written points: the log's echo of one was split by a note on stderr (fast, VCM 1.70 V) |
+
+## The clean-clone CIs of 11:42 and 12:43 UTC (2026-12-21)
+
+`bash .ci/run` on clean clones (CI=true, empty HOME, 8 cores). The run of 11:42 (abf5418)
+failed in 39.2 min wall and 229.9 CPU-minutes (user 227:18, sys 2:35); the run of 12:43
+(a43704c) signed alcitrim off (SIGNOFF PASS, 80 of 80 rows) and failed diff_core, in 35.2 min
+wall and 216.3 CPU-minutes (user 214:01, sys 2:16).
+
+| what failed | cause | fix |
+|---|---|---|
+| 11:42: overrange stopped at tt and slow ('timestep too small' at 662.7 us, node t5) | a revert during a test of the offset's reltol put overrange's deck back at reltol 1e-3, which the route caps on the pins had not cured | overrange at the configuration's reltol (1e-4), as in the release: recovery 0.258, 0.269 and 0.029 uV, every OVR row met at tt, slow and fast (`signoff sim`, 2026-12-21). With 1e-3 and cshunt it stopped earlier (398 us) |
+| 12:43: diff_core's core_loop gave no value (AttributeError) | the loop bench's operating-point reader had changed to read the written points, and core_loop, which shares it, still passed case names | core_loop writes each case's point at signal (wrnodev) and hands them over; V1's node name is a parameter. 76.64 degrees at tt, as before |
+| CI's CPU time over 180 in both runs | the top cell now carries the resistive range (tia_gears with its register costs about a third of a channel deck's time; a profile of one offset deck took 49 s with it and 33 s without, 2026-12-21), and the machine ran slower than at 09:18: the flow, whose work did not change, took 2.6, 4.0 and 2.9 CPU-minutes in the runs of 09:18, 11:42 and 12:43 | the loop bench's cases at signal start from their own points (above). Tried and not kept: the offset deck at ngspice's default reltol with cshunt 1e-16 (0.1 fF from every node, a solver aid) ran every sample at tt and fast, in about a quarter less time for the zero frame, with the offsets moved by 0.06 pA at most at fast and the 3 sigma at tt from 2.42 to 2.48 pA, but stopped slow sample 26 at RST's fall ('timestep too small', node t5) (`signoff sim`, 2026-12-21). What is left over 180 is written in signoff/pending (ci_cpu) |
+
+CPU-minutes a bench in the run of 12:43 (from the run folders' file times; the release run of
+03:38 in brackets where the bench existed): offset 55.0 (28.7), trim 35.1 (23.7), comparator
+16.9 (14.7), overrange 13.7 (6.1), linearity 9.7 (7.3), trim_onchip 8.7 (5.3), loop 8.6 (6.3),
+strobe_kick 8.2 (4.6), model 7.5 (2.9), trim_noise 6.4 (3.7), sample_kick 5.3 (2.3), switchover
+4.7, startup 3.4 (2.5), steps 3.2, noise 3.0 (1.5), flow 2.9 (2.2), rrange 2.8, ladder 2.0
+(2.2), floor 1.7 (1.5), restart 1.2 (1.0), idd 0.7, range_reg 0.5, gears 0.3, psrr 0.2, ovr
+0.2, tia_drive, tia_loop, rbuf and the controller 0.1 each; the planted faults took 5.4 min
+wall. The resistive range's own benches (tia_loop, tia_drive, gears, range_reg, rbuf, ovr,
+rrange, switchover, steps; rnoise has no row and CI does not run it) took 11.9 CPU-minutes at tt, against the 5 that they were
+to take at tt (15 at three corners): switchover (4.7) runs the whole channel for its three
+changes, steps (3.2) the whole channel for its two steps, and rrange (2.8) seven gears at
+several currents on the deck of the new cells.
