@@ -6,7 +6,7 @@ a frame and trimmed by a six-step search of its ladder; every fault below was fo
 design by reviews that worked concrete cases through it, first by reading the architecture
 (DR1 to DR10), then on the first cut on transistors (DR11 to DR24), on the revised architecture
 for the layout and the locks (DR25 to DR29, S1 to S3), on the drawn core (DR30 to DR33), on the
-last release (DR34 to DR40) and on the plan of the resistive range (DR41 to DR45).
+last release (DR34 to DR40) and on the architecture of the resistive range (DR41 to DR45).
 Each finding is listed with its failing case, its severity, the fix (or the reason for none)
 and the bench, row or planted fault that covers it.
 
@@ -251,7 +251,9 @@ them.
        phase or code changes; a CPU budget for each new bench. The last CI took 128.2
        CPU-minutes (about 174 at the speed of the run of 01:36 UTC, an estimate)
      - CI's CPU time (158, 165, 179, 197.5, 195.1 and 128.2 CPU-minutes in the six release
-       runs) and each bench's share in doc/design-failures.md, with the figures that moved
+       runs) and each bench's share in doc/design-failures.md, with the figures that moved.
+       With the resistive range in the top cell CI is over 180 again (216.3 CPU-minutes at
+       12:43 UTC, 2026-12-21): listed in signoff/pending (ci_cpu)
    * - DR34
      - the on-chip path passed a part past the top of the span (2.81 MOhm, +17 %); the
        tester's path failed a good part whose right code is 0
@@ -327,7 +329,7 @@ them.
        22 pF), gears 5 to 7 at 50 to 70 kHz under their input poles; gear 4 on the fast side,
        because its input pole (45 kHz) lies under the slow crossover
      - bench ``tia_loop`` (each gear, C_IN of RANGE > 0), own row ``resistive_phase_margin``
-       at tt; the row at every corner with the next issue's corners
+       at tt; at every corner once the resistive range's rows run there (signoff/pending)
    * - DR42
      - 1 mA did not fit at slow with gears of 1 V full scale
      - high
@@ -335,7 +337,7 @@ them.
        switch drop at most 0.1 V at 1.3 mA
      - benches ``gears`` (own row ``gears_force_drop``), ``rrange`` (own rows
        ``rrange_ovr_full_scale``, ``rrange_ovr_missed``) and ``tia_drive`` at tt; at every
-       corner and VCM 1.60 V with the next issue's corners
+       corner and VCM 1.60 V once the resistive range's rows run there
    * - DR43
      - RANGE taken at the edge where it may change could be read as 000 for a frame
      - high
@@ -349,15 +351,20 @@ them.
      - Kelvin at both ends: tia and rbuf sense S, the gears' summing node, and rbuf reads
        G(k) through a sense switch that carries no current; gears of one unit strip
      - bench ``gears`` (ratios and nonlinearity at strip level), own rows
-       ``gears_nonlinearity`` and ``rrange_gain``; mismatch of the ratios with the next
-       issue; the layout, when drawn
+       ``gears_nonlinearity`` and ``rrange_gain``; the ratios' mismatch once a row holds it
+       (signoff/pending); the layout, when drawn
    * - DR45
      - OVR set from a slow detector or a settling gear; the resistive range's benches cost
        more CPU than CI has
      - medium
      - the latch held clear for 10 us after RST rises; rrange and tia_loop on a deck of the
        new cells, the whole channel only for three changes; gears as one rppd a string in
-       the channel
-     - benches ``ovr`` (own row ``ovr_clear``), ``rrange``, ``switchover``; CI's CPU time in
-       doc/design-failures.md
+       the channel. Found on the way: 1 mA stepped into range 0 drags V1 above VCM, away
+       from the floor that the detector watched, so ovr watches V1's high side too. Not
+       fixed: OVR set in the zero-input frame after twice full scale on gears 6 and 7, and
+       the benches' CPU time (12.6 CPU-minutes at tt against 5), both in signoff/pending
+     - benches ``ovr`` (own row ``ovr_clear``), ``rrange`` (``rrange_ovr_full_scale``,
+       ``rrange_ovr_in_range``, ``rrange_ovr_missed``), ``switchover`` (``switch_ovr``),
+       ``steps`` (``steps_right_gear_1m``), ``overrange`` (``range0_ovr_missed``); at every
+       corner once the resistive range's rows run there; CI's CPU time in doc/design-failures.md
 

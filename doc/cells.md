@@ -382,7 +382,9 @@ on one quiet machine the offset deck's operating point at fast took 0.17 s with 
 13.4 s without.
 The guesses are one block for each corner and for the reset and integrate phases, picked by
 `.if` on the deck's vdd and rstdc; the TRIM and SEARCH level shifters and the ladder's
-switches follow the deck's code. A deck whose state lies far from every block (a crossed
+switches follow the deck's code, and the VREFC and VCM pins the deck's vrefc and vcm (a trim
+decision's VREFC, 0.48 V above the trip, sent its solve into gmin stepping from a guess of
+1.65 V). A deck whose state lies far from every block (a crossed
 corner, a case at signal) falls back to gmin stepping as before. The integrate phase's points
 are solved from the reset phase's: from nothing, the channel with the resistive range solved
 its integrate phase only by gmin stepping, for minutes a state.
@@ -450,7 +452,12 @@ Both benches start each operating point with gmin stepping and use the Sparse so
 (`.option noopiter sparse`). On the extracted core ngspice's direct solve never converged and
 fell back to gmin stepping anyway, so starting there gives the same operating point sooner;
 KLU, which the configurations select for the transients, was slower than Sparse for these .op
-and .ac runs.
+and .ac runs. The whole channel's loop bench has since moved to the harness's starting
+guesses and KLU: its cases at rest converge directly from them. Its cases at signal lie far
+from them, so one deck solves each such case's point once (by gmin stepping) and writes it
+with wrnodev, and each case's AC runs then take that point as the guess for every node that
+the harness guesses; a guess of the rest state left on the pins beside them made the
+differentiator's cases fail to converge at all.
 
 ## Noise bench
 

@@ -28,14 +28,25 @@ SystemVerilog model with parameters from block runs at the same corner.
              |         |                           | R: trim_ladder     |
              +---||----+  C1 10 pF                 | 0.9..1.5 MOhm      |
              |         |                           +---||---------------+  Cf 1 pF
- IN o--------+--(-)\   |   V1        Cs 20 pF      |                    |
- sensor:        |   >--+---------------||---------X+--(-)\               |
- I + 100 pF VCM-(+)/ int_amp                          |   >-------------+---o OUT
-                                              VCM----(+)/ diff_amp      |
-                                                                       +--(+)\
-                                                        VREFC o-------(-)/ comparator --o COMP
-                                                                       STROBE o     |
- bias: beta multiplier + start-up, 2 uA to each amplifier and the comparator       |
+ IN o--+-----+--(-)\   |   V1        Cs 20 pF      |                    |
+ sensor:  |     |   >--+---------------||---------X+--(-)\               |
+ I + 100 pF VCM-(+)/ int_amp  |                       |   >-------------+---o OUT
+          |                   |               VCM----(+)/ diff_amp      |
+          |                   |                                        +--(+)\
+          |                   |                         VREFC o-------(-)/ comparator --o COMP
+          |                   |                                        STROBE o
+          |                   +--> ovr: V1 (RANGE 0) or GS (RANGE > 0) past its threshold
+          |                           sets a latch, held clear 10 us after RST rises ----o OVR
+          | S (2 Ohm route)
+          +--[ tia_gears: Rf(k) || Cf(k), k = 1..7, 850 kOhm / sqrt(10)^(k-1) ]
+          |     force switches G(k) to F, sense switches G(k) to GS
+          |     RANGE[2:0] --> range register (taken at RST's rise) --> EN1..EN7, HS
+          +--(-)\
+      VCM----(+)/ tia --o F   (compensation set by HS: gears 1-4 fast, 5-7 slow)
+          S, GS --> rbuf (GS in reset, S in integrate) ---------------------------------o OUTR
+ bias: beta multiplier + start-up, 2 uA to each amplifier and the comparator; ACT (RANGE > 0)
+       powers the integrator down and the tia and rbuf up
+ level_up on RST, STROBE, TRIM, SEARCH, RANGE (VDDL to VDD); level_down on COMP and OVR
  trim_sar (sg13g2 cells at VDDL): STROBE, COMP, START, SEL, RESET_N -> TRIM, SEARCH, CODE, DONE
 ```
 
@@ -56,10 +67,13 @@ SystemVerilog model with parameters from block runs at the same corner.
 | START | input | VDDL logic | seen high at a STROBE fall, starts the on-chip search |
 | RESET_N | input | VDDL logic | the controller's asynchronous reset, active low |
 | VREFC | input | VCM - 0.1 to VCM + 0.7 V | the tester's reference for the comparator |
-| OUT | output | VCM to VCM + 0.6 V in range | level to the converter, VCM + 2.4 MOhm x I in integrate |
+| OUT | output | VCM to VCM + 0.6 V in range | level to the converter, VCM + 2.4 MOhm x I in integrate; for about 5 us after RST rises it drops toward VSS (the reset edge throws V1 up and the differentiator's amplifier rails low), then settles to VCM before the reset sample |
 | COMP | output | VDDL logic | 1 when OUT was above VREFC at the last STROBE; 0 from power-up |
 | DONE | output | VDDL logic | 1 once the on-chip search has ended, until START is seen low |
 | CODE0 to CODE5 | output | VDDL logic | the searched code while DONE is 1, else 0 |
+| RANGE0 to RANGE2 | input | VDDL logic | 0: the integrator-differentiator range at OUT; 1 to 7: gear k of the resistive range at OUTR; taken at RST's rise, changed only between 10 and 90 us of a frame |
+| OUTR | output | VCM - 1.0 V to VCM | the resistive range's level: integrate sample minus reset sample = Rf(k) x I, Rf(k) = 850 kOhm / sqrt(10)^(k-1); at VSS while RANGE = 0 |
+| OVR | output | VDDL logic | 1 when the frame's reading is void from over-range (V1 at its floor or high side in RANGE = 0, the gear's sense point past 1.0 V under VCM in RANGE > 0); held clear for 10 us after RST rises, read with the integrate sample |
 
 ## Operating conditions
 
@@ -71,12 +85,20 @@ SystemVerilog model with parameters from block runs at the same corner.
 | Input current | 10 pA | | 200 nA | |
 | Electrode capacitance | | 100 | | pF |
 | VCM noise density | | | 10 | nV/rtHz |
+| VCM source | | 1 kOhm, 20 pF at the pin | | |
 | OUT load | | 5 pF and the converter's 2 pF sampling capacitor | | |
 | Frame | | 100 (50 reset, 50 integrate) | | us |
 
 The converter must track OUT for 10 us before each sample (39.5 to 49.5 us and 89.5 to
 99.5 us of the frame). STROBE rises at 88 us and falls at 89 us of a frame, in trim only; the
-code, VREFC, START and the reference current change only at its fall.
+code, VREFC and the reference current change only at its fall. START may change at any time:
+the controller reads it at STROBE's falls (the trim script raises it 9 us after one).
+
+## Absolute maximum ratings
+
+Not characterised: no bench drives the macro past its operating conditions. The benches ran
+VDD up to 3.6 V and VDDL up to 1.32 V, inputs within the supplies, and input currents up to
+1 uA into IN in this range (the over-range rows below).
 
 ## Electrical characteristics
 
@@ -85,28 +107,32 @@ Min and max are over the three corners, typ is tt.
 | Parameter | Condition | Min | Typ | Max | Unit | View |
 |---|---|---|---|---|---|---|
 | Transimpedance after the tester's trim search | 100 nA, 27 C, trimmed at 3.3 V | 2.3917 | 2.3917 | 2.4003 | MOhm | extracted core |
-| Gain error after trim | against 2.4 MOhm | -0.345 | -0.345 | 0.0142 | % | extracted core |
+| Gain error after trim | against 2.4 MOhm | -0.347 | -0.347 | 0.0121 | % | extracted core |
 | Transimpedance after the on-chip search | tt, RTL through d_cosim |  | 2.3917 |  | MOhm | extracted core |
-| Worst trimmed gain deviation under mismatch | >= 200 model draws a corner |  |  | 0.504 | % | model |
+| Worst trimmed gain deviation under mismatch | >= 200 model draws a corner |  |  | 0.496 | % | model |
 | Gain drift after a 27 C trim | 0 to 70 C |  |  | 0.795 | % | model |
-| Model against transistors | gain at 100 nA |  |  | 0.00662 | % | model |
-| Nonlinearity | 100 pA to 200 nA, code 31 | 0.00292 | 0.00428 | 0.0116 | % FS | extracted core |
-| Input-referred noise | 1 Hz to 10 kHz, 100 pF electrode, .noise | 8.19 | 8.58 | 9.28 | pA rms | extracted core |
-| Noise of one reading | whole band, one sample a phase (estimate) | 0.392 | 0.495 | 0.653 | nA rms | extracted core |
-| Noise from a 10 nV/rtHz VCM source | 1 Hz to 10 kHz | 3.61 | 3.62 | 3.62 | pA rms | extracted core |
-| Zero-input offset, untrimmed | mean +- 3 sigma of 30 mismatch samples a corner | 0.198 | 1.53 | 3.62 | pA | extracted core |
-| V(IN) - VCM | integrate, mean +- 3 sigma of 30 samples | -1.42 |  | 1.53 | mV | extracted core |
-| Phase margin, integrator | both phases, at signal | 91.5 | 92.1 | 92.4 | deg | extracted core |
-| Phase margin, differentiator | both phases, codes 0/32/63, at signal | 72.4 | 74.1 | 75.5 | deg | extracted core |
-| Bias start-up | after a 10 us supply ramp | 6.95 | 7.4 | 7.97 | us | extracted core |
-| Supply current, VDD + VDDL | mean over a frame, 200 nA |  | 121 |  | uA | extracted core |
-| Supply rejection, 1kHz VDD ripple | referred to input current | 0.629 | 0.641 | 0.672 | pA/mV | extracted core |
-| Supply rejection, 10kHz VDD ripple | referred to input current | 6.29 | 6.41 | 6.73 | pA/mV | extracted core |
-| Supply rejection, 100kHz VDD ripple | referred to input current | 67 | 70.4 | 75.9 | pA/mV | extracted core |
-| Reading at 300 nA (over range) | DR7 | 211 | 596 | 790 | mV | extracted core |
-| Reading at 1 uA (over range) | DR7 | 0.424 | 0.595 | 1.01 | mV | extracted core |
-| IN excursion at 1 uA | DR7 | 292 | 310 | 327 | mV | extracted core |
-| First 100 nA frame after 1 uA | against 100 nA before it | -3.62e-06 | -3.58e-06 | 8.07e-06 | % | extracted core |
+| Model against transistors | gain at 100 nA |  |  | 0.00824 | % | model |
+| Nonlinearity | 100 pA to 200 nA, code 31 | 0.00307 | 0.00454 | 0.012 | % FS | extracted core |
+| Nonlinearity at VCM 1.60 and 1.70 V | fast_vcm_1.6, slow_vcm_1.7 |  |  | 0.0201 | % FS | extracted core |
+| Input-referred noise | 1 Hz to 10 kHz, 100 pF electrode, .noise | 8.38 | 8.76 | 9.46 | pA rms | extracted core |
+| Noise of one reading | whole band, one sample a phase (estimate) | 0.397 | 0.501 | 0.659 | nA rms | extracted core |
+| Noise from a 10 nV/rtHz VCM source | 1 Hz to 10 kHz | 3.78 | 3.78 | 3.79 | pA rms | extracted core |
+| Zero-input offset, untrimmed, mean | 30 mismatch samples a corner, code 31 | 0.227 | 1.44 | 1.44 | pA | extracted core |
+| Zero-input offset, untrimmed, 3 sigma | about each corner's mean (the offset row) | 0.153 | 0.983 | 1.73 | pA | extracted core |
+| V(IN) - VCM | integrate, mean +- 3 sigma of 30 samples | -1.44 |  | 1.46 | mV | extracted core |
+| Phase margin, integrator | both phases, at signal | 91.5 | 92.1 | 92.3 | deg | extracted core |
+| Phase margin, differentiator | both phases, codes 0/32/63, at signal | 72.3 | 73.9 | 75.3 | deg | extracted core |
+| Bias start-up | after a 10 us supply ramp | 7.11 | 7.47 | 8.05 | us | extracted core |
+| Supply current, VDD + VDDL, RANGE = 0 | mean over a frame, 200 nA, from power-up |  | 125 |  | uA | extracted core |
+| Supply current, VDD + VDDL, RANGE > 0 | mean over a frame in gear 1, 300 nA |  | 123 |  | uA | extracted core |
+| Leakage of the gears into IN | RANGE = 0, every gear switch open, 70 C |  |  | 0.13 | pA | schematic |
+| Supply rejection, 1kHz VDD ripple | referred to input current | 0.639 | 0.646 | 0.675 | pA/mV | extracted core |
+| Supply rejection, 10kHz VDD ripple | referred to input current | 6.4 | 6.46 | 6.76 | pA/mV | extracted core |
+| Supply rejection, 100kHz VDD ripple | referred to input current | 69.8 | 73 | 78.6 | pA/mV | extracted core |
+| Reading at 300 nA (over range) | DR7 | 208 | 597 | 790 | mV | extracted core |
+| Reading at 1 uA (over range) | DR7 | 0.402 | 0.562 | 0.939 | mV | extracted core |
+| IN excursion at 1 uA | DR7 | 280 | 296 | 313 | mV | extracted core |
+| First 100 nA frame after 1 uA | against 100 nA before it | -9.78e-06 | -9.78e-06 | 0.000479 | % | extracted core |
 | Comparator offset | 30 mismatch samples a corner | -3.4 |  | 4.27 | mV | schematic |
 | Comparator decision time | 10 mV overdrive | 4.9 | 6.6 | 9.3 | ns | schematic |
 | Ladder R, code 0 to 63 | SEARCH = 0 | 0.8248 |  | 1.65 | MOhm | extracted core |
@@ -125,9 +151,12 @@ below that density.
 ## Over range
 
 Above about 230 nA the integrator's output reaches its floor before the integrate sample; OUT
-then decays toward VCM and the reading falls, at 1 uA close to zero. No flag marks it; the
-flag comes with the resistive range. IN leaves VCM by the excursion in the table, and the first
-in-range frame after over-range reads as before it.
+then decays toward VCM and the reading falls, at 1 uA close to zero. OVR marks it: the
+detector watches V1 and sets OVR once V1 passes 1.165 V under VCM, held clear for 10 us after
+RST rises; OVR is read with the integrate sample. IN leaves VCM by the excursion in the table,
+and the first in-range frame after over-range reads as before it. The resistive range (RANGE
+1 to 7, 1 uA to 1 mA at OUTR) is built on transistors at typical; its section of this
+datasheet follows with its corners.
 
 ## Offset and electrode leakage
 
@@ -136,12 +165,12 @@ charge-transfer resistance, or leakage) draws that offset over its resistance as
 no two-sample difference removes it. With the worst mean plus 3 sigma of V(IN) - VCM over the
 corners:
 
-| Electrode resistance | Offset current at 1.53 mV |
+| Electrode resistance | Offset current at 1.46 mV |
 |---|---|
-| 100 MOhm | 15.3 pA |
-| 1 GOhm | 1.53 pA |
-| 10 GOhm | 0.153 pA |
-| 100 GOhm | 0.0153 pA |
+| 100 MOhm | 14.6 pA |
+| 1 GOhm | 1.46 pA |
+| 10 GOhm | 0.146 pA |
+| 100 GOhm | 0.0146 pA |
 
 An auto-zeroed integrator is the way past it.
 
@@ -153,15 +182,25 @@ a decision:
 
 1. SEL = 0, code 31 on the pins with SEARCH = 1, zero input: VREFC is bisected over
    VCM +- 0.1 V to 0.5 mV for COMP's trip (nine frames).
-2. VREFC = trip + 0.48 V; the 200 nA reference steps at a STROBE fall, one frame ahead.
+2. VREFC = trip + 0.48 V; the 200 nA reference steps at a STROBE fall, one frame ahead. For
+   the on-chip search RESET_N is pulsed low for 1 us just after that fall and SEL = 1.
 3. The tester's search: six frames from the MSB with SEARCH = 1; COMP = 1 (gain too high)
-   clears the bit under test. Or the on-chip search: SEL = 1, START high at 98 us of a frame;
-   the controller starts at the next STROBE fall and decides in the six frames after it;
-   DONE = 1 and CODE valid after the sixth, SEARCH released.
-4. The code is programmed on the pins with SEARCH = 0 (SEL = 0), which switches the half unit
+   clears the bit under test. Or the on-chip search: START rises 9 us after a STROBE fall;
+   the controller starts at the next fall and decides in the six frames after it; DONE = 1
+   and CODE valid after the sixth, SEARCH released. SEL low at any time clears the
+   controller, so DONE never comes with a code decided on the pins' ladder.
+4. Where the search ends on code 0 or 63, one frame more on the pins with SEARCH = 1 checks
+   that the part lies inside the span: at code 0 COMP must be 0 at the search's VREFC; at
+   code 63 COMP must be 1 with VREFC at trip + 0.48 V x 157.5 / 158.5, one step more. A
+   part outside the span fails.
+5. The code is programmed on the pins with SEARCH = 0 (SEL = 0), which switches the half unit
    in and centres the error to half a step.
+6. 100 nA for two frames; the second's reading over 100 nA is the trimmed gain, and a part
+   outside 2.4 MOhm +- 2 % fails.
 
-The tester's path takes 16 frames (1.6 ms), the on-chip path 17 (1.7 ms). At tt the tester's
+The tester's path takes 18 frames (1.8 ms), the on-chip path 19 (1.9 ms), each one more
+where the search ends on an end code (the trim script on the real-number model prints its
+frames). At tt the tester's
 search ended on code 30 and the on-chip search on code 30.
 
 The controller (rtl/trim_sar.sv) passes the kit's stock OpenROAD flow with these figures:
@@ -169,10 +208,10 @@ The controller (rtl/trim_sar.sv) passes the kit's stock OpenROAD flow with these
 | Figure | Value |
 |---|---|
 | routing violations | 0 |
-| setup slack, slow (ns) | 38.8083 |
-| hold slack, slow (ns) | 0.478 |
-| setup slack, fast (ns) | 39.4451 |
-| hold slack, fast (ns) | 0.2004 |
+| setup slack, slow (ns) | 38.7704 |
+| hold slack, slow (ns) | 0.4944 |
+| setup slack, fast (ns) | 39.4289 |
+| hold slack, fast (ns) | 0.2068 |
 
 ## Layout
 

@@ -297,3 +297,11 @@ rrange, switchover, steps; rnoise has no row and CI does not run it) took 11.9 C
 to take at tt (15 at three corners): switchover (4.7) runs the whole channel for its three
 changes, steps (3.2) the whole channel for its two steps, and rrange (2.8) seven gears at
 several currents on the deck of the new cells.
+
+The clean-clone CI of 13:29 UTC (75022ec) was green: diff_core and alcitrim at SIGNOFF PASS
+under `--release`, 80 of 80 rows of alcitrim, the four planted faults caught, in 36.7 min wall
+and 227.8 CPU-minutes (user 225:25, sys 2:25), over the 180 (signoff/pending, ci_cpu). Its
+benches: offset 58.1, trim 37.7, comparator 18.7, overrange 15.6, linearity 9.9, strobe_kick
+9.1, trim_onchip 8.9, loop 8.8, model 7.9, trim_noise 6.3, sample_kick 5.6, switchover 4.6,
+steps 3.4, rrange 3.3, noise 3.2, startup 3.2, flow 3.1, ladder 2.3, floor 1.8, restart 1.2,
+the rest under 1 each; the planted faults 6.2.

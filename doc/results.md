@@ -9,57 +9,86 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 |---|---|---|---|---|---|---|---|
 | gain after the production trim search (trimmed at 3.3 V), reading at 100 nA over 100 nA at the corner's supply, 27 C | at least 2.352, at most 2.448 | 2.3917 | MOhm | tt temp=27 | 2.3917 | 2.4003 | met on the schematic |
 | gain after the on-chip successive-approximation controller sets the code in six frames | at least 2.352, at most 2.448 | 2.3917 | MOhm | tt | 2.3917 | 2.3917 | met on the schematic |
-| worst deviation from 2.4 MOhm after the trim search, over the real-number model's mismatch draws | at most 2 | 0.50398 | % | fast | 0.091748 | 0.50398 | met on the schematic |
-| real-number model's gain at 100 nA against the transistors' gain at 100 nA | at most 0.5 | 0.0066238 | % | fast | 0.00045417 | 0.0066238 | met on the schematic |
-| input-referred noise, 1 Hz to 10 kHz, 100 pF electrode, from .noise | at most 25 | 9.2843 | pA rms | fast | 8.1926 | 9.2843 | met on the schematic |
-| zero-input offset of the reading, untrimmed, with 30 mismatch samples at every corner | at least -20, at most 20 | 3.6236 | pA | slow, 3sigma of 30 samples | 0.19794 | 3.6236 | met on the schematic |
-| worst deviation of the reading from its best-fit line, 100 pA to 200 nA, over the 200 nA reading | at most 0.3 | 0.01161 | % FS | fast | 0.00292 | 0.01161 | met on the schematic |
-| integrator amplifier in its own loop, the worse of the reset and integrate phases | at least 50 | 91.47 | deg | fast | 91.47 | 92.39 | met on the schematic |
-| differentiator amplifier in its own loop, the worst of the reset and integrate phases at trim codes 0, 32 and 63 | at least 50 | 72.43 | deg | fast | 72.43 | 75.49 | met on the schematic |
-| from the start of a 10 us supply ramp until every bias current is within 5% of its final value | at most 20 | 7.968 | us | slow | 6.951 | 7.968 | met on the schematic |
-| mean current of VDD and VDDL together over a whole reset and integrate frame, from a transient | at most 300 | 121.14 | uA | tt | 121.14 | 121.14 | met on the schematic |
-| gain change over 0 to 70 C after a single trim at 27 C, from the real-number model | at most 1.5 | 0.7954 | % | slow | 0.77315 | 0.7954 | met on the schematic (stretch) |
-| input-referred noise, 1 Hz to 10 kHz, 100 pF electrode, from .noise | at most 15 | 9.2843 | pA rms | fast | 8.1926 | 9.2843 | met on the schematic (stretch) |
+| worst deviation from 2.4 MOhm after the trim search, over the real-number model's mismatch draws | at most 2 | 0.49628 | % | tt | 0.18163 | 0.49628 | met on the schematic |
+| real-number model's gain at 100 nA against the transistors' gain at 100 nA | at most 0.5 | 0.0082358 | % | fast | 0.0032185 | 0.0082358 | met on the schematic |
+| input-referred noise, 1 Hz to 10 kHz, 100 pF electrode, from .noise | at most 25 | 9.4592 | pA rms | fast | 8.3789 | 9.4592 | met on the schematic |
+| zero-input offset of the reading, untrimmed, with 30 mismatch samples at every corner | at least -20, at most 20 | 2.9614 | pA | slow, 3sigma of 30 samples | -0.50561 | 2.9614 | met on the schematic |
+| worst deviation of the reading from its best-fit line, 100 pA to 200 nA, over the 200 nA reading | at most 0.3 | 0.01202 | % FS | fast | 0.00307 | 0.01202 | met on the schematic |
+| integrator amplifier in its own loop, the worse of the reset and integrate phases | at least 50 | 91.46 | deg | fast | 91.46 | 92.34 | met on the schematic |
+| differentiator amplifier in its own loop, the worst of the reset and integrate phases at trim codes 0, 32 and 63 | at least 50 | 72.26 | deg | fast | 72.26 | 75.34 | met on the schematic |
+| from the start of a 10 us supply ramp until every bias current is within 5% of its final value | at most 20 | 8.047 | us | slow | 7.113 | 8.047 | met on the schematic |
+| mean current of VDD and VDDL together over a whole reset and integrate frame, from a transient | at most 300 | 124.73 | uA | tt | 124.73 | 124.73 | met on the schematic |
+| gain change over 0 to 70 C after a single trim at 27 C, from the real-number model | at most 1.5 | 0.79538 | % | slow | 0.77301 | 0.79538 | met on the schematic (stretch) |
+| input-referred noise, 1 Hz to 10 kHz, 100 pF electrode, from .noise | at most 15 | 9.4592 | pA rms | fast | 8.3789 | 9.4592 | met on the schematic (stretch) |
 | failed checks of the trim controller's self-checking bench around the channel's real-number model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | controller outputs that are unknown (x or z) after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | routing violations of the controller after the kit's stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| worst setup slack of the routed controller at the slow corner, 5 % derate | at least 0 | 38.808 | ns | tt | 38.808 | 38.808 | met |
-| worst hold slack of the routed controller at the slow corner, 5 % derate | at least 0 | 0.478 | ns | tt | 0.478 | 0.478 | met |
-| worst setup slack of the routed controller at the fast corner, 5 % derate | at least 0 | 39.445 | ns | tt | 39.445 | 39.445 | met |
-| worst hold slack of the routed controller at the fast corner, 5 % derate | at least 0 | 0.2004 | ns | tt | 0.2004 | 0.2004 | met |
-| every bias output at 100 us after the supply ramp is at least 2 uA - 30 % (no dead bias) | at least 1.4 | 1.5058 | uA | slow | 1.5058 | 2.3831 | met on the schematic |
-| every bias output at 100 us after the supply ramp is at most 2 uA + 30 % | at most 2.6 | 2.3996 | uA | fast | 1.5164 | 2.3996 | met on the schematic |
+| worst setup slack of the routed controller at the slow corner, 5 % derate | at least 0 | 38.77 | ns | tt | 38.77 | 38.77 | met |
+| worst hold slack of the routed controller at the slow corner, 5 % derate | at least 0 | 0.4944 | ns | tt | 0.4944 | 0.4944 | met |
+| worst setup slack of the routed controller at the fast corner, 5 % derate | at least 0 | 39.429 | ns | tt | 39.429 | 39.429 | met |
+| worst hold slack of the routed controller at the fast corner, 5 % derate | at least 0 | 0.2068 | ns | tt | 0.2068 | 0.2068 | met |
+| every bias output at 100 us after the supply ramp is at least 2 uA - 30 % (no dead bias) | at least 1.4 | 1.4951 | uA | slow | 1.4951 | 2.3665 | met on the schematic |
+| every bias output at 100 us after the supply ramp is at most 2 uA + 30 % | at most 2.6 | 2.3966 | uA | fast | 1.5144 | 2.3966 | met on the schematic |
 | smallest of the 63 code steps of the trim ladder, in units of 9.524 kOhm (design review DR2) | at least 0.9 | 0.90463 | units | fast | 0.90463 | 1.0899 | met |
 | largest of the 63 code steps of the trim ladder (design review DR2) | at most 1.1 | 1.0901 | units | slow | 0.90505 | 1.0901 | met |
 | the half-unit segment that SEARCH shorts, at code 31 (design review DR2) | at least 0.45, at most 0.55 | 0.45051 | units | fast | 0.45051 | 0.54178 | met |
 | smallest code step in units of this corner's own mean step, so that it can hold where the rppd corner moves the unit itself (design review DR24) | at least 0.9 | 0.99972 | mean steps | fast | 0.99972 | 0.99993 | met |
 | largest code step in units of this corner's own mean step (design review DR24) | at most 1.1 | 1.0002 | mean steps | fast | 1.0001 | 1.0002 | met |
 | the half-unit segment in units of this corner's own mean step (design review DR24) | at least 0.45, at most 0.55 | 0.49706 | mean steps | slow | 0.49706 | 0.49787 | met |
-| nonlinearity with VCM at 1.60 V (design review DR15) | at most 0.3 | 0.0197 | % FS | fast vcm=1.6 | 0.0197 | 0.0197 | met on the schematic |
-| nonlinearity with VCM at 1.70 V (design review DR15) | at most 0.3 | 0.00272 | % FS | slow vcm=1.7 | 0.00272 | 0.00272 | met on the schematic |
-| the gain at 220 nA within 1 % of the gain at 100 nA with VCM at 1.60 V, so the integrator's floor (where the reading falls 1 % below the line) lies at least 10 % above the range (design review DR15) | at least -1, at most 1 | -0.50663 | % | fast vcm=1.6 | -0.50663 | -0.01511 | met on the schematic |
-| gain after the production trim search with VCM at 1.60 and 1.70 V, 27 C (design review DR15) | at least 2.352, at most 2.448 | 2.4004 | MOhm | slow temp=27 vcm=1.7 | 2.4003 | 2.4004 | met on the schematic |
-| integrator phase margin with VCM at 1.60 and 1.70 V (design review DR15) | at least 50 | 91.45 | deg | fast vcm=1.7 | 91.45 | 91.48 | met on the schematic |
-| differentiator phase margin with VCM at 1.60 and 1.70 V (design review DR15) | at least 50 | 72.43 | deg | fast vcm=1.6 | 72.43 | 72.44 | met on the schematic |
-| V(IN) - VCM in the integrate phase at zero input, 3 sigma of 30 mismatch samples: across a 1 GOhm electrode leakage path 5 mV draws 5 pA, a quarter of the offset row (design review DR23) | at least -5000, at most 5000 | 1525.6 | uV | fast, 3sigma of 30 samples | -1420.1 | 1525.6 | met on the schematic |
-| the trim ladder's share of the input-referred noise over the 4kTR of the R that the gain implies; on the extracted core its devices are found by model and nets (design review DR29) | at least 0.8, at most 1.2 | 1.0006 | ratio | fast | 0.9999 | 1.0006 | met on the schematic |
+| nonlinearity with VCM at 1.60 V (design review DR15) | at most 0.3 | 0.02007 | % FS | fast vcm=1.6 | 0.02007 | 0.02007 | met on the schematic |
+| nonlinearity with VCM at 1.70 V (design review DR15) | at most 0.3 | 0.00285 | % FS | slow vcm=1.7 | 0.00285 | 0.00285 | met on the schematic |
+| the gain at 220 nA within 1 % of the gain at 100 nA with VCM at 1.60 V, so the integrator's floor (where the reading falls 1 % below the line) lies at least 10 % above the range (design review DR15) | at least -1, at most 1 | -0.58003 | % | fast vcm=1.6 | -0.58003 | -0.01553 | met on the schematic |
+| gain after the production trim search with VCM at 1.60 and 1.70 V, 27 C (design review DR15) | at least 2.352, at most 2.448 | 2.4003 | MOhm | slow temp=27 vcm=1.7 | 2.4003 | 2.4003 | met on the schematic |
+| integrator phase margin with VCM at 1.60 and 1.70 V (design review DR15) | at least 50 | 91.44 | deg | fast vcm=1.7 | 91.44 | 91.47 | met on the schematic |
+| differentiator phase margin with VCM at 1.60 and 1.70 V (design review DR15) | at least 50 | 72.25 | deg | fast vcm=1.6 | 72.25 | 72.27 | met on the schematic |
+| V(IN) - VCM in the integrate phase at zero input, 3 sigma of 30 mismatch samples: across a 1 GOhm electrode leakage path 5 mV draws 5 pA, a quarter of the offset row (design review DR23) | at least -5000, at most 5000 | 1457.4 | uV | fast, 3sigma of 30 samples | -1443 | 1457.4 | met on the schematic |
+| the trim ladder's share of the input-referred noise over the 4kTR of the R that the gain implies; on the extracted core its devices are found by model and nets (design review DR29) | at least 0.8, at most 1.2 | 1.0006 | ratio | fast | 1 | 1.0006 | met on the schematic |
 | comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V (design review DR3) | at least -0.3, at most 0.3 | 0.00013932 | mV | fast | -1.9786e-05 | 0.00013932 | met on the schematic |
 | smallest overdrive decided correctly, against the trip search's 0.5 mV (design review DR3) | at most 0.5 | 0.1 | mV | tt | 0.1 | 0.1 | met on the schematic |
 | STROBE's rise to COMP settled at 10 mV overdrive (architecture, section 4: within 0.5 us) | at most 500 | 9.2976 | ns | slow | 4.904 | 9.2976 | met on the schematic |
-| OUT within 0.1 mV of its level 35 us after the reset edge at 250 nA (design review DR10) | at most 100 | 0.24254 | uV | tt | 0.033392 | 0.24254 | met on the schematic |
-| the first 100 nA frame after 1 uA of over-range reads within 0.1 % of 100 nA before it (design review DR7) | at least -0.1, at most 0.1 | 8.0681e-06 | % | slow | -3.6231e-06 | 8.0681e-06 | met on the schematic |
-| the reading with STROBE running as in trim against the reading without it (design review DR1) | at most 5 | 0.019825 | uV | fast | 0.00086087 | 0.019825 | met on the schematic |
-| the bias leaves its zero-current state: every output back within 5 % of its running value 20 us after a clamp of the core's gate line to VSS is released (architecture, section 4: no zero-current state) | at most 20 | 0.234 | us | slow | 0.201 | 0.234 | met on the schematic |
-| a 1 mV VDD ripple at 10 kHz, referred to input current, at most the noise row's 25 pA (datasheet, supply rejection) | at most 25 | 6.7275 | pA/mV | slow | 6.2946 | 6.7275 | met on the schematic |
+| OUT within 0.1 mV of its level 35 us after the reset edge at 250 nA (design review DR10) | at most 100 | 0.26887 | uV | slow | 0.029026 | 0.26887 | met on the schematic |
+| the first 100 nA frame after 1 uA of over-range reads within 0.1 % of 100 nA before it (design review DR7) | at least -0.1, at most 0.1 | 0.00047933 | % | fast | -9.7786e-06 | 0.00047933 | met on the schematic |
+| the reading with STROBE running as in trim against the reading without it (design review DR1) | at most 5 | 0.013556 | uV | tt | 0.0027269 | 0.013556 | met on the schematic |
+| the bias leaves its zero-current state: every output back within 5 % of its running value 20 us after a clamp of the core's gate line to VSS is released (architecture, section 4: no zero-current state) | at most 20 | 0.287 | us | slow | 0.24 | 0.287 | met on the schematic |
+| a 1 mV VDD ripple at 10 kHz, referred to input current, at most the noise row's 25 pA (datasheet, supply rejection) | at most 25 | 6.762 | pA/mV | slow | 6.3972 | 6.762 | met on the schematic |
 | comparator trip moves at most 0.3 mV from VCM to VCM + 0.5 V in every one of 30 mismatch samples at every corner (design review DR3) | at least -0.3, at most 0.3 | 0.01899 | mV | slow sample 8 | -0.017304 | 0.01899 | met on the schematic |
 | comparator offset at VCM at most 15 mV in every one of 30 mismatch samples at every corner (architecture, section 4) | at least -15, at most 15 | 4.2699 | mV | fast sample 19 | -3.3971 | 4.2699 | met on the schematic |
-| COMP keeps each decision at 10 and 0.5 mV of overdrive at its logic level through STROBE's fall and until the next strobe (design review DR12) | at least 1 | 1 | 0/1 | tt | 1 | 1 | met on the schematic |
+| COMP keeps each decision at 10, 1 and 0.5 mV of overdrive at its logic level through STROBE's fall and until the next strobe (design review DR12) | at least 1 | 1 | 0/1 | tt | 1 | 1 | met on the schematic |
 | COMP holds its decisions in every one of 30 mismatch samples at every corner (design review DR12) | at least 1 | 1 | 0/1 | tt sample 1 | 1 | 1 | met on the schematic |
 | smallest overdrive decided right in one run of alternating overdrives, in every one of 30 mismatch samples at every corner (design review DR12) | at most 0.5 | 0.1 | mV | tt sample 1 | 0.1 | 0.1 | met on the schematic |
 | COMP within 10 % of VDDL of 0 at 100 us and at 160 us after a 10 us supply ramp from zero with STROBE low: the level that STROBE's shifter and the SR latch come up at (design review DR20) | at least 1 | 1 | 0/1 | tt | 1 | 1 | met on the schematic |
-| zero-input reading with the converter's 2 pF sampling capacitor (discharged between 10 us tracking windows) against without it; 10 uV is 4 pA, a fifth of the offset row (design review DR14) | at least -10, at most 10 | 4.3524 | uV | slow | 0.31853 | 4.3524 | met on the schematic |
-| reading at 100 nA with the converter's sampling capacitor against without it (design review DR14) | at least -0.1, at most 0.1 | 0.0020508 | % | slow | 0.00015944 | 0.0020508 | met on the schematic |
+| zero-input reading with the converter's 2 pF sampling capacitor (discharged between 10 us tracking windows) against without it; 10 uV is 4 pA, a fifth of the offset row (design review DR14) | at least -10, at most 10 | 3.0261 | uV | tt | 0.38421 | 3.0261 | met on the schematic |
+| reading at 100 nA with the converter's sampling capacitor against without it (design review DR14) | at least -0.1, at most 0.1 | 0.0014968 | % | tt | 0.00017054 | 0.0014968 | met on the schematic |
 | gain after the trim search when every comparator decision sees its own noise: a seeded Gaussian on VREFC with the rms of the preamplifier's band-limited output noise over its DC gain (design review DR11) | at least 2.352, at most 2.448 | 2.3917 | MOhm | tt temp=27 | 2.3917 | 2.3917 | met on the schematic |
+| the model's zero-input reading at the trimmed code against the transistors', both at the corner's temperature; the model's phase offsets come from the transistors' zero-input frame at code 31 (design review DR36). 2 pA is a tenth of the offset row | at least -2, at most 2 | -1.4348 | pA | slow | -1.4348 | 1.2895 | met on the schematic |
+| mismatch draws of the real-number model that the trim procedure fails: a trip outside VCM +- 0.1 V, or a gain past an end of the trim span (design review DR34); each such part's gain at its end code is in gain_trimmed_mismatch too | at most 0 | 0 | parts | tt | 0 | 0 | met on the schematic |
+| flop states of the controller (all 16,384, COMP at 0 and at 1) not in IDLE or FINISHED within seven STROBE falls with START high (design review DR35) | at most 0 | 0 | states | tt | 0 | 0 | met |
+| flop states of the controller from which DONE does not come within fourteen STROBE falls with START high (design review DR35) | at most 0 | 0 | states | tt | 0 | 0 | met |
+| the tia's loop, the worst of the seven gears, with C_IN, the force switch and the class-AB stage's output resistance as in RANGE > 0 (design review DR41) | at least 50 | 65.708 | deg | tt | 65.708 | 65.708 | met on the schematic |
+| time constant of gear 1's reading after a 45 to 55 % of full scale step (architecture, section 10: settling, tau at most 5 us) | at most 5 | 2.6733 | us | tt | 2.6733 | 2.6733 | met on the schematic |
+| time constant of gear 7's reading after a 45 to 55 % of full scale step | at most 5 | 2.0742 | us | tt | 2.0742 | 2.0742 | met on the schematic |
+| nonlinearity of each gear from 10 to 100 % of full scale at strip level, read Kelvin, the worst of the seven (architecture, section 10, budgets) | at most 0.1 | 1.68e-05 | % FS | tt | 1.68e-05 | 1.68e-05 | met on the schematic |
+| gear 7's force switch drop at 1.3 mA (architecture, section 10: at most 0.1 V; design review DR42) | at most 100 | 65.901 | mV | tt | 65.901 | 65.901 | met on the schematic |
+| leakage of the gears into S (IN) with RANGE = 0 at 70 C: at most 1 pA (architecture, section 10) | at least -1, at most 1 | 0.13049 | pA | fast | 0.13049 | 0.13049 | met on the schematic |
+| the register comes up at RANGE = 0 from a supply ramp with the pins at 7 and takes RANGE only at RST's rise, one enable a gear (design review DR43) | at least 1 | 1 | 0/1 | tt | 1 | 1 | met on the schematic |
+| make before break: on each change k to k+1 both force switches conduct together for at least 0.5 us (architecture, section 10) | at least 0.5 | 4.4881 | us | tt | 4.4881 | 4.4881 | met on the schematic |
+| rbuf's two-sample reading of 0.85 V against V(S) - V(GS), at most 0.05 % of full scale off | at least -425, at most 425 | -6.8095 | uV | tt | -6.8095 | -6.8095 | met on the schematic |
+| OVR held clear for 10 us after RST rises, with the detector still tripped (design review DR45) | at least 1 | 1 | 0/1 | tt | 1 | 1 | met on the schematic |
+| each gear's gain after a two-point calibration of gear 1 (zero and 200 nA), the worst of the seven; one frame of each point, since a transient is noiseless (architecture, section 10, budgets) | at least -1, at most 1 | 0.07246 | % | tt | 0.07246 | 0.07246 | met on the schematic |
+| each gear's zero-input reading, the worst of the seven (architecture, section 10, budgets) | at least -0.1, at most 0.1 | 0.00082 | % FS | tt | 0.00082 | 0.00082 | met on the schematic |
+| frames at full scale in a gear with OVR set (architecture, section 10: never at full scale) | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
+| frames under full scale in a gear with OVR set, other than the frame right after an over-range frame | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
+| frames whose reading errs by more than 0.5 % with OVR clear (architecture, section 10) | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
+| the first reading after the change from range 0 to gear 1 at 300 nA against the steady reading (architecture, section 10, budgets) | at least -0.5, at most 0.5 | 0.19803 | % | tt | 0.19803 | 0.19803 | met on the schematic |
+| the first reading after the change from gear 1 to range 0 at 150 nA against the steady reading | at least -0.5, at most 0.5 | -0.00197 | % | tt | -0.00197 | -0.00197 | met on the schematic |
+| the first reading after the change from gear 6 to gear 7 at 0.9 of gear 6's full scale against the steady reading | at least -0.5, at most 0.5 | 2e-05 | % | tt | 2e-05 | 2e-05 | met on the schematic |
+| frames within their range after a change, with OVR set | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
+| mean current of VDD and VDDL over a frame in gear 1 at 300 nA (quiescent: the signal current is 0.1 % of it) (architecture, section 10, budgets) | at most 300 | 123.14 | uA | tt | 123.14 | 123.14 | met on the schematic |
+| 10 uA stepped into range 0: OVR sends the rule to gear 7, whose reading picks the gear that holds 10 uA (architecture, section 10, switch-up) | at least 1 | 1 | 0/1 | tt | 1 | 1 | met on the schematic |
+| 1 mA stepped into range 0: OVR sends the rule to gear 7, which holds it | at least 1 | 1 | 0/1 | tt | 1 | 1 | met on the schematic |
+| OVR clear at 200 nA in range 0 (architecture, section 10) | at most 0 | 0 | 0/1 | tt | 0 | 0 | met on the schematic |
+| frames of 250 nA, 300 nA and 1 uA in range 0 whose reading errs by more than 0.5 % with OVR clear (architecture, section 10) | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
+| frames of 100 nA in range 0, after over-range frames, with OVR set | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
 
 ## Every figure the benches printed
 
@@ -72,8 +101,8 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 | trip_shift_mv | 1.93087e-05; -0.0173043 .. 0.0169592 over 30 samples | -1.97856e-05; -0.016604 .. 0.0189896 over 30 samples | 0.000139317; -0.0160323 .. 0.0158374 over 30 samples |
 | resolution_mv | 0.1; 0.1 .. 0.1 over 30 samples | 0.1; 0.1 .. 0.1 over 30 samples | 0.1; 0.1 .. 0.1 over 30 samples |
 | comp_hold | 1; 1 .. 1 over 30 samples | 1; 1 .. 1 over 30 samples | 1; 1 .. 1 over 30 samples |
-| t_decide_ns | 6.5979; 6.49445 .. 6.68268 over 30 samples | 9.29762; 9.23623 .. 9.43167 over 30 samples | 4.90403; 4.82374 .. 4.98536 over 30 samples |
-| i_cmp_ua | 10.0107; 9.9107 .. 10.135 over 30 samples | 9.98537; 9.88162 .. 10.1141 over 30 samples | 10.0425; 9.94892 .. 10.1581 over 30 samples |
+| t_decide_ns | 6.5979; 6.49445 .. 6.68268 over 30 samples | 9.29762; 9.23623 .. 9.43167 over 30 samples | 4.90403; 4.82374 .. 4.98606 over 30 samples |
+| i_cmp_ua | 10.0125; 9.91249 .. 10.1368 over 30 samples | 9.98689; 9.88315 .. 10.1156 over 30 samples | 10.0446; 9.95101 .. 10.1602 over 30 samples |
 
 ### controller
 
@@ -81,33 +110,66 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 |---|---|
 | searches | 371 |
 | neighbour_codes | 5 |
-| checks | 8840 |
+| checks | 8869 |
 | failures | 0 |
 | unknown_outputs_unreset | 14 |
 | unknown_outputs | 0 |
+| flop_states | 32768 |
+| states_slow | 0 |
+| states_stuck | 0 |
 
 ### floor
 
 | figure | fast_vcm_1.6 | slow_vcm_1.6 | tt_vcm_1.6 |
 |---|---|---|---|
-| floor_dev_pct | -0.50663 | -0.01511 | -0.0259 |
+| floor_dev_pct | -0.58003 | -0.01553 | -0.02729 |
+| ovr_missed | 0 | 0 | 0 |
 
 ### flow
 
 | figure | tt |
 |---|---|
 | route_violations | 0 |
-| setup_slack_slow_ns | 38.8083 |
-| hold_slack_slow_ns | 0.478 |
-| setup_slack_fast_ns | 39.4451 |
-| hold_slack_fast_ns | 0.2004 |
+| setup_slack_slow_ns | 38.7704 |
+| hold_slack_slow_ns | 0.4944 |
+| setup_slack_fast_ns | 39.4289 |
+| hold_slack_fast_ns | 0.2068 |
+
+### gears
+
+| figure | tt | fast |
+|---|---|---|
+| leak_s_pa | 0.0533998 | 0.130491 |
+| gain_g1_err_pct | -0.00998616 | -9.21705 |
+| inl_g1_pct_fs | 1.67985e-05 | 1.525e-05 |
+| gain_g2_err_pct | 0.0620851 | -9.15161 |
+| ratio_g2_err_pct | 0.0720785 | 0.0720784 |
+| inl_g2_pct_fs | 1.68005e-05 | 1.52472e-05 |
+| gain_g3_err_pct | -0.00998523 | -9.21704 |
+| ratio_g3_err_pct | 9.28293e-07 | 8.53877e-07 |
+| inl_g3_pct_fs | 1.6792e-05 | 1.52368e-05 |
+| gain_g4_err_pct | 0.0620859 | -9.15161 |
+| ratio_g4_err_pct | 0.0720792 | 0.0720791 |
+| inl_g4_pct_fs | 1.67221e-05 | 1.518e-05 |
+| gain_g5_err_pct | -0.0766012 | -9.27753 |
+| ratio_g5_err_pct | -0.0666217 | -0.0666211 |
+| inl_g5_pct_fs | 1.58804e-05 | 1.42381e-05 |
+| gain_g6_err_pct | 0.0620906 | -9.15161 |
+| ratio_g6_err_pct | 0.072084 | 0.0720829 |
+| inl_g6_pct_fs | 1.49638e-05 | 1.36603e-05 |
+| gain_g7_err_pct | -0.0765776 | -9.27751 |
+| ratio_g7_err_pct | -0.0665981 | -0.0666023 |
+| inl_g7_pct_fs | 1.20202e-05 | 1.12376e-05 |
+| ratio_err_max_pct | 0.072084 | 0.0720829 |
+| inl_max_pct_fs | 1.68005e-05 | 1.525e-05 |
+| drop_g7_mv | 65.9014 | 68.056 |
 
 ### idd
 
 | figure | tt |
 |---|---|
-| idd_ua | 121.14 |
-| iddl_ua | 0.000395461 |
+| idd_ua | 124.729 |
+| iddl_ua | 0.000421403 |
 
 ### ladder
 
@@ -129,228 +191,403 @@ Run: `signoff run signoff/alcitrim.toml` (the sign-off step of `make test`), cor
 
 | figure | tt | slow | fast | fast_vcm_1.6 | slow_vcm_1.7 |
 |---|---|---|---|---|---|
-| inl_pct_fs | 0.00428 | 0.00292 | 0.01161 | 0.0197 | 0.00272 |
-| gain_0p1n_mohm | 2.44551 | 2.69652 | 2.19528 | 2.19623 | 2.69997 |
-| gain_1n_mohm | 2.41427 | 2.64543 | 2.18896 | 2.18912 | 2.64578 |
-| gain_10n_mohm | 2.41112 | 2.64029 | 2.18836 | 2.1884 | 2.64036 |
-| gain_50n_mohm | 2.41081 | 2.6398 | 2.18826 | 2.18829 | 2.63984 |
-| gain_100n_mohm | 2.41071 | 2.63969 | 2.18818 | 2.1882 | 2.63972 |
-| gain_150n_mohm | 2.41059 | 2.63958 | 2.18803 | 2.18802 | 2.63962 |
-| gain_200n_mohm | 2.41038 | 2.63942 | 2.18748 | 2.18707 | 2.63947 |
+| inl_pct_fs | 0.00454 | 0.00307 | 0.01202 | 0.02007 | 0.00285 |
+| ovr_200n | 0 | 0 | 0 | 0 | 0 |
+| gain_0p1n_mohm | 2.44251 | 2.67663 | 2.19366 | 2.19402 | 2.6779 |
+| gain_1n_mohm | 2.41393 | 2.64334 | 2.18885 | 2.1888 | 2.64362 |
+| gain_10n_mohm | 2.41108 | 2.64005 | 2.18831 | 2.18834 | 2.6401 |
+| gain_50n_mohm | 2.41077 | 2.63972 | 2.18822 | 2.18825 | 2.63976 |
+| gain_100n_mohm | 2.41067 | 2.63963 | 2.18814 | 2.18816 | 2.63966 |
+| gain_150n_mohm | 2.41055 | 2.63952 | 2.18798 | 2.18797 | 2.63956 |
+| gain_200n_mohm | 2.41033 | 2.63936 | 2.18742 | 2.18701 | 2.6394 |
 
 ### loop
 
 | figure | tt | slow | fast | fast_vcm_1.6 | fast_vcm_1.7 |
 |---|---|---|---|---|---|
-| pm_int_reset_deg | 92.07 | 92.39 | 91.47 | 91.48 | 91.45 |
-| fc_int_reset_khz | 567 | 501.97 | 633.11 | 633.33 | 632.86 |
-| pm_int_integrate_deg | 98.44 | 99.65 | 96.71 | 96.71 | 96.71 |
-| fc_int_integrate_khz | 177.91 | 157.95 | 198.2 | 198.22 | 198.18 |
-| pm_int_integrate_signal_deg | 98.43 | 99.64 | 96.72 | 96.74 | 96.71 |
-| fc_int_integrate_signal_khz | 177.75 | 157.8 | 198.03 | 197.98 | 198.03 |
-| pm_dif_reset_c0_deg | 74.08 | 75.49 | 72.43 | 72.43 | 72.44 |
-| fc_dif_reset_c0_khz | 577.5 | 483.05 | 685.05 | 685.44 | 684.71 |
-| pm_dif_integrate_c0_deg | 87.77 | 89.79 | 85.34 | 85.34 | 85.34 |
-| fc_dif_integrate_c0_khz | 1202.96 | 1018.9 | 1411.05 | 1412.5 | 1409.92 |
-| pm_dif_integrate_signal_c0_deg | 87.65 | 89.64 | 85.26 | 85.26 | 85.25 |
-| fc_dif_integrate_signal_c0_khz | 1202.95 | 1018.64 | 1411.01 | 1412.02 | 1409.89 |
-| pm_dif_reset_c32_deg | 89.83 | 89.96 | 89.51 | 89.46 | 89.55 |
-| fc_dif_reset_c32_khz | 563.13 | 460 | 683.61 | 683.35 | 683.77 |
-| pm_dif_integrate_c32_deg | 92.79 | 95.44 | 89.7 | 89.7 | 89.7 |
-| fc_dif_integrate_c32_khz | 1547.96 | 1282.14 | 1857.72 | 1857.34 | 1858.1 |
-| pm_dif_integrate_signal_c32_deg | 92.7 | 95.31 | 89.63 | 89.64 | 89.63 |
-| fc_dif_integrate_signal_c32_khz | 1548.24 | 1282.01 | 1857.83 | 1856.8 | 1858.15 |
-| pm_dif_reset_c63_deg | 88.19 | 88.72 | 87.58 | 87.56 | 87.6 |
-| fc_dif_reset_c63_khz | 574.85 | 473.67 | 691.88 | 692.01 | 691.73 |
-| pm_dif_integrate_c63_deg | 92.07 | 94.66 | 89.01 | 89 | 89.02 |
-| fc_dif_integrate_c63_khz | 1545.98 | 1282 | 1853.69 | 1853.55 | 1853.88 |
-| pm_dif_integrate_signal_c63_deg | 92 | 94.57 | 88.97 | 88.98 | 88.97 |
-| fc_dif_integrate_signal_c63_khz | 1546.2 | 1282.09 | 1853.67 | 1852.78 | 1853.88 |
-| v1_int_integrate_signal_v | 0.5504 | 0.5501 | 0.5461 | 0.4951 | 0.5968 |
-| out_int_integrate_signal_v | 2.1511 | 2.1988 | 2.1047 | 2.0547 | 2.1547 |
-| v1_dif_integrate_signal_c0_v | 0.5504 | 0.5501 | 0.5461 | 0.4951 | 0.5968 |
-| out_dif_integrate_signal_c0_v | 2.152 | 2.2001 | 2.1055 | 2.0555 | 2.1555 |
-| v1_dif_integrate_signal_c32_v | 0.5504 | 0.5501 | 0.5461 | 0.4951 | 0.5968 |
-| out_dif_integrate_signal_c32_v | 2.1511 | 2.1988 | 2.1046 | 2.0546 | 2.1546 |
-| v1_dif_integrate_signal_c63_v | 0.5504 | 0.5501 | 0.5461 | 0.4951 | 0.5968 |
-| out_dif_integrate_signal_c63_v | 2.1505 | 2.198 | 2.1042 | 2.0541 | 2.1542 |
-| pm_int_deg | 92.07 | 92.39 | 91.47 | 91.48 | 91.45 |
-| pm_diff_deg | 74.08 | 75.49 | 72.43 | 72.43 | 72.44 |
+| pm_int_reset_deg | 92.09 | 92.34 | 91.46 | 91.47 | 91.44 |
+| fc_int_reset_khz | 536.15 | 474.7 | 597.83 | 598.04 | 597.61 |
+| pm_int_integrate_deg | 97.4 | 98.7 | 95.94 | 95.94 | 95.94 |
+| fc_int_integrate_khz | 168.46 | 149.86 | 187.99 | 188.01 | 187.97 |
+| pm_dif_reset_c0_deg | 73.91 | 75.34 | 72.26 | 72.25 | 72.27 |
+| fc_dif_reset_c0_khz | 577.79 | 483.44 | 685.22 | 685.61 | 684.88 |
+| pm_dif_integrate_c0_deg | 87.05 | 89.01 | 84.68 | 84.68 | 84.69 |
+| fc_dif_integrate_c0_khz | 1201.1 | 1018.99 | 1407 | 1408.37 | 1405.96 |
+| pm_dif_reset_c32_deg | 89.66 | 89.82 | 89.32 | 89.27 | 89.37 |
+| fc_dif_reset_c32_khz | 563.7 | 460.68 | 683.99 | 683.72 | 684.15 |
+| pm_dif_integrate_c32_deg | 92.14 | 94.67 | 89.14 | 89.14 | 89.14 |
+| fc_dif_integrate_c32_khz | 1541.65 | 1279.33 | 1848.07 | 1847.61 | 1848.54 |
+| pm_dif_reset_c63_deg | 88.01 | 88.57 | 87.39 | 87.37 | 87.41 |
+| fc_dif_reset_c63_khz | 575.29 | 474.24 | 692.14 | 692.27 | 691.99 |
+| pm_dif_integrate_c63_deg | 91.42 | 93.9 | 88.45 | 88.45 | 88.46 |
+| fc_dif_integrate_c63_khz | 1539.28 | 1278.84 | 1843.6 | 1843.38 | 1843.88 |
+| pm_int_integrate_signal_deg | 97.39 | 98.7 | 95.95 | 95.97 | 95.94 |
+| fc_int_integrate_signal_khz | 168.33 | 149.73 | 187.84 | 187.8 | 187.84 |
+| pm_dif_integrate_signal_c0_deg | 86.93 | 88.86 | 84.59 | 84.58 | 84.59 |
+| fc_dif_integrate_signal_c0_khz | 1201.04 | 1018.7 | 1406.89 | 1407.78 | 1405.86 |
+| pm_dif_integrate_signal_c32_deg | 92.04 | 94.54 | 89.06 | 89.05 | 89.06 |
+| fc_dif_integrate_signal_c32_khz | 1541.77 | 1279.13 | 1847.88 | 1846.37 | 1848.38 |
+| pm_dif_integrate_signal_c63_deg | 91.35 | 93.8 | 88.4 | 88.39 | 88.41 |
+| fc_dif_integrate_signal_c63_khz | 1539.34 | 1278.84 | 1843.27 | 1841.89 | 1843.67 |
+| v1_int_integrate_signal_v | 0.5513 | 0.5508 | 0.5485 | 0.4976 | 0.5993 |
+| out_int_integrate_signal_v | 2.1507 | 2.1984 | 2.1042 | 2.0542 | 2.1542 |
+| v1_dif_integrate_signal_c0_v | 0.5513 | 0.5508 | 0.5485 | 0.4976 | 0.5993 |
+| out_dif_integrate_signal_c0_v | 2.1516 | 2.1997 | 2.105 | 2.0551 | 2.155 |
+| v1_dif_integrate_signal_c32_v | 0.5513 | 0.5508 | 0.5485 | 0.4976 | 0.5993 |
+| out_dif_integrate_signal_c32_v | 2.1506 | 2.1984 | 2.1042 | 2.0542 | 2.1541 |
+| v1_dif_integrate_signal_c63_v | 0.5513 | 0.5508 | 0.5485 | 0.4976 | 0.5993 |
+| out_dif_integrate_signal_c63_v | 2.1501 | 2.1976 | 2.1037 | 2.0537 | 2.1537 |
+| pm_int_deg | 92.09 | 92.34 | 91.46 | 91.47 | 91.44 |
+| pm_diff_deg | 73.91 | 75.34 | 72.26 | 72.25 | 72.27 |
 
 ### model
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| gain_err_pct | 0.00130967 | 0.00045417 | 0.00662384 |
-| gain_err_signed_pct | 0.00130967 | -0.00045417 | 0.00662384 |
-| mc_gain_dev_pct | 0.484683 | 0.0917484 | 0.50398 |
-| drift_pct | 0.785033 | 0.795399 | 0.773152 |
+| gain_err_pct | 0.00405751 | 0.00321853 | 0.00823575 |
+| gain_err_signed_pct | 0.00405751 | 0.00321853 | 0.00823575 |
+| zero_err_pa | -0.690043 | -1.43477 | 1.28946 |
+| transistor_zero_pa | 1.96647 | 2.9563 | -1.0473 |
+| model_zero_pa | 1.27642 | 1.52153 | 0.242158 |
+| mc_gain_dev_pct | 0.496275 | 0.201587 | 0.181628 |
+| trim_failures | 0 | 0 | 0 |
+| drift_pct | 0.785011 | 0.795375 | 0.773006 |
 | code | 30 | 19 | 44 |
-| transistor_gain_mohm | 2.39171 | 2.39016 | 2.41264 |
-| model_gain_mohm | 2.39174 | 2.39015 | 2.4128 |
-| model_trimmed_gain_mohm | 2.39174 | 2.40035 | 2.39429 |
-| model_trip_mv | -0.195312 | -0.195312 | -0.195312 |
+| transistor_gain_mohm | 2.39167 | 2.39011 | 2.4126 |
+| model_gain_mohm | 2.39177 | 2.39018 | 2.4128 |
+| model_trimmed_gain_mohm | 2.39177 | 2.40039 | 2.39429 |
+| model_trip_mv | -0.585938 | -0.585938 | -0.585938 |
 | mc_draws | 200 | 200 | 200 |
-| mc_gain_min_mohm | 2.38995 | 2.39841 | 2.39248 |
-| mc_gain_max_mohm | 2.41163 | 2.4022 | 2.4121 |
-| mc_gain_sigma_pct | 0.284559 | 0.0326124 | 0.143214 |
+| mc_gain_min_mohm | 2.39263 | 2.40123 | 2.39564 |
+| mc_gain_max_mohm | 2.41191 | 2.40484 | 2.39874 |
+| mc_gain_sigma_pct | 0.0590666 | 0.0298272 | 0.027235 |
 | mc_code_min | 30 | 19 | 44 |
-| mc_code_max | 31 | 19 | 45 |
-| drift_cold_pct | -0.417815 | -0.425179 | -0.410009 |
-| drift_hot_pct | 0.785001 | 0.795377 | 0.773126 |
+| mc_code_max | 31 | 19 | 44 |
+| drift_cold_pct | -0.417825 | -0.425189 | -0.409997 |
+| drift_hot_pct | 0.784979 | 0.795355 | 0.772982 |
 | r_fixed_kohm | 904.101 | 994.902 | 813.981 |
 | r_unit_ohm | 9493.49 | 10419.4 | 8556.94 |
 | r_half_ohm | 4725.04 | 5178.36 | 4261.54 |
 | c_ratio | 2.00375 | 2.00355 | 2.00401 |
-| out_offset_reset_uv | -205.452 | -202.569 | -209.24 |
-| reading_offset_pa | -0.0150153 | -0.0156065 | 0.0455437 |
-| cmp_offset_mv | 1.57799e-05 | 2.8713e-06 | 2.57809e-05 |
+| out_offset_reset_uv | -619.791 | -547.861 | -776.645 |
+| out_offset_int_uv | -616.738 | -544.224 | -776.061 |
+| cmp_offset_mv | 1.57798e-05 | 2.8714e-06 | 2.57808e-05 |
 | i_floor_na | 283.17 | 311.137 | 255.162 |
-| cmp_noise_uv | 211.146 | 192.362 | 235.375 |
-| noise_int_uv | 1120.87 | 1016.16 | 1253.41 |
-| noise_reset_uv | 412.379 | 392.282 | 437.945 |
-| reading_noise_na | 0.493457 | 0.409284 | 0.609053 |
-| in_rms_pa | 8.58438 | 8.68362 | 8.57423 |
+| cmp_noise_uv | 217.309 | 197.99 | 242.226 |
+| noise_int_uv | 1134.43 | 979.207 | 1362.2 |
+| noise_reset_uv | 411.678 | 371.387 | 471.864 |
+| reading_noise_na | 0.49862 | 0.39351 | 0.661299 |
+| in_rms_pa | 8.76257 | 8.37922 | 9.45783 |
 | sigma_unit_pct | 0.256918 | 0.258379 | 0.25597 |
 | sigma_r_fixed_pct | 0.0308715 | 0.030888 | 0.0308422 |
-| sigma_c_ratio_pct | 0.0208973 | 0.0208747 | 0.0209191 |
+| sigma_c_ratio_pct | 0.0157349 | 0.0157382 | 0.0157221 |
 | sigma_out_offset_uv | 467.723 | 466.78 | 469.105 |
-| sigma_cmp_offset_mv | 1.36358 | 1.36531 | 1.3619 |
+| sigma_cmp_offset_mv | 1.46925 | 1.46977 | 1.46882 |
 | mismatch_shift_r_fixed_pct | 0.112672 | 0.112619 | 0.112711 |
-| mismatch_shift_c_ratio_pct | -0.00159836 | -0.0016732 | -0.00150094 |
-| cpu_s | 62.9185 | 68.3633 | 84.0509 |
+| mismatch_shift_c_ratio_pct | 0.00222999 | 0.0022828 | 0.0021655 |
+| cpu_s | 154.014 | 189.424 | 209.761 |
 
 ### noise
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| in_vcm10_pa | 3.6172 | 3.61068 | 3.62466 |
-| gain_1k_mohm | 2.41073 | 2.63964 | 2.18827 |
-| out_int_uv | 1120.87 | 966.147 | 1348.53 |
-| out_rst_uv | 412.379 | 371.996 | 472.781 |
-| reading_pa | 495.419 | 392.207 | 653.027 |
-| in_rms_pa | 8.5848 | 8.1926 | 9.2843 |
-| noise_int_amp_pa | 5.7087 | 5.732 | 5.8444 |
+| in_vcm10_pa | 3.7848 | 3.77847 | 3.79196 |
+| gain_1k_mohm | 2.4107 | 2.63961 | 2.18824 |
+| out_int_uv | 1134.43 | 979.207 | 1362.2 |
+| out_rst_uv | 411.678 | 371.387 | 471.864 |
+| reading_pa | 500.607 | 396.752 | 658.799 |
+| in_rms_pa | 8.7629 | 8.3789 | 9.4592 |
+| noise_int_amp_pa | 5.9704 | 5.9924 | 6.1156 |
 | noise_switch_pa | 0.0059 | 0.0038 | 0.0166 |
-| noise_diff_amp_pa | 2.5199 | 2.3159 | 2.8643 |
-| noise_ladder_pa | 5.8702 | 5.351 | 6.5928 |
-| noise_bias_pa | 0.5491 | 0.5164 | 0.6097 |
+| noise_diff_amp_pa | 2.5203 | 2.3165 | 2.8646 |
+| noise_ladder_pa | 5.8704 | 5.3513 | 6.5928 |
+| noise_bias_pa | 0.552 | 0.5187 | 0.6144 |
 | noise_comparator_pa | 0 | 0 | 0 |
-| noise_other_pa | 0.0002 | 0.0002 | 0.0002 |
-| r_4ktr_pa | 5.87 | 5.3513 | 6.5891 |
-| ladder_4ktr_ratio | 1 | 0.9999 | 1.0006 |
+| noise_resistive_pa | 0.1576 | 0.1564 | 0.166 |
+| noise_other_pa | 0.0032 | 0.003 | 0.0034 |
+| r_4ktr_pa | 5.8701 | 5.3515 | 6.5891 |
+| ladder_4ktr_ratio | 1 | 1 | 1.0006 |
 
 ### offset
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| offset_pa | 0.93519 .. 2.74838 over 30 samples | 0.65775 .. 3.33305 over 30 samples | 0.24801 .. 0.42867 over 30 samples |
-| vin_os_uv | -1191.85 .. 856.991 over 30 samples | -1143.78 .. 797.672 over 30 samples | -1249.84 .. 939.59 over 30 samples |
-| gain_100n_mohm | 2.41236 .. 2.41555 over 30 samples | 2.64176 .. 2.64534 over 30 samples | 2.18929 .. 2.19224 over 30 samples |
+| offset_pa | 0.88302 .. 2.36179 over 30 samples | 0.02838 .. 2.42891 over 30 samples | 0.1068 .. 0.33668 over 30 samples |
+| vin_os_uv | -973.858 .. 591.673 over 30 samples | -934.209 .. 546.773 over 30 samples | -1025.42 .. 672.79 over 30 samples |
+| gain_100n_mohm | 2.41202 .. 2.41472 over 30 samples | 2.6415 .. 2.64424 over 30 samples | 2.1891 .. 2.19147 over 30 samples |
 
 ### overrange
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| recovery_uv | 0.242542 | 0.240683 | 0.0333924 |
+| ovr_missed | 0 | 0 | 0 |
+| ovr_in_range | 0 | 0 | 0 |
+| recovery_uv | 0.258429 | 0.268872 | 0.029026 |
 | t_recover_us | 39.51 | 39.51 | 39.51 |
-| reading_300n_mv | 596.172 | 790.045 | 211.142 |
-| reading_1u_mv | 0.5952 | 1.01 | 0.4244 |
-| in_exc_300n_mv | 29.719 | 28.047 | 28.552 |
-| in_exc_1u_mv | 309.511 | 292.332 | 327.121 |
-| next_err_pct | -3.58173e-06 | 8.06813e-06 | -3.6231e-06 |
+| reading_300n_mv | 596.676 | 790.379 | 208.041 |
+| reading_1u_mv | 0.562 | 0.939 | 0.4021 |
+| in_exc_300n_mv | 31.223 | 29.472 | 29.857 |
+| in_exc_1u_mv | 296.455 | 280.124 | 313.188 |
+| next_err_pct | -9.7786e-06 | 2.50214e-06 | 0.000479328 |
+
+### ovr
+
+| figure | tt |
+|---|---|
+| tran_retry | 0 |
+| tran_complete | 1 |
+| never_set_200n | 1 |
+| never_set_fs | 1 |
+| set_past | 1 |
+| cleared_10us | 1 |
+| t_clear_ns | 6.8 |
+| t_arm_us | 12.5567 |
+| th_v1_mv | 1188.97 |
+| th_gs_mv | 1003.01 |
+| iq_ua | 4.29155 |
+| i_vcm_act0_ua | 0.395367 |
+| i_vcm_act1_ua | 0.567097 |
+| th_v1_static_mv | 1164.42 |
+| th_gs_static_mv | 998.553 |
+| ovr_powerup_0 | 1 |
 
 ### psrr
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| psr_1k_pa_per_mv | 0.640736 | 0.671699 | 0.629229 |
-| psr_10k_pa_per_mv | 6.4147 | 6.72746 | 6.29461 |
-| psr_100k_pa_per_mv | 70.4289 | 75.92 | 66.9847 |
+| psr_1k_pa_per_mv | 0.645518 | 0.674844 | 0.639354 |
+| psr_10k_pa_per_mv | 6.46498 | 6.76196 | 6.39725 |
+| psr_100k_pa_per_mv | 72.9547 | 78.6445 | 69.7654 |
+
+### range_reg
+
+| figure | tt |
+|---|---|
+| powerup_en_max_v | 0.00430676 |
+| idd_range0_ua | -6.7776e-05 |
+| idd_range7_ua | 0.651485 |
+| onehot_ok | 1 |
+| overlap_1_2_us | 7.9328 |
+| turn_on_2_us | 1.25567 |
+| overlap_2_3_us | 6.9 |
+| turn_on_3_us | 1.25746 |
+| overlap_3_4_us | 6.0468 |
+| turn_on_4_us | 1.2809 |
+| overlap_4_5_us | 6.1419 |
+| turn_on_5_us | 1.26002 |
+| overlap_5_6_us | 4.6606 |
+| turn_on_6_us | 1.26479 |
+| overlap_6_7_us | 4.4881 |
+| turn_on_7_us | 1.24717 |
+| overlap_min_us | 4.4881 |
+| turn_on_max_us | 1.2809 |
+| en_high_min_v | 3.24381 |
+
+### rbuf
+
+| figure | tt |
+|---|---|
+| tran_retry | 0 |
+| tran_complete | 1 |
+| reading_err_uv_0 | 0.00038721 |
+| reading_err_uv_100m | -0.544758 |
+| reading_err_uv_500m | -3.3637 |
+| reading_err_uv_850m | -6.80949 |
+| reading_err_uv_1000m | -8.80078 |
+| reading_err_uv_500m_after_on | -3.36022 |
+| reading_nl_uv | 0.522243 |
+| gain_err_pct | -0.000835297 |
+| settle_uv | 0.00212909 |
+| t_settle_us | 2.55 |
+| iq_ua | 16.0258 |
+| iq_off_ua | 0.000153019 |
+| out_off_v | 1.3948e-07 |
+| q_s_off_fc | -0.000121929 |
+| leak_s_rst0_fa | -1.24553 |
+| leak_s_rst1_fa | -1.24553 |
 
 ### restart
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| t_restart_us | 0.219 | 0.234 | 0.201 |
+| t_restart_us | 0.254 | 0.287 | 0.24 |
+
+### rrange
+
+| figure | tt |
+|---|---|
+| zero_g1_pct_fs | -4e-05 |
+| gain_g1_err_pct | -0.00035 |
+| err_2fs_g1_pct | -7.7303 |
+| zero_g2_pct_fs | 0 |
+| gain_g2_err_pct | 0.07198 |
+| err_2fs_g2_pct | -6.4554 |
+| zero_g3_pct_fs | 0 |
+| gain_g3_err_pct | -0.00029 |
+| err_2fs_g3_pct | -5.901 |
+| zero_g4_pct_fs | 0 |
+| gain_g4_err_pct | 0.07246 |
+| err_2fs_g4_pct | -5.6737 |
+| zero_g5_pct_fs | -3e-05 |
+| gain_g5_err_pct | -0.06731 |
+| err_2fs_g5_pct | -2.2962 |
+| zero_g6_pct_fs | 0.0002 |
+| gain_g6_err_pct | 0.06964 |
+| err_2fs_g6_pct | -1.1827 |
+| zero_g7_pct_fs | 0.00082 |
+| gain_g7_err_pct | -0.06777 |
+| err_2fs_g7_pct | -0.0067 |
+| zero_max_pct_fs | 0.00082 |
+| gain_err_max_pct | 0.07246 |
+| ovr_full_scale | 0 |
+| ovr_in_range | 0 |
+| ovr_after_over | 2 |
+| ovr_missed | 0 |
+| ovr_over | 7 |
+| in_exc_mv | 3.237 |
 
 ### sample_kick
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| sample_kick_uv | 3.26998 | 4.35242 | 0.318529 |
-| sample_gain_pct | 0.0016148 | 0.00205075 | 0.000159444 |
-| reading_100n_mv | 241.067 | 263.962 | 218.818 |
+| sample_kick_uv | 3.02607 | 2.49791 | 0.38421 |
+| sample_gain_pct | 0.00149678 | 0.00103587 | 0.000170543 |
+| reading_100n_mv | 241.063 | 263.958 | 218.814 |
 
 ### startup
 
 | figure | tt | slow | fast |
 |---|---|---|---|
+| t_start_us | 7.47 | 8.047 | 7.113 |
+| ib_min_ua | 1.8451 | 1.4951 | 2.3665 |
+| ib_max_ua | 1.8685 | 1.5144 | 2.3966 |
 | comp_powerup_v | 9.8776e-08 | 2.42563e-08 | 5.25516e-07 |
 | comp_defined | 1 | 1 | 1 |
-| t_start_us | 7.402 | 7.968 | 6.951 |
-| ib_min_ua | 1.858 | 1.5058 | 2.3831 |
-| ib_max_ua | 1.8709 | 1.5164 | 2.3996 |
+
+### steps
+
+| figure | tt |
+|---|---|
+| ovr_10u | 1 |
+| in_exc_10u_mv | 2366.14 |
+| gear_10u | 4 |
+| frames_10u | 4 |
+| right_10u | 1 |
+| ovr_1m | 1 |
+| in_exc_1m_mv | 5213.84 |
+| gear_1m | 7 |
+| frames_1m | 2 |
+| right_1m | 1 |
 
 ### strobe_kick
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| strobe_kick_uv | 0.0049316 | 0.00086087 | 0.0198254 |
+| strobe_kick_uv | 0.0135558 | 0.00845736 | 0.00272688 |
+
+### switchover
+
+| figure | tt |
+|---|---|
+| idd_gear_ua | 123.143 |
+| first_01_pct | 0.19803 |
+| in_exc_01_mv | 98.649 |
+| first_10_pct | -0.00197 |
+| in_exc_10_mv | 39.506 |
+| first_67_pct | 2e-05 |
+| in_exc_67_mv | 542.697 |
+| ovr_over | 1 |
+| ovr_in_range | 0 |
+
+### tia_drive
+
+| figure | tt |
+|---|---|
+| f_sink_v | 0.480271 |
+| s_err_mv | 3.50392 |
+| s_err_fs_mv | 3.08533 |
+| f_src_v | 2.89664 |
+| f_src_headroom_v | 0.401972 |
+| s_src_err_mv | -0.34859 |
+| f_snk_v | 0.399597 |
+| s_snk_err_mv | 0.990444 |
+| tau_g1_us | 2.67334 |
+| t01_g1_us | 15.044 |
+| tau_g7_us | 2.07423 |
+| t01_g7_us | 10.6751 |
+| slew_g7_us | 15.9785 |
+| ein_g7_mv | 1049.08 |
+| ipd_na | 0.00373251 |
+| f_pd_mv | 3.28448e-06 |
+| is_pd_fa | 0 |
+
+### tia_loop
+
+| figure | tt |
+|---|---|
+| iq_hs_ua | 49.3412 |
+| pm_g1_deg | 69.1384 |
+| fc_g1_khz | 149.518 |
+| t0_g1_db | 98.7379 |
+| pm_g2_deg | 67.2826 |
+| fc_g2_khz | 251.579 |
+| pm_g3_deg | 65.7081 |
+| fc_g3_khz | 432.648 |
+| pm_g4_deg | 67.6408 |
+| fc_g4_khz | 824.067 |
+| pm_g5_deg | 72.1568 |
+| fc_g5_khz | 54.6952 |
+| pm_g6_deg | 86.682 |
+| fc_g6_khz | 59.4384 |
+| iq_ua | 49.3406 |
+| pm_g7_deg | 92.3197 |
+| fc_g7_khz | 60.3299 |
+| t0_g7_db | 85.5652 |
+| pm_min_deg | 65.7081 |
 
 ### trim
 
 | figure | fast_temp_27 | slow_temp_27 | slow_temp_27_vcm_1.6 | slow_temp_27_vcm_1.7 | tt_temp_27 |
 |---|---|---|---|---|---|
-| gain_mohm | 2.3941 | 2.40034 | 2.40034 | 2.40036 | 2.39171 |
+| gain_mohm | 2.39407 | 2.40029 | 2.40029 | 2.4003 | 2.39167 |
 | code | 44 | 19 | 19 | 19 | 30 |
-| trip_mv | -0.195 | -0.195 | -0.195 | -0.195 | -0.195 |
+| trip_mv | -0.586 | -0.586 | -0.586 | -0.586 | -0.586 |
 | decisions | 15 | 15 | 15 | 15 | 15 |
-| reading_0p_uv | -6.294 | 7.634 | 7.193 | 8.197 | 4.786 |
-| reading_10p_uv | 17.649 | 31.636 | 31.184 | 32.194 | 28.705 |
-| gain_10p_mohm | 1.76494 | 3.16359 | 3.11843 | 3.21936 | 2.87046 |
-| err_10p_pct | -26.461 | 31.816 | 29.934 | 34.14 | 19.603 |
-| reading_1000p_uv | 2387.95 | 2407.98 | 2407.57 | 2408.57 | 2396.57 |
-| gain_1000p_mohm | 2.38795 | 2.40798 | 2.40757 | 2.40857 | 2.39657 |
-| err_1000p_pct | -0.502 | 0.332 | 0.315 | 0.357 | -0.143 |
-| reading_100000p_uv | 239410 | 240034 | 240034 | 240036 | 239171 |
-| gain_100000p_mohm | 2.3941 | 2.40034 | 2.40034 | 2.40036 | 2.39171 |
-| err_100000p_pct | -0.246 | 0.014 | 0.014 | 0.015 | -0.346 |
-| reading_200000p_uv | 478710 | 480018 | 480012 | 480024 | 478276 |
-| gain_200000p_mohm | 2.39355 | 2.40009 | 2.40006 | 2.40012 | 2.39138 |
-| err_200000p_pct | -0.269 | 0.004 | 0.003 | 0.005 | -0.359 |
+| reading_0p_uv | -5.591 | 6.371 |  |  | 4.79 |
+| reading_10p_uv | 18.311 | 30.326 |  |  | 28.749 |
+| gain_10p_mohm | 1.83109 | 3.03258 |  |  | 2.87486 |
+| err_10p_pct | -23.705 | 26.357 |  |  | 19.786 |
+| reading_1000p_uv | 2388.68 | 2406.63 |  |  | 2396.57 |
+| gain_1000p_mohm | 2.38868 | 2.40663 |  |  | 2.39657 |
+| err_1000p_pct | -0.472 | 0.276 |  |  | -0.143 |
+| reading_100000p_uv | 239407 | 240029 | 240029 | 240030 | 239167 |
+| gain_100000p_mohm | 2.39407 | 2.40029 | 2.40029 | 2.4003 | 2.39167 |
+| err_100000p_pct | -0.247 | 0.012 | 0.012 | 0.013 | -0.347 |
+| reading_200000p_uv | 478697 | 480007 |  |  | 478265 |
+| gain_200000p_mohm | 2.39349 | 2.40003 |  |  | 2.39132 |
+| err_200000p_pct | -0.271 | 0.001 |  |  | -0.362 |
 
 ### trim_noise
 
 | figure | tt_temp_27 |
 |---|---|
-| decision_noise_uv | 220.515 |
-| preamp_noise_uv | 3030.8 |
+| decision_noise_uv | 226.861 |
+| preamp_noise_uv | 3117.95 |
 | preamp_gain | 13.744 |
-| gain_mohm | 2.39171 |
+| gain_mohm | 2.39167 |
 | code | 30 |
-| trip_mv | -0.195 |
+| trip_mv | -0.586 |
 | decisions | 15 |
-| reading_0p_uv | 4.786 |
-| reading_10p_uv | 28.705 |
-| gain_10p_mohm | 2.87046 |
-| err_10p_pct | 19.603 |
-| reading_1000p_uv | 2396.57 |
-| gain_1000p_mohm | 2.39657 |
-| err_1000p_pct | -0.143 |
-| reading_100000p_uv | 239171 |
-| gain_100000p_mohm | 2.39171 |
-| err_100000p_pct | -0.346 |
-| reading_200000p_uv | 478276 |
-| gain_200000p_mohm | 2.39138 |
-| err_200000p_pct | -0.359 |
+| reading_100000p_uv | 239167 |
+| gain_100000p_mohm | 2.39167 |
+| err_100000p_pct | -0.347 |
 
 ### trim_onchip
 
 | figure | tt |
 |---|---|
-| gain_mohm | 2.39171 |
+| gain_mohm | 2.39167 |
 | code | 30 |
-| trip_mv | -0.195 |
+| trip_mv | -0.586 |
 | done | 1 |
 | decisions | 15 |
