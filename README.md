@@ -29,21 +29,21 @@ picks the range from each frame's reading and OVR. The datasheet is
              +---||----+  C1 10 pF                 | 0.9..1.5 MOhm      |
              |         |                           +---||---------------+  Cf 1 pF
  IN o--+-----+--(-)\   |   V1        Cs 20 pF      |                    |
- sensor:  |     |   >--+---------------||---------X+--(-)\               |
- I + 100 pF VCM-(+)/ int_amp  |                       |   >-------------+---o OUT
-          |                   |               VCM----(+)/ diff_amp      |
-          |                   |                                        +--(+)\
-          |                   |                         VREFC o-------(-)/ comparator --o COMP
-          |                   |                                        STROBE o
-          |                   +--> ovr: V1 (RANGE 0) or GS (RANGE > 0) past its threshold
-          |                           sets a latch, held clear 10 us after RST rises ----o OVR
-          | S (2 Ohm route)
-          +--[ tia_gears: Rf(k) || Cf(k), k = 1..7, 850 kOhm / sqrt(10)^(k-1) ]
-          |     force switches G(k) to F, sense switches G(k) to GS
-          |     RANGE[2:0] --> range register (taken at RST's rise) --> EN1..EN7, HS
-          +--(-)\
+       |        |   >--+---------------||---------X+--(-)\               |
+       |    VCM-(+)/ int_amp  |                       |   >-------------+---o OUT
+       |                      |               VCM----(+)/ diff_amp      |
+       |                      |                                        +--(+)\
+       |                      |                         VREFC o-------(-)/ comparator --o COMP
+       |                      |                                        STROBE o
+       |                      +--> ovr: V1 (RANGE 0) or GS (RANGE > 0) past its threshold
+       |                              sets a latch, held clear 10 us after RST rises ----o OVR
+       |    S (2 Ohm route)
+       +-----[ tia_gears: Rf(k) || Cf(k), k = 1..7, 850 kOhm / sqrt(10)^(k-1) ]
+       |        force switches G(k) to F, sense switches G(k) to GS
+       |        RANGE[2:0] --> range register (taken at RST's rise) --> EN1..EN7, HS
+       +-----(-)\
       VCM----(+)/ tia --o F   (compensation set by HS: gears 1-4 fast, 5-7 slow)
-          S, GS --> rbuf (GS in reset, S in integrate) ---------------------------------o OUTR
+       S, GS --> rbuf (GS in reset, S in integrate) ---------------------------------o OUTR
  bias: beta multiplier + start-up, 2 uA to each amplifier and the comparator; ACT (RANGE > 0)
        powers the integrator down and the tia and rbuf up
  level_up on RST, STROBE, TRIM, SEARCH, RANGE (VDDL to VDD); level_down on COMP and OVR
@@ -372,4 +372,7 @@ their budget of 5 (signoff/pending, resistive_benches_cpu).
 **Machine speed.** The same work takes different CPU time from run to run: the flow, whose
 work has not changed, took 2.6, 4.0, 2.9 and 3.1 CPU-minutes in the clean-clone runs of
 09:18, 11:42, 12:43 and 13:29 UTC, and the whole run 171.0, 229.9, 216.3 and 227.8
-CPU-minutes (the earlier runs on earlier commits; doc/design-failures.md has each).
+CPU-minutes (the earlier runs on earlier commits; doc/design-failures.md has each). The
+clean-clone CI of e1186e2 (this README's first form, 14:18 to 14:52 UTC) was green as well,
+with every figure of doc/results.md the same but the model's own CPU time, in 33.5 minutes
+wall and 206.7 CPU-minutes (user 204:28, sys 2:13).

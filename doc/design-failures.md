@@ -305,3 +305,7 @@ benches: offset 58.1, trim 37.7, comparator 18.7, overrange 15.6, linearity 9.9,
 9.1, trim_onchip 8.9, loop 8.8, model 7.9, trim_noise 6.3, sample_kick 5.6, switchover 4.6,
 steps 3.4, rrange 3.3, noise 3.2, startup 3.2, flow 3.1, ladder 2.3, floor 1.8, restart 1.2,
 the rest under 1 each; the planted faults 6.2.
+
+The clean-clone CI of 14:18 UTC (e1186e2, documents only changed) was green too, every figure
+of doc/results.md the same but the model's own CPU time, in 33.5 min wall and 206.7
+CPU-minutes (user 204:28, sys 2:13).

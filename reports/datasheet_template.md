@@ -29,21 +29,21 @@ SystemVerilog model with parameters from block runs at the same corner.
              +---||----+  C1 10 pF                 | 0.9..1.5 MOhm      |
              |         |                           +---||---------------+  Cf 1 pF
  IN o--+-----+--(-)\   |   V1        Cs 20 pF      |                    |
- sensor:  |     |   >--+---------------||---------X+--(-)\               |
- I + 100 pF VCM-(+)/ int_amp  |                       |   >-------------+---o OUT
-          |                   |               VCM----(+)/ diff_amp      |
-          |                   |                                        +--(+)\
-          |                   |                         VREFC o-------(-)/ comparator --o COMP
-          |                   |                                        STROBE o
-          |                   +--> ovr: V1 (RANGE 0) or GS (RANGE > 0) past its threshold
-          |                           sets a latch, held clear 10 us after RST rises ----o OVR
-          | S (2 Ohm route)
-          +--[ tia_gears: Rf(k) || Cf(k), k = 1..7, 850 kOhm / sqrt(10)^(k-1) ]
-          |     force switches G(k) to F, sense switches G(k) to GS
-          |     RANGE[2:0] --> range register (taken at RST's rise) --> EN1..EN7, HS
-          +--(-)\
+       |        |   >--+---------------||---------X+--(-)\               |
+       |    VCM-(+)/ int_amp  |                       |   >-------------+---o OUT
+       |                      |               VCM----(+)/ diff_amp      |
+       |                      |                                        +--(+)\
+       |                      |                         VREFC o-------(-)/ comparator --o COMP
+       |                      |                                        STROBE o
+       |                      +--> ovr: V1 (RANGE 0) or GS (RANGE > 0) past its threshold
+       |                              sets a latch, held clear 10 us after RST rises ----o OVR
+       |    S (2 Ohm route)
+       +-----[ tia_gears: Rf(k) || Cf(k), k = 1..7, 850 kOhm / sqrt(10)^(k-1) ]
+       |        force switches G(k) to F, sense switches G(k) to GS
+       |        RANGE[2:0] --> range register (taken at RST's rise) --> EN1..EN7, HS
+       +-----(-)\
       VCM----(+)/ tia --o F   (compensation set by HS: gears 1-4 fast, 5-7 slow)
-          S, GS --> rbuf (GS in reset, S in integrate) ---------------------------------o OUTR
+       S, GS --> rbuf (GS in reset, S in integrate) ---------------------------------o OUTR
  bias: beta multiplier + start-up, 2 uA to each amplifier and the comparator; ACT (RANGE > 0)
        powers the integrator down and the tia and rbuf up
  level_up on RST, STROBE, TRIM, SEARCH, RANGE (VDDL to VDD); level_down on COMP and OVR
