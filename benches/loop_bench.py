@@ -12,7 +12,7 @@ from typing import Callable, Dict, List, Optional, Sequence, Tuple
 from alcitrim import readout
 from .channel import Channel, ChannelError
 from .netlist import logical_lines
-from .nodesets import GUESSABLE, keep_channel
+from .nodesets import guess_lines, node_values
 
 MOS_MODEL = re.compile(r"sg13_(?:hv|lv)_[np]mos$", re.I)
 
@@ -342,34 +342,10 @@ def main() -> int:
     return 0
 
 
-def node_values(path: str) -> Dict[str, float]:
-    """Node voltages from a file that wrnodev wrote (.ic v(node) = value lines), by lower-case
-    node name."""
-    values: Dict[str, float] = {}
-    try:
-        with open(path, encoding="ascii") as handle:
-            for line in handle:
-                match = re.match(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", line.strip(), re.I)
-                if match:
-                    values[match.group(1).lower()] = float(match.group(2))
-    except (OSError, ValueError) as err:
-        raise ChannelError(f"{path}: {err}") from None
-    if not values:
-        raise ChannelError(f"{path}: no node voltages")
-    return values
-
-
 def guesses(path: str) -> List[str]:
-    """.nodeset lines from an operating point that wrnodev wrote, for every node that the
-    harness's nodesets guess (benches/nodesets.py, keep_channel) and no OSDI inner node.
-    They follow the harness's nodesets in the deck, and ngspice takes the later guess."""
-    lines = []
-    for node, value in node_values(path).items():
-        if not (GUESSABLE.match(node) and keep_channel(node)):
-            continue
-        if not math.isfinite(value):
-            raise ChannelError(f"{path}: {node} is {value}")
-        lines.append(f".nodeset v({node})={value:.6g}")
+    """The starting guesses of a case at signal: its own operating point, as wrnodev wrote it,
+    for every node that the harness guesses."""
+    lines = guess_lines(node_values(path))
     if not lines:
         raise ChannelError(f"{path}: no node voltages to guess from")
     return lines

@@ -31,6 +31,7 @@ moves is written as an expression of that bit (channel_block).
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import sys
@@ -122,8 +123,7 @@ def operating_point(workdir: str, stem: str, corner: dict, body: str,
     operating point in the other phase, seeds the solve (the integrate phase's direct solve
     otherwise fell back to gmin stepping for minutes); a seeded solve runs on KLU alone."""
     out = os.path.join(workdir, stem + ".ic")
-    seeds = [f".nodeset v({node})={fmt(value)}" for node, value in sorted((start or {}).items())
-             if GUESSABLE.match(node) and keep_channel(node)]
+    seeds = guess_lines(start or {})
 
     def run_once(name: str, extra: str) -> str:
         return run_deck(workdir, name, "\n".join([
@@ -135,15 +135,38 @@ def operating_point(workdir: str, stem: str, corner: dict, body: str,
         run_once(stem, "")
     else:
         with_sparse_retry(run_once, stem)
-    values = {}
-    with open(out, encoding="ascii") as handle:
-        for line in handle:
-            match = re.match(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", line.strip(), re.I)
-            if match:
-                values[match.group(1).lower()] = float(match.group(2))
+    return node_values(out)
+
+
+def node_values(path: str) -> Dict[str, float]:
+    """Node voltages from a file that ngspice's wrnodev wrote (.ic v(node) = value lines), by
+    lower-case node name."""
+    values: Dict[str, float] = {}
+    try:
+        with open(path, encoding="ascii") as handle:
+            for line in handle:
+                match = re.match(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", line.strip(), re.I)
+                if match:
+                    values[match.group(1).lower()] = float(match.group(2))
+    except (OSError, ValueError) as err:
+        raise ChannelError(f"{path}: {err}") from None
     if not values:
-        raise ChannelError(f"{out}: no node voltages")
+        raise ChannelError(f"{path}: no node voltages")
     return values
+
+
+def guess_lines(values: Dict[str, float]) -> List[str]:
+    """.nodeset lines for every node of an operating point that the harness's guesses cover
+    (keep_channel) and no OSDI inner node; a deck that puts them after the harness's nodesets
+    overrides those, since ngspice takes the later guess."""
+    lines = []
+    for node, value in sorted(values.items()):
+        if not (GUESSABLE.match(node) and keep_channel(node)):
+            continue
+        if not math.isfinite(value):
+            raise ChannelError(f"node {node} is {value}")
+        lines.append(f".nodeset v({node})={fmt(value)}")
+    return lines
 
 
 # the integrate phase has no DC path across C1: the benches that solve it (noise, loop, the
