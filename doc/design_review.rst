@@ -6,7 +6,8 @@ a frame and trimmed by a six-step search of its ladder; every fault below was fo
 design by reviews that worked concrete cases through it, first by reading the architecture
 (DR1 to DR10), then on the first cut on transistors (DR11 to DR24), on the revised architecture
 for the layout and the locks (DR25 to DR29, S1 to S3), on the drawn core (DR30 to DR33), on the
-last release (DR34 to DR40) and on the architecture of the resistive range (DR41 to DR45).
+last release (DR34 to DR40), on the architecture of the resistive range (DR41 to DR45) and on
+the datasheet's ratings (DR46).
 Each finding is listed with its failing case, its severity, the fix (or the reason for none)
 and the bench, row or planted fault that covers it.
 
@@ -367,4 +368,9 @@ them.
        ``rrange_ovr_in_range``, ``rrange_ovr_missed``), ``switchover`` (``switch_ovr``),
        ``steps`` (``steps_right_gear_1m``), ``overrange`` (``range0_ovr_missed``); at every
        corner once the resistive range's rows run there; CI's CPU time in doc/design-failures.md
+   * - DR46
+     - the ratings said no bench drove the macro past its conditions; steps lifts IN above VDD
+     - medium
+     - ratings and pin tables: IN held within the supplies outside the macro
+     - bench ``steps`` (IN's excursion, printed)
 

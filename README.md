@@ -131,7 +131,9 @@ input and the routes); "channel" is the whole macro as in range 0's rows.
 Printed with these runs, with no limit: IN's excursion from VCM is 98.6 mV in the frame of the
 change 0 to 1, 39.5 mV for 1 to 0 and 542.7 mV for 6 to 7 (switchover); 2.37 V for 10 uA and
 5.21 V for 1 mA stepped into range 0 (steps: the integrator cannot sink them, and IN rises
-until OVR moves the channel to gear 7; the macro has no clamp or ESD device of its own on IN);
+until OVR moves the channel to gear 7; the macro has no clamp or ESD device of its own on IN,
+so IN is then above VDD, at 4.02 V and 6.86 V with VCM at 1.65 V: the electrode's drive must hold it within the supplies, as the
+datasheet's absolute maximum ratings say);
 at most 3.2 mV within full scale in the gears (rrange). At twice full scale every gear sets
 OVR (rrange). One miss stands, listed in signoff/pending: in the frame at zero input right
 after a frame at twice full scale on gears 6 and 7, OVR is set although the reading is right.
@@ -256,7 +258,7 @@ channel before the resistive range, and have not been run again):
 | VDD | supply | 3.0 to 3.6 V | analog supply |
 | VDDL | supply | 1.08 to 1.32 V | logic pins and the trim controller |
 | VSS | supply | 0 V | ground |
-| IN | input | at VCM | working electrode: the integrator's summing node in range 0, the gears' summing node S (through a 2 Ohm route) in ranges 1 to 7 |
+| IN | input | at VCM; held between VSS and VDD outside the macro (no clamp inside) | working electrode: the integrator's summing node in range 0, the gears' summing node S (through a 2 Ohm route) in ranges 1 to 7 |
 | VCM | input | 1.65 V +- 50 mV, at most 10 nV/rtHz | electrode potential and the amplifiers' reference |
 | RST | input | VDDL logic | 1 in the reset phase |
 | STROBE | input | VDDL logic | comparator and controller clock, in trim only (held low in normal mode) |

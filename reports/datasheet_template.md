@@ -57,7 +57,7 @@ SystemVerilog model with parameters from block runs at the same corner.
 | VDD | supply | 3.0 to 3.6 V | analog supply |
 | VDDL | supply | 1.08 to 1.32 V | logic pins and the trim controller |
 | VSS | supply | 0 V | ground |
-| IN | input | at VCM | working electrode, the integrator's summing node |
+| IN | input | at VCM; held between VSS and VDD outside the macro (no clamp inside) | working electrode, the integrator's summing node |
 | VCM | input | 1.65 V +- 50 mV, at most 10 nV/rtHz | electrode potential and both amplifiers' reference |
 | RST | input | VDDL logic | 1 in the reset phase |
 | STROBE | input | VDDL logic | comparator clock and the controller's clock; in trim only, held low in normal mode |
@@ -96,9 +96,11 @@ the controller reads it at STROBE's falls (the trim script raises it 9 us after 
 
 ## Absolute maximum ratings
 
-Not characterised: no bench drives the macro past its operating conditions. The benches ran
-VDD up to 3.6 V and VDDL up to 1.32 V, inputs within the supplies, and input currents up to
-1 uA into IN in this range (the over-range rows below).
+IN must stay between VSS and VDD. The macro has no clamp on IN. In range 0 a current past full
+scale lifts IN as far as the electrode's drive allows, 2.37 V above VCM at 10 uA and 5.21 V at
+1 mA from an ideal current source (steps bench, tt), so the electrode's drive, or a clamp
+outside the macro, must hold IN within the supplies. VDD and VDDL were run up to 3.6 V and
+1.32 V.
 
 ## Electrical characteristics
 
