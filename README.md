@@ -132,9 +132,9 @@ Printed with these runs, with no limit: IN's excursion from VCM is 98.6 mV in th
 change 0 to 1, 39.5 mV for 1 to 0 and 542.7 mV for 6 to 7 (switchover); 2.37 V for 10 uA and
 5.21 V for 1 mA stepped into range 0 (steps: the integrator cannot sink them, and IN rises
 until OVR moves the channel to gear 7; the macro has no clamp or ESD device of its own on IN,
-so IN is then above VDD, at 4.02 V and 6.86 V with VCM at 1.65 V: the electrode's drive must hold it within the supplies, as the
-datasheet's absolute maximum ratings say);
-at most 3.2 mV within full scale in the gears (rrange). At twice full scale every gear sets
+so IN is then above VDD, at 4.02 V and 6.86 V with VCM at 1.65 V: the electrode's drive must
+hold it within the supplies, as the datasheet's absolute maximum ratings say); at most 3.2 mV
+within full scale in the gears (rrange). At twice full scale every gear sets
 OVR (rrange). One miss stands, listed in signoff/pending: in the frame at zero input right
 after a frame at twice full scale on gears 6 and 7, OVR is set although the reading is right.
 The noise of one reading in each gear comes from the rnoise bench, which has no row and is

@@ -98,9 +98,9 @@ the controller reads it at STROBE's falls (the trim script raises it 9 us after 
 
 IN must stay between VSS and VDD. The macro has no clamp on IN. In range 0 a current past full
 scale lifts IN as far as the electrode's drive allows, 2.37 V above VCM at 10 uA and 5.21 V at
-1 mA from an ideal current source (steps bench, tt), so the electrode's drive, or a clamp
-outside the macro, must hold IN within the supplies. VDD and VDDL were run up to 3.6 V and
-1.32 V.
+1 mA from an ideal current source (steps bench, tt, extracted core), so the electrode's drive,
+or a clamp outside the macro, must hold IN within the supplies. VDD and VDDL were run up to
+3.6 V and 1.32 V.
 
 ## Electrical characteristics
 
